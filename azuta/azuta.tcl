@@ -1,0 +1,8 @@
+package require Tcl 8.6
+package provide azuta 0.1
+
+namespace eval azuta {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+}
+
+source [file join $azuta::root azuta cells.tcl]

@@ -1,0 +1,1 @@
+package ifneeded azuta 0.1 [list source [file join $dir azuta.tcl]]

@@ -1,0 +1,113 @@
+Design review
+=============
+
+The Azuta receiver is a three-stage CMOS-inverter transimpedance amplifier with shunt feedback resistors and a clocked StrongARM latch comparator, built from the 5 V devices of SKY130 at 3.3 V and powered only while EN is high.
+The table holds the faults found in its plan, each with the case that shows it, the fix or the reason for none, and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 32 20
+
+   * - id
+     - severity
+     - failing case
+     - fix or reason for none
+     - covered by
+   * - R1
+     - high
+     - A one-finger replica at L = 0.5 um has a trip-point sigma near 8.5 mV, and the trip mismatch of stages 1 and 2 reaches VOUT with a gain of about 2.5 (gm2 Rf3).
+       Dark VOUT minus VQ then has about 18 mV sigma, or 56 mV at 3 sigma, against the 20 mV of vos_mv if it were counted there.
+     - The offset rows cover the comparator cell alone.
+       VOUT minus VQ is held by its own rows (thresh_sys, thresh_3sigma) to 130 mV, which is the 150 mV threshold margin less the comparator's 20 mV.
+       Every stage uses one L, and the replica may grow in area at the same W/L.
+     - Offset bench on the comparator cell, and thresh bench at every corner with 40 samples and with 500 in make mc (not yet written, pending as plan:bench:offset and plan:bench:thresh).
+   * - R2
+     - high
+     - With gmid_slope planted, a look-up moves by one grid cell at most (4 to 10% in ID, 3 to 5% in gm) and not at all on a node.
+       Predicted Z_T, bandwidth and current shift by 6 to 18%, inside the 25% pred rows, so the fault is not caught.
+     - A look-up test compares interpolated ID and gm with a direct ngspice operating point within 2%, at the points given in C2.
+       The gmid_slope entry names that command.
+       The grid is kept as fine as it is.
+     - Look-up test and the gmid_slope fault (not yet written, pending as plan:tool:gmid_lookup, plan:check:lookup_test and plan:fault:gmid_slope).
+   * - R3
+     - high
+     - Every footer is a fully-on nfet_g5v0d10v5, for which the PDK gives negative thermal noise.
+       A trnoise amplitude taken from its .noise contribution is NaN (void run), or the .noise total reads low, so noise_tran fails or passes falsely.
+     - Each fully-on switch is modelled as 4kT g_on at its operating point in both the trnoise source and the .noise reference, and the bench states this.
+       The noise sizer fails on a negative or NaN contribution.
+     - Noise sizer tests (negative and NaN input, one resistor against 4kT/R, one switch by hand) and the noise bench (not yet written, pending as plan:check:noise_sizer and plan:bench:noise).
+   * - R4
+     - medium
+     - The res_high_po card adds about 400 ohm of head resistance to each 0.69 um wide segment.
+       A 2 kohm segment sized from 325 ohm/sq is 24% high, and with Rf1 and Rf3 both high the simulated Z_T rises by 50% or more (pred_zt near 0.65).
+     - The table step characterises res_seg in ngspice, alone and as N in series, at every process, resistor corner and temperature.
+       Sizing uses those values.
+     - Segment table against ngspice on 1 and on N segments, and pred_zt in the predict bench (not yet written, pending as plan:tool:res_table and plan:bench:predict).
+   * - R5
+     - medium
+     - Under footer_open no DOUT edge is ever correct, so the wake measure has no value and the run is void instead of failing.
+       comparator_narrow gives 100 to 170 mV of offset, beyond a narrow search.
+       A footer patch applied to the schematic alone leaves the extracted netlist unchanged.
+     - The wake bench prints its window length when it finds no valid edge.
+       The offset search spans at least +-300 mV and prints its bound when nothing trips.
+       Both footer patches change the tiler as well as the schematic.
+     - Tests of the wake measure on a dead receiver and of the offset search on a 200 mV case, and the three fault entries (not yet written, pending as plan:bench:wake, plan:bench:offset, plan:fault:footer_open, plan:fault:footer_shorted and plan:fault:comparator_narrow).
+   * - R6
+     - medium
+     - An offset search by alterparam and reset can draw a new mismatch sample when the seed is not in the deck, and it costs about 10 transients per sample.
+     - The offset bench never resets.
+       A coarse staircase over +-300 mV in one transient brackets the trip point, and a fine staircase over the bracket is set by alter on the source.
+       DOUT is read at every CLK edge.
+     - Offset bench run twice at one seed, which must give the same value (not yet written, pending as plan:bench:offset).
+   * - R7
+     - medium
+     - About 200 ngspice starts at 6 s of model load each (20 CPU minutes), plus 80 offset samples found by bisection on the whole receiver, take 45 to 60 minutes of wall time on 2 cores.
+     - Offset is found on the comparator alone with the staircase, and make test repeats no signoff bench.
+       One run of each bench is timed when the bench is written, and the time is kept in doc/ci_budget.md.
+     - Bench times in doc/ci_budget.md and the CI log (not yet written, pending as plan:doc:ci_budget).
+   * - R8
+     - medium
+     - The plan had Rf2 setting the stage 2 bias.
+       Nodes 1 and 2 are held by the feedback of stages 1 and 3, so Rf2 sets nothing at DC, and the imbalance current of stage 2 flows through Rf3.
+     - The plan now gives Rf2 the role of lowering the output resistance of stage 2.
+       Trip-point differences are held by the thresh rows, and every stage uses one L.
+     - Thresh bench (not yet written, pending as plan:bench:thresh).
+   * - R9
+     - low
+     - With VQ clamped to VDD in sleep, VQ steps by 1.5 to 1.9 V at wake-up.
+       Any VREF filter in the system slower than about 200 ns then breaks the 500 ns wake-up limit.
+     - VQ has no clamp and floats in sleep.
+       The load that holds it is covered by C1.
+     - Wake bench (not yet written, pending as plan:bench:wake).
+   * - R10
+     - low
+     - 300 uA at the tt transimpedance of 6 to 20 kohm needs more swing than the supply gives, so gain_large cannot be met at tt or at the faster corners.
+     - None, because the swing is bounded by the supply.
+       gain_large stays a stretch row and is listed as unmet with this reason.
+     - Pulse bench (not yet written, pending as plan:bench:pulse).
+   * - R11
+     - low
+     - Each step of the plan is 5 to 15 times the size of a three-hour issue.
+     - Every step is split into issues of about three hours, each ending in a passing check.
+     - The issue list.
+   * - R12
+     - low
+     - Switches sized for a 5% drop at ff_cold_high drop about 7.5% at ss_hot_low.
+     - The tool models the switch resistance at every corner.
+     - Prediction step and predict bench (not yet written, pending as plan:tool:predict and plan:bench:predict).
+   * - C1
+     - high
+     - The plan relies on a system hold capacitor on VQ but gives it no value, and the planned wake bench leaves it out.
+       At ss_hot_low the replica carries about 37 uA and has about 3.4 kohm of output resistance, so 1 nF gives a time constant of 3.4 us.
+       After power-on, VQ reaches only about 0.2 V in 500 ns and a lit input reads dark.
+       A load small enough to settle in time (under about 60 pF) is moved by 150 mV in 9 ms of sleep by 1 nA of leakage.
+     - The wake bench carries the largest load that the system may hang on VQ, and starts VQ at 0 V and at VDD.
+       The replica is sized or buffered to settle that load within the wake-up limit.
+     - Wake bench with the VQ load (not yet written, pending as plan:bench:wake).
+   * - C2
+     - high
+     - At the centre of a grid cell (t = 0.5 in VGS and VDS) every bilinear weight is 1/4, so code that uses 1-t for t, or swaps the VGS and VDS fractions, returns the correct value there.
+       With 100 and 125 uA at adjacent VGS nodes both give 112.5 uA at the centre, but at t = 0.1 the reversed code gives 122.5 uA instead of 102.5 uA.
+       A tool with this error passes both parts of the prediction check.
+     - The look-up test compares at unequal fractions (0.25 in VGS, 0.75 in VDS) and includes a triode point where ID depends on both voltages.
+     - Look-up test (not yet written, pending as plan:check:lookup_test).

@@ -1,0 +1,99 @@
+package require tcltest
+namespace import tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path $root
+package require azuta
+
+proc draw {args} {
+    set out [makeDirectory draw_[incr ::draws]]
+    set status [catch {exec tclsh [file join $::root bin azuta] cell inv_pair {*}$args -out $out 2>@1} output]
+    return [list $status [string trim $output] $out]
+}
+
+proc extracted {out} {
+    set script [makeFile [string map [list @MAG@ [file join $out mag]] {
+        cd @MAG@
+        load inv_pair
+        extract all
+        ext2spice lvs
+        ext2spice -o inv_pair_x.spice
+        quit -noprompt
+    }] extract.tcl]
+    set rc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    exec magic -dnull -noconsole -rcfile $rc $script < /dev/null
+    set fd [open [file join $out mag inv_pair_x.spice]]
+    set text [read $fd]
+    close $fd
+    return $text
+}
+
+test cell-options-default {defaults of inv_pair} -body {
+    azuta::cells::options inv_pair {}
+} -result {wn 1.5 wp 5.8 l 1.0}
+
+test cell-options-width-past {a width just under 0.42 um is refused} -body {
+    azuta::cells::options inv_pair {-wn 0.41}
+} -returnCodes error -match glob -result {*width -wn 0.41 um is under the minimum of 0.42 um}
+
+test cell-options-pwidth-past {a pmos width just under 0.42 um is refused} -body {
+    azuta::cells::options inv_pair {-wp 0.41}
+} -returnCodes error -match glob -result {*width -wp 0.41 um is under*}
+
+test cell-options-length-past {a length just under 0.5 um is refused} -body {
+    azuta::cells::options inv_pair {-l 0.49}
+} -returnCodes error -match glob -result {*length -l 0.49 um is under the minimum of 0.5 um}
+
+test cell-options-inside {the least width and length are taken} -body {
+    azuta::cells::options inv_pair {-wn 0.42 -wp 0.42 -l 0.5}
+} -result {wn 0.42 wp 0.42 l 0.5}
+
+test cell-options-garbled {a non-number is refused} -body {
+    azuta::cells::options inv_pair {-wn 1.5x}
+} -returnCodes error -match glob -result {*-wn must be a number in um, got '1.5x'}
+
+test cell-options-unknown {an unknown option is refused} -body {
+    azuta::cells::options inv_pair {-width 2}
+} -returnCodes error -match glob -result {*unknown option '-width'*}
+
+test cell-options-unpaired {an option without a value is refused} -body {
+    azuta::cells::options inv_pair {-wn}
+} -returnCodes error -match glob -result {*options come in pairs*}
+
+test cell-options-grid {a size off the 5 nm grid is refused} -body {
+    azuta::cells::options inv_pair {-l 0.5025}
+} -returnCodes error -match glob -result {*off the 0.005 um grid}
+
+test cell-options-cell {an unknown cell is refused} -body {
+    azuta::cells::options nokit_cell {}
+} -returnCodes error -match glob -result {unknown cell 'nokit_cell'*}
+
+test draw-width-past {the drawing exits non-zero under 0.42 um} -body {
+    lrange [draw -wn 0.41] 0 1
+} -match glob -result {1 {*under the minimum of 0.42 um*}}
+
+test draw-length-past {the drawing exits non-zero under 0.5 um} -body {
+    lrange [draw -l 0.49] 0 1
+} -match glob -result {1 {*under the minimum of 0.5 um*}}
+
+test draw-garbled {the drawing exits non-zero on a non-number} -body {
+    lrange [draw -l one] 0 1
+} -match glob -result {1 {*must be a number*}}
+
+test draw-unknown {the drawing exits non-zero on an unknown option} -body {
+    lrange [draw -m 2] 0 1
+} -match glob -result {1 {*unknown option '-m'*}}
+
+test draw-least {the least sizes are drawn with those sizes} -body {
+    lassign [draw -wn 0.42 -wp 0.42 -l 0.5] status output out
+    set netlist [extracted $out]
+    list $status [regexp {nfet_g5v0d10v5 .*w=0.42 l=0.5} $netlist] [regexp {pfet_g5v0d10v5 .*w=0.42 l=0.5} $netlist]
+} -result {0 1 1}
+
+test draw-sizes {other sizes reach the layout} -body {
+    lassign [draw -wn 3 -wp 9.5 -l 2] status output out
+    set netlist [extracted $out]
+    list $status [regexp {nfet_g5v0d10v5 .*w=3 l=2} $netlist] [regexp {pfet_g5v0d10v5 .*w=9.5 l=2} $netlist]
+} -result {0 1 1}
+
+cleanupTests

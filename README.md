@@ -1,0 +1,46 @@
+# Azuta
+
+Azuta sizes, tiles and signs off a duty-cycled photodiode receiver on SKY130. The receiver is a three-stage CMOS-inverter transimpedance amplifier with shunt feedback, followed by a clocked StrongARM comparator, and it is powered only while EN is high, during each LED pulse of a proximity sensor. Every device is a 5 V SKY130 device (sky130_fd_pr__nfet_g5v0d10v5, sky130_fd_pr__pfet_g5v0d10v5, and sky130_fd_pr__res_high_po for the resistors) at 3.3 V.
+
+The tool is a Tcl package (azuta/) with a command-line entry, bin/azuta. It draws the leaf cells with the project's own Magic Tcl, and will size the receiver from the specification and tile it from those cells. Today it draws inv_pair, the unit inverter finger pair of the amplifier stages (doc/cells.md).
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `make` | builds every layout and netlist from source and runs `signoff run signoff/receiver.toml` |
+| `make test` | runs every tcltest file under tests/ and ends with a line "N passed, N failed" |
+
+`make layout` builds the layouts alone, into build/mag and build/gds. `bin/azuta cell inv_pair -wn 1.5 -wp 5.8 -l 1.0 -out build` draws one cell at other sizes (um).
+
+## Sign-off
+
+The project's sign-off is the `signoff` command, configured in signoff/receiver.toml. That file includes signoff/receiver.limits.toml, which is an equal copy of the locked specification, and `signoff run` compares the two. The last line of a run decides. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which lists every unmet row of the specification and every cell, bench, fault, view and tool step of the plan that is not built yet.
+
+## Requirements
+
+| tool | used for |
+|---|---|
+| tclsh 8.6 with tcltest and tcllib | the tool and its tests |
+| Magic 8.3 | drawing the leaf cells, extraction |
+| netgen | LVS, through signoff |
+| KLayout | the PDK's DRC deck, through signoff |
+| ngspice 45 | benches and characterisation |
+| python3 | signoff, and reading the limits file |
+| signoff | the sign-off |
+| sky130A under PDK_ROOT | the PDK (default /opt/pdk) |
+
+.ci/run installs the Debian packages it needs (tcl, tcllib, make, patch, python3, git) and stops with a message naming any of magic, netgen, ngspice, klayout or signoff that is missing, because those are not served by Debian in the versions the flow needs. It then runs `make test`, builds every layout, runs signoff and prints signoff/pending.
+
+## Folders
+
+| folder | contents |
+|---|---|
+| azuta/ | the Tcl package |
+| bin/ | azuta, the command-line entry |
+| cells/ | leaf cell drawings (Magic Tcl) and their SPICE schematics |
+| signoff/ | receiver.toml, receiver.limits.toml (locked copy), pending |
+| doc/ | cell reference, design review table, CI budget |
+| tests/ | tcltest files; cases/ for inputs the project writes, fixtures/ for files from elsewhere, faults/ for planted-bug patches |
+
+The tiler (layout/), benches (benches/) and views (views/, lef/) follow the plan and are listed as pending until they exist.

@@ -2,12 +2,20 @@ SIGNOFF_CONFIG := signoff/receiver.toml
 CELLS := inv_pair
 DRAW := bin/azuta azuta/azuta.tcl azuta/cells.tcl
 
-.PHONY: all test layout signoff
+PROCESSES := tt ff ss fs sf
+TABLES := $(PROCESSES:%=build/gmid/%.csv) build/gmid/res.csv
+
+.PHONY: all test tables layout signoff
 
 all: signoff
 
-test:
+test: tables
 	tclsh tests/all.tcl
+
+tables: $(TABLES)
+
+$(TABLES) &: azuta/table.tcl bin/azuta
+	tclsh bin/azuta table -out build/gmid $(PROCESSES)
 
 layout: $(CELLS:%=build/gds/%.gds)
 
@@ -17,5 +25,5 @@ build/gds/$(1).gds: cells/$(1)/$(1).tcl $(DRAW)
 endef
 $(foreach cell,$(CELLS),$(eval $(call cell_rule,$(cell))))
 
-signoff: layout
+signoff: tables layout
 	signoff run $(SIGNOFF_CONFIG)

@@ -6,3 +6,6 @@ namespace eval azuta {
 }
 
 source [file join $azuta::root azuta cells.tcl]
+source [file join $azuta::root azuta equations.tcl]
+source [file join $azuta::root azuta table.tcl]
+source [file join $azuta::root azuta gmid.tcl]

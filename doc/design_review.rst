@@ -28,7 +28,7 @@ The table holds the faults found in its plan, each with the case that shows it, 
      - A look-up test compares interpolated ID and gm with a direct ngspice operating point within 2%, at the points given in C2.
        The gmid_slope entry names that command.
        The grid is kept as fine as it is.
-     - Look-up test and the gmid_slope fault (not yet written, pending as plan:tool:gmid_lookup, plan:check:lookup_test and plan:fault:gmid_slope).
+     - Look-up test, tests/lookup.test (worst 0.5% at tt and ss against 2%); the gmid_slope fault is not yet written (pending as plan:fault:gmid_slope).
    * - R3
      - high
      - Every footer is a fully-on nfet_g5v0d10v5, for which the PDK gives negative thermal noise.
@@ -42,7 +42,7 @@ The table holds the faults found in its plan, each with the case that shows it, 
        A 2 kohm segment sized from 325 ohm/sq is 24% high, and with Rf1 and Rf3 both high the simulated Z_T rises by 50% or more (pred_zt near 0.65).
      - The table step characterises res_seg in ngspice, alone and as N in series, at every process, resistor corner and temperature.
        Sizing uses those values.
-     - Segment table against ngspice on 1 and on N segments, and pred_zt in the predict bench (not yet written, pending as plan:tool:res_table and plan:bench:predict).
+     - tests/res.test: one segment against the card's formula, ten against ten times one, and the table against the full library on 1 and on 10 segments; pred_zt in the predict bench is not yet written (pending as plan:bench:predict).
    * - R5
      - medium
      - Under footer_open no DOUT edge is ever correct, so the wake measure has no value and the run is void instead of failing.
@@ -110,4 +110,4 @@ The table holds the faults found in its plan, each with the case that shows it, 
        With 100 and 125 uA at adjacent VGS nodes both give 112.5 uA at the centre, but at t = 0.1 the reversed code gives 122.5 uA instead of 102.5 uA.
        A tool with this error passes both parts of the prediction check.
      - The look-up test compares at unequal fractions (0.25 in VGS, 0.75 in VDS) and includes a triode point where ID depends on both voltages.
-     - Look-up test (not yet written, pending as plan:check:lookup_test).
+     - tests/lookup.test, which also confirms that at its points a reversed slope moves id by more than 4%.

@@ -1,8 +1,9 @@
 #!/usr/bin/env tclsh
-# each test file runs in its own tclsh; a file that ends without
+# each test file runs in its own tclsh and folder; a file that ends without
 # tcltest's summary line counts as one failure
 
 set here [file dirname [file normalize [info script]]]
+set scratch [file join [file dirname $here] build tests]
 set files [lsort [glob -nocomplain -directory $here *.test]]
 if {![llength $files]} {
     puts "no test files in $here"
@@ -15,6 +16,10 @@ set failed 0
 set skipped 0
 foreach file $files {
     set name [file tail $file]
+    set dir [file join $scratch [file rootname $name]]
+    file delete -force $dir
+    file mkdir $dir
+    cd $dir
     set status [catch {exec [info nameofexecutable] $file 2>@1} output]
     puts $output
     if {![regexp -line "^$name:\\s+Total\\s+(\\d+)\\s+Passed\\s+(\\d+)\\s+Skipped\\s+(\\d+)\\s+Failed\\s+(\\d+)" \

@@ -1,0 +1,105 @@
+package require tcltest
+namespace import tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set kit [file join $::env(PDK_ROOT) sky130A libs.tech combined]
+
+proc res_table {} {
+    set path [file join $::root build gmid res.csv]
+    if {![file exists $path]} {
+        error "no $path: make tables builds it"
+    }
+    set fd [open $path]
+    set lines [split [string trim [read $fd]] \n]
+    close $fd
+    set table {}
+    foreach line [lrange $lines 1 end] {
+        lassign [split $line ,] process corner temp segments w l ohm
+        dict set table $process,$corner,$temp,$segments $ohm
+    }
+    return $table
+}
+
+# the full library section, resistor and capacitor corner swapped in
+proc full_library {process corner} {
+    set fd [open [file join $::kit sky130.lib.spice]]
+    set lines [split [read $fd] \n]
+    close $fd
+    set first [lsearch -regexp $lines "^\\.lib $process\\s*$"]
+    set last [lsearch -start [expr {max($first, 0)}] -regexp $lines {^\.endl}]
+    if {$first < 0 || $last < 0} {
+        error "no section $process in sky130.lib.spice"
+    }
+    set section [join [lrange $lines $first+1 $last-1] \n]
+    set section [string map [list res_nom res_$corner cap_nom cap_$corner \
+        res_typical__cap_typical res_${corner}__cap_$corner] $section]
+    return [regsub -all -line {^\.include (\S+)} $section ".include [file join $::kit \\1]"]
+}
+
+proc full_run {process corner temp segments} {
+    set dir [makeDirectory full_${process}_$corner]
+    set lines [list "res_seg chain on the full library" [full_library $process $corner]]
+    lappend lines "vchain s0 0 1"
+    for {set i 1} {$i <= $segments} {incr i} {
+        set next [expr {$i == $segments ? "0" : "s$i"}]
+        lappend lines "x$i s[expr {$i - 1}] $next 0 sky130_fd_pr__res_high_po_0p69 l=2.0"
+    }
+    lappend lines .control "set num_threads=1" "option temp=$temp" op \
+        "let r = -1/vchain#branch" "echo \"chain \$&r\"" .endc .end
+    set fd [open [file join $dir chain.sp] w]
+    puts $fd [join $lines \n]
+    close $fd
+    set log [exec sh -c "cd [list $dir] && ngspice -b chain.sp" 2>@1]
+    if {![regexp -line {^chain (\S+)$} $log -> ohm]} {
+        error "no resistance from ngspice:\n$log"
+    }
+    return $ohm
+}
+
+test res-hand {one segment at tt, nominal, 27 C against the card's formula} -body {
+    # sky130_fd_pr__res_high_po: head 345.8312 ohm/sq over weff + 0.1558,
+    # body 325 ohm/sq over (l + 0.247) / weff, weff = w - 0.001, tc from 30 C
+    set weff [expr {0.69 - 0.001}]
+    set head [expr {345.8312 / ($weff + 0.1558)}]
+    set body [expr {325.0 * (2.0 + 0.247) / $weff * (1 + 0.514e-3 * (27 - 30) + 0.122e-5 * (27 - 30) ** 2)}]
+    set table [dict get [res_table] tt,nom,27,1]
+    list [expr {abs($table / ($head + $body) - 1) < 0.005}] [expr {$head > 380 && $head < 440}]
+} -result {1 1}
+
+test res-series {ten segments are ten times one, at every corner and temperature} -body {
+    set table [res_table]
+    set off {}
+    dict for {key ohm} $table {
+        lassign [split $key ,] process corner temp segments
+        if {$segments != 1} continue
+        set chain [dict get $table $process,$corner,$temp,10]
+        if {abs($chain / (10 * $ohm) - 1) > 0.001} {lappend off $key}
+    }
+    list [dict size $table] $off
+} -result {90 {}}
+
+test res-full-one {one segment against the full ss library at the high corner, 125 C} -body {
+    set table [dict get [res_table] ss,high,125,1]
+    set full [full_run ss high 125 1]
+    expr {abs($table / $full - 1) < 0.005}
+} -result 1
+
+test res-full-chain {ten segments against the full ff library at the low corner, -40 C} -body {
+    set table [dict get [res_table] ff,low,-40,10]
+    set full [full_run ff low -40 10]
+    expr {abs($table / $full - 1) < 0.005}
+} -result 1
+
+test res-corners {the high corner reads above nominal and the low one below} -body {
+    set table [res_table]
+    set order {}
+    foreach process {tt ss ff} {
+        set low [dict get $table $process,low,27,1]
+        set nom [dict get $table $process,nom,27,1]
+        set high [dict get $table $process,high,27,1]
+        lappend order [expr {$low < $nom && $nom < $high}]
+    }
+    set order
+} -result {1 1 1}
+
+cleanupTests

@@ -2,16 +2,16 @@
 
 Azuta sizes, tiles and signs off a duty-cycled photodiode receiver on SKY130. The receiver is a three-stage CMOS-inverter transimpedance amplifier with shunt feedback, followed by a clocked StrongARM comparator, and it is powered only while EN is high, during each LED pulse of a proximity sensor. Every device is a 5 V SKY130 device (sky130_fd_pr__nfet_g5v0d10v5, sky130_fd_pr__pfet_g5v0d10v5, and sky130_fd_pr__res_high_po for the resistors) at 3.3 V.
 
-The tool is a Tcl package (azuta/) with a command-line entry, bin/azuta. It draws the leaf cells with the project's own Magic Tcl, and will size the receiver from the specification and tile it from those cells. Today it draws inv_pair, the unit inverter finger pair of the amplifier stages (doc/cells.md).
+The tool is a Tcl package (azuta/) with a command-line entry, bin/azuta. It sweeps gm/ID tables of both devices and the resistance of the feedback resistor segment from the PDK's models (doc/tables.md), holds the relations of the reference design (azuta::equations), and draws the leaf cells with the project's own Magic Tcl. It will size the receiver from the specification and tile it from those cells. Today it draws inv_pair, the unit inverter finger pair of the amplifier stages (doc/cells.md).
 
 ## Commands
 
 | command | what it does |
 |---|---|
 | `make` | builds every layout and netlist from source and runs `signoff run signoff/receiver.toml` |
-| `make test` | runs every tcltest file under tests/ and ends with a line "N passed, N failed" |
+| `make test` | builds the device tables, runs every tcltest file under tests/ and ends with a line "N passed, N failed" |
 
-`make layout` builds the layouts alone, into build/mag and build/gds. `bin/azuta cell inv_pair -wn 1.5 -wp 5.8 -l 1.0 -out build` draws one cell at other sizes (um).
+`make tables` sweeps the device tables alone, into build/gmid, and `make layout` builds the layouts alone, into build/mag and build/gds. `bin/azuta cell inv_pair -wn 1.5 -wp 5.8 -l 1.0 -out build` draws one cell at other sizes (um).
 
 ## Sign-off
 
@@ -30,7 +30,7 @@ The project's sign-off is the `signoff` command, configured in signoff/receiver.
 | signoff | the sign-off |
 | sky130A under PDK_ROOT | the PDK (default /opt/pdk) |
 
-.ci/run installs the Debian packages it needs (tcl, tcllib, make, patch, python3, git) and stops with a message naming any of magic, netgen, ngspice, klayout or signoff that is missing, because those are not served by Debian in the versions the flow needs. It then runs `make test`, builds every layout, runs signoff and prints signoff/pending.
+.ci/run installs the Debian packages it needs (tcl, tcllib, make, patch, python3, git) and stops with a message naming any of magic, netgen, ngspice, klayout or signoff that is missing, because those are not served by Debian in the versions the flow needs. It then runs `make test`, builds every table and layout, runs signoff and prints signoff/pending.
 
 ## Folders
 

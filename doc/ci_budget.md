@@ -9,3 +9,17 @@ CI must finish `bash .ci/run` within 60 minutes on as few as 2 cores. Each step 
 | signoff run, inv_pair only (drc 5 s, lvs 1 s, pex 1 s) | 5 s | 8 cores | same run |
 
 The Debian packages were already installed on that machine, so the run did no apt-get install.
+
+## Device tables
+
+Each process corner is one ngspice run of 48 DC sweeps (two devices, eight lengths, three temperatures, 1,156 points each) and three small resistor decks. Each run was timed alone with `bin/azuta table -jobs 1` on an otherwise idle machine, on the commit that added the tables.
+
+| corner | wall time | table size |
+|---|---|---|
+| tt | 11.5 s | 8.64 MB |
+| ff | 8.8 s | 8.64 MB |
+| ss | 9.6 s | 8.64 MB |
+| fs | 8.0 s | 8.64 MB |
+| sf | 9.6 s | 8.64 MB |
+
+All five in parallel took 19.5 s on 8 cores, and 24.7 s when held to two cores with `taskset -c 0,1 bin/azuta table -jobs 2`. The tables are built in CI and never committed.

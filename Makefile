@@ -5,17 +5,31 @@ DRAW := bin/azuta azuta/azuta.tcl azuta/cells.tcl
 PROCESSES := tt ff ss fs sf
 TABLES := $(PROCESSES:%=build/gmid/%.csv) build/gmid/res.csv
 
-.PHONY: all test tables layout signoff
+SIZING := build/sizing.tcl build/sizing.md
+TOOL := bin/azuta $(wildcard azuta/*.tcl)
+
+.PHONY: all test tables size study layout signoff
 
 all: signoff
 
-test: tables
+test: tables build/spec.json
 	tclsh tests/all.tcl
 
 tables: $(TABLES)
 
 $(TABLES) &: azuta/table.tcl bin/azuta
 	tclsh bin/azuta table -out build/gmid $(PROCESSES)
+
+build/spec.json: signoff/receiver.limits.toml bin/spec_json.py
+	python3 bin/spec_json.py $< $@
+
+size: $(SIZING)
+
+$(SIZING) &: build/spec.json $(TABLES) $(TOOL)
+	tclsh bin/azuta size -spec build/spec.json -tables build/gmid -out build
+
+study: $(SIZING)
+	tclsh bin/azuta study -sizing build/sizing.tcl -out build/study tt ss_hot_low ff_cold_high
 
 layout: $(CELLS:%=build/gds/%.gds)
 
@@ -25,5 +39,5 @@ build/gds/$(1).gds: cells/$(1)/$(1).tcl $(DRAW)
 endef
 $(foreach cell,$(CELLS),$(eval $(call cell_rule,$(cell))))
 
-signoff: tables layout
+signoff: size layout
 	signoff run $(SIGNOFF_CONFIG)

@@ -112,11 +112,23 @@ proc azuta::table::res_deck {process corner} {
         set next [expr {$i == $series ? "0" : "s$i"}]
         lappend lines "xs$i s[expr {$i - 1}] $next 0 $model l=$l"
     }
+
+    # capacitance to substrate, both ends on one ac source
+    lappend lines "vcone cone 0 dc 0 ac 1" "xcone cone cone 0 $model l=$l"
+    lappend lines "vcseries cs0 0 dc 0 ac 1"
+    for {set i 1} {$i <= $series} {incr i} {
+        lappend lines "xcs$i cs[expr {$i - 1}] cs$i 0 $model l=$l"
+    }
+    lappend lines "vcshort cs$series cs0 0"
+
     lappend lines .control "set num_threads=1"
     foreach temp $temps {
         lappend lines "option temp=$temp" "op"
         lappend lines "let rone = -1/vone#branch" "let rseries = -1/vseries#branch"
         lappend lines "echo \"res $corner $temp 1 \$&rone\"" "echo \"res $corner $temp $series \$&rseries\""
+        lappend lines "ac lin 1 1meg 1meg"
+        lappend lines "let cone = imag(-vcone#branch)/(2*pi*1e6)" "let cseries = imag(-vcseries#branch)/(2*pi*1e6)"
+        lappend lines "echo \"cap $corner $temp 1 \$&cone\"" "echo \"cap $corner $temp $series \$&cseries\""
         lappend lines "destroy all"
     }
     lappend lines .endc .end
@@ -231,19 +243,31 @@ proc azuta::table::res_rows {log process} {
     variable res_corners
     variable temps
     variable segment
-    set rows {}
+    set found {}
     foreach line [split $log \n] {
-        if {[regexp {^res (\S+) (\S+) (\d+) (\S+)$} [string trim $line] -> corner temp count ohm]} {
-            if {![string is double -strict $ohm] || [regexp -nocase {nan|inf} $ohm] || $ohm <= 0} {
-                error "res_seg at $process $corner $temp: '$ohm' is no resistance"
+        if {[regexp {^(res|cap) (\S+) (\S+) (\d+) (\S+)$} [string trim $line] -> kind corner temp count value]} {
+            set what [expr {$kind eq "res" ? "resistance" : "capacitance"}]
+            if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value] || $value <= 0} {
+                error "res_seg at $process $corner $temp: '$value' is no $what"
             }
-            lappend rows [join [list $process $corner $temp $count [dict get $segment w] [dict get $segment l] \
-                [format %.3f $ohm]] ,]
+            dict set found $corner,$temp,$count $kind $value
         }
     }
-    set expected [expr {[llength $res_corners] * [llength $temps] * 2}]
-    if {[llength $rows] != $expected} {
-        error "res_seg at $process: [llength $rows] resistances in the log, not $expected"
+
+    set rows {}
+    foreach corner $res_corners {
+        foreach temp $temps {
+            foreach count [list 1 [dict get $segment series]] {
+                set key $corner,$temp,$count
+                foreach kind {res cap} {
+                    if {![dict exists $found $key $kind]} {
+                        error "res_seg at $process: no $kind for $corner, $temp C, $count segments in the log"
+                    }
+                }
+                lappend rows [join [list $process $corner $temp $count [dict get $segment w] [dict get $segment l] \
+                    [format %.3f [dict get $found $key res]] [format %.4e [dict get $found $key cap]]] ,]
+            }
+        }
     }
     return $rows
 }
@@ -301,7 +325,7 @@ proc azuta::table::build {out processes jobs} {
         dict set results $process [collect $process $dir $log]
     }
 
-    set res [list [join {process res temp segments w l ohm} ,]]
+    set res [list [join {process res temp segments w l ohm farad} ,]]
     foreach process $processes {
         write_lines [file join $out $process.csv] [dict get $results $process fet]
         lappend res {*}[dict get $results $process res]

@@ -2,9 +2,11 @@ package require tcltest
 namespace import tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path $root
+package require azuta
 set kit [file join $::env(PDK_ROOT) sky130A libs.tech combined]
 
-proc res_table {} {
+proc res_table {{kind ohm}} {
     set path [file join $::root build gmid res.csv]
     if {![file exists $path]} {
         error "no $path: make tables builds it"
@@ -14,26 +16,15 @@ proc res_table {} {
     close $fd
     set table {}
     foreach line [lrange $lines 1 end] {
-        lassign [split $line ,] process corner temp segments w l ohm
-        dict set table $process,$corner,$temp,$segments $ohm
+        lassign [split $line ,] process corner temp segments w l ohm farad
+        dict set table $process,$corner,$temp,$segments [set $kind]
     }
     return $table
 }
 
 # the full library section, resistor and capacitor corner swapped in
 proc full_library {process corner} {
-    set fd [open [file join $::kit sky130.lib.spice]]
-    set lines [split [read $fd] \n]
-    close $fd
-    set first [lsearch -regexp $lines "^\\.lib $process\\s*$"]
-    set last [lsearch -start [expr {max($first, 0)}] -regexp $lines {^\.endl}]
-    if {$first < 0 || $last < 0} {
-        error "no section $process in sky130.lib.spice"
-    }
-    set section [join [lrange $lines $first+1 $last-1] \n]
-    set section [string map [list res_nom res_$corner cap_nom cap_$corner \
-        res_typical__cap_typical res_${corner}__cap_$corner] $section]
-    return [regsub -all -line {^\.include (\S+)} $section ".include [file join $::kit \\1]"]
+    azuta::spice::library $process $corner $corner
 }
 
 proc full_run {process corner temp segments} {
@@ -77,6 +68,24 @@ test res-series {ten segments are ten times one, at every corner and temperature
     }
     list [dict size $table] $off
 } -result {90 {}}
+
+test res-cap-hand {capacitance of one segment at tt, nominal against the card's formula} -body {
+    # cap_p2ps: 1.06e-4 F/m2 over weff by l + 2.08 um
+    set hand [expr {(0.69 - 0.001) * (2.0 + 2.08) * 1.06e-4 * 1e-12}]
+    set table [dict get [res_table farad] tt,nom,27,1]
+    expr {abs($table / $hand - 1) < 0.01}
+} -result 1
+
+test res-cap-series {ten segments hold ten times the capacitance of one} -body {
+    set table [res_table farad]
+    set off {}
+    dict for {key farad} $table {
+        lassign [split $key ,] process corner temp segments
+        if {$segments != 1} continue
+        if {abs([dict get $table $process,$corner,$temp,10] / (10 * $farad) - 1) > 0.001} {lappend off $key}
+    }
+    set off
+} -result {}
 
 test res-full-one {one segment against the full ss library at the high corner, 125 C} -body {
     set table [dict get [res_table] ss,high,125,1]

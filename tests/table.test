@@ -95,19 +95,24 @@ test table-res {resistances from the log} -body {
     foreach corner {nom low high} {
         foreach temp {-40 27 125} {
             append log "res $corner $temp 1 1467.65\nres $corner $temp 10 14676.5\n"
+            append log "cap $corner $temp 1 1.05e-15\ncap $corner $temp 10 1.05e-14\n"
         }
     }
     set rows [azuta::table::res_rows $log tt]
     list [llength $rows] [lindex $rows 0]
-} -result {18 tt,nom,-40,1,0.69,2.0,1467.650}
+} -result {18 tt,nom,-40,1,0.69,2.0,1467.650,1.0500e-15}
 
 test table-res-short {a log with a resistance missing fails} -body {
-    azuta::table::res_rows "res nom 27 1 1467.65\n" tt
-} -returnCodes error -match glob -result {*1 resistances in the log, not 18}
+    azuta::table::res_rows "res nom 27 1 1467.65\ncap nom 27 1 1.05e-15\n" tt
+} -returnCodes error -match glob -result {*no res for nom, -40 C, 1 segments in the log}
 
 test table-res-garbled {a resistance that is no number fails} -body {
     azuta::table::res_rows "res nom 27 1 nan\n" tt
 } -returnCodes error -match glob -result {*'nan' is no resistance}
+
+test table-res-cap {a capacitance that is no number fails} -body {
+    azuta::table::res_rows "cap nom 27 1 1.0x\n" tt
+} -returnCodes error -match glob -result {*'1.0x' is no capacitance}
 
 test table-log {an ngspice error line fails the corner} -body {
     azuta::table::check_log "Circuit: x\nError: unknown subckt: xr1\n" ss

@@ -1,0 +1,205 @@
+package require tcltest
+namespace import tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path $root
+package require azuta
+
+set tables [file join $root build gmid]
+set azuta::predict::tables $tables
+azuta::spec::load [file join $root build spec.json]
+
+set small {
+    l 1.0  wn 1.5  wp 5.8
+    stages {1 {fingers 2 segments 3 headers 2 footers 2} 2 {fingers 2 segments 20 headers 2 footers 2} 3 {fingers 3 segments 2 headers 3 footers 3}}
+    switch {header {w 5.8 l 0.5} footer {w 1.5 l 0.5}}
+    clamp {w 1.5 l 0.5}
+    replica {fingers 1 l 1.0 headers 1 footers 1}
+    segment {w 0.69 l 2.0}
+    load {source 3e-13 output 5e-14 comparator 1.5e-14}
+}
+
+set empty [makeDirectory predict_empty]
+
+set one {gm 1e-3 gds 2e-5 cgg 1e-18 cgd 1e-18 cdd 1e-18 rf 5000 cf 0}
+
+proc relative {a b} {
+    expr {abs($a - $b) / abs($b)}
+}
+
+# complex lists agree within a fraction of the largest magnitude
+proc agree {got want {tolerance 1e-9}} {
+    set scale 0.0
+    foreach value $want {
+        set scale [expr {max($scale, [azuta::predict::cabs $value])}]
+    }
+    foreach a $got b $want {
+        if {[azuta::predict::cabs [azuta::predict::csub $a $b]] > $tolerance * $scale} {
+            return "got $got, want $want"
+        }
+    }
+    return agree
+}
+
+# fresh predictor state, restored by the caller
+proc forget {folder} {
+    set azuta::predict::tables $folder
+    set azuta::predict::loaded {}
+    set azuta::predict::segments {}
+    set azuta::predict::memo {}
+}
+
+proc saved {} {
+    list $azuta::predict::tables $azuta::predict::loaded $azuta::predict::segments $azuta::predict::memo
+}
+
+proc restore {state} {
+    lassign $state azuta::predict::tables azuta::predict::loaded azuta::predict::segments azuta::predict::memo
+}
+
+test predict-hand-gain {one stage at 1 MHz against (gm Rf - 1)/(gm + gds)} -body {
+    set network [dict create source 1e-18 load 1e-18 stages [list $one]]
+    set gm 1e-3
+    set gds 2e-5
+    set rf 5000.0
+    set hand [expr {($gm * $rf - 1) / ($gm + $gds)}]
+    set zt [azuta::predict::magnitude $network 1e6]
+    expr {[relative $zt $hand] < 0.05 ? "within 5%" : "$zt against $hand ohm"}
+} -result {within 5%}
+
+# a pole from Rf alone would sit about 5 times lower, one from ro alone about 50 times
+test predict-hand-pole {a large source capacitance sets the pole at 1/(2 pi Rin Cs)} -body {
+    set cs 1e-12
+    set network [dict create source $cs load 1e-18 stages [list $one]]
+    set gm 1e-3
+    set ro [expr {1 / 2e-5}]
+    set rf 5000.0
+    set rin [expr {($rf + $ro) / (1 + $gm * $ro)}]
+    set hand [expr {1 / (2 * acos(-1) * $rin * $cs)}]
+    set bw [azuta::predict::bandwidth $network]
+    expr {[relative $bw $hand] < 0.05 ? "within 5%" : "$bw against $hand Hz"}
+} -result {within 5%}
+
+test predict-chain-series {a series resistor as y parameters gives the chain {1 R 0 1}} -body {
+    set r 1000.0
+    set g [expr {1 / $r}]
+    set y [list [azuta::predict::c $g] [azuta::predict::c -$g] [azuta::predict::c -$g] [azuta::predict::c $g]]
+    agree [azuta::predict::chain_of $y] [list {1 0} [list $r 0] {0 0} {1 0}]
+} -result agree
+
+test predict-chain-cascade {a series resistor and a shunt admittance, in both orders} -body {
+    set r 1000.0
+    set admittance {1e-3 2e-3}
+    set series [list {1 0} [list $r 0] {0 0} {1 0}]
+    set shunt [azuta::predict::shunt $admittance]
+    set rise [list [expr {1 + $r * 1e-3}] [expr {$r * 2e-3}]]
+    list [agree [azuta::predict::cascade $series $shunt] [list $rise [list $r 0] $admittance {1 0}]] \
+        [agree [azuta::predict::cascade $shunt $series] [list {1 0} [list $r 0] $admittance $rise]]
+} -result {agree agree}
+
+test predict-rc-dc {an rc line at very low frequency is a plain resistor} -body {
+    set r 1000.0
+    set g [expr {1 / $r}]
+    set want [list [list $g 0] [list -$g 0] [list -$g 0] [list $g 0]]
+    list [agree [azuta::predict::rc_line $r 1e-12 1e-3] $want 1e-6] \
+        [agree [azuta::predict::rc_line $r 1e-12 0.0] $want 1e-12] \
+        [agree [azuta::predict::rc_line $r 0.0 1e7] $want 1e-12]
+} -result {agree agree agree}
+
+test predict-rc-shunt {an rc line has half its capacitance at each end while omega R C is small} -body {
+    set r 1000.0
+    set farad 1e-12
+    set omega 1e7
+    lassign [azuta::predict::rc_line $r $farad $omega] y11 y12
+    set sum [azuta::predict::cadd $y11 $y12]
+    set half [list 0.0 [expr {$omega * $farad / 2}]]
+    set error [azuta::predict::cabs [azuta::predict::csub $sum $half]]
+    expr {$error < 0.01 * [lindex $half 1] ? "within 1%" : "y11 + y12 is $sum, want $half"}
+} -result {within 1%}
+
+test predict-stage-tt {stage 1 of a small sizing at tt} -body {
+    set tt [azuta::spec::corner tt]
+    set stage [azuta::predict::stage $small $tt 1]
+    set vdd [dict get $tt vdd]
+    dict with stage {}
+
+    # second evaluation of the nfet current, with the footer drop
+    # taken as the same threshold shift gmb/gm times vsb
+    set source [expr {$current * $r_foot}]
+    set vgs [expr {$v - $source}]
+    set shift [expr {$source * [azuta::gmid::look_up tt nfet gmb 1 $vgs $vgs 27] / [azuta::gmid::look_up tt nfet gm 1 $vgs $vgs 27]}]
+    set id [azuta::gmid::look_up tt nfet id 1 [expr {$vgs - $shift}] $vgs 27]
+    set fingers [dict get $small stages 1 fingers]
+    set expected [expr {$fingers * [dict get $small wn] * $id}]
+    list [expr {$gm > 0}] [expr {abs($v - $vdd / 2) < 0.2}] \
+        [expr {[relative $current $expected] < 0.02 ? "within 2%" : "$current against $expected A"}] \
+        [expr {$rf == 3 * [lindex [azuta::predict::segment tt nom 27] 0]}]
+} -result {1 1 {within 2%} 1}
+
+test predict-figures-tt {figures of a small sizing at tt} -body {
+    set figures [azuta::predict::figures $small [azuta::spec::corner tt]]
+    dict with figures {
+        list [expr {$zt_ohm > 0}] [expr {$bw_mhz > 0}] [expr {$idd_ma > 0}]
+    }
+} -result {1 1 1}
+
+test predict-figures-corner {an unknown corner name fails} -body {
+    azuta::predict::figures $small [azuta::spec::corner nokit]
+} -returnCodes error -match glob -result "unknown corner 'nokit': corners are tt, ss_hot_low, *"
+
+test predict-figures-process {a corner of an unknown process fails on its table} -body {
+    azuta::predict::figures $small {name nokit process nokit vdd 3.3 temp 27 res nom cap nom}
+} -returnCodes error -result "gm/ID table for corner nokit not found: [file join $tables nokit.csv]"
+
+test predict-figures-temperature {a corner at an untabulated temperature fails} -body {
+    azuta::predict::figures $small {name warm process tt vdd 3.3 temp 85 res nom cap nom}
+} -returnCodes error -match glob -result "temperature 85 C is not in the tt table for *"
+
+test predict-figures-no-tables {a folder without tables fails} -setup {
+    set state [saved]
+    forget $empty
+} -body {
+    azuta::predict::figures $small [azuta::spec::corner tt]
+} -cleanup {
+    restore $state
+} -returnCodes error -result "gm/ID table for corner tt not found: [file join $empty tt.csv]"
+
+test predict-res-missing {a folder without res.csv fails on the resistor table} -setup {
+    set state [saved]
+    forget $empty
+} -body {
+    azuta::predict::segment tt nom 27
+} -cleanup {
+    restore $state
+} -returnCodes error -result "no resistor table [file join $empty res.csv]: make tables builds it"
+
+proc garbled_res {name line} {
+    set dir [makeDirectory $name]
+    set fd [open [file join $dir res.csv] w]
+    puts $fd "process,res,temp,segments,w,l,ohm,farad"
+    puts $fd "tt,nom,-40,1,0.69,2.0,1437.470,2.9798e-16"
+    puts $fd $line
+    puts $fd "tt,nom,125,1,0.69,2.0,1557.100,2.9798e-16"
+    close $fd
+    return $dir
+}
+
+test predict-res-ohm {a non-number in the ohm column fails} -setup {
+    set state [saved]
+    forget [garbled_res predict_res_ohm "tt,nom,27,1,0.69,2.0,14x7.2,2.9798e-16"]
+} -body {
+    azuta::predict::segment tt nom 27
+} -cleanup {
+    restore $state
+} -returnCodes error -match glob -result "*res.csv: garbled line 'tt,nom,27,1,0.69,2.0,14x7.2,2.9798e-16'"
+
+test predict-res-segments {a non-number in the segments column fails} -setup {
+    set state [saved]
+    forget [garbled_res predict_res_segments "tt,nom,27,one,0.69,2.0,1467.200,2.9798e-16"]
+} -body {
+    azuta::predict::segment tt nom 27
+} -cleanup {
+    restore $state
+} -returnCodes error -match glob -result "*res.csv: garbled line 'tt,nom,27,one,0.69,2.0,1467.200,2.9798e-16'"
+
+cleanupTests

@@ -2,7 +2,7 @@
 
 Azuta sizes, tiles and signs off a duty-cycled photodiode receiver on SKY130. The receiver is a three-stage CMOS-inverter transimpedance amplifier with shunt feedback, followed by a clocked StrongARM comparator, and it is powered only while EN is high, during each LED pulse of a proximity sensor. Every device is a 5 V SKY130 device (sky130_fd_pr__nfet_g5v0d10v5, sky130_fd_pr__pfet_g5v0d10v5, and sky130_fd_pr__res_high_po for the resistors) at 3.3 V.
 
-The tool is a Tcl package (azuta/) with a command-line entry, bin/azuta. It sweeps gm/ID tables of both devices and the resistance of the feedback resistor segment from the PDK's models (doc/tables.md), holds the relations of the reference design (azuta::equations), and draws the leaf cells with the project's own Magic Tcl. It will size the receiver from the specification and tile it from those cells. Today it draws inv_pair, the unit inverter finger pair of the amplifier stages (doc/cells.md).
+The tool is a Tcl package (azuta/) with a command-line entry, bin/azuta. It sweeps gm/ID tables of both devices and the resistance of the feedback resistor segment from the PDK's models (doc/tables.md), holds the relations of the reference design (azuta::equations), sizes the amplifier from the specification with its own prediction of transimpedance, bandwidth and current (doc/sizing.md), and draws the leaf cells with the project's own Magic Tcl. It will tile the receiver from those cells. Today it draws inv_pair, the unit inverter finger pair of the amplifier stages (doc/cells.md).
 
 ## Commands
 
@@ -11,7 +11,7 @@ The tool is a Tcl package (azuta/) with a command-line entry, bin/azuta. It swee
 | `make` | builds every layout and netlist from source and runs `signoff run signoff/receiver.toml` |
 | `make test` | builds the device tables, runs every tcltest file under tests/ and ends with a line "N passed, N failed" |
 
-`make tables` sweeps the device tables alone, into build/gmid, and `make layout` builds the layouts alone, into build/mag and build/gds. `bin/azuta cell inv_pair -wn 1.5 -wp 5.8 -l 1.0 -out build` draws one cell at other sizes (um).
+`make tables` sweeps the device tables alone, into build/gmid. `make size` writes build/spec.json from the limits file and the sizing into build/sizing.tcl and build/sizing.md. `make study` compares the prediction with ngspice on a schematic-level deck of the sized amplifier at tt, ss_hot_low and ff_cold_high, and `make layout` builds the layouts alone, into build/mag and build/gds. `bin/azuta cell inv_pair -wn 1.5 -wp 5.8 -l 1.0 -out build` draws one cell at other sizes (um).
 
 ## Sign-off
 

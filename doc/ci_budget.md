@@ -23,3 +23,17 @@ Each process corner is one ngspice run of 48 DC sweeps (two devices, eight lengt
 | sf | 9.6 s | 8.64 MB |
 
 All five in parallel took 19.5 s on 8 cores, and 24.7 s when held to two cores with `taskset -c 0,1 bin/azuta table -jobs 2`. The tables are built in CI and never committed.
+
+## Sizing
+
+The search of `bin/azuta size` took about 80 s on one core (`make size` 99.5 s with the tables rebuilt first, on 8 cores). It runs in one Tcl process, so it takes about as long on 2 cores.
+
+The prediction and ngspice were timed side by side in one run of `make study` on the commit that added the sizing tool. The prediction was timed after the tables were loaded and with its bias cache emptied, and ngspice includes its start and model load.
+
+| corner | one prediction | one ngspice op and ac | ratio |
+|---|---|---|---|
+| tt | 146.0 ms | 575.0 ms | 3.9 |
+| ss_hot_low | 147.4 ms | 326.1 ms | 2.2 |
+| ff_cold_high | 147.8 ms | 560.0 ms | 3.8 |
+
+A prediction whose stage biases are already cached (as in the search, where only the feedback segments change) takes about 7 ms, most of it in the bandwidth search.

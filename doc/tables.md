@@ -52,5 +52,6 @@ res_seg is one sky130_fd_pr__res_high_po_0p69 segment, 0.69 um wide and 2 um lon
 | segments | 1 or 10 |
 | w, l | segment size, um |
 | ohm | resistance |
+| farad | capacitance to the substrate, both ends together (ac at 1 MHz) |
 
-The PDK's card adds a head resistance of about 409 ohm to each segment, so one segment reads 1467.65 ohm at tt, nominal and 27 C, where 2 um of body alone gives 1058.3 ohm and the head 409.4 ohm from the card's formula. tests/res.test checks that value against the card's formula within 0.5%, checks ten segments against ten times one at every row, and compares the table with ngspice on the full library section (with its resistor and capacitor corner swapped in) for one segment at ss, high, 125 C and for ten at ff, low, -40 C, each within 0.5%.
+The PDK's card adds a head resistance of about 409 ohm to each segment, so one segment reads 1467.65 ohm at tt, nominal and 27 C, where 2 um of body alone gives 1058.3 ohm and the head 409.4 ohm from the card's formula. tests/res.test checks that value against the card's formula within 0.5%, checks ten segments against ten times one at every row, checks the capacitance of one segment against the card's 1.06e-4 F/m2 over the segment's area (2.98e-16 F at tt) within 1% and ten segments against ten times one, and compares the table with ngspice on the full library section (with its resistor and capacitor corner swapped in) for one segment at ss, high, 125 C and for ten at ff, low, -40 C, each within 0.5%.

@@ -8,11 +8,11 @@ TABLES := $(PROCESSES:%=build/gmid/%.csv) build/gmid/res.csv
 SIZING := build/sizing.tcl build/sizing.md
 TOOL := bin/azuta $(wildcard azuta/*.tcl)
 
-.PHONY: all test tables size study layout signoff
+.PHONY: all test tables size netlist study layout signoff
 
 all: signoff
 
-test: tables build/spec.json
+test: tables build/spec.json netlist
 	tclsh tests/all.tcl
 
 tables: $(TABLES)
@@ -28,6 +28,11 @@ size: $(SIZING)
 $(SIZING) &: build/spec.json $(TABLES) $(TOOL)
 	tclsh bin/azuta size -spec build/spec.json -tables build/gmid -out build
 
+netlist: build/netlist/tia.spice
+
+build/netlist/tia.spice: $(SIZING) $(TOOL)
+	tclsh bin/azuta netlist -sizing build/sizing.tcl -out build/netlist
+
 study: $(SIZING)
 	tclsh bin/azuta study -sizing build/sizing.tcl -out build/study tt ss_hot_low ff_cold_high
 
@@ -39,5 +44,5 @@ build/gds/$(1).gds: cells/$(1)/$(1).tcl $(DRAW)
 endef
 $(foreach cell,$(CELLS),$(eval $(call cell_rule,$(cell))))
 
-signoff: size layout
+signoff: netlist layout
 	signoff run $(SIGNOFF_CONFIG)

@@ -98,6 +98,22 @@ proc azuta::spec::check_row {path index entry} {
     return $entry
 }
 
+# checked entries by name, each name once
+proc azuta::spec::entries {path kind checker list} {
+    set found [dict create]
+    set index 0
+    foreach entry $list {
+        set checked [$checker $path $index $entry]
+        set name [dict get $checked name]
+        if {[dict exists $found $name]} {
+            error "$path: $kind '$name' appears twice"
+        }
+        dict set found $name $checked
+        incr index
+    }
+    return $found
+}
+
 proc azuta::spec::load {path} {
     variable loaded_from
     variable corner_data
@@ -110,29 +126,8 @@ proc azuta::spec::load {path} {
         }
     }
 
-    set found_corners [dict create]
-    set index 0
-    foreach entry [dict get $data corners] {
-        set corner [check_corner $path $index $entry]
-        set name [dict get $corner name]
-        if {[dict exists $found_corners $name]} {
-            error "$path: corner '$name' appears twice"
-        }
-        dict set found_corners $name $corner
-        incr index
-    }
-
-    set found_rows [dict create]
-    set index 0
-    foreach entry [dict get $data specs] {
-        set row [check_row $path $index $entry]
-        set name [dict get $row name]
-        if {[dict exists $found_rows $name]} {
-            error "$path: row '$name' appears twice"
-        }
-        dict set found_rows $name $row
-        incr index
-    }
+    set found_corners [entries $path corner check_corner [dict get $data corners]]
+    set found_rows [entries $path row check_row [dict get $data specs]]
 
     set loaded_from $path
     set corner_data $found_corners

@@ -28,7 +28,7 @@ The table holds the faults found in its plan, each with the case that shows it, 
      - A look-up test compares interpolated ID and gm with a direct ngspice operating point within 2%, at the points given in C2.
        The gmid_slope entry names that command.
        The grid is kept as fine as it is.
-     - Look-up test, tests/lookup.test (worst 0.5% at tt and ss against 2%); the gmid_slope fault is not yet written (pending as plan:fault:gmid_slope).
+     - Look-up test, tests/lookup.test (worst 0.5% at tt and ss against 2%), and the gmid_slope [[fault]] entry, whose command `tclsh tests/all.tcl lookup.test` fails under the patch (signoff faults check).
    * - R3
      - high
      - Every footer is a fully-on nfet_g5v0d10v5, for which the PDK gives negative thermal noise.
@@ -42,7 +42,7 @@ The table holds the faults found in its plan, each with the case that shows it, 
        A 2 kohm segment sized from 325 ohm/sq is 24% high, and with Rf1 and Rf3 both high the simulated Z_T rises by 50% or more (pred_zt near 0.65).
      - The table step characterises res_seg in ngspice, alone and as N in series, at every process, resistor corner and temperature.
        Sizing uses those values.
-     - tests/res.test: one segment against the card's formula, ten against ten times one, and the table against the full library on 1 and on 10 segments; pred_zt in the predict bench is not yet written (pending as plan:bench:predict).
+     - tests/res.test: one segment against the card's formula, ten against ten times one, and the table against the full library on 1 and on 10 segments; pred_zt of the predict bench (1.03 at tt on the schematic).
    * - R5
      - medium
      - Under footer_open no DOUT edge is ever correct, so the wake measure has no value and the run is void instead of failing.
@@ -94,7 +94,7 @@ The table holds the faults found in its plan, each with the case that shows it, 
      - low
      - Switches sized for a 5% drop at ff_cold_high drop about 7.5% at ss_hot_low.
      - The tool models the switch resistance at every corner.
-     - Prediction step and predict bench (not yet written, pending as plan:tool:predict and plan:bench:predict).
+     - azuta::predict models the switch resistance at every corner; predict bench on the schematic (pred_idd_corners worst 1.03 over the 11 corners).
    * - C1
      - high
      - The plan relies on a system hold capacitor on VQ but gives it no value, and the planned wake bench leaves it out.

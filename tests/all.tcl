@@ -4,11 +4,22 @@
 
 set here [file dirname [file normalize [info script]]]
 set scratch [file join [file dirname $here] build tests]
-set files [lsort [glob -nocomplain -directory $here *.test]]
+if {[llength $argv]} {
+    set files [lmap name $argv {file join $here $name}]
+} else {
+    set files [lsort [glob -nocomplain -directory $here *.test]]
+}
 if {![llength $files]} {
     puts "no test files in $here"
     puts "0 passed, 1 failed"
     exit 1
+}
+foreach file $files {
+    if {![file isfile $file]} {
+        puts "no test file $file"
+        puts "0 passed, 1 failed"
+        exit 1
+    }
 }
 
 set passed 0

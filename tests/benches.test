@@ -1,0 +1,145 @@
+package require tcltest
+namespace import tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path $root
+package require azuta
+
+set cells {inv_pair res_seg switch_p switch_n}
+set tt {name tt process tt vdd 3.3 temp 27 res nom cap nom}
+
+proc slurp {path what} {
+    if {![file exists $path]} {
+        error "no $path: $what"
+    }
+    set fd [open $path]
+    set text [read $fd]
+    close $fd
+    return $text
+}
+
+proc figure {log name} {
+    if {![regexp -line "^$name = (\\S+)\\s*$" $log -> value] || ![string is double -strict $value]} {
+        error "no $name in '$log'"
+    }
+    return $value
+}
+
+proc near {got want tolerance} {
+    expr {abs($got / $want - 1) <= $tolerance ? "ok" : "$got against $want"}
+}
+
+# the ac bench around the stand-in, run once
+proc standin {} {
+    if {[info exists ::standin]} {
+        return $::standin
+    }
+    set dir [makeDirectory ac_standin]
+    set bench [lrange [split [slurp [file join $::root benches ac.sp] "the ac bench"] \n] 1 end]
+    set deck [list "ac bench on a one-pole stand-in" ".param vdd=3.3" \
+        ".include [file join $::root tests cases bench_tia_standin.spice]" {*}$bench]
+    set fd [open [file join $dir ac.sp] w]
+    puts $fd [join $deck \n]
+    close $fd
+    set ::standin [azuta::spice::run_ngspice $dir ac.sp]
+}
+
+# exit status, stdout and stderr of the predict bench with only these SIGNOFF_ settings
+proc predict {settings} {
+    set saved [array get ::env SIGNOFF_*]
+    array unset ::env SIGNOFF_*
+    dict for {name value} $settings {
+        set ::env(SIGNOFF_$name) $value
+    }
+    set errors [makeFile {} predict_[incr ::predicts].err]
+    set status [catch {
+        exec sh -c {cd "$1" && exec tclsh benches/predict.tcl} predict $::root 2> $errors
+    } output options]
+    array unset ::env SIGNOFF_*
+    array set ::env $saved
+
+    set code 0
+    if {$status} {
+        set code [lindex [dict get $options -errorcode] end]
+        regsub {\n?child process exited abnormally$} $output {} output
+    }
+    return [list $code [string trim $output] [string trim [slurp $errors "predict stderr"]]]
+}
+
+proc header {name} {
+    makeFile "[azuta::spice::library tt nom nom]\n.temp 27\n.param vdd=3.3" $name
+}
+
+proc netlist {name args} {
+    set parts [lmap cell $::cells {slurp [file join $::root cells $cell $cell.spice] "cell schematic"}]
+    foreach path $args {
+        lappend parts [slurp $path "make netlist builds it"]
+    }
+    makeFile [join $parts \n] $name
+}
+
+proc settings {dir header netlist} {
+    dict create CORNER tt PROCESS tt VDD 3.3 TEMP 27 RES nom CAP nom DIR $dir HEADER $header NETLIST $netlist
+}
+
+# the predict bench at tt on the built netlist, run once
+proc bench_tt {} {
+    if {[info exists ::bench_tt]} {
+        return $::bench_tt
+    }
+    set tia [file join $::root build netlist tia.spice]
+    set run [predict [settings [makeDirectory predict_tt] [header tt_header.spice] [netlist tt_netlist.spice $tia]]]
+    lassign $run code output errors
+    if {$code} {
+        error "predict bench at tt exited with $code: $errors"
+    }
+    set ::bench_tt $output
+}
+
+test bench-ac-zt {the stand-in's transimpedance is its 1 kohm} -body {
+    near [figure [standin] zt_ohm] 1000 0.02
+} -result ok
+
+test bench-ac-bw {the stand-in's bandwidth is that of 1 kohm on 0.3 pF} -body {
+    near [figure [standin] bw_mhz] [expr {1 / (2 * acos(-1) * 1e3 * 0.3e-12) / 1e6}] 0.02
+} -result ok
+
+test bench-ac-gd {the group delay of one pole falls by tau/2 up to the -3 dB edge} -body {
+    near [figure [standin] gd_var_ps] [expr {1e3 * 0.3e-12 / 2 * 1e12}] 0.02
+} -result ok
+
+test bench-predict-unset {a missing SIGNOFF_TEMP stops the bench} -body {
+    set values [settings [makeDirectory predict_unset] [header unset_header.spice] [netlist unset_netlist.spice]]
+    dict unset values TEMP
+    predict $values
+} -result {1 {} {predict bench: SIGNOFF_TEMP is not set}}
+
+test bench-predict-empty {an empty SIGNOFF_DIR stops the bench} -body {
+    set values [settings {} [header empty_header.spice] [netlist empty_netlist.spice]]
+    predict $values
+} -result {1 {} {predict bench: SIGNOFF_DIR is not set}}
+
+test bench-predict-no-tia {a netlist without the tia fails in ngspice} -body {
+    set dir [makeDirectory predict_no_tia]
+    predict [settings $dir [header no_tia_header.spice] [netlist no_tia_netlist.spice]]
+} -match glob -result {1 {} {predict bench: ngspice on */predict.sp: *unknown subckt*tia*}}
+
+test bench-predict-ratios {the prediction is within 25% of the netlist at tt} -body {
+    set output [bench_tt]
+    lmap name {zt_ratio bw_ratio idd_ratio} {
+        set ratio [figure $output $name]
+        expr {$ratio >= 0.75 && $ratio <= 1.25 ? "ok" : "$name $ratio"}
+    }
+} -result {ok ok ok}
+
+test bench-predict-study {the bench's simulation of the netlist agrees with the study's flat deck} -body {
+    set output [bench_tt]
+    set sizing [azuta::size::from_file [file join $root build sizing.tcl]]
+    set study [azuta::study::run $sizing $tt [makeDirectory study_tt]]
+    lmap {figure ratio} {zt_ohm zt_ratio bw_mhz bw_ratio idd_ma idd_ratio} {
+        set simulated [expr {[figure $output predicted_$figure] / [figure $output $ratio]}]
+        near $simulated [dict get $study $figure] 0.02
+    }
+} -result {ok ok ok}
+
+cleanupTests

@@ -8,10 +8,10 @@ The tool is a Tcl package (azuta/) with a command-line entry, bin/azuta. It swee
 
 | command | what it does |
 |---|---|
-| `make` | builds every layout and netlist from source and runs `signoff run signoff/receiver.toml` |
+| `make` | builds the tables, the sizing, every netlist and layout from source and runs `signoff run signoff/receiver.toml` |
 | `make test` | builds the device tables, runs every tcltest file under tests/ and ends with a line "N passed, N failed" |
 
-`make tables` sweeps the device tables alone, into build/gmid. `make size` writes build/spec.json from the limits file and the sizing into build/sizing.tcl and build/sizing.md. `make study` compares the prediction with ngspice on a schematic-level deck of the sized amplifier at tt, ss_hot_low and ff_cold_high, and `make layout` builds the layouts alone, into build/mag and build/gds. `bin/azuta cell inv_pair -wn 1.5 -wp 5.8 -l 1.0 -out build` draws one cell at other sizes (um).
+`make tables` sweeps the device tables alone, into build/gmid. `make size` writes build/spec.json from the limits file and the sizing into build/sizing.tcl and build/sizing.md. `make netlist` writes the amplifier's netlist into build/netlist/tia.spice (doc/benches.md). `make study` compares the prediction with ngspice on a schematic-level deck of the sized amplifier at tt, ss_hot_low and ff_cold_high, and `make layout` builds the layouts alone, into build/mag and build/gds. `bin/azuta cell inv_pair -wn 1.5 -wp 5.8 -l 1.0 -out build` draws one cell at other sizes (um).
 
 ## Sign-off
 
@@ -39,8 +39,9 @@ The project's sign-off is the `signoff` command, configured in signoff/receiver.
 | azuta/ | the Tcl package |
 | bin/ | azuta, the command-line entry |
 | cells/ | leaf cell drawings (Magic Tcl) and their SPICE schematics |
+| benches/ | the ac deck and the predict command bench of signoff |
 | signoff/ | receiver.toml, receiver.limits.toml (locked copy), pending |
 | doc/ | cell reference, design review table, CI budget |
 | tests/ | tcltest files; cases/ for inputs the project writes, fixtures/ for files from elsewhere, faults/ for planted-bug patches |
 
-The tiler (layout/), benches (benches/) and views (views/, lef/) follow the plan and are listed as pending until they exist.
+The tiler (layout/) and the views (views/, lef/) follow the plan and are listed as pending until they exist.

@@ -37,3 +37,14 @@ The prediction and ngspice were timed side by side in one run of `make study` on
 | ff_cold_high | 147.8 ms | 560.0 ms | 3.8 |
 
 A prediction whose stage biases are already cached (as in the search, where only the feedback segments change) takes about 7 ms, most of it in the bandwidth search.
+
+## Benches
+
+Timed with `signoff sim signoff/receiver.toml BENCH --corner tt --schematic` on the commit that added the benches, on 8 cores. signoff runs each bench at the 11 locked corners.
+
+| bench | one run at tt | notes |
+|---|---|---|
+| ac | 1.0 s | op and ac from 100 kHz to 10 GHz, 40 points a decade |
+| predict | 2.7 s | loads one table (about 1 s), predicts, runs the ac bench |
+
+The whole `signoff run` with these two benches and the gmid_slope fault took 39 s, of which the fault took 34 s.

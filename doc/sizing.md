@@ -43,3 +43,19 @@ The study (`make study`, which runs `bin/azuta study`) writes a schematic-level 
 The prediction reads the bandwidth 10 to 14% low at all three corners. The gate capacitance of the tables was checked against the ac gate current of one finger (3.93 fF against 3.95 fF for cgg plus the overlaps), so the cause is not yet found. A low bandwidth prediction is on the safe side. Before the body-effect correction the predicted current was 7 to 12% high.
 
 Note that the spread of the transimpedance over the corners is large (3882 ohm at ss_hot_low_rlow against 16900 ohm at ff_cold_high), because gm Rf of stages 1 and 3 is only 2 to 4 at the slow corners, where the transimpedance and bandwidth rows bind. The current row has a wide margin (0.48 mA against 2 mA at ff_cold_high). The stretch rows that depend on the swing (gain_large) are expected to miss at every corner with this transimpedance.
+
+## Crossings
+
+The study was also run once, outside CI, at crossings of the specification's ranges that are not locked corners: slow and cold, fast and hot at low supply, and the resistor corner against the transistor corner (`tclsh bin/azuta study -out build/crossings ss/2.97/-40/low ff/2.97/125/low ff/2.97/-40/high sf/2.97/125/low fs/2.97/125/low ss/3.63/125/low tt/2.97/125/low` on the commit that added the ac bench). A crossing is written as process, supply, temperature and resistor corner, with the capacitor corner equal to the resistor corner.
+
+| crossing | zt_ohm (ngspice) | bw_mhz (ngspice) | idd_ma (ngspice) |
+|---|---|---|---|
+| ss, 2.97 V, -40 C, low | 6365 | 216.0 | 0.1247 |
+| ff, 2.97 V, 125 C, low | 5563 | 165.8 | 0.1812 |
+| ff, 2.97 V, -40 C, high | 19620 | 251.3 | 0.1763 |
+| sf, 2.97 V, 125 C, low | 4500 | 152.4 | 0.1576 |
+| fs, 2.97 V, 125 C, low | 4695 | 155.8 | 0.1622 |
+| ss, 3.63 V, 125 C, low | 6577 | 189.8 | 0.2779 |
+| tt, 2.97 V, 125 C, low | 4604 | 154.3 | 0.1600 |
+
+Every crossing meets the transimpedance and bandwidth rows. The prediction at all 40 crossings of process, supply (2.97 and 3.63 V), temperature (-40 and 125 C) and resistor corner (a one-off loop over azuta::predict::figures, not kept in the repository) put the least transimpedance and bandwidth at ss, 2.97 V, 125 C, low, which is the locked corner ss_hot_low_rlow, so no row was added.

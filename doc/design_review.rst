@@ -35,7 +35,7 @@ The table holds the faults found in its plan, each with the case that shows it, 
        A trnoise amplitude taken from its .noise contribution is NaN (void run), or the .noise total reads low, so noise_tran fails or passes falsely.
      - Each fully-on switch is modelled as 4kT g_on at its operating point in both the trnoise source and the .noise reference, and the bench states this.
        The noise sizer fails on a negative or NaN contribution.
-     - Noise sizer tests (negative and NaN input, one resistor against 4kT/R, one switch by hand) and the noise bench (not yet written, pending as plan:check:noise_sizer and plan:bench:noise).
+     - Noise sizer tests (negative and NaN input, one resistor against 4kT/R, one fully-on switch against 4kT g_on from its operating point) and the noise bench (not yet written, pending as plan:check:noise_sizer and plan:bench:noise).
    * - R4
      - medium
      - The res_high_po card adds about 400 ohm of head resistance to each 0.69 um wide segment.

@@ -5,6 +5,16 @@ namespace eval azuta {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 }
 
+proc azuta::read_text {path missing} {
+    if {![file exists $path]} {
+        error $missing
+    }
+    set fd [open $path]
+    set text [read $fd]
+    close $fd
+    return $text
+}
+
 source [file join $azuta::root azuta cells.tcl]
 source [file join $azuta::root azuta equations.tcl]
 source [file join $azuta::root azuta table.tcl]

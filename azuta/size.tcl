@@ -336,12 +336,7 @@ proc azuta::size::write {found dir} {
 }
 
 proc azuta::size::from_file {path} {
-    if {![file exists $path]} {
-        error "no sizing $path: make size writes it"
-    }
-    set fd [open $path]
-    set text [read $fd]
-    close $fd
+    set text [azuta::read_text $path "no sizing $path: make size writes it"]
     set sizing {}
     foreach line [split $text \n] {
         if {[string match #* $line] || [string trim $line] eq ""} continue

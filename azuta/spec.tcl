@@ -148,13 +148,17 @@ proc azuta::spec::corners {} {
     return [dict keys $corner_data]
 }
 
+proc azuta::spec::pick {kind data name} {
+    loaded
+    if {![dict exists $data $name]} {
+        error "unknown $kind '$name': ${kind}s are [join [dict keys $data] {, }]"
+    }
+    return [dict get $data $name]
+}
+
 proc azuta::spec::corner {name} {
     variable corner_data
-    loaded
-    if {![dict exists $corner_data $name]} {
-        error "unknown corner '$name': corners are [join [dict keys $corner_data] {, }]"
-    }
-    return [dict get $corner_data $name]
+    return [pick corner $corner_data $name]
 }
 
 proc azuta::spec::rows {{option ""}} {
@@ -181,11 +185,7 @@ proc azuta::spec::rows {{option ""}} {
 
 proc azuta::spec::row {name} {
     variable row_data
-    loaded
-    if {![dict exists $row_data $name]} {
-        error "unknown row '$name': rows are [join [dict keys $row_data] {, }]"
-    }
-    return [dict get $row_data $name]
+    return [pick row $row_data $name]
 }
 
 proc azuta::spec::bound {name} {

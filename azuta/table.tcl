@@ -159,13 +159,7 @@ proc azuta::table::prepare {process dir} {
 }
 
 proc azuta::table::read_lines {path} {
-    if {![file exists $path]} {
-        error "ngspice wrote no $path"
-    }
-    set fd [open $path]
-    set text [read $fd]
-    close $fd
-    return [split [string trim $text] \n]
+    return [split [string trim [azuta::read_text $path "ngspice wrote no $path"]] \n]
 }
 
 # one temperature of the fet sweep into table rows

@@ -178,12 +178,7 @@ proc azuta::predict::segment {process res temp} {
     variable segments
     if {![dict size $segments]} {
         set path [file join $tables res.csv]
-        if {![file exists $path]} {
-            error "no resistor table $path: make tables builds it"
-        }
-        set fd [open $path]
-        set lines [split [string trim [read $fd]] \n]
-        close $fd
+        set lines [split [string trim [azuta::read_text $path "no resistor table $path: make tables builds it"]] \n]
         if {[lindex $lines 0] ne "process,res,temp,segments,w,l,ohm,farad"} {
             error "$path: unexpected header '[lindex $lines 0]'"
         }
@@ -332,14 +327,20 @@ proc azuta::predict::replica_current {sizing corner} {
     return [dict get $devices current]
 }
 
-# figures of a sizing at a corner
-proc azuta::predict::figures {sizing corner} {
-    variable f_low
-    set network [network $sizing $corner]
+# stages and replica, in A
+proc azuta::predict::quiescent {sizing corner network} {
     set current [replica_current $sizing $corner]
     foreach stage [dict get $network stages] {
         set current [expr {$current + [dict get $stage current]}]
     }
+    return $current
+}
+
+# figures of a sizing at a corner
+proc azuta::predict::figures {sizing corner} {
+    variable f_low
+    set network [network $sizing $corner]
+    set current [quiescent $sizing $corner $network]
     return [dict create zt_ohm [magnitude $network $f_low] bw_mhz [expr {[bandwidth $network] / 1e6}] \
         idd_ma [expr {$current * 1e3}] vout [dict get [lindex [dict get $network stages] 2] v]]
 }

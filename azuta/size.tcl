@@ -92,7 +92,6 @@ proc azuta::size::candidate {l wp fingers segments corners} {
 # margin of each row at each corner, the least first; the bandwidth is
 # computed only where every cheaper row holds, and stops at its first miss
 proc azuta::size::margins {sizing corners targets {complete 0}} {
-    variable margins
     variable other_current
     set rows {}
     set networks {}
@@ -101,20 +100,16 @@ proc azuta::size::margins {sizing corners targets {complete 0}} {
         set network [azuta::predict::network $sizing $corner]
         dict set networks $name $network
         set zt [azuta::predict::magnitude $network $azuta::predict::f_low]
-        lappend rows [list zt_mid $name $zt [expr {$zt / ([dict get $targets zt] * (1 + [dict get $margins zt])) - 1}]]
-        set current [expr {[azuta::predict::replica_current $sizing $corner] + $other_current}]
-        foreach stage [dict get $network stages] {
-            set current [expr {$current + [dict get $stage current]}]
-        }
-        set idd [expr {$current * 1e3}]
-        lappend rows [list idd_active $name $idd [expr {1 - $idd / ([dict get $targets idd] * (1 - [dict get $margins idd]))}]]
+        lappend rows [list zt_mid $name $zt [expr {$zt / [limit zt_mid $targets] - 1}]]
+        set idd [expr {([azuta::predict::quiescent $sizing $corner $network] + $other_current) * 1e3}]
+        lappend rows [list idd_active $name $idd [expr {1 - $idd / [limit idd_active $targets]}]]
     }
     if {!$complete && [lindex [worst $rows] 3] < 0} {
         return [worst_first $rows]
     }
     dict for {name network} $networks {
         set bw [expr {[azuta::predict::bandwidth $network] / 1e6}]
-        set margin [expr {$bw / ([dict get $targets bw] * (1 + [dict get $margins bw])) - 1}]
+        set margin [expr {$bw / [limit bw $targets] - 1}]
         lappend rows [list bw $name $bw $margin]
         if {!$complete && $margin < 0} break
     }
@@ -144,10 +139,9 @@ proc azuta::size::least_zt {sizing corners targets} {
 # meets the transimpedance, then the bandwidth and current
 proc azuta::size::tune {l wp fingers corners targets} {
     variable space
-    variable margins
     lassign [dict get $space segments1] low1 high1
     lassign [dict get $space segments3] low3 high3
-    set need [expr {[dict get $targets zt] * (1 + [dict get $margins zt])}]
+    set need [limit zt_mid $targets]
     set best {}
     for {set s1 $low1} {$s1 <= $high1} {incr s1} {
         set low $low3
@@ -285,16 +279,18 @@ proc azuta::size::search {corners {targets {}}} {
     lassign [dict get $best worst] row corner value
     set unit [dict get {zt_mid ohm bw MHz idd_active mA} $row]
     error "infeasible: row $row at corner $corner, best [format %.4g $value] $unit\
-        (limit [limit_text $row $targets] with the design margin)"
+        (limit [format %.4g [limit $row $targets]] $unit with the design margin)"
 }
 
-proc azuta::size::limit_text {row targets} {
+# a row's limit with the design margin
+proc azuta::size::limit {row targets} {
     variable margins
     switch -- $row {
-        zt_mid {return "[format %.4g [expr {[dict get $targets zt] * (1 + [dict get $margins zt])}]] ohm"}
-        bw {return "[format %.4g [expr {[dict get $targets bw] * (1 + [dict get $margins bw])}]] MHz"}
-        idd_active {return "[format %.4g [expr {[dict get $targets idd] * (1 - [dict get $margins idd])}]] mA"}
+        zt_mid {return [expr {[dict get $targets zt] * (1 + [dict get $margins zt])}]}
+        bw {return [expr {[dict get $targets bw] * (1 + [dict get $margins bw])}]}
+        idd_active {return [expr {[dict get $targets idd] * (1 - [dict get $margins idd])}]}
     }
+    error "no limit for row $row"
 }
 
 proc azuta::size::write {found dir} {

@@ -16,9 +16,8 @@ proc passive {value} {
 
 # the ac bench on the signoff netlist
 proc simulate {dir} {
-    set fd [open [file join $::root benches ac.sp]]
-    set lines [lrange [split [read $fd] \n] 1 end]
-    close $fd
+    set path [file join $::root benches ac.sp]
+    set lines [lrange [split [azuta::read_text $path "no ac bench $path"] \n] 1 end]
     set deck [list "predict bench: the ac bench at [setting CORNER]" \
         ".include [setting HEADER]" ".include [setting NETLIST]" {*}$lines]
     set fd [open [file join $dir predict.sp] w]

@@ -309,7 +309,8 @@ proc azuta::size::write {found dir} {
     lappend lines "| channel length | [dict get $sizing l] um |" "| finger widths, nfet and pfet | [dict get $sizing wn] um, [dict get $sizing wp] um |"
     foreach index {1 2 3} {
         set stage [dict get $sizing stages $index]
-        lappend lines "| stage $index | [dict get $stage fingers] finger pairs, Rf$index of [dict get $stage segments] segments, [dict get $stage headers] header and [dict get $stage footers] footer fingers |"
+        set pairs [expr {[dict get $stage fingers] == 1 ? "finger pair" : "finger pairs"}]
+        lappend lines "| stage $index | [dict get $stage fingers] $pairs, Rf$index of [dict get $stage segments] segments, [dict get $stage headers] header and [dict get $stage footers] footer fingers |"
     }
     set replica [dict get $sizing replica]
     lappend lines "| replica | [dict get $replica fingers] finger pair at L = [dict get $replica l] um, [dict get $replica headers] header and [dict get $replica footers] footer fingers |"

@@ -9,6 +9,7 @@ SIZING := build/sizing.tcl build/sizing.md
 TOOL := bin/azuta $(wildcard azuta/*.tcl)
 
 .PHONY: all test tables size netlist study layout signoff
+.DELETE_ON_ERROR:
 
 all: signoff
 

@@ -3,6 +3,9 @@ package provide azuta 0.1
 
 namespace eval azuta {
     variable root [file dirname [file dirname [file normalize [info script]]]]
+
+    # progress lines go to stdout unless a caller sets this
+    variable quiet 0
 }
 
 proc azuta::read_text {path missing} {
@@ -13,6 +16,30 @@ proc azuta::read_text {path missing} {
     set text [read $fd]
     close $fd
     return $text
+}
+
+# written beside the target and renamed, so that a failed step leaves no file
+proc azuta::write_text {path text} {
+    set temporary $path.[pid].tmp
+    try {
+        set fd [open $temporary w]
+        puts -nonewline $fd $text
+        close $fd
+        file rename -force $temporary $path
+    } on error {message options} {
+        catch {close $fd}
+        file delete -force $temporary
+        return -options $options $message
+    }
+    return $path
+}
+
+proc azuta::progress {message} {
+    variable quiet
+    if {!$quiet} {
+        puts $message
+        flush stdout
+    }
 }
 
 source [file join $azuta::root azuta cells.tcl]

@@ -1,5 +1,5 @@
 namespace eval azuta::cells {
-    namespace export options
+    namespace export options sizes
 
     # drawing limits of the 5 V devices, um
     variable limits {
@@ -8,24 +8,46 @@ namespace eval azuta::cells {
         grid  0.005
     }
 
-    variable defaults {
-        inv_pair {wn 1.5 wp 5.8 l 1.0}
-    }
+    variable drawn {inv_pair}
+    variable memo {}
 }
 
 proc azuta::cells::known {} {
-    variable defaults
-    return [lsort [dict keys $defaults]]
+    variable drawn
+    return [lsort $drawn]
+}
+
+# default sizes from the .subckt line of the cell's schematic
+proc azuta::cells::sizes {cell} {
+    variable memo
+    if {[dict exists $memo $cell]} {
+        return [dict get $memo $cell]
+    }
+    set path [file join $azuta::root cells $cell $cell.spice]
+    set text [azuta::read_text $path "no schematic $path for cell '$cell'"]
+    if {![regexp -line -nocase "^\\.subckt\\s+$cell\\s+(.*)\$" $text -> rest]} {
+        error "$path has no .subckt $cell line"
+    }
+    set result {}
+    foreach word [regexp -all -inline {\S+} $rest] {
+        if {![string match *=* $word]} continue
+        lassign [split $word =] key value
+        if {![string is double -strict $value]} {
+            error "$path: default $key of $cell is '$value', not a number"
+        }
+        dict set result [string tolower $key] $value
+    }
+    dict set memo $cell $result
+    return $result
 }
 
 proc azuta::cells::options {cell arguments} {
-    variable defaults
     variable limits
 
-    if {![dict exists $defaults $cell]} {
+    if {$cell ni [known]} {
         error "unknown cell '$cell': known cells are [join [known] {, }]"
     }
-    set params [dict get $defaults $cell]
+    set params [sizes $cell]
     if {[llength $arguments] % 2} {
         error "$cell: options come in pairs (-name value), got '[join $arguments]'"
     }

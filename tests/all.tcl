@@ -1,7 +1,4 @@
 #!/usr/bin/env tclsh
-# each test file runs in its own tclsh and folder; a file that ends without
-# tcltest's summary line counts as one failure
-
 set here [file dirname [file normalize [info script]]]
 set scratch [file join [file dirname $here] build tests]
 if {[llength $argv]} {
@@ -31,6 +28,7 @@ foreach file $files {
     file delete -force $dir
     file mkdir $dir
     cd $dir
+    # a file that ends without tcltest's summary line counts as one failure
     set status [catch {exec [info nameofexecutable] $file 2>@1} output]
     puts $output
     if {![regexp -line "^$name:\\s+Total\\s+(\\d+)\\s+Passed\\s+(\\d+)\\s+Skipped\\s+(\\d+)\\s+Failed\\s+(\\d+)" \

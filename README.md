@@ -9,7 +9,7 @@ The tool is a Tcl package (azuta/) with a command-line entry, bin/azuta. It swee
 | command | what it does |
 |---|---|
 | `make` | builds the tables, the sizing, every netlist and layout from source and runs `signoff run signoff/receiver.toml` |
-| `make test` | builds the device tables, runs every tcltest file under tests/ and ends with a line "N passed, N failed" |
+| `make test` | builds the device tables, runs every tcltest file under tests/ and ends with a line "N passed, N failed, N skipped" |
 
 `make tables` sweeps the device tables alone, into build/gmid. `make size` writes build/spec.json from the limits file and the sizing into build/sizing.tcl and build/sizing.md. `make netlist` writes the amplifier's netlist into build/netlist/tia.spice (doc/benches.md). `make study` compares the prediction with ngspice on a schematic-level deck of the sized amplifier at tt, ss_hot_low and ff_cold_high, and `make layout` builds the layouts alone, into build/mag and build/gds. `bin/azuta cell inv_pair -wn 1.5 -wp 5.8 -l 1.0 -out build` draws one cell at other sizes (um).
 
@@ -42,6 +42,6 @@ The project's sign-off is the `signoff` command, configured in signoff/receiver.
 | benches/ | the ac deck and the predict command bench of signoff |
 | signoff/ | receiver.toml, receiver.limits.toml (locked copy), pending |
 | doc/ | cell reference, design review table, CI budget |
-| tests/ | tcltest files; cases/ for inputs the project writes, fixtures/ for files from elsewhere, faults/ for planted-bug patches |
+| tests/ | tcltest files; cases/ for inputs the project writes, faults/ for planted-bug patches. No test reads a file from elsewhere yet, so tests/fixtures/ does not exist |
 
 The tiler (layout/) and the views (views/, lef/) follow the plan and are listed as pending until they exist.

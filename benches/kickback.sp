@@ -29,12 +29,15 @@ echo "static_ua = $&static_ua"
 set zt = "$&zt_ohm"
 set static = "$&static_ua"
 
+* meas prints name = value, which signoff would read as a figure, so its
+* output goes nowhere
+
 * dark, clock running, then held low
 tran 20p 700n 0 50p
-meas tran run_high max v(vout) from=200n to=400n
-meas tran run_low min v(vout) from=200n to=400n
-meas tran held_high max v(vout) from=500n to=700n
-meas tran held_low min v(vout) from=500n to=700n
+meas tran run_high max v(vout) from=200n to=400n > /dev/null
+meas tran run_low min v(vout) from=200n to=400n > /dev/null
+meas tran held_high max v(vout) from=500n to=700n > /dev/null
+meas tran held_low min v(vout) from=500n to=700n > /dev/null
 let kick_mv = ((run_high - run_low) - (held_high - held_low)) * 1e3
 echo "kick_mv = $&kick_mv"
 
@@ -47,12 +50,12 @@ tran 20p 1430n 0 50p
 let start = -60e-6
 let step = 2e-6
 let steps = 71
-meas tran supply find v(vdd) at=5n
+meas tran supply find v(vdd) at=5n > /dev/null
 let k = 0
 let trip = -1
 while k < steps
   let t = 18n + k * 20n
-  meas tran sample find v(dout) at=$&t
+  meas tran sample find v(dout) at=$&t > /dev/null
   if sample > 0.2 * supply
     if sample < 0.8 * supply
       echo "kickback: DOUT undecided at coarse step $&k"
@@ -84,12 +87,12 @@ tran 20p 1230n 0 50p
 let start = $base
 let step = 0.1e-6
 let steps = 61
-meas tran supply find v(vdd) at=5n
+meas tran supply find v(vdd) at=5n > /dev/null
 let k = 0
 let trip = -1
 while k < steps
   let t = 18n + k * 20n
-  meas tran sample find v(dout) at=$&t
+  meas tran sample find v(dout) at=$&t > /dev/null
   if sample > 0.2 * supply
     if sample < 0.8 * supply
       echo "kickback: DOUT undecided at fine step $&k"

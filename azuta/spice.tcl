@@ -5,7 +5,7 @@ namespace eval azuta::spice {
     variable legacy {nom typical low low high high}
 }
 
-# library section of one process, resistor and capacitor corner
+# kit library section
 proc azuta::spice::library {process res cap} {
     variable corners
     variable legacy
@@ -54,9 +54,7 @@ proc azuta::spice::run_ngspice {dir deck} {
         exec env OMP_NUM_THREADS=1 sh -c {cd "$1" && exec ngspice -b "$2"} azuta $dir $deck </dev/null 2>@1
     } log options]
     regsub {\n?child process exited abnormally$} $log {} log
-    set fd [open [file join $dir [file rootname $deck].log] w]
-    puts $fd $log
-    close $fd
+    azuta::write_text [file join $dir [file rootname $deck].log] "$log\n"
 
     foreach line [split $log \n] {
         if {[regexp -nocase {^\s*(error|fatal)} $line]} {

@@ -1,136 +1,43 @@
 namespace eval azuta::study {
-    variable stages {1 2 3}
-    variable nodes {in n1 n2 vout}
     variable figures {zt_ohm bw_mhz idd_ma}
-    variable corner_keys {name process vdd temp res cap}
+    variable bench [file join $azuta::root benches ac.sp]
+    variable corners {tt ss_hot_low ff_cold_high}
 }
 
-proc azuta::study::field {what dict args} {
-    if {![dict exists $dict {*}$args]} {
-        error "$what has no [join $args { }]"
+# locked name or PROCESS/VDD/TEMP/RES
+proc azuta::study::corner {name} {
+    set parts [split $name /]
+    if {[llength $parts] == 1} {
+        return [azuta::spec::corner $name]
     }
-    return [dict get $dict {*}$args]
-}
-
-proc azuta::study::count {value what} {
-    if {![string is integer -strict $value] || $value < 1} {
-        error "$what must be a whole number of at least 1, not '$value'"
+    lassign $parts process vdd temp res
+    if {[llength $parts] != 4 || $process ni $azuta::table::processes
+            || ![string is double -strict $vdd] || !($vdd > 0) || ![string is double -strict $temp]
+            || $res ni $azuta::spice::corners} {
+        error "corner '$name' is neither a locked corner nor PROCESS/VDD/TEMP/RES"
     }
-    return $value
+    return [dict create name [string map {/ _} $name] process $process vdd $vdd temp $temp res $res cap $res]
 }
 
-proc azuta::study::size {value what} {
-    if {![string is double -strict $value] || !($value > 0) || [regexp -nocase {nan|inf} $value]} {
-        error "$what must be a positive number, not '$value'"
+# models, temperature, supply and leaf cells
+proc azuta::study::header {corner} {
+    dict with corner {}
+    set lines [list [azuta::spice::library $process $res $cap] ".temp $temp" ".param vdd=$vdd"]
+    set cells [lsort [glob -nocomplain -directory [file join $azuta::root cells] */*.spice]]
+    if {![llength $cells]} {
+        error "no cell schematics under [file join $azuta::root cells]"
     }
-    return $value
-}
-
-proc azuta::study::fet {name device drain gate source body w l} {
-    set model [dict get $azuta::table::devices $device model]
-    set diff $azuta::table::diff_length
-    set area [format %.6g [expr {$w * $diff}]]
-    set perimeter [format %.6g [expr {2 * ($w + $diff)}]]
-    return "$name $drain $gate $source $body $model w=$w l=$l ad=$area as=$area pd=$perimeter ps=$perimeter"
-}
-
-# header and footer fingers of one rail pair
-proc azuta::study::switches {sizing tag high low headers footers} {
-    set header_w [size [field sizing $sizing switch header w] "switch header w"]
-    set header_l [size [field sizing $sizing switch header l] "switch header l"]
-    set footer_w [size [field sizing $sizing switch footer w] "switch footer w"]
-    set footer_l [size [field sizing $sizing switch footer l] "switch footer l"]
-    set lines {}
-    for {set i 1} {$i <= $headers} {incr i} {
-        lappend lines [fet xh${tag}_$i pfet $high enb vdd vdd $header_w $header_l]
-    }
-    for {set i 1} {$i <= $footers} {incr i} {
-        lappend lines [fet xf${tag}_$i nfet $low en 0 0 $footer_w $footer_l]
+    foreach path $cells {
+        lappend lines [string trimright [azuta::read_text $path "no cell schematic $path"]]
     }
     return $lines
 }
 
-proc azuta::study::deck {sizing corner} {
-    variable stages
-    variable nodes
-    variable corner_keys
-
-    foreach key $corner_keys {
-        set $key [field corner $corner $key]
-    }
-    size $vdd "corner $name vdd"
-    if {![string is double -strict $temp]} {
-        error "corner $name temp must be a number, not '$temp'"
-    }
-    set l [size [field sizing $sizing l] "sizing l"]
-    set wn [size [field sizing $sizing wn] "sizing wn"]
-    set wp [size [field sizing $sizing wp] "sizing wp"]
-    set segment_w [size [field sizing $sizing segment w] "segment w"]
-    set segment_l [size [field sizing $sizing segment l] "segment l"]
-    set resistor sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $segment_w]]
-
-    set lines [list "azuta TIA study at corner $name: process $process, $vdd V, $temp C, res $res, cap $cap"]
-    lappend lines [azuta::spice::library $process $res $cap]
-    lappend lines ".temp $temp" ""
-    lappend lines "vdd vdd 0 $vdd" "ven en 0 $vdd" "venb enb 0 0"
-
-    foreach stage $stages {
-        set what "stage $stage"
-        set fingers [count [field sizing $sizing stages $stage fingers] "$what fingers"]
-        set segments [count [field sizing $sizing stages $stage segments] "$what segments"]
-        set headers [count [field sizing $sizing stages $stage headers] "$what headers"]
-        set footers [count [field sizing $sizing stages $stage footers] "$what footers"]
-        set input [lindex $nodes $stage-1]
-        set output [lindex $nodes $stage]
-
-        lappend lines "" "* $what"
-        for {set i 1} {$i <= $fingers} {incr i} {
-            lappend lines [fet xn${stage}_$i nfet $output $input vssi$stage 0 $wn $l]
-            lappend lines [fet xp${stage}_$i pfet $output $input vddi$stage vdd $wp $l]
-        }
-        lappend lines {*}[switches $sizing $stage vddi$stage vssi$stage $headers $footers]
-        for {set i 1} {$i <= $segments} {incr i} {
-            set from [expr {$i == 1 ? $output : "r${stage}_[expr {$i - 1}]"}]
-            set to [expr {$i == $segments ? $input : "r${stage}_$i"}]
-            lappend lines "xr${stage}_$i $from $to 0 $resistor l=$segment_l"
-        }
-    }
-
-    lappend lines "" "* sleep clamps"
-    set clamp_w [size [field sizing $sizing clamp w] "clamp w"]
-    set clamp_l [size [field sizing $sizing clamp l] "clamp l"]
-    foreach stage $stages {
-        lappend lines [fet xc$stage pfet [lindex $nodes $stage] en vdd vdd $clamp_w $clamp_l]
-    }
-
-    lappend lines "" "* replica"
-    set fingers [count [field sizing $sizing replica fingers] "replica fingers"]
-    set replica_l [size [field sizing $sizing replica l] "replica l"]
-    for {set i 1} {$i <= $fingers} {incr i} {
-        lappend lines [fet xnr_$i nfet vq vq vssr 0 $wn $replica_l]
-        lappend lines [fet xpr_$i pfet vq vq vddr vdd $wp $replica_l]
-    }
-    set headers [count [field sizing $sizing replica headers] "replica headers"]
-    set footers [count [field sizing $sizing replica footers] "replica footers"]
-    lappend lines {*}[switches $sizing r vddr vssr $headers $footers]
-
-    lappend lines "" "* source and load"
-    set source [size [field sizing $sizing load source] "load source"]
-    set output [size [field sizing $sizing load output] "load output"]
-    set comparator [size [field sizing $sizing load comparator] "load comparator"]
-    lappend lines "iin 0 in dc 0 ac 1" "csource in 0 $source" "coutput vout 0 $output"
-    lappend lines "* comparator input capacitance, an estimate until the comparator cell exists"
-    lappend lines "ccomparator vout 0 $comparator"
-
-    lappend lines "" .control "set num_threads=1" op
-    lappend lines "let idd_ma = abs(vdd#branch) * 1e3" {echo "idd_ma = $&idd_ma"}
-    lappend lines "ac dec 40 1e5 1e10"
-    lappend lines "meas ac zt find vm(vout) at=1e6" "let edge = zt / sqrt(2)"
-    lappend lines {meas ac bw when vm(vout)=$&edge fall=1 from=1e6}
-    lappend lines "let bw_mhz = bw / 1e6"
-    lappend lines {echo "zt_ohm = $&zt"} {echo "bw_mhz = $&bw_mhz"}
-    lappend lines .endc .end
-    return [join $lines \n]
+# ac bench around a netlist
+proc azuta::study::deck {header netlist} {
+    variable bench
+    set lines [split [string trimright [azuta::read_text $bench "no ac bench $bench"]] \n]
+    return [join [list [lindex $lines 0] {*}$header ".include $netlist" {*}[lrange $lines 1 end]] \n]
 }
 
 proc azuta::study::figures {log what} {
@@ -158,19 +65,69 @@ proc azuta::study::figures {log what} {
     return $result
 }
 
-proc azuta::study::run {sizing corner dir} {
-    set deck [deck $sizing $corner]
-    set what "study at corner [dict get $corner name]"
-    file mkdir $dir
-    set fd [open [file join $dir study.sp] w]
-    puts $fd $deck
-    close $fd
-
-    if {[catch {azuta::spice::run_ngspice $dir study.sp} log]} {
-        if {[regexp {measure\s+bw\M} $log]} {
-            error "$what: |v(vout)| stays above zt_ohm/sqrt(2) from 1 MHz to 10 GHz, so there is no bandwidth ($log)"
-        }
+# one ac run
+proc azuta::study::simulate {dir header netlist what} {
+    azuta::write_text [file join $dir ac.sp] "[deck $header $netlist]\n"
+    if {[catch {azuta::spice::run_ngspice $dir ac.sp} log]} {
         error "$what: $log"
     }
     return [figures $log $what]
+}
+
+# study run of one corner
+proc azuta::study::run {sizing corner dir} {
+    set netlist [azuta::write_text [file join $dir tia.spice] "[azuta::netlist::tia $sizing]\n"]
+    return [simulate $dir [header $corner] $netlist "study at corner [dict get $corner name]"]
+}
+
+proc azuta::study::compare {sizing corners out} {
+    variable figures
+
+    # predictions before any run
+    set predicted {}
+    set predict_us {}
+    foreach corner $corners {
+        set name [dict get $corner name]
+        header $corner
+
+        # tables loaded first, so that only the prediction is timed
+        azuta::predict::figures $sizing $corner
+        set azuta::predict::memo {}
+        set start [clock microseconds]
+        dict set predicted $name [azuta::predict::figures $sizing $corner]
+        dict set predict_us $name [expr {[clock microseconds] - $start}]
+    }
+
+    # a failed run must not leave the last table looking current
+    file mkdir $out
+    file delete [file join $out study.md]
+
+    set lines [list "| corner | figure | predicted | ngspice | ratio |" "|---|---|---|---|---|"]
+    set times [list "| corner | prediction | ngspice op and ac | ratio |" "|---|---|---|---|"]
+    foreach corner $corners {
+        set name [dict get $corner name]
+        set dir [file join $out $name]
+        file delete -force $dir
+        file mkdir $dir
+        set start [clock microseconds]
+        set simulated [run $sizing $corner $dir]
+        set ngspice_us [expr {[clock microseconds] - $start}]
+
+        set ratios {}
+        foreach figure $figures {
+            set p [dict get $predicted $name $figure]
+            set s [dict get $simulated $figure]
+            set ratio [expr {$p / $s}]
+            lappend lines [format "| %s | %s | %.5g | %.5g | %.3f |" $name $figure $p $s $ratio]
+            lappend ratios [format "%s %.3f" [lindex [split $figure _] 0] $ratio]
+        }
+        set us [dict get $predict_us $name]
+        lappend times [format "| %s | %.1f ms | %.1f ms | %.1f |" $name [expr {$us / 1e3}] \
+            [expr {$ngspice_us / 1e3}] [expr {double($ngspice_us) / max($us, 1)}]]
+        azuta::progress "study $name: predicted over ngspice [join $ratios {, }]"
+    }
+
+    set text [join [list {*}$lines "" {*}$times] \n]
+    azuta::write_text [file join $out study.md] "$text\n"
+    return $text
 }

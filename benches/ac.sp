@@ -10,6 +10,7 @@ cload vout 0 50f
 ccomp vout 0 15f
 
 .control
+set num_threads=1
 op
 let idd_ma = abs(vdd#branch) * 1e3
 echo "idd_ma = $&idd_ma"

@@ -6,7 +6,6 @@ lappend auto_path $root
 package require azuta
 
 set cells {inv_pair res_seg switch_p switch_n}
-set tt {name tt process tt vdd 3.3 temp 27 res nom cap nom}
 
 proc slurp {path what} {
     if {![file exists $path]} {
@@ -29,22 +28,18 @@ proc near {got want tolerance} {
     expr {abs($got / $want - 1) <= $tolerance ? "ok" : "$got against $want"}
 }
 
-# the ac bench around the stand-in, run once
+# stand-in ac run, once
 proc standin {} {
-    if {[info exists ::standin]} {
-        return $::standin
+    if {![info exists ::standin]} {
+        set dir [makeDirectory ac_standin]
+        set deck [azuta::study::deck {".param vdd=3.3"} [file join $::root tests cases bench_tia_standin.spice]]
+        azuta::write_text [file join $dir ac.sp] $deck
+        set ::standin [azuta::spice::run_ngspice $dir ac.sp]
     }
-    set dir [makeDirectory ac_standin]
-    set bench [lrange [split [slurp [file join $::root benches ac.sp] "the ac bench"] \n] 1 end]
-    set deck [list "ac bench on a one-pole stand-in" ".param vdd=3.3" \
-        ".include [file join $::root tests cases bench_tia_standin.spice]" {*}$bench]
-    set fd [open [file join $dir ac.sp] w]
-    puts $fd [join $deck \n]
-    close $fd
-    set ::standin [azuta::spice::run_ngspice $dir ac.sp]
+    return $::standin
 }
 
-# exit status, stdout and stderr of the predict bench with only these SIGNOFF_ settings
+# predict bench with these settings
 proc predict {settings} {
     set saved [array get ::env SIGNOFF_*]
     array unset ::env SIGNOFF_*
@@ -82,13 +77,14 @@ proc settings {dir header netlist} {
     dict create CORNER tt PROCESS tt VDD 3.3 TEMP 27 RES nom CAP nom DIR $dir HEADER $header NETLIST $netlist
 }
 
-# the predict bench at tt on the built netlist, run once
+# predict bench at tt, once
 proc bench_tt {} {
     if {[info exists ::bench_tt]} {
         return $::bench_tt
     }
     set tia [file join $::root build netlist tia.spice]
-    set run [predict [settings [makeDirectory predict_tt] [header tt_header.spice] [netlist tt_netlist.spice $tia]]]
+    set ::bench_tt_files [list [makeDirectory predict_tt] [header tt_header.spice] [netlist tt_netlist.spice $tia]]
+    set run [predict [settings {*}$::bench_tt_files]]
     lassign $run code output errors
     if {$code} {
         error "predict bench at tt exited with $code: $errors"
@@ -122,7 +118,7 @@ test bench-predict-empty {an empty SIGNOFF_DIR stops the bench} -body {
 test bench-predict-no-tia {a netlist without the tia fails in ngspice} -body {
     set dir [makeDirectory predict_no_tia]
     predict [settings $dir [header no_tia_header.spice] [netlist no_tia_netlist.spice]]
-} -match glob -result {1 {} {predict bench: ngspice on */predict.sp: *unknown subckt*tia*}}
+} -match glob -result {1 {} {predict bench: ac bench at tt: ngspice on */ac.sp: *unknown subckt*tia*}}
 
 test bench-predict-ratios {the prediction is within 25% of the netlist at tt} -body {
     set output [bench_tt]
@@ -132,14 +128,13 @@ test bench-predict-ratios {the prediction is within 25% of the netlist at tt} -b
     }
 } -result {ok ok ok}
 
-test bench-predict-study {the bench's simulation of the netlist agrees with the study's flat deck} -body {
-    set output [bench_tt]
-    set sizing [azuta::size::from_file [file join $root build sizing.tcl]]
-    set study [azuta::study::run $sizing $tt [makeDirectory study_tt]]
-    lmap {figure ratio} {zt_ohm zt_ratio bw_mhz bw_ratio idd_ma idd_ratio} {
-        set simulated [expr {[figure $output predicted_$figure] / [figure $output $ratio]}]
-        near $simulated [dict get $study $figure] 0.02
-    }
-} -result {ok ok ok}
+test bench-predict-deck {the predict bench runs the ac bench on signoff's header and netlist} -body {
+    bench_tt
+    lassign $::bench_tt_files dir header netlist
+    set bench [split [string trimright [slurp [file join $root benches ac.sp] "the ac bench"]] \n]
+    set deck [split [string trimright [slurp [file join $dir ac.sp] "the predict deck"]] \n]
+    list [expr {[lindex $deck 0] eq [lindex $bench 0]}] [expr {[lrange $deck 1 2] eq [list ".include $header" ".include $netlist"]}] \
+        [expr {[lrange $deck 3 end] eq [lrange $bench 1 end]}]
+} -result {1 1 1}
 
 cleanupTests

@@ -1,54 +1,62 @@
 package require tcltest
 namespace import tcltest::*
+tcltest::configure -verbose [concat [tcltest::configure -verbose] skip]
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path $root
 package require azuta
 
 set kit [file join $::env(PDK_ROOT) sky130A libs.tech combined]
-
-set example {
-    l 1.0  wn 1.5  wp 5.8
-    stages {1 {fingers 5 segments 4 headers 2 footers 2} 2 {fingers 4 segments 68 headers 2 footers 2} 3 {fingers 7 segments 2 headers 3 footers 3}}
-    switch {header {w 5.8 l 0.5} footer {w 1.5 l 0.5}}
-    clamp {w 1.5 l 0.5}
-    replica {fingers 1 l 1.0 headers 1 footers 1}
-    segment {w 0.69 l 2.0}
-    load {source 3e-13 output 5e-14 comparator 1.5e-14}
-}
-
-# one switch finger per stage finger keeps the rail drops small
-set small {
-    l 1.0  wn 1.5  wp 5.8
-    stages {1 {fingers 2 segments 3 headers 2 footers 2} 2 {fingers 2 segments 20 headers 2 footers 2} 3 {fingers 3 segments 2 headers 3 footers 3}}
-    switch {header {w 5.8 l 0.5} footer {w 1.5 l 0.5}}
-    clamp {w 1.5 l 0.5}
-    replica {fingers 1 l 1.0 headers 1 footers 1}
-    segment {w 0.69 l 2.0}
-    load {source 3e-13 output 5e-14 comparator 1.5e-14}
-}
-
+set spec [file join $root build spec.json]
+set tables [file join $root build gmid]
+set small_file [file join $root tests cases study_small.tcl]
+set small [azuta::size::from_file $small_file]
 set tt {name tt process tt vdd 3.3 temp 27 res nom cap nom}
+set azuta::predict::tables $tables
+set azuta::quiet 1
+
+proc slurp {path} {
+    set fd [open $path]
+    set text [read $fd]
+    close $fd
+    return $text
+}
 
 proc section {process} {
-    set fd [open [file join $::kit sky130.lib.spice]]
-    set lines [split [read $fd] \n]
-    close $fd
+    set lines [split [slurp [file join $::kit sky130.lib.spice]] \n]
     set first [lsearch -exact $lines ".lib $process"]
     set last [lsearch -exact $lines ".endl $process"]
     return [join [lrange $lines $first+1 $last-1] \n]
 }
 
-proc instances {deck pattern} {
-    llength [lsearch -all -regexp [split $deck \n] $pattern]
+proc instances {text pattern} {
+    llength [lsearch -all -regexp [split $text \n] $pattern]
 }
 
-proc table {process} {
-    set path [file join $::root build gmid $process.csv]
-    if {![file exists $path]} {
-        error "no $path: make tables builds it"
+proc near {got want tolerance} {
+    expr {abs($got / $want - 1) <= $tolerance ? "ok" : "$got against $want"}
+}
+
+# bin/azuta status and output
+proc azuta {args} {
+    set errors [makeFile {} azuta_[incr ::calls].err]
+    set status [catch {exec tclsh [file join $::root bin azuta] {*}$args 2> $errors} output options]
+    set code 0
+    if {$status} {
+        set code [lindex [dict get $options -errorcode] end]
+        regsub {\n?child process exited abnormally$} $output {} output
     }
-    azuta::gmid::load $path $process
+    return [list $code [string trim $output] [string trim [slurp $errors]]]
+}
+
+# small sizing at tt, once
+proc small_tt {} {
+    if {![info exists ::small_tt]} {
+        set dir [makeDirectory run_tt]
+        set figures [azuta::study::run $::small $::tt $dir]
+        set ::small_tt [list $dir $figures]
+    }
+    return $::small_tt
 }
 
 test study-library-corner {ss at the high resistor and capacitor corner} -body {
@@ -83,34 +91,61 @@ test study-library-no-root {a missing PDK_ROOT fails} -body {
     set message
 } -result "PDK_ROOT is not set"
 
-test study-deck-instances {the example deck holds one instance per finger and segment} -body {
-    set deck [azuta::study::deck $example $tt]
-    set devices [lsearch -all -inline -regexp [split $deck \n] {^[^*.+\s]}]
-    list [instances $deck {^x[np][123]_\d+ }] [instances $deck {^xr[123]_\d+ .*sky130_fd_pr__res_high_po_0p69}] \
-        [llength [lsearch -all -regexp $devices {(?i)\mm\s*=}]] [instances $deck {^xc[123] }] [instances $deck {^x[np]r_\d+ vq vq }]
-} -result {32 74 0 3 2}
+test study-corner-crossing {a crossing takes the resistor corner for the capacitor} -body {
+    azuta::study::corner ss/2.97/-40/low
+} -result {name ss_2.97_-40_low process ss vdd 2.97 temp -40 res low cap low}
 
-test study-deck-corner {the title names the corner and the deck sets its temperature} -body {
-    set corner {name ss_hot_low process ss vdd 2.97 temp 125 res high cap high}
-    set deck [azuta::study::deck $example $corner]
-    list [string match *ss_hot_low* [lindex [split $deck \n] 0]] [regexp -line {^\.temp 125$} $deck] \
-        [regexp -line {^vdd vdd 0 2.97$} $deck] [string match *parameters_res_high* $deck]
-} -result {1 1 1 1}
+test study-corner-locked {a locked corner comes from the specification} -body {
+    azuta::spec::load $spec
+    azuta::study::corner ss_hot_low
+} -result {name ss_hot_low process ss vdd 2.97 temp 125 res high cap high}
 
-test study-deck-missing {a sizing without stage 2 fails} -body {
-    set broken $example
-    dict unset broken stages 2
-    azuta::study::deck $broken $tt
-} -returnCodes error -result "sizing has no stages 2 fingers"
+test study-corner-nokit {an unknown locked corner fails} -body {
+    azuta::spec::load $spec
+    azuta::study::corner nokit
+} -returnCodes error -match glob -result "unknown corner 'nokit': corners are tt, *"
 
-test study-run-tt {a small sizing at tt against the table current} -body {
-    table tt
-    set figures [azuta::study::run $small $tt [makeDirectory run_tt]]
+test study-corner-short {a crossing without its resistor corner fails} -body {
+    azuta::study::corner ss/2.97/-40
+} -returnCodes error -result "corner 'ss/2.97/-40' is neither a locked corner nor PROCESS/VDD/TEMP/RES"
+
+test study-corner-process {a crossing of an unknown process fails} -body {
+    azuta::study::corner nokit/2.97/-40/low
+} -returnCodes error -result "corner 'nokit/2.97/-40/low' is neither a locked corner nor PROCESS/VDD/TEMP/RES"
+
+test study-corner-supply {a crossing with a garbled supply fails} -body {
+    azuta::study::corner ss/2.97V/-40/low
+} -returnCodes error -result "corner 'ss/2.97V/-40/low' is neither a locked corner nor PROCESS/VDD/TEMP/RES"
+
+test study-header {the header holds the corner's library, temperature, supply and the four cells} -body {
+    set text [join [azuta::study::header {name ss_hot_low process ss vdd 2.97 temp 125 res high cap high}] \n]
+    list [string match *parameters_res_high* $text] [regexp -line {^\.temp 125$} $text] \
+        [regexp -line {^\.param vdd=2.97$} $text] \
+        [lsort [regexp -all -inline -line {(?i)^\.subckt\s+\S+} $text]]
+} -result {1 1 1 {{.subckt inv_pair} {.subckt res_seg} {.subckt switch_n} {.subckt switch_p}}}
+
+test study-deck-bench {the deck is the ac bench with the header and the netlist after its title} -body {
+    set bench [split [string trimright [slurp [file join $root benches ac.sp]]] \n]
+    set deck [split [azuta::study::deck {{* header one} {* header two}} /run/tia.spice] \n]
+    list [expr {[lindex $deck 0] eq [lindex $bench 0]}] [lrange $deck 1 3] \
+        [expr {[lrange $deck 4 end] eq [lrange $bench 1 end]}]
+} -result {1 {{* header one} {* header two} {.include /run/tia.spice}} 1}
+
+test study-deck-no-bench {a missing ac bench fails} -body {
+    set saved $azuta::study::bench
+    set azuta::study::bench [file join [makeDirectory no_bench] ac.sp]
+    catch {azuta::study::deck {} tia.spice} message
+    set azuta::study::bench $saved
+    set message
+} -match glob -result "no ac bench */no_bench/ac.sp"
+
+test study-run-tt {the small sizing at tt against the table current} -body {
+    lassign [small_tt] dir figures
     set nfets [dict get $small replica fingers]
     foreach stage {1 2 3} {
         incr nfets [dict get $small stages $stage fingers]
     }
-    set id [azuta::gmid::look_up tt nfet id 1 1.65 1.65 27]
+    set id [azuta::gmid::look_up [azuta::predict::table tt] nfet id 1 1.65 1.65 27]
     set estimate [expr {$id * [dict get $small wn] * $nfets * 1e3}]
     dict with figures {
         list [expr {$zt_ohm > 0 && $zt_ohm < 1e9}] [expr {$bw_mhz > 1}] \
@@ -118,14 +153,20 @@ test study-run-tt {a small sizing at tt against the table current} -body {
     }
 } -result {1 1 1}
 
-test study-run-model {a deck with a wrong model name fails with the ngspice error} -body {
+test study-run-netlist {the run folder holds the sizing's netlist and the deck that includes it} -body {
+    lassign [small_tt] dir figures
+    set netlist [slurp [file join $dir tia.spice]]
+    set deck [slurp [file join $dir ac.sp]]
+    list [instances $netlist {^xs[123]_\d+ .* inv_pair }] [instances $netlist {^xr[123]_\d+ .* res_seg$}] \
+        [instances $deck "^\\.include [file join $dir tia.spice]\$"]
+} -result {7 25 1}
+
+test study-run-model {a cell with a wrong model name fails with the ngspice error} -body {
     set dir [makeDirectory run_model]
-    set deck [string map {sky130_fd_pr__nfet_g5v0d10v5 sky130_fd_pr__nfet_nokit} [azuta::study::deck $small $tt]]
-    set fd [open [file join $dir study.sp] w]
-    puts $fd $deck
-    close $fd
-    azuta::spice::run_ngspice $dir study.sp
-} -returnCodes error -match glob -result "ngspice on */study.sp: Error: unknown subckt: *sky130_fd_pr__nfet_nokit*"
+    set header [string map {sky130_fd_pr__nfet_g5v0d10v5 sky130_fd_pr__nfet_nokit} [azuta::study::header $tt]]
+    set netlist [azuta::write_text [file join $dir tia.spice] [azuta::netlist::tia $small]]
+    azuta::study::simulate $dir $header $netlist "study at tt"
+} -returnCodes error -match glob -result "study at tt: ngspice on */ac.sp: Error: unknown subckt: *sky130_fd_pr__nfet_nokit*"
 
 test study-figures-garbled {a garbled figure fails} -body {
     azuta::study::figures "idd_ma = 0.34\nzt_ohm = 5.1x2e+02\nbw_mhz = 175.8" "study at tt"
@@ -138,5 +179,47 @@ test study-figures-empty {an empty figure, as ngspice prints a failed measure, f
 test study-figures-missing {a missing figure fails} -body {
     azuta::study::figures "idd_ma = 0.34\nzt_ohm = 511.9" "study at tt"
 } -returnCodes error -result "study at tt: ngspice printed no bw_mhz"
+
+test study-failed-run {a failed ngspice run removes the last study.md and writes none} -body {
+    set out [makeDirectory failed_run]
+    set broken [makeFile [string map {" tia\n" " nokit_tia\n"} [slurp [file join $root benches ac.sp]]] broken_ac.sp]
+    makeFile "| corner | figure | predicted | ngspice | ratio |" study.md $out
+    set saved $azuta::study::bench
+    set azuta::study::bench $broken
+    set status [catch {azuta::study::compare $small [list $tt] $out} message]
+    set azuta::study::bench $saved
+    list $status [string match "*unknown subckt*nokit_tia*" $message] [glob -nocomplain -tails -directory $out *.md *.tmp]
+} -result {1 1 {}}
+
+test study-command {bin/azuta study prints a line per corner and writes study.md} -body {
+    set out [makeDirectory command]
+    lassign [azuta study -spec $spec -tables $tables -sizing $small_file -out $out tt] code output errors
+    list $code [regexp {^study tt: predicted over ngspice zt [0-9.]+, bw [0-9.]+, idd [0-9.]+$} [lindex [split $output \n] 0]] \
+        [lsort [glob -nocomplain -tails -directory $out *]] [regexp -line {^\| tt \| zt_ohm \|} [slurp [file join $out study.md]]]
+} -result {0 1 {study.md tt} 1}
+
+test study-command-nokit {an unknown corner after tt fails before any ngspice run} -body {
+    set out [makeDirectory command_nokit]
+    lassign [azuta study -spec $spec -tables $tables -sizing $small_file -out $out tt nokit] code output errors
+    list $code $output [string match "azuta: unknown corner 'nokit': corners are tt, *" $errors] [glob -nocomplain -directory $out *]
+} -result {1 {} 1 {}}
+
+test study-command-crossing {a garbled crossing after tt fails before any ngspice run} -body {
+    set out [makeDirectory command_crossing]
+    lassign [azuta study -spec $spec -tables $tables -sizing $small_file -out $out tt ss/2.97/-40] code output errors
+    list $code $errors [glob -nocomplain -directory $out *]
+} -result {1 {azuta: corner 'ss/2.97/-40' is neither a locked corner nor PROCESS/VDD/TEMP/RES} {}}
+
+test study-command-out {-out without a value is refused} -body {
+    azuta study -spec $spec -out
+} -result {1 {} {azuta: study: -out needs a value}}
+
+# listed miss: azuta::size::from_file does not check the values of the sizing yet
+test study-command-fingers {a sizing with fingers four fails naming the file and the key} -constraints knownBug -body {
+    set out [makeDirectory command_fingers]
+    set file [file join $root tests cases study_fingers_four.tcl]
+    lassign [azuta study -spec $spec -tables $tables -sizing $file -out $out tt] code output errors
+    list $code [string match "*study_fingers_four.tcl*fingers*" $errors] [glob -nocomplain -directory $out *]
+} -result {1 1 {}}
 
 cleanupTests

@@ -11,6 +11,36 @@ proc draw {args} {
     return [list $status [string trim $output] $out]
 }
 
+# bin/azuta cell in a folder
+proc cell_in {dir tool args} {
+    set status [catch {exec sh -c {cd "$1" && shift && exec tclsh "$@"} cell $dir $tool cell inv_pair {*}$args 2>@1} output]
+    regsub {\n?child process exited abnormally$} $output {} output
+    return [list $status [string trim $output]]
+}
+
+# tool copy, drawing script mapped
+proc tool_copy {name map} {
+    set copy [makeDirectory $name]
+    foreach folder {bin azuta cells} {
+        file copy [file join $::root $folder] $copy
+    }
+    set script [file join $copy cells inv_pair inv_pair.tcl]
+    set fd [open $script]
+    set text [read $fd]
+    close $fd
+    set fd [open $script w]
+    puts $fd [string map $map $text]
+    close $fd
+    return [file join $copy bin azuta]
+}
+
+proc files {dir} {
+    lsort [lmap path [glob -nocomplain -directory $dir * */* .* */.*] {
+        if {[file tail $path] in {. ..}} continue
+        string range $path [string length $dir/] end
+    }]
+}
+
 proc extracted {out} {
     set script [makeFile [string map [list @MAG@ [file join $out mag]] {
         cd @MAG@
@@ -95,5 +125,45 @@ test draw-sizes {other sizes reach the layout} -body {
     set netlist [extracted $out]
     list $status [regexp {nfet_g5v0d10v5 .*w=3 l=2} $netlist] [regexp {pfet_g5v0d10v5 .*w=9.5 l=2} $netlist]
 } -result {0 1 1}
+
+test draw-out-missing {-out without a value is refused and nothing is written} -body {
+    set dir [makeDirectory out_missing]
+    list {*}[cell_in $dir [file join $root bin azuta] -out] [files $dir]
+} -result {1 {azuta: cell: -out needs a value} {}}
+
+test draw-out-option {-out followed by another option is refused} -body {
+    set dir [makeDirectory out_option]
+    list {*}[cell_in $dir [file join $root bin azuta] -out -wn 2] [files $dir]
+} -result {1 {azuta: cell: -out needs a value} {}}
+
+test draw-width-missing {a size option without a value is refused and nothing is written} -body {
+    set dir [makeDirectory width_missing]
+    list {*}[cell_in $dir [file join $root bin azuta] -wn] [files $dir]
+} -result {1 {azuta: cell: -wn needs a value} {}}
+
+test draw-unknown-nothing {an unknown option writes nothing} -body {
+    set dir [makeDirectory unknown_nothing]
+    lassign [cell_in $dir [file join $root bin azuta] -m 2] status output
+    list $status [string match "*unknown option '-m'*" $output] [files $dir]
+} -result {1 1 {}}
+
+test draw-failed {a drawing that fails after magic wrote both files leaves no cell} -body {
+    set tool [tool_copy failing_tool [list "gds write inv_pair" "gds write inv_pair\nerror {deliberate test failure}"]]
+    set out [makeDirectory failed_out]
+    lassign [cell_in $out $tool -out $out] status output
+    list $status [string match "*drawing failed: deliberate test failure*" $output] [files $out]
+} -result {1 1 {mag mag/inv_pair.log}}
+
+test draw-no-gds {a drawing that writes no gds leaves no mag either} -body {
+    set tool [tool_copy no_gds_tool [list "gds write inv_pair" ""]]
+    set out [makeDirectory no_gds_out]
+    lassign [cell_in $out $tool -out $out] status output
+    list $status $output [files $out]
+} -result {1 {azuta: magic wrote no gds for inv_pair} {mag mag/inv_pair.log}}
+
+test draw-files {a drawing leaves the cell, its log and nothing else} -body {
+    lassign [draw] status output out
+    list $status [files $out]
+} -result {0 {gds gds/inv_pair.gds mag mag/inv_pair.log mag/inv_pair.mag}}
 
 cleanupTests

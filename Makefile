@@ -8,7 +8,7 @@ TABLES := $(PROCESSES:%=build/gmid/%.csv) build/gmid/res.csv
 SIZING := build/sizing.tcl build/sizing.md
 TOOL := bin/azuta $(wildcard azuta/*.tcl)
 
-.PHONY: all test tables size netlist study layout signoff
+.PHONY: all test tables size netlist study crossings layout signoff
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -36,6 +36,9 @@ build/netlist/tia.spice: $(SIZING) $(TOOL)
 
 study: $(SIZING)
 	tclsh bin/azuta study -sizing build/sizing.tcl -out build/study tt ss_hot_low ff_cold_high
+
+crossings: $(SIZING)
+	tclsh bin/azuta crossings -sizing build/sizing.tcl -tables build/gmid -out build/crossings
 
 layout: $(CELLS:%=build/gds/%.gds)
 

@@ -2,6 +2,11 @@ namespace eval azuta::study {
     variable figures {zt_ohm bw_mhz idd_ma}
     variable bench [file join $azuta::root benches ac.sp]
     variable corners {tt ss_hot_low ff_cold_high}
+
+    # crossing ranges
+    variable supplies {2.97 3.63}
+    variable temps {-40 125}
+    variable passives {low high}
 }
 
 # locked name or PROCESS/VDD/TEMP/RES
@@ -130,4 +135,63 @@ proc azuta::study::compare {sizing corners out} {
     set text [join [list {*}$lines "" {*}$times] \n]
     azuta::write_text [file join $out study.md] "$text\n"
     return $text
+}
+
+# all 40 crossings
+proc azuta::study::crossings {} {
+    variable supplies
+    variable temps
+    variable passives
+    set names {}
+    foreach process $azuta::table::processes {
+        foreach vdd $supplies {
+            foreach temp $temps {
+                foreach res $passives {
+                    lappend names $process/$vdd/$temp/$res
+                }
+            }
+        }
+    }
+    return $names
+}
+
+# least figure, first on ties
+proc azuta::study::least {table figure} {
+    set best {}
+    dict for {name values} $table {
+        set value [dict get $values $figure]
+        if {![llength $best] || $value < [lindex $best 1]} {
+            set best [list $name $value]
+        }
+    }
+    if {![llength $best]} {
+        error "no figures to pick the least $figure from"
+    }
+    return $best
+}
+
+proc azuta::study::predict_crossings {sizing out} {
+    variable figures
+    set table {}
+    foreach name [crossings] {
+        dict set table $name [azuta::predict::figures $sizing [corner $name]]
+    }
+
+    set lines [list "# Crossings" "" \
+        "Predicted by azuta::predict at every crossing of process, supply, temperature and resistor corner\
+        (PROCESS/VDD/TEMP/RES, with the capacitor corner equal to the resistor corner)." ""]
+    lappend lines "| crossing | [join $figures { | }] |" "|---|---|---|---|"
+    dict for {name values} $table {
+        lappend lines [format "| %s | %.5g | %.5g | %.4g |" $name {*}[lmap figure $figures {dict get $values $figure}]]
+    }
+    set summary {}
+    foreach figure {zt_ohm bw_mhz} {
+        lassign [least $table $figure] name value
+        lappend summary [format "least %s %.5g at %s" $figure $value $name]
+    }
+    lappend lines "" {*}[lmap line $summary {string cat [string toupper $line 0] .}]
+
+    file mkdir $out
+    azuta::write_text [file join $out crossings.md] "[join $lines \n]\n"
+    return [join $summary \n]
 }

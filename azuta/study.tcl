@@ -42,7 +42,8 @@ proc azuta::study::header {corner} {
 proc azuta::study::deck {header netlist} {
     variable bench
     set lines [split [string trimright [azuta::read_text $bench "no ac bench $bench"]] \n]
-    return [join [list [lindex $lines 0] {*}$header ".include $netlist" {*}[lrange $lines 1 end]] \n]
+    set include ".include [file normalize $netlist]"
+    return [join [list [lindex $lines 0] {*}$header $include {*}[lrange $lines 1 end]] \n]
 }
 
 proc azuta::study::figures {log what} {

@@ -191,9 +191,9 @@ test study-failed-run {a failed ngspice run removes the last study.md and writes
     list $status [string match "*unknown subckt*nokit_tia*" $message] [glob -nocomplain -tails -directory $out *.md *.tmp]
 } -result {1 1 {}}
 
-test study-command {bin/azuta study prints a line per corner and writes study.md} -body {
+test study-command {bin/azuta study into a relative folder prints a line per corner and writes study.md} -body {
     set out [makeDirectory command]
-    lassign [azuta study -spec $spec -tables $tables -sizing $small_file -out $out tt] code output errors
+    lassign [azuta study -spec $spec -tables $tables -sizing $small_file -out command tt] code output errors
     list $code [regexp {^study tt: predicted over ngspice zt [0-9.]+, bw [0-9.]+, idd [0-9.]+$} [lindex [split $output \n] 0]] \
         [lsort [glob -nocomplain -tails -directory $out *]] [regexp -line {^\| tt \| zt_ohm \|} [slurp [file join $out study.md]]]
 } -result {0 1 {study.md tt} 1}

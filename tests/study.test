@@ -139,19 +139,12 @@ test study-deck-no-bench {a missing ac bench fails} -body {
     set message
 } -match glob -result "no ac bench */no_bench/ac.sp"
 
-test study-run-tt {the small sizing at tt against the table current} -body {
+test study-run-tt {the small sizing at tt within 2% of the figures of "tclsh bin/azuta netlist -sizing tests/cases/study_small.tcl -out build/netlist", then "signoff sim signoff/receiver.toml ac --corner tt", at commit 60cd4c6} -body {
     lassign [small_tt] dir figures
-    set nfets [dict get $small replica fingers]
-    foreach stage {1 2 3} {
-        incr nfets [dict get $small stages $stage fingers]
+    lmap {figure want} {zt_ohm 511.87 bw_mhz 175.81 idd_ma 0.34145} {
+        near [dict get $figures $figure] $want 0.02
     }
-    set id [azuta::gmid::look_up [azuta::predict::table tt] nfet id 1 1.65 1.65 27]
-    set estimate [expr {$id * [dict get $small wn] * $nfets * 1e3}]
-    dict with figures {
-        list [expr {$zt_ohm > 0 && $zt_ohm < 1e9}] [expr {$bw_mhz > 1}] \
-            [expr {abs($idd_ma / $estimate - 1) < 0.25}]
-    }
-} -result {1 1 1}
+} -result {ok ok ok}
 
 test study-run-netlist {the run folder holds the sizing's netlist and the deck that includes it} -body {
     lassign [small_tt] dir figures

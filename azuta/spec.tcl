@@ -1,11 +1,12 @@
 package require json
 
 namespace eval azuta::spec {
-    namespace export load corners corner rows row bound
+    namespace export load corners corner rows row bound limit
 
     variable processes {tt ff ss fs sf}
     variable levels {low high}
     variable needed {name process vdd temp}
+    variable temps {-273 400}
 
     variable loaded_from ""
     variable corner_data [dict create]
@@ -14,6 +15,15 @@ namespace eval azuta::spec {
 
 proc azuta::spec::is_table {value} {
     return [expr {![catch {dict size $value}]}]
+}
+
+# a number as JSON writes it, and finite; tcl alone would take 010 as
+# octal and accept 0x10, Inf and NaN
+proc azuta::spec::is_number {value} {
+    if {![regexp {^-?(0|[1-9][0-9]*)(\.[0-9]+)?([eE][-+]?[0-9]+)?$} $value]} {
+        return 0
+    }
+    return [expr {abs($value) < 1e300}]
 }
 
 proc azuta::spec::read_json {path} {
@@ -36,6 +46,7 @@ proc azuta::spec::check_corner {path index entry} {
     variable processes
     variable levels
     variable needed
+    variable temps
 
     set where "$path: corners\[$index\]"
     if {![is_table $entry]} {
@@ -56,9 +67,18 @@ proc azuta::spec::check_corner {path index entry} {
     }
     foreach key {vdd temp} {
         set value [dict get $entry $key]
-        if {![string is double -strict $value]} {
+        if {![is_number $value]} {
             error "$where: $key '$value' is not a number"
         }
+    }
+    set vdd [dict get $entry vdd]
+    if {$vdd <= 0} {
+        error "$where: vdd $vdd V is not positive"
+    }
+    lassign $temps coldest hottest
+    set temp [dict get $entry temp]
+    if {$temp < $coldest || $temp > $hottest} {
+        error "$where: temp $temp C is outside $coldest to $hottest C"
     }
 
     set corner [dict create]
@@ -88,7 +108,7 @@ proc azuta::spec::check_row {path index entry} {
     }
     append where " ([dict get $entry name])"
     foreach key {min max} {
-        if {[dict exists $entry $key] && ![string is double -strict [dict get $entry $key]]} {
+        if {[dict exists $entry $key] && ![is_number [dict get $entry $key]]} {
             error "$where: $key '[dict get $entry $key]' is not a number"
         }
     }
@@ -98,7 +118,7 @@ proc azuta::spec::check_row {path index entry} {
     return $entry
 }
 
-# checked entries by name, each name once
+# checked entries by name
 proc azuta::spec::entries {path kind checker list} {
     set found [dict create]
     set index 0
@@ -197,4 +217,14 @@ proc azuta::spec::bound {name} {
         }
     }
     return $result
+}
+
+# one bound, required
+proc azuta::spec::limit {name key} {
+    variable loaded_from
+    set bound [bound $name]
+    if {![dict exists $bound $key]} {
+        error "$loaded_from: row $name has no $key"
+    }
+    return [dict get $bound $key]
 }

@@ -11,7 +11,7 @@ set limits [file join $root signoff receiver.limits.toml]
 set scratch [makeDirectory spec]
 set json [file join $scratch spec.json]
 
-# exit code, message and whether the JSON file exists
+# exit code, message, json written
 proc convert {toml out} {
     set code [catch {exec python3 $::convert $toml $out} message options]
     if {$code} {
@@ -96,6 +96,45 @@ test spec-no-vdd {a corner without vdd fails} -body {
 test spec-vdd-text {a vdd that is no number fails} -body {
     azuta::spec::load [case spec_vdd_text.json]
 } -returnCodes error -match glob -result {*corners\[1\] (ss_hot_low): vdd 'low' is not a number}
+
+# the slow corner of spec_temp_text.json at another temperature
+proc at_temp {temp} {
+    set text [azuta::read_text [case spec_temp_text.json] "no case spec_temp_text.json"]
+    set path [file join $::scratch spec_temp_$temp.json]
+    azuta::write_text $path [string map [list {"temp": "hot"} "\"temp\": $temp"] $text]
+    if {[catch {azuta::spec::load $path} message]} {
+        return [string map [list $path FILE] $message]
+    }
+    dict get [azuta::spec::corner ss_hot_low] temp
+}
+
+test spec-vdd-zero {a vdd of 0 fails, naming the corner} -body {
+    azuta::spec::load [case spec_vdd_zero.json]
+} -returnCodes error -match glob -result {*spec_vdd_zero.json: corners\[1\] (ss_hot_low): vdd 0 V is not positive}
+
+test spec-temp-text {a temperature that is no number fails, after a good vdd} -body {
+    azuta::spec::load [case spec_temp_text.json]
+} -returnCodes error -match glob -result {*spec_temp_text.json: corners\[1\] (ss_hot_low): temp 'hot' is not a number}
+
+test spec-temp-range {-273 and 400 C load, -274 and 401 C fail} -body {
+    list [at_temp -273] [at_temp 400] [at_temp -274] [at_temp 401]
+} -result {-273 400 {FILE: corners[1] (ss_hot_low): temp -274 C is outside -273 to 400 C} {FILE: corners[1] (ss_hot_low): temp 401 C is outside -273 to 400 C}}
+
+test spec-numbers {only finite decimal numbers count} -body {
+    lmap value {3.3 -40 1e-3 0 010 0x10 NaN Inf 1e999 " 1" .5} {azuta::spec::is_number $value}
+} -result {1 1 1 1 0 0 0 0 0 0 0}
+
+test spec-limit {a bound of a row} -setup {
+    azuta::spec::load $json
+} -body {
+    list [azuta::spec::limit zt_mid min] [azuta::spec::limit idd_active max]
+} -result {3000 2.0}
+
+test spec-limit-missing {a row without the bound fails, naming the file and the row} -setup {
+    azuta::spec::load [case spec_zt_no_min.json]
+} -body {
+    azuta::spec::limit zt_mid min
+} -returnCodes error -match glob -result {*spec_zt_no_min.json: row zt_mid has no min}
 
 test spec-process {an unknown process fails} -body {
     azuta::spec::load [case spec_nokit.json]

@@ -8,43 +8,121 @@ namespace eval azuta::size {
         segments2 60
     }
 
-    # design margins over the specification's limits
+    # design margins
     variable margins {zt 0.10 bw 0.15 idd 0.10}
-
-    # fixed parts of every candidate
-    variable fixed {
-        wn 1.5
-        switch {header {w 5.8 l 0.5} footer {w 1.5 l 0.5}}
-        clamp {w 1.5 l 0.5}
-        segment {w 0.69 l 2.0}
-        load {source 3e-13 output 5e-14 comparator 1.5e-14}
-    }
 
     # comparator and logic, until the comparator exists
     variable other_current 5e-5
 
+    variable clamp {w 1.5 l 0.5}
+    variable bench [file join $azuta::root benches ac.sp]
+    variable capacitors {source {cpd cpad} output {cload} comparator {ccomp}}
+    variable suffixes {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3}
+
     variable drop 0.05
     variable memo {}
+    variable parts {}
     variable nominal {process tt vdd 3.3 temp 27}
     variable sizing_corner ff_cold_high
+
+    # sizing file schema
+    variable count_max 1000
+    variable stage {fingers count segments count headers count footers count}
+    variable schema [dict create \
+        l length wn width wp width \
+        stages [dict create 1 $stage 2 $stage 3 $stage] \
+        switch {header {w width l length} footer {w width l length}} \
+        clamp {w width l length} \
+        replica {fingers count l length headers count footers count} \
+        segment {w width l length} \
+        load {source farad output farad comparator farad}]
+}
+
+# shared candidate parts
+proc azuta::size::fixed {} {
+    variable parts
+    variable clamp
+    variable bench
+    if {![dict size $parts]} {
+        set switches {}
+        foreach {kind cell} {header switch_p footer switch_n} {
+            set sizes [azuta::cells::sizes $cell]
+            dict set switches $kind [dict create w [dict get $sizes w] l [dict get $sizes l]]
+        }
+        set segment $azuta::table::segment
+        set parts [dict create \
+            wn [dict get [azuta::cells::sizes inv_pair] wn] \
+            switch $switches \
+            clamp $clamp \
+            segment [dict create w [dict get $segment w] l [dict get $segment l]] \
+            load [loads $bench]]
+    }
+    return $parts
+}
+
+proc azuta::size::spice_number {text} {
+    variable suffixes
+    if {![regexp -nocase {^([-+]?([0-9]+\.?[0-9]*|\.[0-9]+)(e[-+]?[0-9]+)?)([fpnumk]?)$} $text -> number - - suffix]} {
+        error "'$text' is not a number"
+    }
+    # scan reads 050 as decimal, where expr would take it as octal
+    scan $number %g value
+    if {$suffix ne ""} {
+        set value [expr {$value * [dict get $suffixes [string tolower $suffix]]}]
+    }
+    if {!(abs($value) < 1e300)} {
+        error "'$text' is out of range"
+    }
+    return $value
+}
+
+# loads from the ac bench
+proc azuta::size::loads {path} {
+    variable capacitors
+    set lines [lrange [split [azuta::read_text $path "no ac bench $path"] \n] 1 end]
+    set load {}
+    dict for {key names} $capacitors {
+        set sum 0.0
+        foreach name $names {
+            set found [lsearch -all -inline -regexp $lines "(?i)^\\s*$name\\s"]
+            if {![llength $found]} {
+                error "$path: no $name capacitor"
+            }
+            if {[llength $found] > 1} {
+                error "$path: $name appears twice"
+            }
+            set line [lindex $found 0]
+            if {[catch {llength $line} size] || $size != 4} {
+                error "$path: garbled line '$line'"
+            }
+            set value [lindex $line 3]
+            if {[catch {spice_number $value} farad] || !($farad > 0)} {
+                error "$path: $name value '$value' is not a capacitance"
+            }
+            set sum [expr {$sum + $farad}]
+        }
+        dict set load $key [format %.6g $sum]
+    }
+    return $load
 }
 
 proc azuta::size::targets {} {
     return [dict create \
-        zt [dict get [azuta::spec::bound zt_mid] min] \
-        bw [dict get [azuta::spec::bound bw] min] \
-        idd [dict get [azuta::spec::bound idd_active] max]]
+        zt [azuta::spec::limit zt_mid min] \
+        bw [azuta::spec::limit bw min] \
+        idd [azuta::spec::limit idd_active max]]
 }
 
-# pmos width for a trip point at vdd/2
+# trip point at vdd/2
 proc azuta::size::pmos_width {wn l} {
     variable nominal
     dict with nominal {}
+    set grid [dict get $azuta::cells::limits grid]
     set half [expr {$vdd / 2.0}]
     set n [azuta::predict::device $process nfet id $l $half $half $temp]
     set p [azuta::predict::device $process pfet id $l $half $half $temp]
-    set wp [expr {round($wn * $n / $p / 0.005) * 0.005}]
-    return [format %.3f [expr {max($wp, 0.42)}]]
+    set wp [expr {round($wn * $n / $p / $grid) * $grid}]
+    return [format %.3f [expr {max($wp, [dict get $azuta::cells::limits w_min])}]]
 }
 
 proc azuta::size::switch_fingers {sizing fingers corners} {
@@ -75,9 +153,8 @@ proc azuta::size::switch_fingers {sizing fingers corners} {
 }
 
 proc azuta::size::candidate {l wp fingers segments corners} {
-    variable fixed
     variable space
-    set sizing [dict merge $fixed [dict create l $l wp $wp]]
+    set sizing [dict merge [fixed] [dict create l $l wp $wp]]
     set stages {}
     foreach index {1 2 3} count $fingers rf [list [lindex $segments 0] [dict get $space segments2] [lindex $segments 1]] {
         lassign [switch_fingers $sizing $count $corners] headers footers
@@ -89,8 +166,8 @@ proc azuta::size::candidate {l wp fingers segments corners} {
     return $sizing
 }
 
-# margin of each row at each corner, the least first; the bandwidth is
-# computed only where every cheaper row holds, and stops at its first miss
+# unless complete is set, the bandwidth is skipped once a cheaper row
+# misses and stops at its own first miss, so such rows are partial
 proc azuta::size::margins {sizing corners targets {complete 0}} {
     variable other_current
     set rows {}
@@ -135,8 +212,7 @@ proc azuta::size::least_zt {sizing corners targets} {
     return $least
 }
 
-# feedback segments for fixed fingers: for each rf1 the least rf3 that
-# meets the transimpedance, then the bandwidth and current
+# feedback segments for given fingers
 proc azuta::size::tune {l wp fingers corners targets} {
     variable space
     lassign [dict get $space segments1] low1 high1
@@ -177,18 +253,18 @@ proc azuta::size::better {found other} {
     return [expr {[lindex [dict get $found worst] 3] > [lindex [dict get $other worst] 3]}]
 }
 
-# current at ff_cold_high, or the greatest where that corner is not searched
-proc azuta::size::current_at {found} {
+# sizing corner, else the greatest current
+proc azuta::size::current_row {found} {
     variable sizing_corner
     set greatest {}
     foreach row [dict get $found rows] {
         lassign $row name corner value
         if {$name ne "idd_active"} continue
         if {$corner eq $sizing_corner} {
-            return $value
+            return [list $corner $value]
         }
-        if {$greatest eq "" || $value > $greatest} {
-            set greatest $value
+        if {$greatest eq "" || $value > [lindex $greatest 1]} {
+            set greatest [list $corner $value]
         }
     }
     if {$greatest eq ""} {
@@ -197,7 +273,11 @@ proc azuta::size::current_at {found} {
     return $greatest
 }
 
-# least current first, then the larger margin
+proc azuta::size::current_at {found} {
+    return [lindex [current_row $found] 1]
+}
+
+# least current, then wider margin
 proc azuta::size::least_current {found_list} {
     set best {}
     foreach found $found_list {
@@ -214,11 +294,10 @@ proc azuta::size::least_current {found_list} {
     return $best
 }
 
-# grow from the start until feasible, then drop fingers while it stays so
+# grow until feasible, then trim
 proc azuta::size::descend {l corners targets} {
     variable space
-    variable fixed
-    set wp [pmos_width [dict get $fixed wn] $l]
+    set wp [pmos_width [dict get [fixed] wn] $l]
     set fingers [dict get $space start]
     set limit [dict get $space fingers_max]
     set found [tune $l $wp $fingers $corners $targets]
@@ -260,10 +339,15 @@ proc azuta::size::search {corners {targets {}}} {
     set infeasible {}
     foreach l [dict get $space lengths] {
         set result [descend $l $corners $targets]
+        set found [dict get $result found]
         if {[dict get $result feasible]} {
-            lappend feasible [dict get $result found]
+            lappend feasible $found
+            lassign [current_row $found] corner current
+            azuta::progress "size l $l um: feasible, [format %.3g $current] mA at $corner"
         } else {
-            lappend infeasible [dict get $result found]
+            lappend infeasible $found
+            lassign [dict get $found worst] row corner
+            azuta::progress "size l $l um: infeasible, worst $row at $corner"
         }
     }
     if {[llength $feasible]} {
@@ -282,7 +366,7 @@ proc azuta::size::search {corners {targets {}}} {
         (limit [format %.4g [limit $row $targets]] $unit with the design margin)"
 }
 
-# a row's limit with the design margin
+# limit with the design margin
 proc azuta::size::limit {row targets} {
     variable margins
     switch -- $row {
@@ -294,16 +378,13 @@ proc azuta::size::limit {row targets} {
 }
 
 proc azuta::size::write {found dir} {
-    file mkdir $dir
-    set sizing [dict get $found sizing]
-    set fd [open [file join $dir sizing.tcl] w]
-    puts $fd "# generated by bin/azuta size from signoff/receiver.limits.toml and build/gmid"
+    variable other_current
+    set sizing [check [dict get $found sizing] sizing]
+    set code [list "# generated by bin/azuta size from signoff/receiver.limits.toml, build/gmid, benches/ac.sp and the cell schematics"]
     dict for {key value} $sizing {
-        puts $fd [list $key $value]
+        lappend code [list $key $value]
     }
-    close $fd
 
-    set table {}
     set lines [list "# Sizing" "" "Generated by bin/azuta size. Every figure is the prediction of azuta::predict from the device tables." ""]
     lappend lines "| parameter | value |" "|---|---|"
     lappend lines "| channel length | [dict get $sizing l] um |" "| finger widths, nfet and pfet | [dict get $sizing wn] um, [dict get $sizing wp] um |"
@@ -314,8 +395,11 @@ proc azuta::size::write {found dir} {
     }
     set replica [dict get $sizing replica]
     lappend lines "| replica | [dict get $replica fingers] finger pair at L = [dict get $replica l] um, [dict get $replica headers] header and [dict get $replica footers] footer fingers |"
-    lappend lines "" "Margins are over the limit with the design margin (transimpedance 10% and bandwidth 15% above, current 10% below)." ""
-    lappend lines "| corner | zt_mid (ohm) | margin | bw (MHz) | margin | idd_active (mA) | margin |" "|---|---|---|---|---|---|---|"
+    set allowance [format %.3g [expr {$other_current * 1e3}]]
+    lappend lines "" "Margins are over the limit with the design margin (transimpedance 10% and bandwidth 15% above, current 10% below).\
+        The current includes $allowance mA for the comparator and logic, so it is $allowance mA above the predict bench's predicted_idd_ma at every corner." ""
+    lappend lines "| corner | zt_mid (ohm) | margin | bw (MHz) | margin | idd_active with logic (mA) | margin |" "|---|---|---|---|---|---|---|"
+    set table {}
     foreach row [dict get $found rows] {
         lassign $row name corner value margin
         dict set table $corner $name [format "%.4g | %+.1f%%" $value [expr {100 * $margin}]]
@@ -327,9 +411,10 @@ proc azuta::size::write {found dir} {
         }]
         lappend lines "| $corner | [join $cells { | }] |"
     }
-    set fd [open [file join $dir sizing.md] w]
-    puts $fd [join $lines \n]
-    close $fd
+
+    file mkdir $dir
+    azuta::write_text [file join $dir sizing.tcl] "[join $code \n]\n"
+    azuta::write_text [file join $dir sizing.md] "[join $lines \n]\n"
 }
 
 proc azuta::size::from_file {path} {
@@ -337,15 +422,90 @@ proc azuta::size::from_file {path} {
     set sizing {}
     foreach line [split $text \n] {
         if {[string match #* $line] || [string trim $line] eq ""} continue
-        if {[catch {lassign $line key value}] || [llength $line] != 2} {
+        if {[catch {llength $line} size] || $size != 2} {
             error "$path: garbled line '$line'"
+        }
+        lassign $line key value
+        if {[dict exists $sizing $key]} {
+            error "$path: $key appears twice"
         }
         dict set sizing $key $value
     }
-    foreach key {l wn wp stages switch clamp replica segment load} {
-        if {![dict exists $sizing $key]} {
-            error "$path: no $key"
+    return [check $sizing $path]
+}
+
+# keys and values against the schema
+proc azuta::size::check {sizing where} {
+    variable schema
+    check_entry $where {} $schema $sizing
+    return $sizing
+}
+
+proc azuta::size::check_entry {where key rule value} {
+    if {[llength $rule] == 1} {
+        check_$rule $where $key $value
+        return
+    }
+    if {[catch {llength $value} size] || $size % 2} {
+        error "$where: $key '$value' is not a list of keys and values"
+    }
+    set seen {}
+    foreach {name item} $value {
+        set full [concat $key [list $name]]
+        if {![dict exists $rule $name]} {
+            error "$where: unknown key '$full'"
+        }
+        if {$name in $seen} {
+            error "$where: $full appears twice"
+        }
+        lappend seen $name
+    }
+    dict for {name inner} $rule {
+        if {$name ni $seen} {
+            error "$where: no [concat $key [list $name]]"
         }
     }
-    return $sizing
+    foreach {name item} $value {
+        check_entry $where [concat $key [list $name]] [dict get $rule $name] $item
+    }
+}
+
+proc azuta::size::check_count {where key value} {
+    variable count_max
+    if {![regexp {^[1-9][0-9]*$} $value]} {
+        error "$where: $key '$value' is not a whole number of at least 1"
+    }
+    if {$value > $count_max} {
+        error "$where: $key $value is above the limit of $count_max"
+    }
+}
+
+proc azuta::size::check_length {where key value} {
+    check_size $where $key $value l_min length
+}
+
+proc azuta::size::check_width {where key value} {
+    check_size $where $key $value w_min width
+}
+
+proc azuta::size::check_size {where key value least what} {
+    set limits $azuta::cells::limits
+    if {![azuta::spec::is_number $value]} {
+        error "$where: $key '$value' is not a $what in um"
+    }
+    set minimum [dict get $limits $least]
+    if {$value < $minimum - 1e-9} {
+        error "$where: $key $value um is under the least $what of $minimum um"
+    }
+    set grid [dict get $limits grid]
+    set steps [expr {$value / $grid}]
+    if {abs($steps - round($steps)) > 1e-6} {
+        error "$where: $key $value um is off the $grid um grid"
+    }
+}
+
+proc azuta::size::check_farad {where key value} {
+    if {![azuta::spec::is_number $value] || $value <= 0} {
+        error "$where: $key '$value' is not a positive capacitance in F"
+    }
 }

@@ -5,8 +5,14 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path $root
 package require azuta
 
+set azuta::quiet 1
+
+# listed misses: wrong expectations kept, not run
+testConstraint listedMiss 0
 set azuta::predict::tables [file join $root build gmid]
-azuta::spec::load [file join $root build spec.json]
+set spec [file join $root build spec.json]
+azuta::spec::load $spec
+set cases [file join $root tests cases]
 
 set corners [list [azuta::spec::corner ff_cold_high] [azuta::spec::corner ss_hot_low]]
 set narrow {lengths {1} start {2 2 2} fingers_max 4 segments1 {1 4} segments3 {1 4} segments2 20}
@@ -25,12 +31,16 @@ proc relative {a b} {
     expr {abs($a - $b) / abs($b)}
 }
 
+proc case {name} {
+    file join $::cases $name
+}
+
 proc found {current margin} {
     set rows [list [list zt_mid ss_hot_low 4000.0 $margin] [list idd_active ff_cold_high $current 0.2]]
     dict create sizing [list current $current margin $margin] rows $rows worst [lindex $rows 0]
 }
 
-# search in the narrow space, the default space restored after
+# search in the narrow space
 proc narrow_search {corners targets} {
     set saved $azuta::size::space
     set azuta::size::space $::narrow
@@ -44,35 +54,6 @@ proc narrow_search {corners targets} {
 proc forget {} {
     set azuta::predict::memo {}
     set azuta::size::memo {}
-}
-
-# greatest worst-corner transimpedance over every sizing of the narrow space
-proc best_zt {corners} {
-    lassign [dict get $::narrow segments1] low1 high1
-    lassign [dict get $::narrow segments3] low3 high3
-    set top [dict get $::narrow fingers_max]
-    set l [dict get $::narrow lengths]
-    set wp [azuta::size::pmos_width [dict get $azuta::size::fixed wn] $l]
-    set saved $azuta::size::space
-    set azuta::size::space $::narrow
-    try {
-        set best 0.0
-        for {set f1 1} {$f1 <= $top} {incr f1} {
-            for {set f2 1} {$f2 <= $top} {incr f2} {
-                for {set f3 1} {$f3 <= $top} {incr f3} {
-                    for {set s1 $low1} {$s1 <= $high1} {incr s1} {
-                        for {set s3 $low3} {$s3 <= $high3} {incr s3} {
-                            set sizing [azuta::size::candidate $l $wp [list $f1 $f2 $f3] [list $s1 $s3] $corners]
-                            set best [expr {max($best, [azuta::size::least_zt $sizing $corners {}])}]
-                        }
-                    }
-                }
-            }
-        }
-    } finally {
-        set azuta::size::space $saved
-    }
-    return $best
 }
 
 test size-worst {the least margin, in both orders} -body {
@@ -125,14 +106,14 @@ test size-pmos-width {the pmos width at l 1 puts the trip point at 1.65 V} -body
 } -result {within 1%}
 
 test size-switch-grows {a larger stage needs at least as many switch fingers} -body {
-    set sizing [dict merge $azuta::size::fixed {l 1 wp 5.82}]
+    set sizing [dict merge [azuta::size::fixed] {l 1 wp 5.82}]
     lassign [azuta::size::switch_fingers $sizing 2 $corners] headers_small footers_small
     lassign [azuta::size::switch_fingers $sizing 12 $corners] headers_large footers_large
     list [expr {$headers_large >= $headers_small}] [expr {$footers_large >= $footers_small}] \
         [expr {$headers_large + $footers_large > $headers_small + $footers_small}]
 } -result {1 1 1}
 
-# drops at each corner with the sized count and with one finger fewer
+# drops at the sized count and one fewer
 proc drops {sizing fingers corners} {
     lassign [azuta::size::switch_fingers $sizing $fingers $corners] headers footers
     set wn [dict get $sizing wn]
@@ -154,7 +135,7 @@ proc drops {sizing fingers corners} {
 }
 
 test size-switch-drop {the drop at the sized count is at most 5% of vdd at each corner} -body {
-    set sizing [dict merge $azuta::size::fixed {l 1 wp 5.82}]
+    set sizing [dict merge [azuta::size::fixed] {l 1 wp 5.82}]
     set misses {}
     foreach fingers {2 12} {
         foreach drop [drops $sizing $fingers $corners] {
@@ -168,7 +149,7 @@ test size-switch-drop {the drop at the sized count is at most 5% of vdd at each 
 } -result {}
 
 test size-switch-least {one switch finger fewer would exceed 5% at some corner} -body {
-    set sizing [dict merge $azuta::size::fixed {l 1 wp 5.82}]
+    set sizing [dict merge [azuta::size::fixed] {l 1 wp 5.82}]
     set spare {}
     foreach kind {header footer} {
         set over 0
@@ -206,44 +187,288 @@ test size-search-subset {a narrow search at tt and ss_hot_low gives a sizing} -b
     azuta::size::feasible [narrow_search $pair {zt 1000 bw 100 idd 2}]
 } -result 1
 
-test size-search-infeasible {a transimpedance just above the best in the space fails} -body {
-    set best [best_zt $corners]
-    set zt [expr {1.01 * $best / (1 + [dict get $azuta::size::margins zt])}]
+# ngspice on tests/cases/sizing_narrow_top.tcl, the largest sizing of the
+# narrow space (bin/azuta study -sizing tests/cases/sizing_narrow_top.tcl
+# -out build/narrow_top ss_hot_low ff_cold_high). The prediction read 9% and
+# 11% high there, so 15% is allowed.
+set top_zt {ss_hot_low 5405 ff_cold_high 10430}
+set top_tolerance 0.15
+
+test size-search-infeasible {a transimpedance 25% above ngspice's best in the space fails at ss_hot_low} -body {
+    forget
+    set best [dict get $top_zt ss_hot_low]
+    set zt [expr {1.25 * $best / (1 + [dict get $azuta::size::margins zt])}]
     catch {narrow_search $corners [list zt $zt bw 1 idd 100]} message
     if {![regexp {^infeasible: row zt_mid at corner (\S+), best (\S+) ohm} $message -> corner value]} {
         return $message
     }
-    list [expr {$corner in {ff_cold_high ss_hot_low}}] \
-        [expr {[relative $value $best] < 0.001 ? "best as found" : "best $value against $best ohm"}]
-} -result {1 {best as found}}
+    list $corner [expr {[relative $value $best] < $top_tolerance ? "within 15%" : "best $value against $best ohm"}]
+} -result {ss_hot_low {within 15%}}
 
-test size-search-reachable {a transimpedance just below the best in the space passes} -body {
-    set best [best_zt $corners]
-    set zt [expr {0.99 * $best / (1 + [dict get $azuta::size::margins zt])}]
-    set found [narrow_search $corners [list zt $zt bw 1 idd 100]]
-    set sizing [dict get $found sizing]
-    list [azuta::size::feasible $found] \
-        [expr {[azuta::size::least_zt $sizing $corners {}] >= $zt * (1 + [dict get $azuta::size::margins zt])}]
-} -result {1 1}
+test size-search-reachable {a transimpedance 20% below ngspice's best in the space passes} -body {
+    forget
+    set zt [expr {0.80 * [dict get $top_zt ss_hot_low] / (1 + [dict get $azuta::size::margins zt])}]
+    azuta::size::feasible [narrow_search $corners [list zt $zt bw 1 idd 100]]
+} -result 1
+
+# a stand-in prediction: zt is k (100 f1 s1 + 10 f2 + f3 s3) ohm with k 1 at
+# ss_hot_low and 2 elsewhere, so the largest sizing of the narrow space gives
+# 1656 ohm at ss_hot_low; 500 MHz and 0.1 mA everywhere
+proc stand_in {script} {
+    set names {network magnitude bandwidth quiescent}
+    foreach name $names {
+        rename ::azuta::predict::$name ::azuta::predict::real_$name
+    }
+    proc ::azuta::predict::network {sizing corner} {
+        dict create stages [dict get $sizing stages] corner [dict get $corner name]
+    }
+    proc ::azuta::predict::magnitude {network frequency} {
+        set stages [dict get $network stages]
+        foreach index {1 2 3} {
+            set f$index [dict get $stages $index fingers]
+            set s$index [dict get $stages $index segments]
+        }
+        set k [expr {[dict get $network corner] eq "ss_hot_low" ? 1.0 : 2.0}]
+        expr {$k * (100 * $f1 * $s1 + 10 * $f2 + $f3 * $s3)}
+    }
+    proc ::azuta::predict::bandwidth {network} {
+        return 5e8
+    }
+    proc ::azuta::predict::quiescent {sizing corner network} {
+        return 1e-4
+    }
+    try {
+        uplevel 1 $script
+    } finally {
+        foreach name $names {
+            rename ::azuta::predict::$name {}
+            rename ::azuta::predict::real_$name ::azuta::predict::$name
+        }
+    }
+}
+
+proc stand_in_target {factor} {
+    expr {$factor * 1656 / (1 + [dict get $azuta::size::margins zt])}
+}
+
+test size-search-exact-infeasible {1% above the stand-in's best fails with that best and corner, in both corner orders} -body {
+    stand_in {
+        lmap order [list $corners [lreverse $corners]] {
+            forget
+            catch {narrow_search $order [list zt [stand_in_target 1.01] bw 1 idd 100]} message
+            lrange [regexp -inline {^infeasible: row (\S+) at corner (\S+), best (\S+) ohm} $message] 1 end
+        }
+    }
+} -result {{zt_mid ss_hot_low 1656} {zt_mid ss_hot_low 1656}}
+
+# listed miss: the expectation forgot that fingers are trimmed once feasible
+test size-search-exact-reachable {1% below the stand-in's best passes with the largest sizing} -constraints listedMiss -body {
+    stand_in {
+        forget
+        set found [narrow_search $corners [list zt [stand_in_target 0.99] bw 1 idd 100]]
+    }
+    list [azuta::size::feasible $found] [lmap index {1 2 3} {dict get $found sizing stages $index fingers}] \
+        [lmap index {1 3} {dict get $found sizing stages $index segments}]
+} -result {1 {4 4 4} {4 4}}
+
+# by hand: grows 2, 3, 4, then trims 4 4 4 to 4 4 3 (1643 ohm) and 4 3 3
+# (1642 ohm, tied with 4 4 2, the earlier move kept), where every further
+# trim misses 1639 ohm
+test size-search-exact-trimmed {1% below the stand-in's best passes after trimming} -body {
+    stand_in {
+        forget
+        set found [narrow_search $corners [list zt [stand_in_target 0.99] bw 1 idd 100]]
+    }
+    list [azuta::size::feasible $found] [lmap index {1 2 3} {dict get $found sizing stages $index fingers}] \
+        [lmap index {1 3} {dict get $found sizing stages $index segments}]
+} -result {1 {4 3 3} {4 4}}
+
+test size-progress {one line per length, feasible with its current or infeasible with its worst row} -setup {
+    set azuta::quiet 0
+} -body {
+    stand_in {
+        forget
+        narrow_search $corners [list zt [stand_in_target 0.99] bw 1 idd 100]
+        forget
+        catch {narrow_search $corners [list zt [stand_in_target 1.01] bw 1 idd 100]}
+    }
+    return
+} -cleanup {
+    set azuta::quiet 1
+} -output "size l 1 um: feasible, 0.15 mA at ff_cold_high\nsize l 1 um: infeasible, worst zt_mid at ss_hot_low\n"
+
+test size-feasible-zero {a worst margin of exactly zero is feasible, one just below is not} -body {
+    lmap margin {0.0 -1e-9 1e-9} {azuta::size::feasible [found 1.2 $margin]}
+} -result {1 0 1}
+
+test size-targets {the targets are the spec's bounds} -body {
+    azuta::size::targets
+} -result {zt 3000 bw 100 idd 2.0}
+
+test size-targets-no-min {a zt_mid row without its min fails, naming the spec file and the row} -setup {
+    azuta::spec::load [case spec_zt_no_min.json]
+} -body {
+    azuta::size::targets
+} -cleanup {
+    azuta::spec::load $spec
+} -returnCodes error -match glob -result {*spec_zt_no_min.json: row zt_mid has no min}
+
+test size-fixed {finger and switch sizes from the cells, the segment from the table, loads from the ac bench} -body {
+    set fixed [azuta::size::fixed]
+    list [dict get $fixed wn] [dict get $fixed switch] [dict get $fixed segment] [dict get $fixed clamp]
+} -result {1.5 {header {w 5.8 l 0.5} footer {w 1.5 l 0.5}} {w 0.69 l 2.0} {w 1.5 l 0.5}}
+
+test size-loads {cpd plus cpad, cload and ccomp of benches/ac.sp} -body {
+    set load [azuta::size::loads $azuta::size::bench]
+    set fixed [dict get [azuta::size::fixed] load]
+    lmap {key want} {source 3e-13 output 5e-14 comparator 1.5e-14} {
+        if {[relative [dict get $load $key] $want] > 1e-9 || [relative [dict get $fixed $key] $want] > 1e-9} {
+            list $key [dict get $load $key] [dict get $fixed $key]
+        } else {
+            set key
+        }
+    }
+} -result {source output comparator}
+
+# the ac bench with one line changed
+proc bench_copy {name from to} {
+    set text [azuta::read_text $azuta::size::bench "no ac bench"]
+    set changed [regsub -line $from $text $to copy]
+    if {!$changed} {
+        error "no line of the ac bench matches '$from'"
+    }
+    set path [file join [makeDirectory size_bench] $name]
+    azuta::write_text $path $copy
+    return $path
+}
+
+proc loads_of {path} {
+    if {[catch {azuta::size::loads $path} message]} {
+        return [string map [list $path FILE] $message]
+    }
+    return $message
+}
+
+test size-loads-missing {a copy of the ac bench without ccomp fails, naming the file} -body {
+    loads_of [bench_copy no_ccomp.sp {^ccomp\s.*\n} {}]
+} -result {FILE: no ccomp capacitor}
+
+test size-loads-garbled {a garbled or cut capacitor line fails, naming the file} -body {
+    list [loads_of [bench_copy ccomp_unit.sp {^(ccomp\s+\S+\s+\S+\s+)\S+} {\1 15q}]] \
+        [loads_of [bench_copy ccomp_cut.sp {^(ccomp\s+\S+\s+\S+)\s+\S+} {\1}]] \
+        [loads_of [bench_copy ccomp_twice.sp {^(ccomp\s.*)$} "\\1\n\\1"]] \
+        [loads_of [bench_copy cpad_zero.sp {^(cpad\s+\S+\s+\S+\s+)\S+} {\10}]]
+} -result {{FILE: ccomp value '15q' is not a capacitance} {FILE: garbled line 'ccomp vout 0'} {FILE: ccomp appears twice} {FILE: cpad value '0' is not a capacitance}}
+
+test size-loads-no-bench {a missing ac bench fails} -body {
+    azuta::size::loads [file join [makeDirectory size_no_bench] ac.sp]
+} -returnCodes error -match glob -result {no ac bench *size_no_bench/ac.sp}
+
+test size-spice-number {spice suffixes f p n u m k in either case} -body {
+    lmap text {0.15p 50f 15F 2n 1u 3m 1k 1e-12 050f .5p} {format %.6g [azuta::size::spice_number $text]}
+} -result {1.5e-13 5e-14 1.5e-14 2e-09 1e-06 0.003 1000 1e-12 5e-14 5e-13}
+
+test size-spice-number-garbled {other suffixes and garbled numbers fail} -body {
+    lmap text {15q 1meg 1.5.2f f {} 1e999p} {catch {azuta::size::spice_number $text}}
+} -result {1 1 1 1 1 1}
 
 test size-file-missing {a missing sizing file fails} -body {
     azuta::size::from_file [file join [makeDirectory size_missing] sizing.tcl]
 } -returnCodes error -result "no sizing [file join [makeDirectory size_missing] sizing.tcl]: make size writes it"
 
 test size-file-garbled {a line that is not one key and one value fails} -body {
-    set path [makeFile "l 1.0\nwn 1.5 wp\n" size_garbled.tcl]
-    azuta::size::from_file $path
-} -returnCodes error -match glob -result "*size_garbled.tcl: garbled line 'wn 1.5 wp'"
+    azuta::size::from_file [case sizing_garbled.tcl]
+} -returnCodes error -match glob -result "*sizing_garbled.tcl: garbled line 'wn 1.5 wp'"
 
-test size-file-brace {an unbalanced brace fails} -body {
-    set path [makeFile "l 1.0\nstages \{1 \{fingers 2\n" size_brace.tcl]
-    azuta::size::from_file $path
-} -returnCodes error -match glob -result "*size_brace.tcl: garbled line 'stages {1 {fingers 2'"
+test size-file-cut {a file cut off inside a brace fails} -body {
+    azuta::size::from_file [case sizing_cut.tcl]
+} -returnCodes error -match glob -result "*sizing_cut.tcl: garbled line 'stages {1 {fingers 2 segments 3 *"
 
 test size-file-key {a sizing without wp fails} -body {
-    set path [makeFile [join [lmap {key value} [dict remove $small wp] {list $key $value}] \n] size_key.tcl]
-    azuta::size::from_file $path
-} -returnCodes error -match glob -result "*size_key.tcl: no wp"
+    azuta::size::from_file [case sizing_no_wp.tcl]
+} -returnCodes error -match glob -result "*sizing_no_wp.tcl: no wp"
+
+test size-file-twice {a key given twice fails} -body {
+    azuta::size::from_file [case sizing_twice.tcl]
+} -returnCodes error -match glob -result "*sizing_twice.tcl: wn appears twice"
+
+test size-file-word {fingers four fails, naming the file and the key} -body {
+    azuta::size::from_file [case sizing_fingers_word.tcl]
+} -returnCodes error -match glob -result "*sizing_fingers_word.tcl: stages 1 fingers 'four' is not a whole number of at least 1"
+
+test size-file-zero {fingers 0 fails} -body {
+    azuta::size::from_file [case sizing_fingers_zero.tcl]
+} -returnCodes error -match glob -result "*sizing_fingers_zero.tcl: stages 1 fingers '0' is not a whole number of at least 1"
+
+test size-file-huge {fingers 100000000 fails} -body {
+    azuta::size::from_file [case sizing_fingers_huge.tcl]
+} -returnCodes error -match glob -result "*sizing_fingers_huge.tcl: stages 1 fingers 100000000 is above the limit of 1000"
+
+test size-file-suffix {l 1.5x fails} -body {
+    azuta::size::from_file [case sizing_length_suffix.tcl]
+} -returnCodes error -match glob -result "*sizing_length_suffix.tcl: l '1.5x' is not a length in um"
+
+test size-file-stage-one {a sizing with stage 1 alone fails, naming stage 2} -body {
+    azuta::size::from_file [case sizing_stage_one.tcl]
+} -returnCodes error -match glob -result "*sizing_stage_one.tcl: no stages 2"
+
+# netlist_small.tcl with one value changed, read back
+proc variant {path value} {
+    set sizing [azuta::size::from_file [case netlist_small.tcl]]
+    dict set sizing {*}$path $value
+    set file [file join [makeDirectory size_variant] variant.tcl]
+    azuta::write_text $file "[join [lmap {key item} $sizing {list $key $item}] \n]\n"
+    if {[catch {azuta::size::from_file $file} message]} {
+        return [string map [list $file FILE] $message]
+    }
+    return ok
+}
+
+test size-file-count-low {0 fails and 1 is read} -body {
+    list [variant {stages 2 fingers} 0] [variant {stages 2 fingers} 1] [variant {replica footers} 0] [variant {replica footers} 1]
+} -result {{FILE: stages 2 fingers '0' is not a whole number of at least 1} ok {FILE: replica footers '0' is not a whole number of at least 1} ok}
+
+test size-file-count-high {1001 fails and 1000 is read} -body {
+    list [variant {stages 3 segments} 1001] [variant {stages 3 segments} 1000]
+} -result {{FILE: stages 3 segments 1001 is above the limit of 1000} ok}
+
+test size-file-count-form {a count is a plain whole number} -body {
+    lmap value {2.0 -1 010 0x10 { 2} 2e0} {variant {replica headers} $value}
+} -result {{FILE: replica headers '2.0' is not a whole number of at least 1} {FILE: replica headers '-1' is not a whole number of at least 1} {FILE: replica headers '010' is not a whole number of at least 1} {FILE: replica headers '0x10' is not a whole number of at least 1} {FILE: replica headers ' 2' is not a whole number of at least 1} {FILE: replica headers '2e0' is not a whole number of at least 1}}
+
+test size-file-length-least {a length of 0.495 um fails and 0.5 um is read} -body {
+    set result {}
+    foreach path {l {replica l} {switch header l} {switch footer l} {clamp l} {segment l}} {
+        lappend result [variant $path 0.495] [variant $path 0.5]
+    }
+    set result
+} -result {{FILE: l 0.495 um is under the least length of 0.5 um} ok {FILE: replica l 0.495 um is under the least length of 0.5 um} ok {FILE: switch header l 0.495 um is under the least length of 0.5 um} ok {FILE: switch footer l 0.495 um is under the least length of 0.5 um} ok {FILE: clamp l 0.495 um is under the least length of 0.5 um} ok {FILE: segment l 0.495 um is under the least length of 0.5 um} ok}
+
+test size-file-width-least {a width of 0.415 um fails and 0.42 um is read} -body {
+    set result {}
+    foreach path {wn wp {switch header w} {switch footer w} {clamp w} {segment w}} {
+        lappend result [variant $path 0.415] [variant $path 0.42]
+    }
+    set result
+} -result {{FILE: wn 0.415 um is under the least width of 0.42 um} ok {FILE: wp 0.415 um is under the least width of 0.42 um} ok {FILE: switch header w 0.415 um is under the least width of 0.42 um} ok {FILE: switch footer w 0.415 um is under the least width of 0.42 um} ok {FILE: clamp w 0.415 um is under the least width of 0.42 um} ok {FILE: segment w 0.415 um is under the least width of 0.42 um} ok}
+
+test size-file-grid {a size off the 5 nm grid fails, one on it is read} -body {
+    list [variant l 1.502] [variant l 1.505] [variant wp 5.823] [variant wp 5.825] [variant {replica l} 1.0001]
+} -result {{FILE: l 1.502 um is off the 0.005 um grid} ok {FILE: wp 5.823 um is off the 0.005 um grid} ok {FILE: replica l 1.0001 um is off the 0.005 um grid}}
+
+test size-file-number {a size that is no plain number fails} -body {
+    lmap value {1.5u {} Inf NaN {1 2}} {variant wn $value}
+} -result {{FILE: wn '1.5u' is not a width in um} {FILE: wn '' is not a width in um} {FILE: wn 'Inf' is not a width in um} {FILE: wn 'NaN' is not a width in um} {FILE: wn '1 2' is not a width in um}}
+
+test size-file-capacitance {a load of 0, below 0 or with a suffix fails, a small positive one is read} -body {
+    lmap value {0 -1.5e-14 15f 1e-18} {variant {load comparator} $value}
+} -result {{FILE: load comparator '0' is not a positive capacitance in F} {FILE: load comparator '-1.5e-14' is not a positive capacitance in F} {FILE: load comparator '15f' is not a positive capacitance in F} ok}
+
+test size-file-keys {unknown, repeated and missing keys inside an entry fail} -body {
+    list [variant extra 1] [variant {stages 4} {fingers 1 segments 1 headers 1 footers 1}] \
+        [variant clamp {w 1.5 l 0.5 m 2}] [variant clamp {w 1.5 w 1.5 l 0.5}] \
+        [variant switch {header {w 5.8 l 0.5}}] [variant replica fingers] [variant {stages 2} {fingers 1 segments 4 headers 1}]
+} -result {{FILE: unknown key 'extra'} {FILE: unknown key 'stages 4'} {FILE: unknown key 'clamp m'} {FILE: clamp w appears twice} {FILE: no switch footer} {FILE: replica 'fingers' is not a list of keys and values} {FILE: no stages 2 footers}}
 
 test size-file-round-trip {a written sizing reads back as written} -body {
     set dir [makeDirectory size_round_trip]
@@ -258,5 +483,37 @@ test size-file-round-trip {a written sizing reads back as written} -body {
     }
     list $differ [file exists [file join $dir sizing.md]]
 } -result {{} 1}
+
+proc listing {dir} {
+    lsort [glob -nocomplain -tails -directory $dir *]
+}
+
+test size-write-failed {a sizing that fails its check writes neither file} -body {
+    set dir [makeDirectory size_write_failed]
+    set bad $small
+    dict set bad stages 1 fingers 0
+    set rows {{zt_mid ss_hot_low 3500.0 0.06}}
+    list [catch {azuta::size::write [dict create sizing $bad rows $rows worst [lindex $rows 0]] $dir} message] $message [listing $dir]
+} -result {1 {sizing: stages 1 fingers '0' is not a whole number of at least 1} {}}
+
+test size-write-kept {a failed write leaves the earlier sizing as it was} -body {
+    set dir [makeDirectory size_write_kept]
+    azuta::write_text [file join $dir sizing.tcl] "l 1.0\n"
+    set bad $small
+    dict set bad l 1.5x
+    set rows {{zt_mid ss_hot_low 3500.0 0.06}}
+    list [catch {azuta::size::write [dict create sizing $bad rows $rows worst [lindex $rows 0]] $dir}] [listing $dir] \
+        [azuta::read_text [file join $dir sizing.tcl] "no sizing"]
+} -result {1 sizing.tcl {l 1.0
+}}
+
+test size-write-allowance {sizing.md says that its current carries 0.05 mA for the comparator and logic} -body {
+    set dir [makeDirectory size_write_allowance]
+    set rows {{zt_mid tt 3500.0 0.06} {idd_active tt 1.1 0.39}}
+    azuta::size::write [dict create sizing $small rows $rows worst [lindex $rows 0]] $dir
+    set text [azuta::read_text [file join $dir sizing.md] "no sizing.md"]
+    list [regexp {includes 0.05 mA for the comparator and logic, so it is 0.05 mA above the predict bench's predicted_idd_ma} $text] \
+        [regexp {\| idd_active with logic \(mA\) \|} $text]
+} -result {1 1}
 
 cleanupTests

@@ -3,9 +3,6 @@ namespace eval azuta::netlist {
 
     # always-on enable inverter
     variable enable_inverter {wn 0.42 wp 1.5 l 0.5}
-
-    # res_seg is drawn at one size
-    variable segment {w 0.69 l 2.0}
 }
 
 proc azuta::netlist::pair {name input output vddi vssi sizing l} {
@@ -25,14 +22,16 @@ proc azuta::netlist::switches {tag vddi vssi headers footers sizing} {
     return $lines
 }
 
-# the amplifier, one instance per finger and per segment
+# one instance per finger and segment
 proc azuta::netlist::tia {sizing} {
     variable ports
     variable enable_inverter
-    variable segment
-    dict for {key value} $segment {
-        if {abs([dict get $sizing segment $key] - $value) > 1e-9} {
-            error "netlist: res_seg is $key = $value um, the sizing asks for [dict get $sizing segment $key] um"
+    azuta::size::check $sizing sizing
+    foreach key {w l} {
+        set drawn [dict get $azuta::table::segment $key]
+        set asked [dict get $sizing segment $key]
+        if {abs($asked - $drawn) > 1e-9} {
+            error "netlist: res_seg is $key = $drawn um, the sizing asks for $asked um"
         }
     }
     set nodes {IN n1 n2 VOUT}
@@ -74,10 +73,7 @@ proc azuta::netlist::tia {sizing} {
 }
 
 proc azuta::netlist::write {sizing dir} {
+    set text "[tia $sizing]\n"
     file mkdir $dir
-    set path [file join $dir tia.spice]
-    set fd [open $path w]
-    puts $fd [tia $sizing]
-    close $fd
-    return $path
+    return [azuta::write_text [file join $dir tia.spice] $text]
 }

@@ -19,7 +19,7 @@ proc built {path} {
     return $content
 }
 
-# name and nodes of every instance of one cell
+# instances of one cell
 proc instances {text cell} {
     set found {}
     foreach line [split $text \n] {
@@ -36,7 +36,7 @@ proc nodes {instance} {
     lrange $instance 1 end
 }
 
-# input, output, rails and finger count of each stage, from IN to VOUT
+# stages from IN to VOUT
 proc stages {text} {
     set pairs [instances $text inv_pair]
     set node IN
@@ -72,7 +72,7 @@ proc far {segment node} {
     expr {[lindex $segment 0] eq $node ? [lindex $segment 1] : [lindex $segment 0]}
 }
 
-# far end and length of every resistor chain leaving a node
+# resistor chains from a node
 proc chains {text start} {
     set segments [lmap segment [instances $text res_seg] {lrange [nodes $segment] 0 1}]
     set terminals [dict create]
@@ -108,7 +108,7 @@ proc total {sizing key} {
     return $sum
 }
 
-# op of the netlist in a deck of its own, with EN at the given voltage
+# op at one EN level
 proc bias {sizing enable name} {
     set dir [makeDirectory $name]
     azuta::netlist::write $sizing $dir
@@ -247,6 +247,77 @@ test netlist-asleep {with EN at 0, VOUT is clamped to vdd and the supply draws u
         list [expr {abs($vout - 3.3) < 0.05}] [expr {abs($idd) < 1e-6}]
     }
 } -result {1 1}
+
+# listed misses: wrong expectations kept, not run
+testConstraint listedMiss 0
+
+proc listing {dir} {
+    lsort [glob -nocomplain -tails -directory $dir *]
+}
+
+proc case {name} {
+    file join $::root tests cases $name
+}
+
+test netlist-enable-inverter {the enable inverter is 0.42/0.5 um nfet and 1.5/0.5 um pfet} -body {
+    set line [lsearch -inline -glob [split $text \n] {xenb *}]
+    lsearch -all -inline -glob $line *=*
+} -result {wn=0.42 wp=1.5 l=0.5}
+
+test netlist-check {a sizing with a word for a count fails before any instance is written} -body {
+    set odd $small
+    dict set odd stages 1 fingers four
+    azuta::netlist::tia $odd
+} -returnCodes error -result {sizing: stages 1 fingers 'four' is not a whole number of at least 1}
+
+test netlist-write-failed {a sizing that fails to netlist leaves no tia.spice} -body {
+    set dir [makeDirectory netlist_failed]
+    set odd $small
+    dict set odd segment l 2.5
+    list [catch {azuta::netlist::write $odd $dir} message] $message [listing $dir]
+} -result {1 {netlist: res_seg is l = 2.0 um, the sizing asks for 2.5 um} {}}
+
+test netlist-write-kept {a failed netlist leaves the earlier tia.spice as it was} -body {
+    set dir [makeDirectory netlist_kept]
+    set path [file join $dir tia.spice]
+    azuta::write_text $path "* earlier netlist\n"
+    set odd $small
+    dict set odd segment l 2.5
+    list [catch {azuta::netlist::write $odd $dir}] [listing $dir] [built $path]
+} -result {1 tia.spice {* earlier netlist
+}}
+
+# bin/azuta netlist on a case, exit code and folder listing
+proc command {name dir} {
+    set code [catch {exec tclsh [file join $::root bin azuta] netlist -sizing [case $name] -out $dir 2>@1} message options]
+    if {$code} {
+        set code [lindex [dict get $options -errorcode] end]
+        regsub {\nchild process exited abnormally$} $message {} message
+    }
+    list $code [string map [list [case $name] CASE] $message] [listing $dir]
+}
+
+# listed miss: the expectation left out the line that exec adds on a
+# non-zero exit
+test netlist-command-failed-raw {bin/azuta netlist fails on a bad sizing and writes no tia.spice} -constraints listedMiss -body {
+    lmap name {sizing_fingers_word.tcl sizing_segment_long.tcl} {
+        set dir [makeDirectory netlist_raw_[file rootname $name]]
+        set code [catch {exec tclsh [file join $::root bin azuta] netlist -sizing [case $name] -out $dir 2>@1} message]
+        list $code [string map [list [case $name] CASE] $message] [listing $dir]
+    }
+} -result {{1 {azuta: CASE: stages 1 fingers 'four' is not a whole number of at least 1} {}} {1 {azuta: netlist: res_seg is l = 2.0 um, the sizing asks for 2.5 um} {}}}
+
+test netlist-command-failed {bin/azuta netlist fails on a bad sizing and writes no tia.spice} -body {
+    list [command sizing_fingers_word.tcl [makeDirectory netlist_word]] \
+        [command sizing_segment_long.tcl [makeDirectory netlist_long]]
+} -result {{1 {azuta: CASE: stages 1 fingers 'four' is not a whole number of at least 1} {}} {1 {azuta: netlist: res_seg is l = 2.0 um, the sizing asks for 2.5 um} {}}}
+
+test netlist-command-kept {bin/azuta netlist on a bad sizing keeps the earlier tia.spice} -body {
+    set dir [makeDirectory netlist_command_kept]
+    azuta::write_text [file join $dir tia.spice] "* earlier netlist\n"
+    list [lindex [command sizing_segment_long.tcl $dir] 0] [built [file join $dir tia.spice]]
+} -result {1 {* earlier netlist
+}}
 
 test netlist-build {the generator gives build/netlist/tia.spice from build/sizing.tcl} -body {
     set sizing [azuta::size::from_file [file join $root build sizing.tcl]]

@@ -264,11 +264,11 @@ test netlist-enable-inverter {the enable inverter is 0.42/0.5 um nfet and 1.5/0.
     lsearch -all -inline -glob $line *=*
 } -result {wn=0.42 wp=1.5 l=0.5}
 
-test netlist-check {a sizing with a word for a count fails before any instance is written} -body {
+test netlist-check {a sizing with no fingers in stage 1 fails} -body {
     set odd $small
-    dict set odd stages 1 fingers four
+    dict set odd stages 1 fingers 0
     azuta::netlist::tia $odd
-} -returnCodes error -result {sizing: stages 1 fingers 'four' is not a whole number of at least 1}
+} -returnCodes error -result {sizing: stages 1 fingers '0' is not a whole number of at least 1}
 
 test netlist-write-failed {a sizing that fails to netlist leaves no tia.spice} -body {
     set dir [makeDirectory netlist_failed]
@@ -308,9 +308,9 @@ test netlist-command-failed-raw {bin/azuta netlist fails on a bad sizing and wri
 } -result {{1 {azuta: CASE: stages 1 fingers 'four' is not a whole number of at least 1} {}} {1 {azuta: netlist: res_seg is l = 2.0 um, the sizing asks for 2.5 um} {}}}
 
 test netlist-command-failed {bin/azuta netlist fails on a bad sizing and writes no tia.spice} -body {
-    list [command sizing_fingers_word.tcl [makeDirectory netlist_word]] \
+    list [command sizing_fingers_zero.tcl [makeDirectory netlist_zero]] \
         [command sizing_segment_long.tcl [makeDirectory netlist_long]]
-} -result {{1 {azuta: CASE: stages 1 fingers 'four' is not a whole number of at least 1} {}} {1 {azuta: netlist: res_seg is l = 2.0 um, the sizing asks for 2.5 um} {}}}
+} -result {{1 {azuta: CASE: stages 1 fingers '0' is not a whole number of at least 1} {}} {1 {azuta: netlist: res_seg is l = 2.0 um, the sizing asks for 2.5 um} {}}}
 
 test netlist-command-kept {bin/azuta netlist on a bad sizing keeps the earlier tia.spice} -body {
     set dir [makeDirectory netlist_command_kept]

@@ -18,7 +18,7 @@ test: tables build/spec.json netlist
 
 tables: $(TABLES)
 
-$(TABLES) &: azuta/table.tcl bin/azuta
+$(TABLES) &: azuta/table.tcl cells/inv_pair/inv_pair.spice bin/azuta
 	tclsh bin/azuta table -out build/gmid $(PROCESSES)
 
 build/spec.json: signoff/receiver.limits.toml bin/spec_json.py
@@ -26,7 +26,7 @@ build/spec.json: signoff/receiver.limits.toml bin/spec_json.py
 
 size: $(SIZING)
 
-$(SIZING) &: build/spec.json $(TABLES) $(TOOL)
+$(SIZING) &: build/spec.json $(TABLES) $(TOOL) benches/ac.sp $(wildcard cells/*/*.spice)
 	tclsh bin/azuta size -spec build/spec.json -tables build/gmid -out build
 
 netlist: build/netlist/tia.spice

@@ -207,8 +207,7 @@ test study-command-out {-out without a value is refused} -body {
     azuta study -spec $spec -out
 } -result {1 {} {azuta: study: -out needs a value}}
 
-# listed miss: azuta::size::from_file does not check the values of the sizing yet
-test study-command-fingers {a sizing with fingers four fails naming the file and the key} -constraints knownBug -body {
+test study-command-fingers {a sizing with fingers four fails naming the file and the key} -body {
     set out [makeDirectory command_fingers]
     set file [file join $root tests cases study_fingers_four.tcl]
     lassign [azuta study -spec $spec -tables $tables -sizing $file -out $out tt] code output errors

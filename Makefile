@@ -8,7 +8,7 @@ TABLES := $(PROCESSES:%=build/gmid/%.csv) build/gmid/res.csv
 SIZING := build/sizing.tcl build/sizing.md
 TOOL := bin/azuta $(wildcard azuta/*.tcl)
 
-.PHONY: all test tables size netlist study layout signoff
+.PHONY: all test tables size netlist study crossings layout signoff
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -18,7 +18,7 @@ test: tables build/spec.json netlist
 
 tables: $(TABLES)
 
-$(TABLES) &: azuta/table.tcl bin/azuta
+$(TABLES) &: azuta/table.tcl cells/inv_pair/inv_pair.spice bin/azuta
 	tclsh bin/azuta table -out build/gmid $(PROCESSES)
 
 build/spec.json: signoff/receiver.limits.toml bin/spec_json.py
@@ -26,7 +26,7 @@ build/spec.json: signoff/receiver.limits.toml bin/spec_json.py
 
 size: $(SIZING)
 
-$(SIZING) &: build/spec.json $(TABLES) $(TOOL)
+$(SIZING) &: build/spec.json $(TABLES) $(TOOL) benches/ac.sp $(wildcard cells/*/*.spice)
 	tclsh bin/azuta size -spec build/spec.json -tables build/gmid -out build
 
 netlist: build/netlist/tia.spice
@@ -36,6 +36,9 @@ build/netlist/tia.spice: $(SIZING) $(TOOL)
 
 study: $(SIZING)
 	tclsh bin/azuta study -sizing build/sizing.tcl -out build/study tt ss_hot_low ff_cold_high
+
+crossings: $(SIZING)
+	tclsh bin/azuta crossings -sizing build/sizing.tcl -tables build/gmid -out build/crossings
 
 layout: $(CELLS:%=build/gds/%.gds)
 

@@ -5,11 +5,10 @@ namespace eval azuta::table {
     variable vmax 3.63
     variable vsteps 33
 
-    # unit fingers, with the inv_pair drain area
-    variable devices {
-        nfet {model sky130_fd_pr__nfet_g5v0d10v5 w 1.5 sign 1}
-        pfet {model sky130_fd_pr__pfet_g5v0d10v5 w 5.8 sign -1}
-    }
+    # inv_pair fingers and drain area
+    variable devices [dict create \
+        nfet [dict create model sky130_fd_pr__nfet_g5v0d10v5 w [dict get [azuta::cells::sizes inv_pair] wn] sign 1] \
+        pfet [dict create model sky130_fd_pr__pfet_g5v0d10v5 w [dict get [azuta::cells::sizes inv_pair] wp] sign -1]]
     variable diff_length 0.33
 
     variable segment {model sky130_fd_pr__res_high_po_0p69 w 0.69 l 2.0 series 10}
@@ -44,6 +43,17 @@ proc azuta::table::step {} {
     variable vmax
     variable vsteps
     return [format %.6g [expr {$vmax / $vsteps}]]
+}
+
+proc azuta::table::axes {} {
+    variable temps
+    variable lengths
+    variable vsteps
+    set grid {}
+    for {set k 0} {$k <= $vsteps} {incr k} {
+        lappend grid [format %.6g [expr {$k * [step]}]]
+    }
+    return [dict create temps $temps lengths $lengths vgs $grid vds $grid]
 }
 
 # fet sweep deck
@@ -136,9 +146,7 @@ proc azuta::table::res_deck {process corner} {
 }
 
 proc azuta::table::write_lines {path lines} {
-    set fd [open $path w]
-    puts $fd [join $lines \n]
-    close $fd
+    azuta::write_text $path "[join $lines \n]\n"
 }
 
 proc azuta::table::prepare {process dir} {
@@ -303,13 +311,13 @@ proc azuta::table::build {out processes jobs} {
             set command "cd [list $dir] && exec env OMP_NUM_THREADS=1 ngspice -b [file tail $deck]"
             set pipe [open [list | sh -c $command < /dev/null 2>@1] r]
             chan configure $pipe -blocking 0
-            set running($pipe) [list $process $dir ""]
+            set running($pipe) [list $process $dir "" [clock milliseconds]]
             chan event $pipe readable [list azuta::table::drain $pipe]
             incr active
         }
         vwait azuta::table::finished
         lassign $azuta::table::finished pipe status
-        lassign $running($pipe) process dir log
+        lassign $running($pipe) process dir log start
         unset running($pipe)
         incr active -1
         write_lines [file join $dir sweep.log] [list $log]
@@ -317,6 +325,7 @@ proc azuta::table::build {out processes jobs} {
             error "ngspice failed at $process, see [file join $dir sweep.log]"
         }
         dict set results $process [collect $process $dir $log]
+        azuta::progress [format "table %s: %.1f s" $process [expr {([clock milliseconds] - $start) / 1e3}]]
     }
 
     set res [list [join {process res temp segments w l ohm farad} ,]]
@@ -329,7 +338,7 @@ proc azuta::table::build {out processes jobs} {
 
 proc azuta::table::drain {pipe} {
     variable running
-    lassign $running($pipe) process dir log
+    set log [lindex $running($pipe) 2]
     append log [read $pipe]
     lset running($pipe) 2 $log
     if {[chan eof $pipe]} {

@@ -128,4 +128,37 @@ test table-deck {one model load, three temperatures set inside it} -body {
         [regexp {option temp=125\ndc vd 0 3.63 0.11 vg 0 3.63 0.11} $deck] [regexp {\.lib \S+sky130.lib.spice ss} $deck]
 } -result {1 3 1 1}
 
+test table-widths {the swept fingers are those of inv_pair} -body {
+    set sizes [azuta::cells::sizes inv_pair]
+    list [expr {[dict get $azuta::table::devices nfet w] == [dict get $sizes wn]}] \
+        [expr {[dict get $azuta::table::devices pfet w] == [dict get $sizes wp]}]
+} -result {1 1}
+
+test table-axes {the axes of the sweep} -body {
+    set axes [azuta::table::axes]
+    list [dict get $axes temps] [dict get $axes lengths] [llength [dict get $axes vgs]] \
+        [lrange [dict get $axes vgs] 0 2] [lindex [dict get $axes vds] end]
+} -result {{-40 27 125} {0.5 0.6 0.8 1 1.5 2 3 4} 34 {0 0.11 0.22} 3.63}
+
+# a kit whose library has an empty tt section, so ngspice fails at once
+proc broken_kit {} {
+    set kit [makeDirectory broken_kit]
+    file mkdir [file join $kit sky130A libs.tech combined]
+    makeFile ".lib tt\n.endl tt" sky130.lib.spice [file join $kit sky130A libs.tech combined]
+    return $kit
+}
+
+test table-failed-run {a failed corner leaves no table file and prints no progress} -setup {
+    set saved $::env(PDK_ROOT)
+    set ::env(PDK_ROOT) [broken_kit]
+    set out [file join [makeDirectory table_failed] gmid]
+    set azuta::quiet 0
+} -body {
+    set failed [catch {azuta::table::build $out tt 1} message]
+    list $failed [string match {* at tt*} $message] [lsort [glob -nocomplain -tails -directory $out *.csv *.tmp]] \
+        [file exists [file join $out run tt sweep.log]]
+} -cleanup {
+    set ::env(PDK_ROOT) $saved
+} -output {} -result {1 1 {} 1}
+
 cleanupTests

@@ -13,6 +13,9 @@ namespace eval azuta::gmid {
     # biases such as 0.11 * 33 still reach the last node
     variable slack 1e-9
 
+    # the tables print biases to 0.1 mV
+    variable resolution 1e-4
+
     variable tables [dict create]
 }
 
@@ -64,9 +67,18 @@ proc azuta::gmid::garbled {name number line names} {
     return "$name: line $number is garbled"
 }
 
-proc azuta::gmid::load {path corner} {
+proc azuta::gmid::load {path corner {axes {}}} {
     variable devices
     variable tables
+
+    if {![llength $axes]} {
+        set axes [azuta::table::axes]
+    }
+    foreach axis {temps lengths vgs vds} {
+        if {![dict exists $axes $axis]} {
+            error "axes for $path give no $axis"
+        }
+    }
 
     set name [file tail $path]
     if {![file isfile $path]} {
@@ -176,8 +188,44 @@ proc azuta::gmid::load {path corner} {
         }
     }
 
+    expected $name $axes $grids $temps $lengths
     dict set tables $corner $grids
     return $count
+}
+
+proc azuta::gmid::present {values value} {
+    variable resolution
+    foreach candidate $values {
+        if {abs($candidate - $value) <= $resolution} {
+            return 1
+        }
+    }
+    return 0
+}
+
+# every temperature, length and bias of the axes
+proc azuta::gmid::expected {name axes grids temps lengths} {
+    foreach temp [dict get $axes temps] {
+        if {![present $temps $temp]} {
+            error "$name: temperature $temp C is missing (the table has [join $temps {, }] C)"
+        }
+    }
+    foreach l [dict get $axes lengths] {
+        if {![present $lengths $l]} {
+            error "$name: length $l um is missing (the table has [join $lengths {, }] um)"
+        }
+    }
+    foreach group [lsort [dict keys $grids]] {
+        lassign $group device temp l
+        foreach axis {vgs vds} {
+            set values [dict get $grids $group $axis]
+            foreach bias [dict get $axes $axis] {
+                if {![present $values $bias]} {
+                    error "$name: $axis $bias V is missing for $device at $temp C, l $l um"
+                }
+            }
+        }
+    }
 }
 
 proc azuta::gmid::table {corner device} {

@@ -7,6 +7,11 @@ namespace eval gmid_synth {
     }
 }
 
+proc gmid_synth::axes {} {
+    variable order
+    return [dict get $order nfet]
+}
+
 proc gmid_synth::scale {device temp l} {
     set strength [expr {$device eq "nfet" ? 1.0 : 0.35}]
     return [expr {$strength * (1 + 0.002 * (27 - $temp)) / $l}]

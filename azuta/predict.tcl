@@ -111,7 +111,7 @@ proc azuta::predict::inverter_y {stage omega} {
     dict with stage {
         set y11 [c 0 [expr {$omega * $cgg}]]
         set y12 [c 0 [expr {-$omega * $cgd}]]
-        set y21 [c $gm [expr {-$omega * $cgd}]]
+        set y21 [c $gm [expr {-$omega * $cdg}]]
         set y22 [c $gds [expr {$omega * $cdd}]]
     }
     return [list $y11 $y12 $y21 $y22]
@@ -279,7 +279,7 @@ proc azuta::predict::stage_devices {sizing corner fingers headers footers} {
     set vds_p [expr {$source_p - $v}]
     set vgs_n [effective_vgs $process nfet $l $vds_n $source_n $temp]
     set vgs_p [effective_vgs $process pfet $l $vds_p [expr {$vdd - $source_p}] $temp]
-    foreach quantity {gm gds gmb cgg cgd cdd} {
+    foreach quantity {gm gds gmb cgg cgd cdg cdd} {
         set n($quantity) [expr {$fingers * $wn * [device $process nfet $quantity $l $vgs_n $vds_n $temp]}]
         set p($quantity) [expr {$fingers * $wp * [device $process pfet $quantity $l $vgs_p $vds_p $temp]}]
     }
@@ -293,7 +293,7 @@ proc azuta::predict::stage_devices {sizing corner fingers headers footers} {
     set clamp_cdd [expr {[dict get $clamp w] * [device $process pfet cdd [dict get $clamp l] 0.0 [expr {$vdd - $v}] $temp]}]
 
     set result [dict create gm [expr {$gm_n + $gm_p}] gds [expr {$gds_n + $gds_p}] \
-        cgg [expr {$n(cgg) + $p(cgg)}] cgd [expr {$n(cgd) + $p(cgd)}] \
+        cgg [expr {$n(cgg) + $p(cgg)}] cgd [expr {$n(cgd) + $p(cgd)}] cdg [expr {$n(cdg) + $p(cdg)}] \
         cdd [expr {$n(cdd) + $p(cdd) + $clamp_cdd}] \
         v $v current $current r_head $r_head r_foot $r_foot]
     dict set memo $key $result

@@ -21,7 +21,7 @@ set small {
 
 set empty [makeDirectory predict_empty]
 
-set one {gm 1e-3 gds 2e-5 cgg 1e-18 cgd 1e-18 cdd 1e-18 rf 5000 cf 0}
+set one {gm 1e-3 gds 2e-5 cgg 1e-18 cgd 1e-18 cdg 1e-18 cdd 1e-18 rf 5000 cf 0}
 
 proc relative {a b} {
     expr {abs($a - $b) / abs($b)}
@@ -135,6 +135,91 @@ test predict-stage-tt {stage 1 of a small sizing at tt} -body {
         [expr {[relative $current $expected] < 0.02 ? "within 2%" : "$current against $expected A"}] \
         [expr {$rf == 3 * [lindex [azuta::predict::segment tt nom 27] 0]}]
 } -result {1 1 {within 2%} 1}
+
+# one stage of a few finger pairs on ideal rails, both ports held at its
+# trip point, at tt and 27 C
+proc trip_point {l wn wp vdd} {
+    set low 0.0
+    set high $vdd
+    for {set i 0} {$i < 40} {incr i} {
+        set v [expr {($low + $high) / 2}]
+        set n [azuta::gmid::look_up tt nfet id $l $v $v 27]
+        set p [azuta::gmid::look_up tt pfet id $l [expr {$vdd - $v}] [expr {$vdd - $v}] 27]
+        if {$n * $wn > $p * $wp} {
+            set high $v
+        } else {
+            set low $v
+        }
+    }
+    return $v
+}
+
+proc table_y {l wn wp fingers v vdd omega} {
+    set stage {}
+    foreach quantity {gm gds cgg cgd cdg cdd} {
+        set n [azuta::gmid::look_up tt nfet $quantity $l $v $v 27]
+        set p [azuta::gmid::look_up tt pfet $quantity $l [expr {$vdd - $v}] [expr {$vdd - $v}] 27]
+        dict set stage $quantity [expr {$fingers * ($wn * $n + $wp * $p)}]
+    }
+    azuta::predict::inverter_y $stage $omega
+}
+
+proc currents {input output} {
+    set lines {}
+    foreach name [list $input $output] source {vin vout} {
+        lappend lines "let ${name}_re = -real($source#branch)" "let ${name}_im = -imag($source#branch)"
+        lappend lines "echo \"$name \$&${name}_re \$&${name}_im\""
+    }
+    return $lines
+}
+
+# input driven, then output driven, currents into the ports
+proc ngspice_y {l wn wp fingers v vdd frequency} {
+    set dir [makeDirectory stage_y]
+    set kit [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    set lines [list "one stage, y parameters" ".lib $kit tt" "vdd vdd 0 $vdd" "vin in 0 dc $v ac 1" "vout out 0 dc $v ac 0"]
+    for {set i 1} {$i <= $fingers} {incr i} {
+        lappend lines [azuta::study::fet xn$i nfet out in 0 0 $wn $l] [azuta::study::fet xp$i pfet out in vdd vdd $wp $l]
+    }
+    lappend lines .control "set num_threads=1" "option temp=27" "ac lin 1 $frequency $frequency" \
+        {*}[currents y11 y21] "alter vin ac = 0" "alter vout ac = 1" "ac lin 1 $frequency $frequency" \
+        {*}[currents y12 y22] .endc .end
+    set fd [open [file join $dir stage.sp] w]
+    puts $fd [join $lines \n]
+    close $fd
+    set log [azuta::spice::run_ngspice $dir stage.sp]
+    set y {}
+    foreach name {y11 y12 y21 y22} {
+        if {![regexp -line "^$name (\\S+) (\\S+)\\s*\$" $log -> re im]
+                || ![string is double -strict $re] || ![string is double -strict $im]} {
+            error "ngspice printed no $name:\n$log"
+        }
+        lappend y [list $re $im]
+    }
+    return $y
+}
+
+test predict-stage-y {y parameters of one stage at 200 MHz against ngspice ac, capacitive parts within 3%} -body {
+    azuta::predict::table tt
+    set l 1
+    set wn 1.5
+    set wp 5.8
+    set vdd 3.3
+    set frequency 2e8
+    set v [trip_point $l $wn $wp $vdd]
+    set table [table_y $l $wn $wp 2 $v $vdd [expr {2 * acos(-1) * $frequency}]]
+    set simulated [ngspice_y $l $wn $wp 2 $v $vdd $frequency]
+    set off {}
+    foreach name {y11 y12 y21 y22} predicted $table direct $simulated {
+        if {[relative [lindex $predicted 1] [lindex $direct 1]] > 0.03} {
+            lappend off "$name imaginary [lindex $predicted 1] against [lindex $direct 1] S"
+        }
+    }
+    if {[relative [lindex $table 2 0] [lindex $simulated 2 0]] > 0.03} {
+        lappend off "y21 real [lindex $table 2 0] against [lindex $simulated 2 0] S"
+    }
+    set off
+} -result {}
 
 test predict-figures-tt {figures of a small sizing at tt} -body {
     set figures [azuta::predict::figures $small [azuta::spec::corner tt]]

@@ -121,7 +121,8 @@ test lookup-temperature {125 C from the table matches ngspice at 125 C and diffe
 } -result {1 1}
 
 test lookup-hand-gmid {gm/id at 1.65 V against 2/(vgs - vth) in strong inversion} -body {
-    azuta::gmid::load [file join $root tests cases gmid_small.csv] small
+    source [file join $root tests cases gmid_small.tcl]
+    azuta::gmid::load [file join $root tests cases gmid_small.csv] small $gmid_small::axes
     set ratios {}
     foreach device {nfet pfet} {
         set vth [azuta::gmid::look_up small $device vth 1 1.65 1.65 27]
@@ -131,5 +132,51 @@ test lookup-hand-gmid {gm/id at 1.65 V against 2/(vgs - vth) in strong inversion
     }
     set ratios
 } -result {1 1}
+
+# the real table with part of it left out, written in the test folder
+proc table_without {name keep} {
+    set path [file join $::tables tt.csv]
+    if {![file exists $path]} {
+        error "no $path: make tables builds it"
+    }
+    set fd [open $path]
+    set lines [split [string trimright [read $fd] \n] \n]
+    close $fd
+    set columns [split [lindex $lines 0] ,]
+    set kept [list [lindex $lines 0]]
+    foreach line [lrange $lines 1 end] {
+        set fields [split $line ,]
+        foreach column {temp l vgs vds} {
+            set $column [lindex $fields [lsearch -exact $columns $column]]
+        }
+        if {[expr $keep]} {
+            lappend kept $line
+        }
+    }
+    set out [file join [makeDirectory cut_tables] $name]
+    set fd [open $out w]
+    puts $fd [join $kept \n]
+    close $fd
+    return [list $out [expr {[llength $kept] - 1}]]
+}
+
+test lookup-full-table {the full tt table loads against the axes of the sweep} -body {
+    azuta::gmid::load [file join $tables tt.csv] tt
+} -result 55488
+
+test lookup-cut-temperature {tt cut after 27 C fails on the missing 125 C} -body {
+    lassign [table_without tt_cut.csv {$temp != 125}] path rows
+    list $rows [catch {azuta::gmid::load $path cut} message] $message
+} -result {36992 1 {tt_cut.csv: temperature 125 C is missing (the table has -40, 27 C)}}
+
+test lookup-cut-length {tt without l 0.6 fails on the missing length} -body {
+    lassign [table_without tt_no_l.csv {$l != 0.6}] path rows
+    azuta::gmid::load $path cut
+} -returnCodes error -result {tt_no_l.csv: length 0.6 um is missing (the table has 0.5, 0.8, 1, 1.5, 2, 3, 4 um)}
+
+test lookup-cut-vgs {tt without vgs 0.44 fails on the missing point} -body {
+    lassign [table_without tt_no_vgs.csv {abs($vgs - 0.44) > 1e-6}] path rows
+    azuta::gmid::load $path cut
+} -returnCodes error -result {tt_no_vgs.csv: vgs 0.44 V is missing for nfet at -40 C, l 0.5 um}
 
 cleanupTests

@@ -6,14 +6,14 @@ namespace eval azuta::gmid {
     variable devices {nfet pfet}
     variable numeral {\s*[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?\s*}
 
-    # bisection halvings, below double precision on any cell of a few volts
+    # bisection halvings, past double precision
     variable steps 60
 
     # bias within this of a grid end is taken as the end, so that computed
     # biases such as 0.11 * 33 still reach the last node
     variable slack 1e-9
 
-    # the tables print biases to 0.1 mV
+    # biases printed to 0.1 mV
     variable resolution 1e-4
 
     variable tables [dict create]
@@ -92,7 +92,7 @@ proc azuta::gmid::load {path corner {axes {}}} {
     # the characters of decimal numbers and device names
     set allowed "0123456789.eE+-, \t[join [lsort -unique [split [join $devices {}] {}]] {}]"
 
-    # rows by device, temp, l, vgs and vds
+    # rows by grid point
     set names {}
     set count 0
     set number 0
@@ -150,7 +150,7 @@ proc azuta::gmid::load {path corner {axes {}}} {
         error "$name: the table has a header but no rows"
     }
 
-    # complete vgs and vds grid per device, temp and l
+    # complete grid per group
     set groups [lsort [array names gates]]
     set grids [dict create]
     foreach group $groups {
@@ -174,7 +174,7 @@ proc azuta::gmid::load {path corner {axes {}}} {
         dict set grids $group [dict create vgs $vgs vds $vds rows $rows positions $positions]
     }
 
-    # every device at every temp and l
+    # every device, temp and l
     set temps [lsort -real -unique [lmap group $groups {lindex $group 1}]]
     set lengths [lsort -real -unique [lmap group $groups {lindex $group 2}]]
     foreach device $devices {
@@ -188,7 +188,7 @@ proc azuta::gmid::load {path corner {axes {}}} {
         }
     }
 
-    expected $name $axes $grids $temps $lengths
+    check_axes $name $axes $grids $temps $lengths
     dict set tables $corner $grids
     return $count
 }
@@ -203,8 +203,7 @@ proc azuta::gmid::present {values value} {
     return 0
 }
 
-# every temperature, length and bias of the axes
-proc azuta::gmid::expected {name axes grids temps lengths} {
+proc azuta::gmid::check_axes {name axes grids temps lengths} {
     foreach temp [dict get $axes temps] {
         if {![present $temps $temp]} {
             error "$name: temperature $temp C is missing (the table has [join $temps {, }] C)"

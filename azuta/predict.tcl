@@ -92,7 +92,7 @@ proc azuta::predict::yadd {first second} {
     return [lmap a $first b $second {cadd $a $b}]
 }
 
-# uniform rc line between input and output, substrate as ground
+# uniform rc line, substrate as ground
 proc azuta::predict::rc_line {ohm farad omega} {
     if {$farad <= 0.0 || $omega <= 0.0} {
         set g [c [expr {1.0 / $ohm}]]
@@ -107,6 +107,8 @@ proc azuta::predict::rc_line {ohm farad omega} {
     return [list $self $mutual $mutual $self]
 }
 
+# the charge model is not reciprocal, so y21 takes cdg, which is several
+# times cgd in saturation
 proc azuta::predict::inverter_y {stage omega} {
     dict with stage {
         set y11 [c 0 [expr {$omega * $cgg}]]
@@ -117,7 +119,7 @@ proc azuta::predict::inverter_y {stage omega} {
     return [list $y11 $y12 $y21 $y22]
 }
 
-# source cap, stages with their feedback, load cap
+# source, stages, load
 proc azuta::predict::transimpedance {network frequency} {
     set omega [expr {2 * acos(-1) * $frequency}]
     set total [shunt [c 0 [expr {$omega * [dict get $network source]}]]]
@@ -228,7 +230,7 @@ proc azuta::predict::body_corrected {process device l vgs vsb temp} {
     return [device $process $device id $l [effective_vgs $process $device $l $vgs $vsb $temp] $vgs $temp]
 }
 
-# trip point with the header and footer drops
+# trip point with switch drops
 proc azuta::predict::bias {sizing corner fingers l headers footers} {
     variable bias_passes
     variable bisections
@@ -261,7 +263,7 @@ proc azuta::predict::bias {sizing corner fingers l headers footers} {
     return [dict create v $v current $current source_n $source_n source_p $source_p r_head $r_head r_foot $r_foot]
 }
 
-# devices of one stage, switch degeneration folded in
+# one stage, switches folded in
 proc azuta::predict::stage_devices {sizing corner fingers headers footers} {
     variable memo
     set l [dict get $sizing l]
@@ -336,7 +338,6 @@ proc azuta::predict::quiescent {sizing corner network} {
     return $current
 }
 
-# figures of a sizing at a corner
 proc azuta::predict::figures {sizing corner} {
     variable f_low
     set network [network $sizing $corner]

@@ -56,7 +56,6 @@ proc azuta::table::axes {} {
     return [dict create temps $temps lengths $lengths vgs $grid vds $grid]
 }
 
-# fet sweep deck
 proc azuta::table::sweep_deck {process} {
     variable devices
     variable lengths
@@ -96,7 +95,8 @@ proc azuta::table::sweep_deck {process} {
     return $lines
 }
 
-# kit parameter files of one process and resistor corner
+# alterparam cannot change the resistor corner once the library is loaded,
+# so each corner includes its own parameter files
 proc azuta::table::res_deck {process corner} {
     variable segment
     variable temps
@@ -123,7 +123,7 @@ proc azuta::table::res_deck {process corner} {
         lappend lines "xs$i s[expr {$i - 1}] $next 0 $model l=$l"
     }
 
-    # capacitance to substrate, both ends on one ac source
+    # substrate capacitance
     lappend lines "vcone cone 0 dc 0 ac 1" "xcone cone cone 0 $model l=$l"
     lappend lines "vcseries cs0 0 dc 0 ac 1"
     for {set i 1} {$i <= $series} {incr i} {
@@ -170,7 +170,6 @@ proc azuta::table::read_lines {path} {
     return [split [string trim [azuta::read_text $path "ngspice wrote no $path"]] \n]
 }
 
-# one temperature of the fet sweep into table rows
 proc azuta::table::fet_rows {path temp} {
     variable devices
     variable lengths
@@ -224,6 +223,8 @@ proc azuta::table::fet_rows {path temp} {
                 foreach quantity $raw {
                     set $quantity [lindex $values $at($device,$index,$quantity)]
                 }
+                # ngspice leaves the overlaps out of its capacitances and
+                # gives the transcapacitances negative
                 lappend out [join [list $device $temp $l $vgs $vds $w \
                     [format %.6e [expr {abs($id) / $w}]] \
                     [format %.6e [expr {$gm / $w}]] \
@@ -294,7 +295,7 @@ proc azuta::table::collect {process dir log} {
     return [dict create fet [linsert $rows 0 [join $columns ,]] res [res_rows $log $process]]
 }
 
-# corners in parallel, one ngspice thread each
+# corners in parallel
 proc azuta::table::build {out processes jobs} {
     variable running
     file mkdir $out

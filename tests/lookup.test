@@ -16,7 +16,7 @@ proc table {process} {
     azuta::gmid::load $path $process
 }
 
-# direct operating points, one ngspice run per call
+# direct operating points
 proc operating_points {name process temp points} {
     set dir [makeDirectory $name]
     set lines [list "direct operating points, $process" ".lib $::kit $process"]
@@ -133,7 +133,7 @@ test lookup-hand-gmid {gm/id at 1.65 V against 2/(vgs - vth) in strong inversion
     set ratios
 } -result {1 1}
 
-# the real table with part of it left out, written in the test folder
+# tt.csv with rows left out
 proc table_without {name keep} {
     set path [file join $::tables tt.csv]
     if {![file exists $path]} {

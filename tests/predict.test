@@ -27,7 +27,7 @@ proc relative {a b} {
     expr {abs($a - $b) / abs($b)}
 }
 
-# complex lists agree within a fraction of the largest magnitude
+# agreement relative to the largest
 proc agree {got want {tolerance 1e-9}} {
     set scale 0.0
     foreach value $want {
@@ -41,7 +41,7 @@ proc agree {got want {tolerance 1e-9}} {
     return agree
 }
 
-# fresh predictor state, restored by the caller
+# fresh predictor state
 proc forget {folder} {
     set azuta::predict::tables $folder
     set azuta::predict::loaded {}
@@ -123,8 +123,7 @@ test predict-stage-tt {stage 1 of a small sizing at tt} -body {
     set vdd [dict get $tt vdd]
     dict with stage {}
 
-    # second evaluation of the nfet current, with the footer drop
-    # taken as the same threshold shift gmb/gm times vsb
+    # nfet current again, body shift as in the tool
     set source [expr {$current * $r_foot}]
     set vgs [expr {$v - $source}]
     set shift [expr {$source * [azuta::gmid::look_up tt nfet gmb 1 $vgs $vgs 27] / [azuta::gmid::look_up tt nfet gm 1 $vgs $vgs 27]}]
@@ -136,8 +135,7 @@ test predict-stage-tt {stage 1 of a small sizing at tt} -body {
         [expr {$rf == 3 * [lindex [azuta::predict::segment tt nom 27] 0]}]
 } -result {1 1 {within 2%} 1}
 
-# one stage of a few finger pairs on ideal rails, both ports held at its
-# trip point, at tt and 27 C
+# one stage on ideal rails at its trip point
 proc trip_point {l wn wp vdd} {
     set low 0.0
     set high $vdd
@@ -173,7 +171,7 @@ proc currents {input output} {
     return $lines
 }
 
-# input driven, then output driven, currents into the ports
+# input driven, then output
 proc ngspice_y {l wn wp fingers v vdd frequency} {
     set dir [makeDirectory stage_y]
     set kit [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]

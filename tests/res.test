@@ -22,7 +22,7 @@ proc res_table {{kind ohm}} {
     return $table
 }
 
-# the full library section, resistor and capacitor corner swapped in
+# full library, corners swapped in
 proc full_library {process corner} {
     azuta::spice::library $process $corner $corner
 }

@@ -140,7 +140,7 @@ test table-axes {the axes of the sweep} -body {
         [lrange [dict get $axes vgs] 0 2] [lindex [dict get $axes vds] end]
 } -result {{-40 27 125} {0.5 0.6 0.8 1 1.5 2 3 4} 34 {0 0.11 0.22} 3.63}
 
-# a kit whose library has an empty tt section, so ngspice fails at once
+# a kit with an empty tt section
 proc broken_kit {} {
     set kit [makeDirectory broken_kit]
     file mkdir [file join $kit sky130A libs.tech combined]

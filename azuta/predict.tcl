@@ -297,7 +297,7 @@ proc azuta::predict::stage_devices {sizing corner fingers headers footers} {
     set result [dict create gm [expr {$gm_n + $gm_p}] gds [expr {$gds_n + $gds_p}] \
         cgg [expr {$n(cgg) + $p(cgg)}] cgd [expr {$n(cgd) + $p(cgd)}] cdg [expr {$n(cdg) + $p(cdg)}] \
         cdd [expr {$n(cdd) + $p(cdd) + $clamp_cdd}] \
-        v $v current $current r_head $r_head r_foot $r_foot]
+        v $v current $current source_n $source_n source_p $source_p r_head $r_head r_foot $r_foot]
     dict set memo $key $result
     return $result
 }

@@ -219,16 +219,37 @@ test predict-stage-y {y parameters of one stage at 200 MHz against ngspice ac, c
     set off
 } -result {}
 
-test predict-figures-tt {figures of a small sizing at tt} -body {
-    set figures [azuta::predict::figures $small [azuta::spec::corner tt]]
-    dict with figures {
-        list [expr {$zt_ohm > 0}] [expr {$bw_mhz > 0}] [expr {$idd_ma > 0}]
-    }
+test predict-stage-clamp {the stage's cdd is the nfet, pfet and off clamp drain capacitances at its bias, the clamp's part alone} -body {
+    set tt [azuta::spec::corner tt]
+    set stage [azuta::predict::stage_devices $small $tt 2 2 2]
+    set vdd [dict get $tt vdd]
+    set l [dict get $small l]
+    dict with stage {}
+    set vds_n [expr {$v - $source_n}]
+    set vds_p [expr {$source_p - $v}]
+    set vgs_n [azuta::predict::effective_vgs tt nfet $l $vds_n $source_n 27]
+    set vgs_p [azuta::predict::effective_vgs tt pfet $l $vds_p [expr {$vdd - $source_p}] 27]
+    set n [expr {2 * [dict get $small wn] * [azuta::gmid::look_up tt nfet cdd $l $vgs_n $vds_n 27]}]
+    set p [expr {2 * [dict get $small wp] * [azuta::gmid::look_up tt pfet cdd $l $vgs_p $vds_p 27]}]
+    set clamp [expr {[dict get $small clamp w] * [azuta::gmid::look_up tt pfet cdd [dict get $small clamp l] 0 [expr {$vdd - $v}] 27]}]
+    list [expr {[relative $cdd [expr {$n + $p + $clamp}]] < 1e-9}] [expr {[relative [expr {$cdd - $n - $p}] $clamp] < 1e-6}] \
+        [expr {$clamp > 0.05 * $cdd}]
 } -result {1 1 1}
 
-test predict-figures-corner {an unknown corner name fails} -body {
-    azuta::predict::figures $small [azuta::spec::corner nokit]
-} -returnCodes error -match glob -result "unknown corner 'nokit': corners are tt, ss_hot_low, *"
+test predict-figures-tt {figures of a small sizing at tt within 1% of those that azuta::predict::figures printed for it on commit bc54761 (567.3 ohm, 178.06 MHz, 0.3472 mA)} -body {
+    set figures [azuta::predict::figures $small [azuta::spec::corner tt]]
+    set off {}
+    foreach {figure value} {zt_ohm 567.3 bw_mhz 178.06 idd_ma 0.3472} {
+        if {[relative [dict get $figures $figure] $value] > 0.01} {
+            lappend off "$figure [dict get $figures $figure] against $value"
+        }
+    }
+    set off
+} -result {}
+
+test predict-figures-corner {the tt corner with a garbled temperature fails in the look-up} -body {
+    azuta::predict::figures $small [dict replace [azuta::spec::corner tt] temp 27x]
+} -returnCodes error -result {temp must be a number in C, got '27x'}
 
 test predict-figures-process {a corner of an unknown process fails on its table} -body {
     azuta::predict::figures $small {name nokit process nokit vdd 3.3 temp 27 res nom cap nom}

@@ -1,8 +1,8 @@
 namespace eval azuta::gmid {
     namespace export load look_up lengths temps vgs_for
 
-    variable columns {device temp l vgs vds w id gm gds gmb cgg cgs cgd cdg cdd cjd vth}
-    variable quantities {id gm gds gmb cgg cgs cgd cdg cdd cjd vth}
+    variable columns {device temp l vgs vds w id gm gds gmb cgg cgs cgd cdg cdd cjd isub vth}
+    variable quantities {id gm gds gmb cgg cgs cgd cdg cdd cjd isub vth}
     variable devices {nfet pfet}
     variable numeral {\s*[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?\s*}
 

@@ -230,6 +230,17 @@ proc azuta::predict::body_corrected {process device l vgs vsb temp} {
     return [device $process $device id $l [effective_vgs $process $device $l $vgs $vsb $temp] $vgs $temp]
 }
 
+# impact ionization drives a drain to body current that rises steeply with
+# vds and can double the output conductance (pfet at ff, -40 C, 3.63 V), so
+# its slope over one grid step is added to gds
+proc azuta::predict::substrate_slope {process device l vgs vds temp} {
+    set half [expr {$azuta::table::vmax / $azuta::table::vsteps / 2.0}]
+    set low [expr {max($vds - $half, 0.0)}]
+    set high [expr {min($vds + $half, $azuta::table::vmax)}]
+    set rise [expr {[device $process $device isub $l $vgs $high $temp] - [device $process $device isub $l $vgs $low $temp]}]
+    return [expr {$rise / ($high - $low)}]
+}
+
 # trip point with switch drops
 proc azuta::predict::bias {sizing corner fingers l headers footers} {
     variable bias_passes
@@ -285,6 +296,8 @@ proc azuta::predict::stage_devices {sizing corner fingers headers footers} {
         set n($quantity) [expr {$fingers * $wn * [device $process nfet $quantity $l $vgs_n $vds_n $temp]}]
         set p($quantity) [expr {$fingers * $wp * [device $process pfet $quantity $l $vgs_p $vds_p $temp]}]
     }
+    set n(gds) [expr {$n(gds) + $fingers * $wn * [substrate_slope $process nfet $l $vgs_n $vds_n $temp]}]
+    set p(gds) [expr {$p(gds) + $fingers * $wp * [substrate_slope $process pfet $l $vgs_p $vds_p $temp]}]
     set gm_n [expr {$n(gm) / (1.0 + ($n(gm) + $n(gmb) + $n(gds)) * $r_foot)}]
     set gds_n [expr {$n(gds) / (1.0 + ($n(gm) + $n(gmb)) * $r_foot)}]
     set gm_p [expr {$p(gm) / (1.0 + ($p(gm) + $p(gmb) + $p(gds)) * $r_head)}]

@@ -14,8 +14,8 @@ namespace eval azuta::table {
     variable segment {model sky130_fd_pr__res_high_po_0p69 w 0.69 l 2.0 series 10}
     variable res_corners {nom low high}
 
-    variable raw {id gm gds gmbs cgg cgs cgd cdg cdd capbd cgso cgdo cgbo vth}
-    variable columns {device temp l vgs vds w id gm gds gmb cgg cgs cgd cdg cdd cjd vth}
+    variable raw {id gm gds gmbs cgg cgs cgd cdg cdd capbd cgso cgdo cgbo isub vth}
+    variable columns {device temp l vgs vds w id gm gds gmb cgg cgs cgd cdg cdd cjd isub vth}
 }
 
 proc azuta::table::kit {} {
@@ -236,6 +236,7 @@ proc azuta::table::fet_rows {path temp} {
                     [format %.6e [expr {($cgdo - $cdg) / $w}]] \
                     [format %.6e [expr {($cdd + $cgdo + $capbd) / $w}]] \
                     [format %.6e [expr {$capbd / $w}]] \
+                    [format %.6e [expr {abs($isub) / $w}]] \
                     [format %.6f [expr {abs($vth)}]]] ,]
             }
         }

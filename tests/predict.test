@@ -136,13 +136,14 @@ test predict-stage-tt {stage 1 of a small sizing at tt} -body {
 } -result {1 1 {within 2%} 1}
 
 # one stage on ideal rails at its trip point
-proc trip_point {l wn wp vdd} {
+proc trip_point {point} {
+    dict with point {}
     set low 0.0
     set high $vdd
     for {set i 0} {$i < 40} {incr i} {
         set v [expr {($low + $high) / 2}]
-        set n [azuta::gmid::look_up tt nfet id $l $v $v 27]
-        set p [azuta::gmid::look_up tt pfet id $l [expr {$vdd - $v}] [expr {$vdd - $v}] 27]
+        set n [azuta::gmid::look_up $process nfet id $l $v $v $temp]
+        set p [azuta::gmid::look_up $process pfet id $l [expr {$vdd - $v}] [expr {$vdd - $v}] $temp]
         if {$n * $wn > $p * $wp} {
             set high $v
         } else {
@@ -152,13 +153,18 @@ proc trip_point {l wn wp vdd} {
     return $v
 }
 
-proc table_y {l wn wp fingers v vdd omega} {
+proc table_y {point v omega} {
+    dict with point {}
+    set u [expr {$vdd - $v}]
     set stage {}
     foreach quantity {gm gds cgg cgd cdg cdd} {
-        set n [azuta::gmid::look_up tt nfet $quantity $l $v $v 27]
-        set p [azuta::gmid::look_up tt pfet $quantity $l [expr {$vdd - $v}] [expr {$vdd - $v}] 27]
+        set n [azuta::gmid::look_up $process nfet $quantity $l $v $v $temp]
+        set p [azuta::gmid::look_up $process pfet $quantity $l $u $u $temp]
         dict set stage $quantity [expr {$fingers * ($wn * $n + $wp * $p)}]
     }
+    set slope [expr {$wn * [azuta::predict::substrate_slope $process nfet $l $v $v $temp]
+        + $wp * [azuta::predict::substrate_slope $process pfet $l $u $u $temp]}]
+    dict set stage gds [expr {[dict get $stage gds] + $fingers * $slope}]
     azuta::predict::inverter_y $stage $omega
 }
 
@@ -172,14 +178,15 @@ proc currents {input output} {
 }
 
 # input driven, then output
-proc ngspice_y {l wn wp fingers v vdd frequency} {
-    set dir [makeDirectory stage_y]
+proc ngspice_y {point v frequency} {
+    dict with point {}
+    set dir [makeDirectory stage_y_$process]
     set kit [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
-    set lines [list "one stage, y parameters" ".lib $kit tt" "vdd vdd 0 $vdd" "vin in 0 dc $v ac 1" "vout out 0 dc $v ac 0"]
+    set lines [list "one stage, y parameters" ".lib $kit $process" "vdd vdd 0 $vdd" "vin in 0 dc $v ac 1" "vout out 0 dc $v ac 0"]
     for {set i 1} {$i <= $fingers} {incr i} {
         lappend lines [azuta::study::fet xn$i nfet out in 0 0 $wn $l] [azuta::study::fet xp$i pfet out in vdd vdd $wp $l]
     }
-    lappend lines .control "set num_threads=1" "option temp=27" "ac lin 1 $frequency $frequency" \
+    lappend lines .control "set num_threads=1" "option temp=$temp" "ac lin 1 $frequency $frequency" \
         {*}[currents y11 y21] "alter vin ac = 0" "alter vout ac = 1" "ac lin 1 $frequency $frequency" \
         {*}[currents y12 y22] .endc .end
     set fd [open [file join $dir stage.sp] w]
@@ -197,26 +204,31 @@ proc ngspice_y {l wn wp fingers v vdd frequency} {
     return $y
 }
 
-test predict-stage-y {y parameters of one stage at 200 MHz against ngspice ac, capacitive parts within 3%} -body {
-    azuta::predict::table tt
-    set l 1
-    set wn 1.5
-    set wp 5.8
-    set vdd 3.3
+# every part but the real parts of y11 and y12, within 3% at 200 MHz
+proc stage_y_off {point} {
+    azuta::predict::table [dict get $point process]
     set frequency 2e8
-    set v [trip_point $l $wn $wp $vdd]
-    set table [table_y $l $wn $wp 2 $v $vdd [expr {2 * acos(-1) * $frequency}]]
-    set simulated [ngspice_y $l $wn $wp 2 $v $vdd $frequency]
+    set v [trip_point $point]
+    set table [table_y $point $v [expr {2 * acos(-1) * $frequency}]]
+    set simulated [ngspice_y $point $v $frequency]
     set off {}
     foreach name {y11 y12 y21 y22} predicted $table direct $simulated {
-        if {[relative [lindex $predicted 1] [lindex $direct 1]] > 0.03} {
-            lappend off "$name imaginary [lindex $predicted 1] against [lindex $direct 1] S"
+        foreach part {real imaginary} index {0 1} {
+            if {$part eq "real" && $name in {y11 y12}} continue
+            if {[relative [lindex $predicted $index] [lindex $direct $index]] > 0.03} {
+                lappend off "$name $part [lindex $predicted $index] against [lindex $direct $index] S"
+            }
         }
     }
-    if {[relative [lindex $table 2 0] [lindex $simulated 2 0]] > 0.03} {
-        lappend off "y21 real [lindex $table 2 0] against [lindex $simulated 2 0] S"
-    }
-    set off
+    return $off
+}
+
+test predict-stage-y {y parameters of two finger pairs at tt, 27 C against ngspice ac at 200 MHz, within 3%} -body {
+    stage_y_off {process tt temp 27 vdd 3.3 l 1 wn 1.5 wp 5.8 fingers 2}
+} -result {}
+
+test predict-stage-y-cold {y parameters at ff, -40 C, 3.63 V and l 2, where impact ionization doubles the output conductance} -body {
+    stage_y_off {process ff temp -40 vdd 3.63 l 2 wn 1.5 wp 5.8 fingers 2}
 } -result {}
 
 test predict-stage-clamp {the stage's cdd is the nfet, pfet and off clamp drain capacitances at its bias, the clamp's part alone} -body {

@@ -31,9 +31,10 @@ The pfet is swept with negative gate and drain voltages, and every voltage and c
 | cdg | F/um | drain to gate transcapacitance (drain charge against gate voltage), intrinsic plus overlap, positive |
 | cdd | F/um | drain capacitance, intrinsic plus gate overlap plus drain junction |
 | cjd | F/um | drain junction alone |
+| isub | A/um | drain to body current from impact ionization, a magnitude |
 | vth | V | threshold voltage of the model |
 
-The capacitances come from the model's charge derivatives (ngspice's @m[cgg], @m[cgs], @m[cgd], @m[cdg], @m[cdd] and @m[capbd]), which leave out the overlaps, so cgso, cgdo and cgbo are added to them, and the transcapacitances are stored with their sign turned. The charge model is not reciprocal. cgd (gate charge against drain voltage) is almost the overlap alone in saturation, while cdg (drain charge against gate voltage) also holds the intrinsic part, about four times cgd for an nfet at l 1.5 um and vgs = vds = 1.65 V. A stage's reverse admittance y12 therefore uses cgd and its forward admittance y21 uses cdg (Sizing, section Prediction).
+The capacitances come from the model's charge derivatives (ngspice's @m[cgg], @m[cgs], @m[cgd], @m[cdg], @m[cdd] and @m[capbd]), which leave out the overlaps, so cgso, cgdo and cgbo are added to them, and the transcapacitances are stored with their sign turned. The charge model is not reciprocal. cgd (gate charge against drain voltage) is almost the overlap alone in saturation, while cdg (drain charge against gate voltage) also holds the intrinsic part, about four times cgd for an nfet at l 1.5 um and vgs = vds = 1.65 V. A stage's reverse admittance y12 therefore uses cgd and its forward admittance y21 uses cdg (Sizing, section Prediction). The model's gds is that of the channel alone and leaves out the impact ionization current isub, which also flows into the drain and rises steeply with vds. The prediction adds the slope of isub over one grid step to gds. At ff, -40 C and 3.63 V it doubles the output conductance of an inverter at l 2 um, while at tt it adds under 1%.
 
 Every quantity except vth is divided by the finger width, so a table value times the width of one finger gives that finger's figure. Note that the PDK's models are binned in width, so a finger of another width must be swept again and not scaled.
 

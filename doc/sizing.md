@@ -4,7 +4,16 @@
 
 ## Prediction
 
-azuta::predict models each stage as a two-port at its operating point. The trip point of a stage is solved from the device tables with the drops of its header and footer, and the body effect of the raised sources is taken as a threshold shift of gmb/gm times VSB, because the tables hold no body bias. At that bias the tables give gm, gds, gmb and the gate and drain capacitances of every finger. The header and footer resistance degenerates gm and gds, and the off clamp adds its drain capacitance to the stage output. The feedback resistor is a uniform RC line with the resistance and substrate capacitance of its segments from build/gmid/res.csv, heads included.
+azuta::predict models each stage as a two-port at its operating point. The trip point of a stage is solved from the device tables with the drops of its header and footer, and the body effect of the raised sources is taken as a threshold shift of gmb/gm times VSB, because the tables hold no body bias. At that bias the tables give gm, gds, gmb and the gate and drain capacitances of every finger, and the stage's admittances are as follows.
+
+| parameter | value |
+|---|---|
+| y11 | jω cgg |
+| y12 | -jω cgd |
+| y21 | gm - jω cdg |
+| y22 | gds + d(isub)/d(vds) + jω (cdd + the clamp's cdd) |
+
+y21 takes cdg and not cgd, because the charge model is not reciprocal, and y22 adds the slope of the impact ionization current to the channel's gds (Device tables, section Transistor tables). The header and footer resistance degenerates gm and gds, and the off clamp adds its drain capacitance to the stage output. The feedback resistor is a uniform RC line with the resistance and substrate capacitance of its segments from build/gmid/res.csv, heads included.
 
 The source capacitance (0.15 pF photodiode and 0.15 pF pad), the three stages and the load (50 fF and a 15 fF estimate of the comparator input, until the comparator exists) are multiplied as 2x2 complex chain matrices at each frequency, and the transimpedance is 1/C of the product. The bandwidth is the first frequency above 1 MHz at which the magnitude falls 3 dB below its 1 MHz value, found on a grid of 5 points per decade and refined by bisection. The quiescent current adds the replica to the three stages.
 
@@ -26,23 +35,27 @@ The design margins are 10% on the transimpedance, 15% on the bandwidth and 10% o
 
 ## Prediction against ngspice
 
-The study (`make study`, which runs `bin/azuta study`) writes a schematic-level deck of the sized amplifier into build/study/ with ideal EN and supply sources, every finger and segment as its own instance, and compares its op and ac results with the prediction. On the sizing of the commit that added the tool (L = 1.5 um, 4, 1 and 3 finger pairs, Rf1, Rf2 and Rf3 of 8, 60 and 10 segments) it gave:
+The study (`make study`, which runs `bin/azuta study`) writes a schematic-level deck of the sized amplifier into build/study/ with ideal EN and supply sources, every finger and segment as its own instance, and compares its op and ac results with the prediction. The sizing that `make size` gives on commit a773fbf of branch h1 has L = 2 um, 4, 1 and 7 finger pairs, and Rf1, Rf2 and Rf3 of 9, 60 and 10 segments. On it `tclsh bin/azuta study -out /tmp/h1study tt ss_hot_low ff_cold_high` gave the following on the same commit.
 
 | corner | figure | predicted | ngspice | ratio |
 |---|---|---|---|---|
-| tt | zt_ohm | 13080 | 12660 | 1.033 |
-| tt | bw_mhz | 204.4 | 232.2 | 0.880 |
-| tt | idd_ma | 0.2433 | 0.2383 | 1.021 |
-| ss_hot_low | zt_ohm | 9124 | 8882 | 1.027 |
-| ss_hot_low | bw_mhz | 127.6 | 148.1 | 0.861 |
-| ss_hot_low | idd_ma | 0.1428 | 0.1405 | 1.017 |
-| ff_cold_high | zt_ohm | 16900 | 16200 | 1.043 |
-| ff_cold_high | bw_mhz | 307.4 | 340.0 | 0.904 |
-| ff_cold_high | idd_ma | 0.428 | 0.4163 | 1.028 |
+| tt | zt_ohm | 11800 | 11580 | 1.019 |
+| tt | bw_mhz | 177.7 | 179.5 | 0.990 |
+| tt | idd_ma | 0.25 | 0.2438 | 1.025 |
+| ss_hot_low | zt_ohm | 8194 | 8090 | 1.013 |
+| ss_hot_low | bw_mhz | 117.6 | 118.5 | 0.993 |
+| ss_hot_low | idd_ma | 0.1464 | 0.1434 | 1.021 |
+| ff_cold_high | zt_ohm | 15060 | 14510 | 1.038 |
+| ff_cold_high | bw_mhz | 240.4 | 238.1 | 1.009 |
+| ff_cold_high | idd_ma | 0.4426 | 0.4314 | 1.026 |
 
-The prediction reads the bandwidth 10 to 14% low at all three corners. The gate capacitance of the tables was checked against the ac gate current of one finger (3.93 fF against 3.95 fF for cgg plus the overlaps), so the cause is not yet found. A low bandwidth prediction is on the safe side. Before the body-effect correction the predicted current was 7 to 12% high.
+The bandwidth agrees within 1% and the transimpedance and current within 4% at all three corners. Note that the bandwidth is now read up to 1% high (ff_cold_high), where it used to be read low.
 
-Note that the spread of the transimpedance over the corners is large (3882 ohm at ss_hot_low_rlow against 16900 ohm at ff_cold_high), because gm Rf of stages 1 and 3 is only 2 to 4 at the slow corners, where the transimpedance and bandwidth rows bind. The current row has a wide margin (0.48 mA against 2 mA at ff_cold_high). The stretch rows that depend on the swing (gain_large) are expected to miss at every corner with this transimpedance.
+The same command on commit a64f8ef, on the sizing of that commit (L = 1.5 um, 4, 1 and 3 finger pairs, 8, 60 and 10 segments), read the bandwidth 10 to 14% low: ratios of 0.880 at tt, 0.861 at ss_hot_low and 0.904 at ff_cold_high, with the transimpedance and current within 4%. The cause was the forward admittance of each stage. y21 took cgd, the change of gate charge with the drain voltage, which in saturation is little more than the overlap, while the drain current follows cdg, the change of drain charge with the gate voltage, which also holds the intrinsic charge. An ac run of one stage (four finger pairs at L = 1.5 um and the sized pfet width, tt, 27 C, input and output held at the 1.65 V trip point, 200 MHz) gave a capacitive part of y21 of 39.0 fF against 7.3 fF from cgd, while the capacitive parts of y11, y12 and y22 and the real part of y21 agreed within 0.5%. The run was a one-off script on the tables of commit a64f8ef and is not kept, but the test predict-stage-y repeats the comparison at L = 1 um with two finger pairs. The tables now carry cdg, and y21 uses it.
+
+With cdg alone (commit af15e66), the same command on the sizing above gave bandwidth ratios of 0.990, 0.993 and 1.060 and a transimpedance ratio of 1.063 at ff_cold_high. That residue came from the output conductance. At ff, -40 C and 3.63 V the impact ionization current of the 5 V pfet rises steeply with vds, and its slope doubles the output conductance of a stage at L = 2 um. The tables now carry isub, and y22 adds its slope (test predict-stage-y-cold), which gives the figures of the table above.
+
+Note that the spread of the transimpedance over the corners is large (3513 ohm at ss_hot_low_rlow against 15060 ohm at ff_cold_high in the sizing report of `make size` on commit a773fbf), because the loop gains are small at the slow corners, where the transimpedance and bandwidth rows bind. In the prediction on that sizing, gm Rf is 2.5 for stage 1 and 4.7 for stage 3 at ss_hot_low_rlow, and 3.4 and 6.3 at ss_hot_low. The current row has a wide margin (0.49 mA against 2 mA at ff_cold_high). The stretch rows that depend on the swing (gain_large) are expected to miss at every corner with this transimpedance.
 
 ## Crossings
 

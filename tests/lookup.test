@@ -42,7 +42,7 @@ proc operating_points {name process temp points} {
     set fd [open [file join $dir op.sp] w]
     puts $fd [join $lines \n]
     close $fd
-    set log [exec sh -c "cd [list $dir] && ngspice -b op.sp" 2>@1]
+    set log [azuta::spice::run_ngspice $dir op.sp]
     set result {}
     foreach line [split $log \n] {
         if {[regexp {^point (\d+) (\S+) (\S+)$} [string trim $line] -> i id gm]} {

@@ -204,7 +204,7 @@ proc ngspice_y {point v frequency} {
     return $y
 }
 
-# every part but the real parts of y11 and y12, within 3% at 200 MHz
+# parts off by over 3%
 proc stage_y_off {point} {
     azuta::predict::table [dict get $point process]
     set frequency 2e8

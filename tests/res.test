@@ -40,7 +40,7 @@ proc full_run {process corner temp segments} {
     set fd [open [file join $dir chain.sp] w]
     puts $fd [join $lines \n]
     close $fd
-    set log [exec sh -c "cd [list $dir] && ngspice -b chain.sp" 2>@1]
+    set log [azuta::spice::run_ngspice $dir chain.sp]
     if {![regexp -line {^chain (\S+)$} $log -> ohm]} {
         error "no resistance from ngspice:\n$log"
     }

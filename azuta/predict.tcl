@@ -234,7 +234,7 @@ proc azuta::predict::body_corrected {process device l vgs vsb temp} {
 # vds and can double the output conductance (pfet at ff, -40 C, 3.63 V), so
 # its slope over one grid step is added to gds
 proc azuta::predict::substrate_slope {process device l vgs vds temp} {
-    set half [expr {$azuta::table::vmax / $azuta::table::vsteps / 2.0}]
+    set half [expr {[azuta::table::step] / 2.0}]
     set low [expr {max($vds - $half, 0.0)}]
     set high [expr {min($vds + $half, $azuta::table::vmax)}]
     set rise [expr {[device $process $device isub $l $vgs $high $temp] - [device $process $device isub $l $vgs $low $temp]}]

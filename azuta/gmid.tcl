@@ -1,17 +1,20 @@
 namespace eval azuta::gmid {
     namespace export load look_up lengths temps vgs_for
 
-    variable columns {device temp l vgs vds w id gm gds gmb cgg cgs cgd cdd cjd vth}
-    variable quantities {id gm gds gmb cgg cgs cgd cdd cjd vth}
+    variable columns {device temp l vgs vds w id gm gds gmb cgg cgs cgd cdg cdd cjd isub vth}
+    variable quantities {id gm gds gmb cgg cgs cgd cdg cdd cjd isub vth}
     variable devices {nfet pfet}
     variable numeral {\s*[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?\s*}
 
-    # bisection halvings, below double precision on any cell of a few volts
+    # bisection halvings, past double precision
     variable steps 60
 
     # bias within this of a grid end is taken as the end, so that computed
     # biases such as 0.11 * 33 still reach the last node
     variable slack 1e-9
+
+    # biases printed to 0.1 mV
+    variable resolution 1e-4
 
     variable tables [dict create]
 }
@@ -64,9 +67,18 @@ proc azuta::gmid::garbled {name number line names} {
     return "$name: line $number is garbled"
 }
 
-proc azuta::gmid::load {path corner} {
+proc azuta::gmid::load {path corner {axes {}}} {
     variable devices
     variable tables
+
+    if {![llength $axes]} {
+        set axes [azuta::table::axes]
+    }
+    foreach axis {temps lengths vgs vds} {
+        if {![dict exists $axes $axis]} {
+            error "axes for $path give no $axis"
+        }
+    }
 
     set name [file tail $path]
     if {![file isfile $path]} {
@@ -80,7 +92,7 @@ proc azuta::gmid::load {path corner} {
     # the characters of decimal numbers and device names
     set allowed "0123456789.eE+-, \t[join [lsort -unique [split [join $devices {}] {}]] {}]"
 
-    # rows by device, temp, l, vgs and vds
+    # rows by grid point
     set names {}
     set count 0
     set number 0
@@ -138,7 +150,7 @@ proc azuta::gmid::load {path corner} {
         error "$name: the table has a header but no rows"
     }
 
-    # complete vgs and vds grid per device, temp and l
+    # complete grid per group
     set groups [lsort [array names gates]]
     set grids [dict create]
     foreach group $groups {
@@ -162,7 +174,7 @@ proc azuta::gmid::load {path corner} {
         dict set grids $group [dict create vgs $vgs vds $vds rows $rows positions $positions]
     }
 
-    # every device at every temp and l
+    # every device, temp and l
     set temps [lsort -real -unique [lmap group $groups {lindex $group 1}]]
     set lengths [lsort -real -unique [lmap group $groups {lindex $group 2}]]
     foreach device $devices {
@@ -176,8 +188,43 @@ proc azuta::gmid::load {path corner} {
         }
     }
 
+    check_axes $name $axes $grids $temps $lengths
     dict set tables $corner $grids
     return $count
+}
+
+proc azuta::gmid::present {values value} {
+    variable resolution
+    foreach candidate $values {
+        if {abs($candidate - $value) <= $resolution} {
+            return 1
+        }
+    }
+    return 0
+}
+
+proc azuta::gmid::check_axes {name axes grids temps lengths} {
+    foreach temp [dict get $axes temps] {
+        if {![present $temps $temp]} {
+            error "$name: temperature $temp C is missing (the table has [join $temps {, }] C)"
+        }
+    }
+    foreach l [dict get $axes lengths] {
+        if {![present $lengths $l]} {
+            error "$name: length $l um is missing (the table has [join $lengths {, }] um)"
+        }
+    }
+    foreach group [lsort [dict keys $grids]] {
+        lassign $group device temp l
+        foreach axis {vgs vds} {
+            set values [dict get $grids $group $axis]
+            foreach bias [dict get $axes $axis] {
+                if {![present $values $bias]} {
+                    error "$name: $axis $bias V is missing for $device at $temp C, l $l um"
+                }
+            }
+        }
+    }
 }
 
 proc azuta::gmid::table {corner device} {

@@ -5,18 +5,17 @@ namespace eval azuta::table {
     variable vmax 3.63
     variable vsteps 33
 
-    # unit fingers, with the inv_pair drain area
-    variable devices {
-        nfet {model sky130_fd_pr__nfet_g5v0d10v5 w 1.5 sign 1}
-        pfet {model sky130_fd_pr__pfet_g5v0d10v5 w 5.8 sign -1}
-    }
+    # inv_pair fingers and drain area
+    variable devices [dict create \
+        nfet [dict create model sky130_fd_pr__nfet_g5v0d10v5 w [dict get [azuta::cells::sizes inv_pair] wn] sign 1] \
+        pfet [dict create model sky130_fd_pr__pfet_g5v0d10v5 w [dict get [azuta::cells::sizes inv_pair] wp] sign -1]]
     variable diff_length 0.33
 
     variable segment {model sky130_fd_pr__res_high_po_0p69 w 0.69 l 2.0 series 10}
     variable res_corners {nom low high}
 
-    variable raw {id gm gds gmbs cgg cgs cgd cdd capbd cgso cgdo cgbo vth}
-    variable columns {device temp l vgs vds w id gm gds gmb cgg cgs cgd cdd cjd vth}
+    variable raw {id gm gds gmbs cgg cgs cgd cdg cdd capbd cgso cgdo cgbo isub vth}
+    variable columns {device temp l vgs vds w id gm gds gmb cgg cgs cgd cdg cdd cjd isub vth}
 }
 
 proc azuta::table::kit {} {
@@ -46,7 +45,17 @@ proc azuta::table::step {} {
     return [format %.6g [expr {$vmax / $vsteps}]]
 }
 
-# fet sweep deck
+proc azuta::table::axes {} {
+    variable temps
+    variable lengths
+    variable vsteps
+    set grid {}
+    for {set k 0} {$k <= $vsteps} {incr k} {
+        lappend grid [format %.6g [expr {$k * [step]}]]
+    }
+    return [dict create temps $temps lengths $lengths vgs $grid vds $grid]
+}
+
 proc azuta::table::sweep_deck {process} {
     variable devices
     variable lengths
@@ -86,7 +95,8 @@ proc azuta::table::sweep_deck {process} {
     return $lines
 }
 
-# kit parameter files of one process and resistor corner
+# alterparam cannot change the resistor corner once the library is loaded,
+# so each corner includes its own parameter files
 proc azuta::table::res_deck {process corner} {
     variable segment
     variable temps
@@ -113,7 +123,7 @@ proc azuta::table::res_deck {process corner} {
         lappend lines "xs$i s[expr {$i - 1}] $next 0 $model l=$l"
     }
 
-    # capacitance to substrate, both ends on one ac source
+    # substrate capacitance
     lappend lines "vcone cone 0 dc 0 ac 1" "xcone cone cone 0 $model l=$l"
     lappend lines "vcseries cs0 0 dc 0 ac 1"
     for {set i 1} {$i <= $series} {incr i} {
@@ -136,9 +146,7 @@ proc azuta::table::res_deck {process corner} {
 }
 
 proc azuta::table::write_lines {path lines} {
-    set fd [open $path w]
-    puts $fd [join $lines \n]
-    close $fd
+    azuta::write_text $path "[join $lines \n]\n"
 }
 
 proc azuta::table::prepare {process dir} {
@@ -162,7 +170,6 @@ proc azuta::table::read_lines {path} {
     return [split [string trim [azuta::read_text $path "ngspice wrote no $path"]] \n]
 }
 
-# one temperature of the fet sweep into table rows
 proc azuta::table::fet_rows {path temp} {
     variable devices
     variable lengths
@@ -216,6 +223,8 @@ proc azuta::table::fet_rows {path temp} {
                 foreach quantity $raw {
                     set $quantity [lindex $values $at($device,$index,$quantity)]
                 }
+                # ngspice leaves the overlaps out of its capacitances and
+                # gives the transcapacitances negative
                 lappend out [join [list $device $temp $l $vgs $vds $w \
                     [format %.6e [expr {abs($id) / $w}]] \
                     [format %.6e [expr {$gm / $w}]] \
@@ -224,8 +233,10 @@ proc azuta::table::fet_rows {path temp} {
                     [format %.6e [expr {($cgg + $cgso + $cgdo + $cgbo) / $w}]] \
                     [format %.6e [expr {($cgso - $cgs) / $w}]] \
                     [format %.6e [expr {($cgdo - $cgd) / $w}]] \
+                    [format %.6e [expr {($cgdo - $cdg) / $w}]] \
                     [format %.6e [expr {($cdd + $cgdo + $capbd) / $w}]] \
                     [format %.6e [expr {$capbd / $w}]] \
+                    [format %.6e [expr {abs($isub) / $w}]] \
                     [format %.6f [expr {abs($vth)}]]] ,]
             }
         }
@@ -285,7 +296,7 @@ proc azuta::table::collect {process dir log} {
     return [dict create fet [linsert $rows 0 [join $columns ,]] res [res_rows $log $process]]
 }
 
-# corners in parallel, one ngspice thread each
+# corners in parallel
 proc azuta::table::build {out processes jobs} {
     variable running
     file mkdir $out
@@ -303,13 +314,13 @@ proc azuta::table::build {out processes jobs} {
             set command "cd [list $dir] && exec env OMP_NUM_THREADS=1 ngspice -b [file tail $deck]"
             set pipe [open [list | sh -c $command < /dev/null 2>@1] r]
             chan configure $pipe -blocking 0
-            set running($pipe) [list $process $dir ""]
+            set running($pipe) [list $process $dir "" [clock milliseconds]]
             chan event $pipe readable [list azuta::table::drain $pipe]
             incr active
         }
         vwait azuta::table::finished
         lassign $azuta::table::finished pipe status
-        lassign $running($pipe) process dir log
+        lassign $running($pipe) process dir log start
         unset running($pipe)
         incr active -1
         write_lines [file join $dir sweep.log] [list $log]
@@ -317,6 +328,7 @@ proc azuta::table::build {out processes jobs} {
             error "ngspice failed at $process, see [file join $dir sweep.log]"
         }
         dict set results $process [collect $process $dir $log]
+        azuta::progress [format "table %s: %.1f s" $process [expr {([clock milliseconds] - $start) / 1e3}]]
     }
 
     set res [list [join {process res temp segments w l ohm farad} ,]]
@@ -329,7 +341,7 @@ proc azuta::table::build {out processes jobs} {
 
 proc azuta::table::drain {pipe} {
     variable running
-    lassign $running($pipe) process dir log
+    set log [lindex $running($pipe) 2]
     append log [read $pipe]
     lset running($pipe) 2 $log
     if {[chan eof $pipe]} {

@@ -21,13 +21,13 @@ set small {
 
 set empty [makeDirectory predict_empty]
 
-set one {gm 1e-3 gds 2e-5 cgg 1e-18 cgd 1e-18 cdd 1e-18 rf 5000 cf 0}
+set one {gm 1e-3 gds 2e-5 cgg 1e-18 cgd 1e-18 cdg 1e-18 cdd 1e-18 rf 5000 cf 0}
 
 proc relative {a b} {
     expr {abs($a - $b) / abs($b)}
 }
 
-# complex lists agree within a fraction of the largest magnitude
+# agreement relative to the largest
 proc agree {got want {tolerance 1e-9}} {
     set scale 0.0
     foreach value $want {
@@ -41,7 +41,7 @@ proc agree {got want {tolerance 1e-9}} {
     return agree
 }
 
-# fresh predictor state, restored by the caller
+# fresh predictor state
 proc forget {folder} {
     set azuta::predict::tables $folder
     set azuta::predict::loaded {}
@@ -123,8 +123,7 @@ test predict-stage-tt {stage 1 of a small sizing at tt} -body {
     set vdd [dict get $tt vdd]
     dict with stage {}
 
-    # second evaluation of the nfet current, with the footer drop
-    # taken as the same threshold shift gmb/gm times vsb
+    # nfet current again, body shift as in the tool
     set source [expr {$current * $r_foot}]
     set vgs [expr {$v - $source}]
     set shift [expr {$source * [azuta::gmid::look_up tt nfet gmb 1 $vgs $vgs 27] / [azuta::gmid::look_up tt nfet gm 1 $vgs $vgs 27]}]
@@ -136,16 +135,133 @@ test predict-stage-tt {stage 1 of a small sizing at tt} -body {
         [expr {$rf == 3 * [lindex [azuta::predict::segment tt nom 27] 0]}]
 } -result {1 1 {within 2%} 1}
 
-test predict-figures-tt {figures of a small sizing at tt} -body {
-    set figures [azuta::predict::figures $small [azuta::spec::corner tt]]
-    dict with figures {
-        list [expr {$zt_ohm > 0}] [expr {$bw_mhz > 0}] [expr {$idd_ma > 0}]
+# one stage on ideal rails at its trip point
+proc trip_point {point} {
+    dict with point {}
+    set low 0.0
+    set high $vdd
+    for {set i 0} {$i < 40} {incr i} {
+        set v [expr {($low + $high) / 2}]
+        set n [azuta::gmid::look_up $process nfet id $l $v $v $temp]
+        set p [azuta::gmid::look_up $process pfet id $l [expr {$vdd - $v}] [expr {$vdd - $v}] $temp]
+        if {$n * $wn > $p * $wp} {
+            set high $v
+        } else {
+            set low $v
+        }
     }
+    return $v
+}
+
+proc table_y {point v omega} {
+    dict with point {}
+    set u [expr {$vdd - $v}]
+    set stage {}
+    foreach quantity {gm gds cgg cgd cdg cdd} {
+        set n [azuta::gmid::look_up $process nfet $quantity $l $v $v $temp]
+        set p [azuta::gmid::look_up $process pfet $quantity $l $u $u $temp]
+        dict set stage $quantity [expr {$fingers * ($wn * $n + $wp * $p)}]
+    }
+    set slope [expr {$wn * [azuta::predict::substrate_slope $process nfet $l $v $v $temp]
+        + $wp * [azuta::predict::substrate_slope $process pfet $l $u $u $temp]}]
+    dict set stage gds [expr {[dict get $stage gds] + $fingers * $slope}]
+    azuta::predict::inverter_y $stage $omega
+}
+
+proc currents {input output} {
+    set lines {}
+    foreach name [list $input $output] source {vin vout} {
+        lappend lines "let ${name}_re = -real($source#branch)" "let ${name}_im = -imag($source#branch)"
+        lappend lines "echo \"$name \$&${name}_re \$&${name}_im\""
+    }
+    return $lines
+}
+
+# input driven, then output
+proc ngspice_y {point v frequency} {
+    dict with point {}
+    set dir [makeDirectory stage_y_$process]
+    set kit [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    set lines [list "one stage, y parameters" ".lib $kit $process" "vdd vdd 0 $vdd" "vin in 0 dc $v ac 1" "vout out 0 dc $v ac 0"]
+    for {set i 1} {$i <= $fingers} {incr i} {
+        lappend lines [azuta::study::fet xn$i nfet out in 0 0 $wn $l] [azuta::study::fet xp$i pfet out in vdd vdd $wp $l]
+    }
+    lappend lines .control "set num_threads=1" "option temp=$temp" "ac lin 1 $frequency $frequency" \
+        {*}[currents y11 y21] "alter vin ac = 0" "alter vout ac = 1" "ac lin 1 $frequency $frequency" \
+        {*}[currents y12 y22] .endc .end
+    set fd [open [file join $dir stage.sp] w]
+    puts $fd [join $lines \n]
+    close $fd
+    set log [azuta::spice::run_ngspice $dir stage.sp]
+    set y {}
+    foreach name {y11 y12 y21 y22} {
+        if {![regexp -line "^$name (\\S+) (\\S+)\\s*\$" $log -> re im]
+                || ![string is double -strict $re] || ![string is double -strict $im]} {
+            error "ngspice printed no $name:\n$log"
+        }
+        lappend y [list $re $im]
+    }
+    return $y
+}
+
+# parts off by over 3%
+proc stage_y_off {point} {
+    azuta::predict::table [dict get $point process]
+    set frequency 2e8
+    set v [trip_point $point]
+    set table [table_y $point $v [expr {2 * acos(-1) * $frequency}]]
+    set simulated [ngspice_y $point $v $frequency]
+    set off {}
+    foreach name {y11 y12 y21 y22} predicted $table direct $simulated {
+        foreach part {real imaginary} index {0 1} {
+            if {$part eq "real" && $name in {y11 y12}} continue
+            if {[relative [lindex $predicted $index] [lindex $direct $index]] > 0.03} {
+                lappend off "$name $part [lindex $predicted $index] against [lindex $direct $index] S"
+            }
+        }
+    }
+    return $off
+}
+
+test predict-stage-y {y parameters of two finger pairs at tt, 27 C against ngspice ac at 200 MHz, within 3%} -body {
+    stage_y_off {process tt temp 27 vdd 3.3 l 1 wn 1.5 wp 5.8 fingers 2}
+} -result {}
+
+test predict-stage-y-cold {y parameters at ff, -40 C, 3.63 V and l 2, where impact ionization doubles the output conductance} -body {
+    stage_y_off {process ff temp -40 vdd 3.63 l 2 wn 1.5 wp 5.8 fingers 2}
+} -result {}
+
+test predict-stage-clamp {the stage's cdd is the nfet, pfet and off clamp drain capacitances at its bias, the clamp's part alone} -body {
+    set tt [azuta::spec::corner tt]
+    set stage [azuta::predict::stage_devices $small $tt 2 2 2]
+    set vdd [dict get $tt vdd]
+    set l [dict get $small l]
+    dict with stage {}
+    set vds_n [expr {$v - $source_n}]
+    set vds_p [expr {$source_p - $v}]
+    set vgs_n [azuta::predict::effective_vgs tt nfet $l $vds_n $source_n 27]
+    set vgs_p [azuta::predict::effective_vgs tt pfet $l $vds_p [expr {$vdd - $source_p}] 27]
+    set n [expr {2 * [dict get $small wn] * [azuta::gmid::look_up tt nfet cdd $l $vgs_n $vds_n 27]}]
+    set p [expr {2 * [dict get $small wp] * [azuta::gmid::look_up tt pfet cdd $l $vgs_p $vds_p 27]}]
+    set clamp [expr {[dict get $small clamp w] * [azuta::gmid::look_up tt pfet cdd [dict get $small clamp l] 0 [expr {$vdd - $v}] 27]}]
+    list [expr {[relative $cdd [expr {$n + $p + $clamp}]] < 1e-9}] [expr {[relative [expr {$cdd - $n - $p}] $clamp] < 1e-6}] \
+        [expr {$clamp > 0.05 * $cdd}]
 } -result {1 1 1}
 
-test predict-figures-corner {an unknown corner name fails} -body {
-    azuta::predict::figures $small [azuta::spec::corner nokit]
-} -returnCodes error -match glob -result "unknown corner 'nokit': corners are tt, ss_hot_low, *"
+test predict-figures-tt {figures of a small sizing at tt within 1% of those that azuta::predict::figures printed for it on commit bc54761 (567.3 ohm, 178.06 MHz, 0.3472 mA)} -body {
+    set figures [azuta::predict::figures $small [azuta::spec::corner tt]]
+    set off {}
+    foreach {figure value} {zt_ohm 567.3 bw_mhz 178.06 idd_ma 0.3472} {
+        if {[relative [dict get $figures $figure] $value] > 0.01} {
+            lappend off "$figure [dict get $figures $figure] against $value"
+        }
+    }
+    set off
+} -result {}
+
+test predict-figures-corner {the tt corner with a garbled temperature fails in the look-up} -body {
+    azuta::predict::figures $small [dict replace [azuta::spec::corner tt] temp 27x]
+} -returnCodes error -result {temp must be a number in C, got '27x'}
 
 test predict-figures-process {a corner of an unknown process fails on its table} -body {
     azuta::predict::figures $small {name nokit process nokit vdd 3.3 temp 27 res nom cap nom}

@@ -23,7 +23,7 @@ The table holds the faults found in its plan, each with the case that shows it, 
      - Offset bench on the comparator cell, and thresh bench at every corner with 40 samples and with 500 in make mc (not yet written, pending as plan:bench:offset and plan:bench:thresh).
    * - R2
      - high
-     - With gmid_slope planted, a look-up moves by one grid cell at most (4 to 10% in ID, 3 to 5% in gm) and not at all on a node.
+     - With gmid_slope planted, a look-up moves by one grid cell at most (4 to 10% in ID, 3 to 5% in gm), and not at all on a node other than the top VGS node, where the fraction of 1 becomes -1.
        Predicted Z_T, bandwidth and current shift by 6 to 18%, inside the 25% pred rows, so the fault is not caught.
      - A look-up test compares interpolated ID and gm with a direct ngspice operating point within 2%, at the points given in C2.
        The gmid_slope entry names that command.

@@ -182,9 +182,10 @@ proc ngspice_y {point v frequency} {
     dict with point {}
     set dir [makeDirectory stage_y_$process]
     set kit [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
-    set lines [list "one stage, y parameters" ".lib $kit $process" "vdd vdd 0 $vdd" "vin in 0 dc $v ac 1" "vout out 0 dc $v ac 0"]
+    set cell [file join $::root cells inv_pair inv_pair.spice]
+    set lines [list "one stage, y parameters" ".lib $kit $process" ".include $cell" "vdd vdd 0 $vdd" "vin in 0 dc $v ac 1" "vout out 0 dc $v ac 0"]
     for {set i 1} {$i <= $fingers} {incr i} {
-        lappend lines [azuta::study::fet xn$i nfet out in 0 0 $wn $l] [azuta::study::fet xp$i pfet out in vdd vdd $wp $l]
+        lappend lines "x$i in out vdd 0 vdd 0 inv_pair wn=$wn wp=$wp l=$l"
     }
     lappend lines .control "set num_threads=1" "option temp=$temp" "ac lin 1 $frequency $frequency" \
         {*}[currents y11 y21] "alter vin ac = 0" "alter vout ac = 1" "ac lin 1 $frequency $frequency" \

@@ -15,7 +15,9 @@ azuta::predict models each stage as a two-port at its operating point. The trip 
 
 y21 takes cdg and not cgd, because the charge model is not reciprocal, and y22 adds the slope of the impact ionization current to the channel's gds (Device tables, section Transistor tables). The header and footer resistance degenerates gm and gds, and the off clamp adds its drain capacitance to the stage output. The feedback resistor is a uniform RC line with the resistance and substrate capacitance of its segments from build/gmid/res.csv, heads included.
 
-The source capacitance (0.15 pF photodiode and 0.15 pF pad), the three stages and the load (50 fF and a 15 fF estimate of the comparator input, until the comparator exists) are multiplied as 2x2 complex chain matrices at each frequency, and the transimpedance is 1/C of the product. The bandwidth is the first frequency above 1 MHz at which the magnitude falls 3 dB below its 1 MHz value, found on a grid of 5 points per decade and refined by bisection. The quiescent current adds the replica to the three stages.
+The source capacitance, the three stages and the load are multiplied as 2x2 complex chain matrices at each frequency, and the transimpedance is 1/C of the product. The bandwidth is the first frequency above 1 MHz at which the magnitude falls 3 dB below its 1 MHz value, found on a grid of 5 points per decade and refined by bisection. The quiescent current adds the replica to the three stages.
+
+The source and load capacitances are read from the capacitors of the ac bench, benches/ac.sp, which is their one home: the source is cpd plus cpad (0.15 pF each) and the load is cload (50 fF) plus ccomp, the 15 fF estimate of the comparator input that the amplifier is sized with until the receiver top gives the comparator as its real load.
 
 ## Search
 
@@ -31,11 +33,11 @@ The source capacitance (0.15 pF photodiode and 0.15 pF pad), the three stages an
 | replica | one finger pair at the stage length, with its own switches |
 | clamps | one 1.5/0.5 um pfet per stage output |
 
-The design margins are 10% on the transimpedance, 15% on the bandwidth and 10% on the current (which adds 0.05 mA for the comparator and logic). The search is deterministic, and an infeasible specification stops it with the row, the corner and the best figure found.
+The design margins are 10% on the transimpedance, 15% on the bandwidth and 10% on the current (which adds 0.05 mA for the comparator and logic, so the current column of build/sizing.md reads 0.05 mA above the predict bench's predicted_idd_ma). The search is deterministic, prints one line for each channel length it tries, and an infeasible specification stops it with the row, the corner and the best figure found. Note that the descent from a fixed start can stop at a local optimum. On the corrected prediction it returns a sizing at 0.49 mA with 0.8% of bandwidth margin, while the earlier sizing of 4, 1 and 3 finger pairs at L = 1.5 um would hold 0.48 mA with wider margins.
 
 ## Prediction against ngspice
 
-The study (`make study`, which runs `bin/azuta study`) writes a schematic-level deck of the sized amplifier into build/study/ with ideal EN and supply sources, every finger and segment as its own instance, and compares its op and ac results with the prediction. The sizing that `make size` gives on commit a773fbf of branch h1 has L = 2 um, 4, 1 and 7 finger pairs, and Rf1, Rf2 and Rf3 of 9, 60 and 10 segments. On it `tclsh bin/azuta study -out /tmp/h1study tt ss_hot_low ff_cold_high` gave the following on the same commit.
+The study (`make study`, which runs `bin/azuta study`) writes the amplifier netlist of the sizing it is given (azuta::netlist::tia) into a run folder for each corner under build/study/ and runs the ac bench, benches/ac.sp, on it below a header of the corner's library section, `.temp`, `.param vdd` and the leaf cell schematics. The predict bench runs the same deck on signoff's netlist (azuta::study::simulate). Every corner name is checked, and every prediction made, before the first ngspice run. The sizing that `make size` gives on commit a773fbf has L = 2 um, 4, 1 and 7 finger pairs, and Rf1, Rf2 and Rf3 of 9, 60 and 10 segments. On it `tclsh bin/azuta study -out /tmp/h1study tt ss_hot_low ff_cold_high` gave the following on the same commit.
 
 | corner | figure | predicted | ngspice | ratio |
 |---|---|---|---|---|

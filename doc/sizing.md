@@ -33,7 +33,7 @@ The source and load capacitances are read from the capacitors of the ac bench, b
 | replica | one finger pair at the stage length, with its own switches |
 | clamps | one 1.5/0.5 um pfet per stage output |
 
-The design margins are 10% on the transimpedance, 15% on the bandwidth and 10% on the current (which adds 0.05 mA for the comparator and logic, so the current column of build/sizing.md reads 0.05 mA above the predict bench's predicted_idd_ma). The search is deterministic, prints one line for each channel length it tries, and an infeasible specification stops it with the row, the corner and the best figure found. Note that the descent from a fixed start can stop at a local optimum. On the corrected prediction it returns a sizing at 0.49 mA with 0.8% of bandwidth margin, while the earlier sizing of 4, 1 and 3 finger pairs at L = 1.5 um would hold 0.48 mA with wider margins.
+The design margins are 10% on the transimpedance, 15% on the bandwidth and 10% on the current (which adds 0.05 mA for the comparator and logic, so the current column of build/sizing.md reads 0.05 mA above the predict bench's predicted_idd_ma). The search is deterministic, prints one line for each channel length it tries, and an infeasible specification stops it with the row, the corner and the best figure found. Note that the descent from a fixed start can stop at a local optimum. On commit 1691337 it returns L = 2 um with 4, 1 and 7 finger pairs at 0.49 mA and 0.8% of bandwidth margin at ss_hot_low_rlow, while the earlier sizing of 4, 1 and 3 finger pairs at L = 1.5 um would hold 0.48 mA with wider margins under the same prediction.
 
 ## Prediction against ngspice
 
@@ -61,16 +61,27 @@ Note that the spread of the transimpedance over the corners is large (3513 ohm a
 
 ## Crossings
 
-The study was also run once, outside CI, at crossings of the specification's ranges that are not locked corners: slow and cold, fast and hot at low supply, and the resistor corner against the transistor corner (`tclsh bin/azuta study -out build/crossings ss/2.97/-40/low ff/2.97/125/low ff/2.97/-40/high sf/2.97/125/low fs/2.97/125/low ss/3.63/125/low tt/2.97/125/low` on the commit that added the ac bench). A crossing is written as process, supply, temperature and resistor corner, with the capacitor corner equal to the resistor corner.
+`bin/azuta crossings` (`make crossings`) runs the prediction at every crossing of the specification's ranges, which are the five process corners, the supply at 2.97 and 3.63 V, the temperature at -40 and 125 C and the resistor corner low and high, with the capacitor corner equal to the resistor corner (40 crossings). A crossing is written as PROCESS/VDD/TEMP/RES, the form that `bin/azuta study` also accepts. The command writes the predicted zt_ohm, bw_mhz and idd_ma of every crossing into build/crossings/crossings.md and prints the least transimpedance and bandwidth with their crossings.
+
+On the sizing of commit 1691337 (`tclsh bin/azuta crossings`), both minima fall at ss/2.97/125/low, which is the locked corner ss_hot_low_rlow, so no row was added. The greatest predicted current is at ff/3.63/-40/low, the locked corner ff_cold_high.
+
+| figure | extreme | crossing |
+|---|---|---|
+| zt_ohm, least | 3513 | ss/2.97/125/low |
+| bw_mhz, least | 115.9 | ss/2.97/125/low |
+| idd_ma, greatest | 0.4426 | ff/3.63/-40/low |
+
+The study was also run in ngspice at seven crossings that are not locked corners (slow and cold, fast and hot at low supply, and the resistor corner against the transistor corner) and at ss/2.97/125/low, by `tclsh bin/azuta study -out build/crossings ss/2.97/-40/low ff/2.97/125/low ff/2.97/-40/high sf/2.97/125/low fs/2.97/125/low ss/3.63/125/low tt/2.97/125/low ss/2.97/125/low` on the same commit.
 
 | crossing | zt_ohm (ngspice) | bw_mhz (ngspice) | idd_ma (ngspice) |
 |---|---|---|---|
-| ss, 2.97 V, -40 C, low | 6365 | 216.0 | 0.1247 |
-| ff, 2.97 V, 125 C, low | 5563 | 165.8 | 0.1812 |
-| ff, 2.97 V, -40 C, high | 19620 | 251.3 | 0.1763 |
-| sf, 2.97 V, 125 C, low | 4500 | 152.4 | 0.1576 |
-| fs, 2.97 V, 125 C, low | 4695 | 155.8 | 0.1622 |
-| ss, 3.63 V, 125 C, low | 6577 | 189.8 | 0.2779 |
-| tt, 2.97 V, 125 C, low | 4604 | 154.3 | 0.1600 |
+| ss/2.97/-40/low | 5776 | 173.6 | 0.1290 |
+| ff/2.97/125/low | 4992 | 129.2 | 0.1835 |
+| ff/2.97/-40/high | 17328 | 181.3 | 0.1809 |
+| sf/2.97/125/low | 4083 | 122.4 | 0.1590 |
+| fs/2.97/125/low | 4331 | 126.6 | 0.1657 |
+| ss/3.63/125/low | 6166 | 153.7 | 0.2845 |
+| tt/2.97/125/low | 4211 | 124.6 | 0.1624 |
+| ss/2.97/125/low | 3442 | 116.1 | 0.1434 |
 
-Every crossing meets the transimpedance and bandwidth rows. The prediction at all 40 crossings of process, supply (2.97 and 3.63 V), temperature (-40 and 125 C) and resistor corner (a one-off loop over azuta::predict::figures, not kept in the repository) put the least transimpedance and bandwidth at ss, 2.97 V, 125 C, low, which is the locked corner ss_hot_low_rlow, so no row was added.
+Every crossing meets the transimpedance and bandwidth rows. At each of them the prediction reads the transimpedance 2 to 3% high, the bandwidth within 1% and the current 2 to 3% high.

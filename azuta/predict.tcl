@@ -92,7 +92,7 @@ proc azuta::predict::yadd {first second} {
     return [lmap a $first b $second {cadd $a $b}]
 }
 
-# uniform rc line between input and output, substrate as ground
+# uniform rc line, substrate as ground
 proc azuta::predict::rc_line {ohm farad omega} {
     if {$farad <= 0.0 || $omega <= 0.0} {
         set g [c [expr {1.0 / $ohm}]]
@@ -107,17 +107,19 @@ proc azuta::predict::rc_line {ohm farad omega} {
     return [list $self $mutual $mutual $self]
 }
 
+# the charge model is not reciprocal, so y21 takes cdg, which is several
+# times cgd in saturation
 proc azuta::predict::inverter_y {stage omega} {
     dict with stage {
         set y11 [c 0 [expr {$omega * $cgg}]]
         set y12 [c 0 [expr {-$omega * $cgd}]]
-        set y21 [c $gm [expr {-$omega * $cgd}]]
+        set y21 [c $gm [expr {-$omega * $cdg}]]
         set y22 [c $gds [expr {$omega * $cdd}]]
     }
     return [list $y11 $y12 $y21 $y22]
 }
 
-# source cap, stages with their feedback, load cap
+# source, stages, load
 proc azuta::predict::transimpedance {network frequency} {
     set omega [expr {2 * acos(-1) * $frequency}]
     set total [shunt [c 0 [expr {$omega * [dict get $network source]}]]]
@@ -228,7 +230,18 @@ proc azuta::predict::body_corrected {process device l vgs vsb temp} {
     return [device $process $device id $l [effective_vgs $process $device $l $vgs $vsb $temp] $vgs $temp]
 }
 
-# trip point with the header and footer drops
+# impact ionization drives a drain to body current that rises steeply with
+# vds and can double the output conductance (pfet at ff, -40 C, 3.63 V), so
+# its slope over one grid step is added to gds
+proc azuta::predict::substrate_slope {process device l vgs vds temp} {
+    set half [expr {[azuta::table::step] / 2.0}]
+    set low [expr {max($vds - $half, 0.0)}]
+    set high [expr {min($vds + $half, $azuta::table::vmax)}]
+    set rise [expr {[device $process $device isub $l $vgs $high $temp] - [device $process $device isub $l $vgs $low $temp]}]
+    return [expr {$rise / ($high - $low)}]
+}
+
+# trip point with switch drops
 proc azuta::predict::bias {sizing corner fingers l headers footers} {
     variable bias_passes
     variable bisections
@@ -261,7 +274,7 @@ proc azuta::predict::bias {sizing corner fingers l headers footers} {
     return [dict create v $v current $current source_n $source_n source_p $source_p r_head $r_head r_foot $r_foot]
 }
 
-# devices of one stage, switch degeneration folded in
+# one stage, switches folded in
 proc azuta::predict::stage_devices {sizing corner fingers headers footers} {
     variable memo
     set l [dict get $sizing l]
@@ -279,10 +292,12 @@ proc azuta::predict::stage_devices {sizing corner fingers headers footers} {
     set vds_p [expr {$source_p - $v}]
     set vgs_n [effective_vgs $process nfet $l $vds_n $source_n $temp]
     set vgs_p [effective_vgs $process pfet $l $vds_p [expr {$vdd - $source_p}] $temp]
-    foreach quantity {gm gds gmb cgg cgd cdd} {
+    foreach quantity {gm gds gmb cgg cgd cdg cdd} {
         set n($quantity) [expr {$fingers * $wn * [device $process nfet $quantity $l $vgs_n $vds_n $temp]}]
         set p($quantity) [expr {$fingers * $wp * [device $process pfet $quantity $l $vgs_p $vds_p $temp]}]
     }
+    set n(gds) [expr {$n(gds) + $fingers * $wn * [substrate_slope $process nfet $l $vgs_n $vds_n $temp]}]
+    set p(gds) [expr {$p(gds) + $fingers * $wp * [substrate_slope $process pfet $l $vgs_p $vds_p $temp]}]
     set gm_n [expr {$n(gm) / (1.0 + ($n(gm) + $n(gmb) + $n(gds)) * $r_foot)}]
     set gds_n [expr {$n(gds) / (1.0 + ($n(gm) + $n(gmb)) * $r_foot)}]
     set gm_p [expr {$p(gm) / (1.0 + ($p(gm) + $p(gmb) + $p(gds)) * $r_head)}]
@@ -293,9 +308,9 @@ proc azuta::predict::stage_devices {sizing corner fingers headers footers} {
     set clamp_cdd [expr {[dict get $clamp w] * [device $process pfet cdd [dict get $clamp l] 0.0 [expr {$vdd - $v}] $temp]}]
 
     set result [dict create gm [expr {$gm_n + $gm_p}] gds [expr {$gds_n + $gds_p}] \
-        cgg [expr {$n(cgg) + $p(cgg)}] cgd [expr {$n(cgd) + $p(cgd)}] \
+        cgg [expr {$n(cgg) + $p(cgg)}] cgd [expr {$n(cgd) + $p(cgd)}] cdg [expr {$n(cdg) + $p(cdg)}] \
         cdd [expr {$n(cdd) + $p(cdd) + $clamp_cdd}] \
-        v $v current $current r_head $r_head r_foot $r_foot]
+        v $v current $current source_n $source_n source_p $source_p r_head $r_head r_foot $r_foot]
     dict set memo $key $result
     return $result
 }
@@ -336,7 +351,6 @@ proc azuta::predict::quiescent {sizing corner network} {
     return $current
 }
 
-# figures of a sizing at a corner
 proc azuta::predict::figures {sizing corner} {
     variable f_low
     set network [network $sizing $corner]

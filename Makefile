@@ -29,9 +29,11 @@ size: $(SIZING)
 $(SIZING) &: build/spec.json $(TABLES) $(TOOL) benches/ac.sp $(wildcard cells/*/*.spice)
 	tclsh bin/azuta size -spec build/spec.json -tables build/gmid -out build
 
-netlist: build/netlist/tia.spice
+NETLISTS := build/netlist/tia.spice build/netlist/comparator.spice
 
-build/netlist/tia.spice: $(SIZING) $(TOOL)
+netlist: $(NETLISTS)
+
+$(NETLISTS) &: $(SIZING) $(TOOL)
 	tclsh bin/azuta netlist -sizing build/sizing.tcl -out build/netlist
 
 study: $(SIZING)

@@ -188,3 +188,27 @@ proc azuta::comparator::write {sizing dir} {
     file mkdir $dir
     return [azuta::write_text [file join $dir comparator.spice] [netlist $sizing]\n]
 }
+
+# sizing.md section
+proc azuta::comparator::report {sizing} {
+    variable offset_corner
+    variable headroom_corner
+    set comparator [dict get $sizing comparator]
+    set expected [dict get $comparator expected]
+    set lines [list "## Comparator" "" "| device | W (um) | L (um) |" "|---|---|---|"]
+    dict for {name device} [dict get $comparator devices] {
+        lappend lines "| [string map {_ { }} $name] | [dict get $device w] | [dict get $device l] |"
+    }
+    lappend lines "" "| figure | value |" "|---|---|"
+    lappend lines "| expected offset sigma at $offset_corner | [dict get $expected sigma_mv] mV |"
+    lappend lines "| input pair, latch nfet and latch pfet parts | [dict get $expected pair_mv], [dict get $expected latch_n_mv] and [dict get $expected latch_p_mv] mV |"
+    lappend lines "| first-phase gain, 2 vth / vov | [dict get $expected gain] |"
+    lappend lines "| input common mode at $offset_corner and $headroom_corner | [dict get $expected vcm_v] V, [dict get $expected vcm_low_v] V |"
+    lappend lines "| headroom of the pair at $headroom_corner, tail drop taken | [dict get $expected headroom_v] V |"
+    if {[dict exists $comparator cin]} {
+        set cin [dict get $comparator cin]
+        lappend lines [format "| input capacitance at INP, reset, decided and average | %.2f, %.2f and %.2f fF |" \
+            [expr {[dict get $cin reset] * 1e15}] [expr {[dict get $cin decided] * 1e15}] [expr {[dict get $cin average] * 1e15}]]
+    }
+    return $lines
+}

@@ -75,5 +75,9 @@ proc azuta::netlist::tia {sizing} {
 proc azuta::netlist::write {sizing dir} {
     set text "[tia $sizing]\n"
     file mkdir $dir
-    return [azuta::write_text [file join $dir tia.spice] $text]
+    set written [list [azuta::write_text [file join $dir tia.spice] $text]]
+    if {[dict exists $sizing comparator]} {
+        lappend written [azuta::comparator::write $sizing $dir]
+    }
+    return $written
 }

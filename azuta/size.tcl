@@ -36,6 +36,15 @@ namespace eval azuta::size {
         replica {fingers count l length headers count footers count} \
         segment {w width l length} \
         load {source farad output farad comparator farad}]
+
+    # present once the comparator is sized
+    variable device {w width l length}
+    variable comparator_schema [dict create \
+        devices [dict create input $device latch_n $device latch_p $device reset $device tail $device \
+            gate_n $device gate_p $device] \
+        expected {sigma_mv number pair_mv number latch_n_mv number latch_p_mv number gain number vcm_v number
+            vcm_low_v number headroom_v number tail_drop_v number} \
+        cin {reset farad decided farad average farad}]
 }
 
 # shared candidate parts
@@ -412,6 +421,10 @@ proc azuta::size::write {found dir} {
         lappend lines "| $corner | [join $cells { | }] |"
     }
 
+    if {[dict exists $sizing comparator]} {
+        lappend lines "" {*}[azuta::comparator::report $sizing]
+    }
+
     file mkdir $dir
     azuta::write_text [file join $dir sizing.tcl] "[join $code \n]\n"
     azuta::write_text [file join $dir sizing.md] "[join $lines \n]\n"
@@ -437,7 +450,13 @@ proc azuta::size::from_file {path} {
 # keys and values against the schema
 proc azuta::size::check {sizing where} {
     variable schema
-    check_entry $where {} $schema $sizing
+    variable comparator_schema
+    set rest $sizing
+    if {![catch {dict exists $sizing comparator} present] && $present} {
+        check_entry $where comparator $comparator_schema [dict get $sizing comparator]
+        set rest [dict remove $sizing comparator]
+    }
+    check_entry $where {} $schema $rest
     return $sizing
 }
 
@@ -501,6 +520,12 @@ proc azuta::size::check_size {where key value least what} {
     set steps [expr {$value / $grid}]
     if {abs($steps - round($steps)) > 1e-6} {
         error "$where: $key $value um is off the $grid um grid"
+    }
+}
+
+proc azuta::size::check_number {where key value} {
+    if {![azuta::spec::is_number $value]} {
+        error "$where: $key '$value' is not a number"
     }
 }
 

@@ -55,6 +55,8 @@ let k = 0
 let trip = -1
 while k < steps
   let t = 18n + k * 20n
+  * a failed meas leaves sample at mid-rail, so it stops the run below
+  let sample = supply / 2
   meas tran sample find v(dout) at=$&t > /dev/null
   if sample > 0.2 * supply
     if sample < 0.8 * supply
@@ -80,18 +82,21 @@ echo "kickback: coarse trip between $&low A and one step above"
 let base = low - 2 * step
 set base = "$&base"
 
-* fine staircase over the coarse bracket
+* fine staircase from two coarse steps below the bracket to two above it,
+* so that a last rise above a high coarse sample is still seen
 alter vbase dc = $base
 alter vstep dc = 0.1e-6
-tran 20p 1230n 0 50p
+tran 20p 2030n 0 50p
 let start = $base
 let step = 0.1e-6
-let steps = 61
+let steps = 101
 meas tran supply find v(vdd) at=5n > /dev/null
 let k = 0
 let trip = -1
 while k < steps
   let t = 18n + k * 20n
+  * a failed meas leaves sample at mid-rail, so it stops the run below
+  let sample = supply / 2
   meas tran sample find v(dout) at=$&t > /dev/null
   if sample > 0.2 * supply
     if sample < 0.8 * supply

@@ -2,6 +2,8 @@ package require tcltest
 namespace import tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path $root
+package require azuta
 
 proc slurp {path} {
     if {![file exists $path]} {
@@ -169,5 +171,32 @@ test offset-missing {a transient that stops at 500 ns leaves the sample at 518 n
 test offset-fine-no-trip {a trip that moves away before the fine staircase fails} -body {
     failure drift offset_drift "trip=0.0373 far=0.2 move=650n"
 } -match glob -result {1 0 {error: offset bench: no trip in the fine staircase from *}}
+
+# one mismatch sample of the sized comparator, build/netlist/comparator.spice
+proc sample {name seed deck {parameters {}}} {
+    set netlist [file join $::root build netlist comparator.spice]
+    if {![file exists $netlist]} {
+        error "no $netlist: make netlist writes it"
+    }
+    set kit [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    set lines [lrange [split [slurp [file join $::root benches $deck]] \n] 1 end]
+    set dir [makeDirectory sample_$name]
+    set fd [open [file join $dir deck.sp] w]
+    puts $fd [join [list "$deck, sample $seed" ".lib $kit tt_mm" ".option seed=$seed" ".temp 27" \
+        ".param vdd=3.3 $parameters" ".include [file join $::root cells comp_half comp_half.spice]" \
+        ".include $netlist" {*}$lines] \n]
+    close $fd
+    return [azuta::spice::run_ngspice $dir deck.sp]
+}
+
+test offset-seed-repeats {one seed twice gives one offset, and a slow ramp at that seed agrees within 2 mV} -body {
+    set first [vos [sample first 11 offset.sp]]
+    set second [vos [sample second 11 offset.sp]]
+    set log [sample ramp 11 offset_ramp.sp "center_mv=$first"]
+    if {![regexp -line {^ramp_mv = (\S+)\s*$} $log -> ramp]} {
+        error "the ramp deck printed no ramp_mv"
+    }
+    list [expr {$first == $second}] [within $ramp $first 2.0]
+} -result {1 ok}
 
 cleanupTests

@@ -199,4 +199,26 @@ test offset-seed-repeats {one seed twice gives one offset, and a slow ramp at th
     list [expr {$first == $second}] [within $ramp $first 2.0]
 } -result {1 ok}
 
+# design review K1: with X on the upper nfet of the nand2 the trip moved
+# with the previous decision by 5 to 13 mV
+test offset-no-hysteresis {the sized comparator without mismatch trips alike on a rising and a falling staircase} -body {
+    set kit [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    set netlist [file join $::root build netlist comparator.spice]
+    set bench [join [lrange [split [slurp [file join $::root benches offset.sp]] \n] 1 end] \n]
+    set found {}
+    foreach {name changes} [list rising {} falling $::falling] {
+        set text $bench
+        foreach {from to} $changes {
+            set text [string map [list $from $to] $text]
+        }
+        set dir [makeDirectory hysteresis_$name]
+        set fd [open [file join $dir deck.sp] w]
+        puts $fd [join [list "offset, $name" ".lib $kit tt" ".temp 27" ".param vdd=3.3" \
+            ".include [file join $::root cells comp_half comp_half.spice]" ".include $netlist" $text] \n]
+        close $fd
+        lappend found [vos [azuta::spice::run_ngspice $dir deck.sp]]
+    }
+    within [lindex $found 0] [lindex $found 1] 1.0
+} -result ok
+
 cleanupTests

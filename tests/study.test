@@ -117,12 +117,12 @@ test study-corner-supply {a crossing with a garbled supply fails} -body {
     azuta::study::corner ss/2.97V/-40/low
 } -returnCodes error -result "corner 'ss/2.97V/-40/low' is neither a locked corner nor PROCESS/VDD/TEMP/RES"
 
-test study-header {the header holds the corner's library, temperature, supply and the four cells} -body {
+test study-header {the header holds the corner's library, temperature, supply and every leaf cell} -body {
     set text [join [azuta::study::header {name ss_hot_low process ss vdd 2.97 temp 125 res high cap high}] \n]
     list [string match *parameters_res_high* $text] [regexp -line {^\.temp 125$} $text] \
         [regexp -line {^\.param vdd=2.97$} $text] \
         [lsort [regexp -all -inline -line {(?i)^\.subckt\s+\S+} $text]]
-} -result {1 1 1 {{.subckt inv_pair} {.subckt res_seg} {.subckt switch_n} {.subckt switch_p}}}
+} -result {1 1 1 {{.subckt comp_half} {.subckt inv_pair} {.subckt res_seg} {.subckt switch_n} {.subckt switch_p}}}
 
 test study-deck-bench {the deck is the ac bench with the header and the netlist after its title} -body {
     set bench [split [string trimright [slurp [file join $root benches ac.sp]]] \n]

@@ -1,0 +1,23 @@
+comparator decision time for a 1 mV input, both senses
+xdut inp inn clki dout vdd 0 comparator
+vdd vdd 0 {vdd}
+vclk clki 0 pulse(0 {vdd} 10n 100p 100p 9.9n 20n)
+vinn inn 0 {vdd/2-0.15}
+
+* the first decision sets the latch low, the second and third are timed
+vinp inp inn pwl(0 1m 20n 1m 20.1n -1m 40n -1m 40.1n 1m)
+
+.control
+set num_threads=1
+tran 10p 70n 0 20p
+let half = v(vdd)[0] / 2
+meas tran edge_first when v(clki)=$&half rise=2 > /dev/null
+meas tran edge_second when v(clki)=$&half rise=3 > /dev/null
+meas tran rise_at when v(dout)=$&half rise=1 from=25n > /dev/null
+meas tran fall_at when v(dout)=$&half fall=1 from=45n > /dev/null
+let decide_rise_ns = (rise_at - edge_first) * 1e9
+let decide_fall_ns = (fall_at - edge_second) * 1e9
+echo "decide_rise_ns = $&decide_rise_ns"
+echo "decide_fall_ns = $&decide_fall_ns"
+.endc
+.end

@@ -59,6 +59,25 @@ With cdg alone (commit af15e66), the same command on the sizing above gave bandw
 
 Note that the spread of the transimpedance over the corners is large (3513 ohm at ss_hot_low_rlow against 15060 ohm at ff_cold_high in the sizing report of `make size` on commit a773fbf), because the loop gains are small at the slow corners, where the transimpedance and bandwidth rows bind. In the prediction on that sizing, gm Rf is 2.5 for stage 1 and 4.7 for stage 3 at ss_hot_low_rlow, and 3.4 and 6.3 at ss_hot_low. The current row has a wide margin (0.49 mA against 2 mA at ff_cold_high). The stretch rows that depend on the swing (gain_large) are expected to miss at every corner with this transimpedance.
 
+## Comparator
+
+The comparator is sized after the amplifier, by azuta::comparator, and written into build/sizing.tcl under the key comparator, with a section of its own in build/sizing.md. The offset rows are held at tt, so the input pair and the latch are sized there, and the tail is sized at ss_cold_low, where the common mode is lowest and the threshold highest.
+
+| device | rule |
+|---|---|
+| input pair | W L = 2 (A_VT / sigma)^2 with A_VT = 8.2 mV um, for a pair sigma of 4 mV (5 mV less a 20% design margin), at L = 1 um |
+| latch nfet | its pair sigma, divided by the first-phase gain 2 VTH / VOV of the input pair, under 1.13 mV at the input (half the 1.6 mV budget in power) |
+| latch pfet | the same with A_VT = 12 mV um, divided by the square of that gain because the pfets conduct only after the second phase |
+| reset pfets | 1.0/0.5 um; they are off while the comparator decides and add no offset beyond their drain capacitance |
+| tail | two fingers at L = 0.5 um whose drop at the pair's starting current is 10% of the headroom at ss_cold_low |
+| SR latch NAND2 | 1.0/0.5 um nfets and pfets |
+
+The common mode is the replica's VQ from the prediction less the 150 mV threshold, 1.499 V at tt and 1.256 V at ss_cold_low. The headroom is the common mode less the input device's VTH from the tables and less the tail drop. The tool prints the expected offset sigma and the headroom at ss_cold_low as it sizes. On commit 2d8bc91 `make size` gave an input pair of 8.405/1.0 um, latch nfets of 17.84/1.0 um, latch pfets of 6.485/1.0 um and tail fingers of 4.205/0.5 um, with an expected sigma of 4.31 mV (4.00 mV from the pair, 1.13 mV from each latch pair) and 0.285 V of headroom at ss_cold_low.
+
+The gain model is the simple one of the first integration phase, and it reads the latch pairs pessimistically. In a study of 24 mismatch samples of a 3.0/0.5 um latch (`.option seed=1` to 24, not kept), the latch added about 1.6 mV where the model gives 4.9 mV, so the latch devices are larger than they need to be. Their size costs only the capacitance of the internal nodes, which does not reach the inputs.
+
+The comparator's input capacitance at INP is measured by ngspice on the sized cell at tt with INN and INP at the common mode, once in reset (CLKI low) and once decided (CLKI high, the latch held in one state by .nodeset, because a latch at rest also has a metastable solution). On commit 2d8bc91 it was 10.75 fF in reset and 26.08 fF decided, 18.42 fF on average, and the average is written into the sizing as comparator cin. The test comparator-input-capacitance holds the decided value within 25% of the input device's cgg from the tables. Note that the amplifier of this commit is still sized with the 15 fF estimate of benches/ac.sp (ccomp), and the ac bench still loads VOUT with it. The measured value replaces it when the amplifier is sized again with the receiver top, where the comparator is the real load.
+
 ## Crossings
 
 `bin/azuta crossings` (`make crossings`) runs the prediction at every crossing of the specification's ranges, which are the five process corners, the supply at 2.97 and 3.63 V, the temperature at -40 and 125 C and the resistor corner low and high, with the capacitor corner equal to the resistor corner (40 crossings). A crossing is written as PROCESS/VDD/TEMP/RES, the form that `bin/azuta study` also accepts. The command writes the predicted zt_ohm, bw_mhz and idd_ma of every crossing into build/crossings/crossings.md and prints the least transimpedance and bandwidth with their crossings.

@@ -20,7 +20,7 @@ The table holds the faults found in its plan, each with the case that shows it, 
      - The offset rows cover the comparator cell alone.
        VOUT minus VQ is held by its own rows (thresh_sys, thresh_3sigma) to 130 mV, which is the 150 mV threshold margin less the comparator's 20 mV.
        Every stage uses one L, and the replica may grow in area at the same W/L.
-     - Offset bench on the comparator cell, and thresh bench at every corner with 40 samples and with 500 in make mc (not yet written, pending as plan:bench:offset and plan:bench:thresh).
+     - Offset bench on the comparator cell (benches/offset.sp, 40 samples in signoff); thresh bench at every corner with 40 samples and with 500 in make mc (not yet written, pending as plan:bench:thresh and plan:make:mc).
    * - R2
      - high
      - With gmid_slope planted, a look-up moves by one grid cell at most (4 to 10% in ID, 3 to 5% in gm), and not at all on a node other than the top VGS node, where the fraction of 1 becomes -1.
@@ -51,14 +51,15 @@ The table holds the faults found in its plan, each with the case that shows it, 
      - The wake bench prints its window length when it finds no valid edge.
        The offset search spans at least +-300 mV and prints its bound when nothing trips.
        Both footer patches change the tiler as well as the schematic.
-     - Tests of the wake measure on a dead receiver and of the offset search on a 200 mV case, and the three fault entries (not yet written, pending as plan:bench:wake, plan:bench:offset, plan:fault:footer_open, plan:fault:footer_shorted and plan:fault:comparator_narrow).
+     - tests/offset.test (offset-above-span and offset-below-span print the bound at +-305 mV, offset-first-step and offset-last-step find trips at +-296 mV) and the comparator_narrow entry, caught by the offset row in signoff's faults check.
+       The wake measure and the two footer faults are not yet written (pending as plan:bench:wake, plan:fault:footer_open and plan:fault:footer_shorted).
    * - R6
      - medium
      - An offset search by alterparam and reset can draw a new mismatch sample when the seed is not in the deck, and it costs about 10 transients per sample.
      - The offset bench never resets.
        A coarse staircase over +-300 mV in one transient brackets the trip point, and a fine staircase over the bracket is set by alter on the source.
        DOUT is read at every CLK edge.
-     - Offset bench run twice at one seed, which must give the same value (not yet written, pending as plan:bench:offset).
+     - tests/offset.test, offset-seed-repeats: the sized comparator at one seed (`.option seed=11`) gives one offset twice, and a slow ramp at that seed agrees within 2 mV.
    * - R7
      - medium
      - About 200 ngspice starts at 6 s of model load each (20 CPU minutes), plus 80 offset samples found by bisection on the whole receiver, take 45 to 60 minutes of wall time on 2 cores.
@@ -111,3 +112,43 @@ The table holds the faults found in its plan, each with the case that shows it, 
        A tool with this error passes both parts of the prediction check.
      - The look-up test compares at unequal fractions (0.25 in VGS, 0.75 in VDS) and includes a triode point where ID depends on both voltages.
      - tests/lookup.test, which also confirms that at its points a reversed slope moves id by more than 4%.
+   * - D3
+     - medium
+     - Counting 40 samples per row at all 11 corners gives 880 model loads, about 44 minutes on 2 cores.
+     - None, because the count is wrong: rows with samples run at the typical corner (signoff help spec), so CI runs 40 comparator samples.
+     - doc/ci_budget.md, which holds the time of the offset bench and of the whole signoff run.
+   * - D5
+     - medium
+     - Kickback of several fC into VOUT, which sees the output resistance of stage 3, moves the clocked decision by up to tens of mV, while VREF on INN is stiff.
+       The offset and thresh rows measure with ideal inputs and cannot see it.
+     - The kickback bench also finds the clocked trip point of the amplifier and comparator and compares it with the static one.
+       It found a shift of over 100 mV (K2).
+     - benches/kickback.sp (kick_mv, trip_ua, trip_shift_mv at every corner) and tests/kickback.test.
+   * - L2
+     - high
+     - With both comparator halves as one subcircuit, a patch to comp_half narrows both input devices, which adds no systematic offset.
+     - Every size of comp_half is an instance parameter of each half, and the comparator_narrow patch narrows the input device of the INP half alone, in the netlist generator.
+       The layout side comes with the tiler.
+     - comparator_narrow entry, caught by the offset row in signoff's faults check; tests/comparator.test (comparator-netlist-sizes).
+   * - K1
+     - medium
+     - In the first draft of comp_half, X drove the upper nfet of its NAND2, whose source follows the other input (QO).
+       The load on each X then depended on the latch state, and the trip point moved with the previous decision by 13 mV with 1 um NAND2 devices and by 5 mV with 0.42 um devices, a hysteresis that a one-way staircase reads as offset.
+     - X drives the nfet next to VSS, whose source never moves, so both X nodes see one load whatever the state.
+     - tests/offset.test, offset-no-hysteresis: rising and falling staircases on the sized comparator without mismatch agree within 1 mV.
+   * - K2
+     - high
+     - With the comparator on VOUT and VREF from a stiff source, the rising clock pulls the input-pair source down by about 0.3 V, and the gate charge that the input pair takes pulls VOUT down by over 100 mV at the moment of decision.
+       At tt the clocked trip lies at -0.55 uA against 8.43 uA from the static figures, a shift of 114 mV against the 150 mV threshold margin, so a dark input reads light.
+       A matched 3 kohm and 60 fF on INN cut the shift only to 43 mV in a trial at tt.
+     - Not fixed in this step.
+       The plan's remedy is to isolate the comparator input, by a pre-amplifier or a matched impedance on INN, and review the plan again; it comes before the wake bench, whose dark run must read 0.
+     - benches/kickback.sp (trip_shift_mv at every corner); pending as plan:design:comparator_isolation.
+   * - P1
+     - medium
+     - The prediction read the bandwidth 12 to 16% low, because each stage's forward admittance took cgd, the change of gate charge with the drain voltage, where the drain current follows cdg.
+       In an ac run of one stage at tt the capacitive part of y21 was 39.0 fF against 7.3 fF from cgd.
+       At ff, -40 C and 3.63 V the pfet's impact ionization doubled the output conductance at L = 2 um, which the prediction also left out.
+     - The tables carry cdg and isub, y21 takes cdg and y22 adds the slope of isub.
+       The search on the corrected prediction returns a sizing with 0.8% of bandwidth margin at ss_hot_low_rlow.
+     - tests/predict.test (predict-stage-y, predict-stage-y-cold); the study in doc/sizing.md, bandwidth within 1% at tt, ss_hot_low and ff_cold_high.

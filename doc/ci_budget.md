@@ -8,7 +8,7 @@ CI must finish `bash .ci/run` within 60 minutes on as few as 2 cores. Each step 
 | make test (16 cases) | 2.2 s | 8 cores | same run |
 | signoff run, inv_pair only (drc 5 s, lvs 1 s, pex 1 s) | 5 s | 8 cores | same run |
 | whole .ci/run | 235 s | 2 cores (taskset -c 0,1) | clean clone of the commit that added the ac and predict benches |
-| whole .ci/run | 316 s | 2 cores (taskset -c 6,7) | clean clone of commit 1691337 (the repairs of the first four steps) |
+| whole .ci/run | 316 s | 2 cores (taskset -c 6,7) | clean clone of commit 482ce68 (the repairs of the first four steps) |
 | whole .ci/run, make test 367 cases, signoff spec 307 s and faults 113 s | 682 s | 2 cores (taskset -c 6,7) | clean clone of commit 7e63a52 (comparator, offset and kickback benches) |
 
 The Debian packages were already installed on that machine, so the run did no apt-get install.

@@ -81,20 +81,24 @@ proc azuta::study::simulate {dir header netlist what} {
 }
 
 # study run of one corner
-proc azuta::study::run {sizing corner dir} {
+proc azuta::study::run {sizing corner dir {header {}}} {
+    if {![llength $header]} {
+        set header [header $corner]
+    }
     set netlist [azuta::write_text [file join $dir tia.spice] "[azuta::netlist::tia $sizing]\n"]
-    return [simulate $dir [header $corner] $netlist "study at corner [dict get $corner name]"]
+    return [simulate $dir $header $netlist "study at corner [dict get $corner name]"]
 }
 
 proc azuta::study::compare {sizing corners out} {
     variable figures
 
-    # predictions before any run
+    # headers and predictions before any run
     set predicted {}
     set predict_us {}
+    set headers {}
     foreach corner $corners {
         set name [dict get $corner name]
-        header $corner
+        dict set headers $name [header $corner]
 
         # tables loaded first, so that only the prediction is timed
         azuta::predict::figures $sizing $corner
@@ -116,7 +120,7 @@ proc azuta::study::compare {sizing corners out} {
         file delete -force $dir
         file mkdir $dir
         set start [clock microseconds]
-        set simulated [run $sizing $corner $dir]
+        set simulated [run $sizing $corner $dir [dict get $headers $name]]
         set ngspice_us [expr {[clock microseconds] - $start}]
 
         set ratios {}

@@ -324,4 +324,196 @@ test netlist-build {the generator gives build/netlist/tia.spice from build/sizin
     expr {[built [file join $root build netlist tia.spice]] eq "[azuta::netlist::tia $sizing]\n"}
 } -result 1
 
+set receiver [azuta::size::from_file [case netlist_receiver.tcl]]
+set top [azuta::netlist::rx_top $receiver]
+
+# rx_top with another comparator port list
+proc top_with {ports} {
+    set saved $azuta::comparator::ports
+    set azuta::comparator::ports $ports
+    set code [catch {azuta::netlist::rx_top $::receiver} result]
+    set azuta::comparator::ports $saved
+    if {$code} {
+        error $result
+    }
+    return $result
+}
+
+# ports of every subcircuit in the leaf cells and the generated blocks
+proc subcircuits {texts} {
+    set found {}
+    foreach text $texts {
+        foreach {- name ports} [regexp -all -inline -line -nocase {^\.subckt\s+(\S+)\s+(.*)$} $text] {
+            dict set found $name [llength [lsearch -all -inline -not -glob $ports *=*]]
+        }
+    }
+    return $found
+}
+
+# clki from clk and en, by the switch fingers that conduct
+proc gate_output {text clock enable} {
+    set level [dict create CLK $clock EN $enable VDD 1 VSS 0]
+    set up 0
+    foreach finger [instances $text switch_p] {
+        lassign [nodes $finger] drain gate source
+        if {$source eq "VDD" && ![dict get $level $gate]} {
+            set up 1
+        }
+    }
+    set reached {VSS}
+    set grown 1
+    while {$grown} {
+        set grown 0
+        foreach finger [instances $text switch_n] {
+            lassign [nodes $finger] drain gate source
+            if {[dict get $level $gate] && $source in $reached && $drain ni $reached} {
+                lappend reached $drain
+                set grown 1
+            }
+        }
+    }
+    set inverters [instances $text inv_pair]
+    if {[llength $inverters] != 1} {
+        error "[llength $inverters] inverters in the clock gate"
+    }
+    lassign [nodes [lindex $inverters 0]] input output
+    set down [expr {$input in $reached}]
+    if {$up == $down} {
+        error "the gate output $input is [expr {$up ? "driven both ways" : "left floating"}] at clk $clock, en $enable"
+    }
+    return [list $output [expr {!$up}]]
+}
+
+test netlist-top-ports {the rx_top port line in order and the closing line} -body {
+    set lines [split $top \n]
+    list [lsearch -all -inline -glob $lines .subckt*] [lindex $lines end]
+} -result {{{.subckt rx_top IN EN CLK VREF VQ VOUT DOUT VDD VSS}} {.ends rx_top}}
+
+test netlist-top-blocks {one tia on the receiver pins and one comparator from VOUT, VREF and the gated clock} -body {
+    list [lmap instance [instances $top tia] {nodes $instance}] [lmap instance [instances $top comparator] {nodes $instance}]
+} -result {{{IN VOUT VQ EN VDD VSS}} {{VOUT VREF CLKI DOUT VDD VSS}}}
+
+test netlist-top-gate-count {one clock gate, two switch_p, two switch_n and one inv_pair} -body {
+    lmap cell {switch_p switch_n inv_pair} {llength [instances $top $cell]}
+} -result {2 2 1}
+
+test netlist-top-gate-logic {CLKI is high only when CLK and EN are both high} -body {
+    lmap {clock enable} {0 0 0 1 1 0 1 1} {gate_output $top $clock $enable}
+} -result {{CLKI 0} {CLKI 0} {CLKI 0} {CLKI 1}}
+
+test netlist-top-gate-rails {the clock gate sits on the always-on rails} -body {
+    list [lsort -unique [lmap finger [instances $top switch_p] {lrange [nodes $finger] 2 3}]] \
+        [lrange [nodes [lindex [instances $top inv_pair] 0]] 2 end]
+} -result {{{VDD VDD}} {VDD VSS VDD VSS}}
+
+test netlist-top-gate-sizes {the gate fingers carry the sizes of azuta::netlist, none with m=} -body {
+    set gate $azuta::netlist::clock_gate
+    set want [list "w=[dict get $gate nand_p w] l=[dict get $gate nand_p l]" "w=[dict get $gate nand_n w] l=[dict get $gate nand_n l]" \
+        "wn=[dict get $gate inverter wn] wp=[dict get $gate inverter wp] l=[dict get $gate inverter l]"]
+    set got [lmap cell {switch_p switch_n inv_pair} {
+        set sizes [lsort -unique [lmap line [lsearch -all -inline -regexp [split $top \n] "\\s$cell\\s"] {
+            join [lsearch -all -inline -glob $line *=*]
+        }]]
+        expr {[llength $sizes] == 1 ? [lindex $sizes 0] : $sizes}
+    }]
+    list [expr {$got eq $want}] [llength [lsearch -all -regexp [split $top \n] {(?i)\mm\s*=}]]
+} -result {1 0}
+
+test netlist-top-comparator-enable {a comparator with an EN pin gets EN, mapped by name} -body {
+    lmap instance [instances [top_with {INP INN CLKI EN DOUT VDD VSS}] comparator] {nodes $instance}
+} -result {{VOUT VREF CLKI EN DOUT VDD VSS}}
+
+test netlist-top-comparator-order {a comparator port list in another order is mapped by name} -body {
+    lmap instance [instances [top_with {VDD VSS DOUT CLKI INN INP}] comparator] {nodes $instance}
+} -result {{VDD VSS DOUT CLKI VREF VOUT}}
+
+test netlist-top-comparator-unknown {a comparator pin that rx_top has no node for fails} -body {
+    top_with {INP INN CLKI TRIM DOUT VDD VSS}
+} -returnCodes error -result {netlist: comparator pin TRIM has no node in rx_top}
+
+test netlist-top-comparator-twice {a comparator port list that names a pin twice fails} -body {
+    top_with {INP INN CLKI CLKI DOUT VDD VSS}
+} -returnCodes error -result {netlist: the comparator's port list 'INP INN CLKI CLKI DOUT VDD VSS' names a pin twice}
+
+test netlist-top-known {every instance names a known subcircuit with its number of ports, for both comparator port lists} -body {
+    lmap ports {{INP INN CLKI DOUT VDD VSS} {INP INN CLKI EN DOUT VDD VSS}} {
+        set saved $azuta::comparator::ports
+        set azuta::comparator::ports $ports
+        set texts [list [azuta::netlist::tia $receiver] [azuta::comparator::netlist $receiver]]
+        set azuta::comparator::ports $saved
+        foreach cell {inv_pair res_seg switch_p switch_n comp_half} {
+            lappend texts [built [file join $root cells $cell $cell.spice]]
+        }
+        set known [subcircuits $texts]
+        set text [top_with $ports]
+        set bad {}
+        foreach line [lsearch -all -inline -not -regexp [split $text \n] {^\s*([*.]|$)}] {
+            set words [lsearch -all -inline -not -glob $line *=*]
+            set cell [lindex $words end]
+            if {![dict exists $known $cell] || [dict get $known $cell] != [llength $words] - 2} {
+                lappend bad $line
+            }
+        }
+        list [llength [split $text \n]] $bad
+    }
+} -result {{11 {}} {11 {}}}
+
+test netlist-top-no-comparator {a sizing without the comparator fails} -body {
+    azuta::netlist::rx_top $small
+} -returnCodes error -result {netlist: the sizing has no comparator, so rx_top cannot be built}
+
+test netlist-top-garbled {a sizing with a garbled value, an odd list or a missing key fails} -body {
+    set odd $receiver
+    dict set odd stages 1 fingers four
+    lmap sizing [list $odd "l 1.0 wn" [dict remove $receiver wp]] {
+        catch {azuta::netlist::rx_top $sizing} message
+        set message
+    }
+} -result {{sizing: stages 1 fingers 'four' is not a whole number of at least 1} {sizing:  'l 1.0 wn' is not a list of keys and values} {sizing: no wp}}
+
+test netlist-top-write {the netlist step writes rx_top.spice beside tia.spice and comparator.spice} -body {
+    set dir [makeDirectory netlist_top]
+    azuta::netlist::write $receiver $dir
+    list [listing $dir] [expr {[built [file join $dir rx_top.spice]] eq "$top\n"}]
+} -result {{comparator.spice rx_top.spice tia.spice} 1}
+
+# clock gate transient at ss_cold_low, EN dropped at 60 ns with CLK running
+proc gate_run {} {
+    set dir [makeDirectory gate_run]
+    azuta::netlist::write $::receiver $dir
+    azuta::spec::load [file join $::root build spec.json]
+    set lines [list "clock gate of rx_top" {*}[azuta::study::header [azuta::spec::corner ss_cold_low]]]
+    foreach block {tia comparator rx_top} {
+        lappend lines ".include [file join $dir $block.spice]"
+    }
+    lappend lines "xdut in en clk vref vq vout dout vdd 0 rx_top" "vdd vdd 0 {vdd}" \
+        "ven en 0 pwl(0 {vdd} 60n {vdd} 60.1n 0)" "bref vref 0 v = v(vq) - 0.15" \
+        "vclk clk 0 pulse(0 {vdd} 10n 100p 100p 9.9n 20n)"
+    lappend lines .control "set num_threads=1" "tran 5p 100n 0 10p" \
+        {let low = 0.1 * v(vdd)[0]} {let high = 0.9 * v(vdd)[0]} \
+        {meas tran start when v(xdut.clki)=$&low rise=2} {meas tran end when v(xdut.clki)=$&high rise=2} \
+        {meas tran asleep max v(xdut.clki) from=65n to=100n} \
+        {let rise_ps = (end - start) * 1e12} {echo "rise_ps = $&rise_ps"} {echo "asleep_v = $&asleep"} .endc .end
+    azuta::write_text [file join $dir gate.sp] [join $lines \n]\n
+    set log [azuta::spice::run_ngspice $dir gate.sp]
+    set result {}
+    foreach name {rise_ps asleep_v} {
+        if {![regexp -line "^$name = (\\S+)\\s*$" $log -> value] || ![string is double -strict $value]} {
+            error "ngspice printed no $name"
+        }
+        dict set result $name $value
+    }
+    return $result
+}
+
+test netlist-top-gate-edge {at ss_cold_low CLKI rises from 10% to 90% within 150 ps and stays low once EN falls} -body {
+    set run [gate_run]
+    list [expr {[dict get $run rise_ps] < 150 ? "ok" : $run}] [expr {[dict get $run asleep_v] < 0.1 ? "ok" : $run}]
+} -result {ok ok}
+
+test netlist-top-build {the generator gives build/netlist/rx_top.spice from build/sizing.tcl} -body {
+    set sizing [azuta::size::from_file [file join $root build sizing.tcl]]
+    expr {[built [file join $root build netlist rx_top.spice]] eq "[azuta::netlist::rx_top $sizing]\n"}
+} -result 1
+
 cleanupTests

@@ -38,12 +38,24 @@ proc azuta::study::header {corner} {
     return $lines
 }
 
+# rx_top of the amplifier alone, the comparator a capacitor
+proc azuta::study::amplifier_top {comparator} {
+    if {![azuta::spec::is_number $comparator] || !($comparator > 0)} {
+        error "the comparator load '$comparator' is not a positive capacitance in F"
+    }
+    return [list "* rx_top as the amplifier with the comparator load of the sizing" \
+        ".subckt rx_top [join $azuta::netlist::receiver_ports]" \
+        "xtia [join $azuta::netlist::ports] tia" \
+        "ccomparator VOUT VSS $comparator" \
+        ".ends rx_top"]
+}
+
 # ac bench around a netlist
-proc azuta::study::deck {header netlist} {
+proc azuta::study::deck {header netlist comparator} {
     variable bench
     set lines [split [string trimright [azuta::read_text $bench "no ac bench $bench"]] \n]
     set include ".include [file normalize $netlist]"
-    return [join [list [lindex $lines 0] {*}$header $include {*}[lrange $lines 1 end]] \n]
+    return [join [list [lindex $lines 0] {*}$header $include {*}[amplifier_top $comparator] {*}[lrange $lines 1 end]] \n]
 }
 
 proc azuta::study::figures {log what} {
@@ -72,8 +84,8 @@ proc azuta::study::figures {log what} {
 }
 
 # one ac run
-proc azuta::study::simulate {dir header netlist what} {
-    azuta::write_text [file join $dir ac.sp] "[deck $header $netlist]\n"
+proc azuta::study::simulate {dir header netlist comparator what} {
+    azuta::write_text [file join $dir ac.sp] "[deck $header $netlist $comparator]\n"
     if {[catch {azuta::spice::run_ngspice $dir ac.sp} log]} {
         error "$what: $log"
     }
@@ -86,7 +98,7 @@ proc azuta::study::run {sizing corner dir {header {}}} {
         set header [header $corner]
     }
     set netlist [azuta::write_text [file join $dir tia.spice] "[azuta::netlist::tia $sizing]\n"]
-    return [simulate $dir $header $netlist "study at corner [dict get $corner name]"]
+    return [simulate $dir $header $netlist [dict get $sizing load comparator] "study at corner [dict get $corner name]"]
 }
 
 proc azuta::study::compare {sizing corners out} {

@@ -1,13 +1,14 @@
-tia ac bench: transimpedance at 1 MHz, bandwidth and group delay variation
-xdut in vout vq en vdd 0 tia
+receiver ac bench: transimpedance at 1 MHz, bandwidth and group delay variation
+xdut in en clk vref vq vout dout vdd 0 rx_top
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
+* clock held low, so the comparator loads vout in reset
+vclk clk 0 0
+bref vref 0 v = v(vq) - 0.15
 iin 0 in dc 0 ac 1
 cpd in 0 0.15p
 cpad in 0 0.15p
 cload vout 0 50f
-* comparator input, an estimate until the comparator exists
-ccomp vout 0 15f
 
 .control
 set num_threads=1

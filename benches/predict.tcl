@@ -21,7 +21,7 @@ if {[catch {
     set sizing [azuta::size::from_file [file join $root build sizing.tcl]]
     set predicted [azuta::predict::figures $sizing $corner]
     set simulated [azuta::study::simulate [setting DIR] [list ".include [setting HEADER]"] [setting NETLIST] \
-        "ac bench at [setting CORNER]"]
+        [dict get $sizing load comparator] "ac bench at [setting CORNER]"]
     foreach figure $azuta::study::figures {
         set ratio [expr {[dict get $predicted $figure] / [dict get $simulated $figure]}]
         puts "[lindex [split $figure _] 0]_ratio = [format %.4f $ratio]"

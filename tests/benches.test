@@ -32,7 +32,7 @@ proc near {got want tolerance} {
 proc standin {} {
     if {![info exists ::standin]} {
         set dir [makeDirectory ac_standin]
-        set deck [azuta::study::deck {".param vdd=3.3"} [file join $::root tests cases bench_tia_standin.spice]]
+        set deck [azuta::study::deck {".param vdd=3.3"} [file join $::root tests cases bench_tia_standin.spice] 15e-15]
         azuta::write_text [file join $dir ac.sp] $deck
         set ::standin [azuta::spice::run_ngspice $dir ac.sp]
     }
@@ -128,13 +128,15 @@ test bench-predict-ratios {the prediction is within 25% of the netlist at tt} -b
     }
 } -result {ok ok ok}
 
-test bench-predict-deck {the predict bench runs the ac bench on signoff's header and netlist} -body {
+test bench-predict-deck {the predict bench runs the ac bench on signoff's header and netlist, the comparator the sizing's load} -body {
     bench_tt
     lassign $::bench_tt_files dir header netlist
+    set sizing [azuta::size::from_file [file join $root build sizing.tcl]]
     set bench [split [string trimright [slurp [file join $root benches ac.sp] "the ac bench"]] \n]
     set deck [split [string trimright [slurp [file join $dir ac.sp] "the predict deck"]] \n]
     list [expr {[lindex $deck 0] eq [lindex $bench 0]}] [expr {[lrange $deck 1 2] eq [list ".include $header" ".include $netlist"]}] \
-        [expr {[lrange $deck 3 end] eq [lrange $bench 1 end]}]
-} -result {1 1 1}
+        [expr {[lrange $deck 3 7] eq [azuta::study::amplifier_top [dict get $sizing load comparator]]}] \
+        [expr {[lrange $deck 8 end] eq [lrange $bench 1 end]}]
+} -result {1 1 1 1}
 
 cleanupTests

@@ -124,17 +124,32 @@ test study-header {the header holds the corner's library, temperature, supply an
         [lsort [regexp -all -inline -line {(?i)^\.subckt\s+\S+} $text]]
 } -result {1 1 1 {{.subckt comp_half} {.subckt inv_pair} {.subckt res_seg} {.subckt switch_n} {.subckt switch_p}}}
 
-test study-deck-bench {the deck is the ac bench with the header and the netlist after its title} -body {
+test study-deck-bench {the deck is the ac bench with the header, the netlist and the amplifier's rx_top after its title} -body {
     set bench [split [string trimright [slurp [file join $root benches ac.sp]]] \n]
-    set deck [split [azuta::study::deck {{* header one} {* header two}} /run/tia.spice] \n]
-    list [expr {[lindex $deck 0] eq [lindex $bench 0]}] [lrange $deck 1 3] \
-        [expr {[lrange $deck 4 end] eq [lrange $bench 1 end]}]
-} -result {1 {{* header one} {* header two} {.include /run/tia.spice}} 1}
+    set deck [split [azuta::study::deck {{* header one} {* header two}} /run/tia.spice 1.84e-14] \n]
+    list [expr {[lindex $deck 0] eq [lindex $bench 0]}] [lrange $deck 1 3] [lrange $deck 5 8] \
+        [expr {[lrange $deck 9 end] eq [lrange $bench 1 end]}]
+} -result {1 {{* header one} {* header two} {.include /run/tia.spice}} {{.subckt rx_top IN EN CLK VREF VQ VOUT DOUT VDD VSS} {xtia IN VOUT VQ EN VDD VSS tia} {ccomparator VOUT VSS 1.84e-14} {.ends rx_top}} 1}
+
+test study-deck-load {a comparator load that is missing, garbled or not positive fails} -body {
+    lmap load {{} 15f 0 -1.5e-14} {
+        catch {azuta::study::deck {} /run/tia.spice $load} message
+        set message
+    }
+} -result {{the comparator load '' is not a positive capacitance in F} {the comparator load '15f' is not a positive capacitance in F} {the comparator load '0' is not a positive capacitance in F} {the comparator load '-1.5e-14' is not a positive capacitance in F}}
+
+test study-deck-sizing-load {the study's rx_top carries the sizing's comparator load} -body {
+    set sizing $small
+    dict set sizing load comparator 2.5e-14
+    set dir [makeDirectory run_load]
+    catch {azuta::study::run $sizing $tt $dir {{* no models}}}
+    llength [lsearch -all -exact [split [slurp [file join $dir ac.sp]] \n] "ccomparator VOUT VSS 2.5e-14"]
+} -result 1
 
 test study-deck-no-bench {a missing ac bench fails} -body {
     set saved $azuta::study::bench
     set azuta::study::bench [file join [makeDirectory no_bench] ac.sp]
-    catch {azuta::study::deck {} tia.spice} message
+    catch {azuta::study::deck {} tia.spice 1.5e-14} message
     set azuta::study::bench $saved
     set message
 } -match glob -result "no ac bench */no_bench/ac.sp"
@@ -158,7 +173,7 @@ test study-run-model {a cell with a wrong model name fails with the ngspice erro
     set dir [makeDirectory run_model]
     set header [string map {sky130_fd_pr__nfet_g5v0d10v5 sky130_fd_pr__nfet_nokit} [azuta::study::header $tt]]
     set netlist [azuta::write_text [file join $dir tia.spice] [azuta::netlist::tia $small]]
-    azuta::study::simulate $dir $header $netlist "study at tt"
+    azuta::study::simulate $dir $header $netlist [dict get $small load comparator] "study at tt"
 } -returnCodes error -match glob -result "study at tt: ngspice on */ac.sp: Error: unknown subckt: *sky130_fd_pr__nfet_nokit*"
 
 test study-figures-garbled {a garbled figure fails} -body {
@@ -175,13 +190,13 @@ test study-figures-missing {a missing figure fails} -body {
 
 test study-failed-run {a failed ngspice run removes the last study.md and writes none} -body {
     set out [makeDirectory failed_run]
-    set broken [makeFile [string map {" tia\n" " nokit_tia\n"} [slurp [file join $root benches ac.sp]]] broken_ac.sp]
+    set broken [makeFile [string map {" rx_top\n" " nokit_rx_top\n"} [slurp [file join $root benches ac.sp]]] broken_ac.sp]
     makeFile "| corner | figure | predicted | ngspice | ratio |" study.md $out
     set saved $azuta::study::bench
     set azuta::study::bench $broken
     set status [catch {azuta::study::compare $small [list $tt] $out} message]
     set azuta::study::bench $saved
-    list $status [string match "*unknown subckt*nokit_tia*" $message] [glob -nocomplain -tails -directory $out *.md *.tmp]
+    list $status [string match "*unknown subckt*nokit_rx_top*" $message] [glob -nocomplain -tails -directory $out *.md *.tmp]
 } -result {1 1 {}}
 
 test study-command {bin/azuta study into a relative folder prints a line per corner and writes study.md} -body {

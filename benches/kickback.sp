@@ -1,6 +1,5 @@
 kickback bench: VOUT disturbance from comparator clocking, and the clocked trip point
-xamp in vout vq en vdd 0 tia
-xcmp vout vref clk dout vdd 0 comparator
+xdut in en clk vref vq vout dout vdd 0 rx_top
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
 bref vref 0 v = v(vq) - 0.15

@@ -19,7 +19,7 @@ proc slurp {path} {
 # the 0.1 uA grid, where a tie between vout and vref could go either way.
 set defaults {z 9.7k rout 1k offset 0 kick 0 lag 1n}
 
-# exit code and log of the bench, its title line replaced, on the fake tia and one fake comparator
+# exit code and log of the bench, its title line replaced, on a fake rx_top of the fake tia and one fake comparator
 proc run {name fake {parameters {}}} {
     set lines [lrange [split [slurp [file join $::root benches kickback.sp]] \n] 1 end]
     set values [dict merge $::defaults $parameters]
@@ -27,6 +27,7 @@ proc run {name fake {parameters {}}} {
     set dir [makeDirectory kickback_$name]
     set fd [open [file join $dir kickback.sp] w]
     puts $fd [join [list "kickback.sp on $fake" ".param vdd=3.3 [join $params]" \
+        ".include [file join $::root tests cases kickback_top.spice]" \
         ".include [file join $::root tests cases kickback_tia.spice]" \
         ".include [file join $::root tests cases kickback_$fake.spice]" {*}$lines] \n]
     close $fd

@@ -1,6 +1,6 @@
 # Benches
 
-The benches are run by signoff (signoff/receiver.toml) at every locked corner. Until the blocks are laid out they hold their schematics, build/netlist/tia.spice and build/netlist/comparator.spice, which `make netlist` writes from the sizing.
+The benches are run by signoff (signoff/receiver.toml) at every locked corner. Until the blocks are laid out they hold their schematics, build/netlist/tia.spice, build/netlist/comparator.spice and build/netlist/rx_top.spice, which `make netlist` writes from the sizing.
 
 ## Amplifier netlist
 
@@ -41,9 +41,34 @@ comparator is a StrongARM latch with an NMOS input pair and an SR latch of two N
 
 While CLKI is low the reset pfets hold both outputs and both input-pair drains at VDD. On the rising edge the tail turns on, the input pair discharges its drains, and the cross-coupled pair regenerates, so the half whose input is higher pulls its X low. DOUT is the NAND2 output of the INN half. In each NAND2, X drives the nfet next to VSS and QO the nfet above it. The source of the lower nfet never moves, so the state of the latch loads both X nodes alike. With X on the upper nfet the trip point moved with the previous decision by 5 mV (0.42 um gates) to 13 mV (1 um gates) in a staircase study of the first draft (design review K1), and the test offset-no-hysteresis holds a rising and a falling staircase within 1 mV of each other.
 
+## Receiver netlist
+
+rx_top holds one tia, the clock gate and one comparator. The tia's pins are the receiver's pins of the same names. The comparator instance is built pin by pin from azuta::comparator::ports, each pin looked up by name in azuta::netlist::comparator_nodes (INP on VOUT, INN on VREF, CLKI on the gated clock, EN, DOUT and the rails on theirs). A comparator that gains a pin therefore needs only a node for it there, and a pin without a node or named twice stops the netlist step.
+
+| pin | direction | function |
+|---|---|---|
+| IN | input | photodiode current |
+| EN | input | enable, active high |
+| CLK | input | comparator clock, rising edge samples |
+| VREF | input | decision threshold, set by the system from VQ |
+| VQ | output | replica of the quiescent VOUT level |
+| VOUT | output | amplifier output |
+| DOUT | output | latched decision, high when VOUT is below VREF (light) |
+| VDD, VSS | supply | 3.3 V nominal |
+
+The clock gate makes CLKI = CLK and EN, so the comparator stays in reset during sleep even when CLK runs. It is a NAND2 of two switch_p fingers in parallel from VDD to CLKB and two switch_n fingers in series from CLKB to VSS (CLK on the finger next to CLKB), followed by an inv_pair from CLKB to CLKI. All five sit on the always-on rails, VDD and VSS, and their sizes are set in azuta::netlist beside the enable inverter's.
+
+| device | cell | W (um) | L (um) |
+|---|---|---|---|
+| NAND2 pull-up, two fingers | switch_p | 1.5 | 0.5 |
+| NAND2 pull-down, two fingers | switch_n | 1.5 | 0.5 |
+| inverter | inv_pair | 1.5 nfet, 6.0 pfet | 0.5 |
+
+The gate drives the comparator's two tail fingers and four reset pfets. The deck of the test netlist-top-gate-edge (tests/netlist.test), a transient of rx_top at ss_cold_low with CLK at 50 MHz and 100 ps edges, gave a CLKI rise of 130 ps from 10% to 90% on commit c6dd21c, and CLKI stayed under 5 mV after EN fell with CLK still running. The test holds both.
+
 ## ac
 
-benches/ac.sp drives IN with an ac current of 1 A and a dc level of zero, loads IN with the 0.15 pF photodiode and the 0.15 pF pad, and VOUT with 50 fF and a 15 fF estimate of the comparator input (until the comparator exists). EN is tied to VDD.
+benches/ac.sp runs on rx_top. It drives IN with an ac current of 1 A and a dc level of zero, loads IN with the 0.15 pF photodiode and the 0.15 pF pad, and VOUT with 50 fF. EN is tied to VDD, VREF is a behavioural source at VQ less 150 mV, and CLK is held at 0 V, so the comparator in reset is the rest of the load on VOUT.
 
 | figure | definition |
 |---|---|
@@ -52,9 +77,13 @@ benches/ac.sp drives IN with an ac current of 1 A and a dc level of zero, loads 
 | gd_var_ps | greatest less least group delay (-dphase/domega) from 1 MHz to the -3 dB frequency, the value at that frequency included |
 | idd_ma | supply current at the operating point, not held to any row |
 
+The study and the predict bench run the same deck on the amplifier alone. azuta::study::deck puts the corner's header, the tia netlist and a stand-in rx_top after the bench's title line. The stand-in has the pins of rx_top and holds the tia and one capacitor from VOUT to VSS equal to the sizing's comparator load (load comparator in build/sizing.tcl), while CLK, VREF and DOUT end in it unconnected. The sources and loads are thus written once, in benches/ac.sp, and the comparator load once, in the sizing.
+
+`signoff sim signoff/receiver.toml ac --schematic --corner tt` on commit c6dd21c gave zt_ohm = 11578, bw_mhz = 178.9 and gd_var_ps = 450.9, with idd_ma = 0.2438. `tclsh bin/azuta study -out /tmp/rxtop/study tt` on the same commit and sizing, with the 15 fF comparator load, gave 11578 ohm, 179.5 MHz and 0.2438 mA.
+
 ## predict
 
-benches/predict.tcl is a command bench on tia. At each corner it runs the prediction of azuta::predict for build/sizing.tcl and the ac bench on the netlist that signoff hands over (with signoff's model header), and prints the ratios of predicted over simulated transimpedance, bandwidth and quiescent current (zt_ratio, bw_ratio, idd_ratio), followed by the predicted figures. It exits non-zero when a variable of signoff's is missing or a simulation fails. The rows pred_zt, pred_bw and pred_idd hold it at tt, and the stretch rows print it at every corner.
+benches/predict.tcl is a command bench on tia. At each corner it runs the prediction of azuta::predict for build/sizing.tcl and the ac bench on the netlist that signoff hands over (with signoff's model header), in the stand-in rx_top of the ac section, and prints the ratios of predicted over simulated transimpedance, bandwidth and quiescent current (zt_ratio, bw_ratio, idd_ratio), followed by the predicted figures. It exits non-zero when a variable of signoff's is missing or a simulation fails. The rows pred_zt, pred_bw and pred_idd hold it at tt, and the stretch rows print it at every corner.
 
 ## offset
 
@@ -76,7 +105,7 @@ benches/decision.sp times the comparator alone for an input of 1 mV at the thres
 
 ## kickback
 
-benches/kickback.sp holds the amplifier (tia) with the comparator on VOUT and VREF from a source at VQ less 150 mV, the dark input, and the 0.15 pF photodiode, 0.15 pF pad and 50 fF load of the ac bench. Until the receiver top exists the clock drives CLKI directly.
+benches/kickback.sp holds rx_top with EN high, VREF from a source at VQ less 150 mV, the dark input, and the 0.15 pF photodiode, 0.15 pF pad and 50 fF load of the ac bench. CLK drives the clock gate.
 
 | figure | definition |
 |---|---|
@@ -86,7 +115,7 @@ benches/kickback.sp holds the amplifier (tia) with the comparator on VOUT and VR
 | trip_ua | clocked trip point, the input current at which DOUT last rises, with the clock running |
 | trip_shift_mv | (static_ua - trip_ua) x zt_ohm, the threshold lost to clocking, positive when a dark input reads light sooner |
 
-The trip point is found as in the offset bench, by a coarse staircase of input current from -60 uA in 2 uA steps (71 steps) and a fine one of 0.1 uA steps from two coarse steps below the bracket to two above it, DOUT read 8 ns after each rising edge. The staircase starts below zero so that a trip pulled under zero is still found. An undecided or missing sample, a trip outside -60 to 80 uA, or a fine staircase that does not hold the trip stops the run with exit status 1 and no trip_ua. tests/kickback.test checks the reading on behavioural amplifiers and comparators in tests/cases (kickback_*.spice), with an offset of +-20 mV, a kick during and after the decision, decisions that flip near the trip and the failure cases.
+The trip point is found as in the offset bench, by a coarse staircase of input current from -60 uA in 2 uA steps (71 steps) and a fine one of 0.1 uA steps from two coarse steps below the bracket to two above it, DOUT read 8 ns after each rising edge. The staircase starts below zero so that a trip pulled under zero is still found. An undecided or missing sample, a trip outside -60 to 80 uA, or a fine staircase that does not hold the trip stops the run with exit status 1 and no trip_ua. tests/kickback.test checks the reading on a behavioural rx_top (tests/cases/kickback_top.spice) that passes CLK straight to CLKI of behavioural amplifiers and comparators in tests/cases (kickback_*.spice), with an offset of +-20 mV, a kick during and after the decision, decisions that flip near the trip and the failure cases.
 
 Results of `signoff run signoff/receiver.toml` on commit c18354e (files under build/signoff/receiver/spec/kickback):
 
@@ -103,6 +132,8 @@ Results of `signoff run signoff/receiver.toml` on commit c18354e (files under bu
 | fs_hot_low | 9817 | 12.79 | 3.05 | 95.7 | 239.7 |
 | sf_cold_high | 12894 | 6.57 | -1.95 | 109.9 | 290.8 |
 | fs_cold_high | 13522 | 6.85 | -1.25 | 109.5 | 292.4 |
+
+Those runs drove CLKI from the clock directly, on tia and comparator. On rx_top, `signoff sim signoff/receiver.toml kickback --schematic --corner tt` on commit c6dd21c gave zt_ohm = 11578, static_ua = 9.32, trip_ua = 0.85, trip_shift_mv = 98.1 and kick_mv = 239.9, so the clock gate leaves the kickback at tt as it was.
 
 The static trip is 150 mV over Z_T less the dark VOUT - VQ offset of the amplifier, which sits in static_ua. Clocking moves the trip by 46 to 148 mV, far beyond the 20 mV that the threshold budget allows, and at five corners the trip lies below zero current, so a dark input reads light. The rising clock pulls the input pair's common source down by about 0.3 V, and the gate charge of the input pair pulls VOUT, behind the output resistance of stage 3, down at the moment of decision, while VREF is stiff. The comparator input must be isolated before the receiver top is built (design review K2).
 

@@ -17,7 +17,7 @@ y21 takes cdg and not cgd, because the charge model is not reciprocal, and y22 a
 
 The source capacitance, the three stages and the load are multiplied as 2x2 complex chain matrices at each frequency, and the transimpedance is 1/C of the product. The bandwidth is the first frequency above 1 MHz at which the magnitude falls 3 dB below its 1 MHz value, found on a grid of 5 points per decade and refined by bisection. The quiescent current adds the replica to the three stages.
 
-The source and load capacitances are read from the capacitors of the ac bench, benches/ac.sp, which is their one home: the source is cpd plus cpad (0.15 pF each) and the load is cload (50 fF) plus ccomp, the 15 fF estimate of the comparator input that the amplifier is sized with until the receiver top gives the comparator as its real load.
+The source and load capacitances are read from the capacitors of the ac bench, benches/ac.sp, which is their one home. The source is cpd plus cpad (0.15 pF each) and the load is cload (50 fF) plus the comparator. The ac bench loads VOUT with the comparator of rx_top itself, so the sizing takes the comparator as azuta::size::comparator_estimate, 15 fF, and writes it into build/sizing.tcl as load comparator, which the study and the predict bench then use in place of the comparator (Benches, ac).
 
 ## Search
 
@@ -37,7 +37,7 @@ The design margins are 10% on the transimpedance, 15% on the bandwidth and 10% o
 
 ## Prediction against ngspice
 
-The study (`make study`, which runs `bin/azuta study`) writes the amplifier netlist of the sizing it is given (azuta::netlist::tia) into a run folder for each corner under build/study/ and runs the ac bench, benches/ac.sp, on it below a header of the corner's library section, `.temp`, `.param vdd` and the leaf cell schematics. The predict bench runs the same deck on signoff's netlist (azuta::study::simulate). Every corner name is checked, and every prediction made, before the first ngspice run. The sizing that `make size` gives on commit a773fbf has L = 2 um, 4, 1 and 7 finger pairs, and Rf1, Rf2 and Rf3 of 9, 60 and 10 segments. On it `tclsh bin/azuta study -out /tmp/h1study tt ss_hot_low ff_cold_high` gave the following on the same commit.
+The study (`make study`, which runs `bin/azuta study`) writes the amplifier netlist of the sizing it is given (azuta::netlist::tia) into a run folder for each corner under build/study/ and runs the ac bench, benches/ac.sp, on it below a header of the corner's library section, `.temp`, `.param vdd` and the leaf cell schematics. The predict bench runs the same deck on signoff's netlist (azuta::study::simulate). Both place the tia in a stand-in rx_top with the sizing's comparator load. Every corner name is checked, and every prediction made, before the first ngspice run. The sizing that `make size` gives on commit a773fbf has L = 2 um, 4, 1 and 7 finger pairs, and Rf1, Rf2 and Rf3 of 9, 60 and 10 segments. On it `tclsh bin/azuta study -out /tmp/h1study tt ss_hot_low ff_cold_high` gave the following on the same commit.
 
 | corner | figure | predicted | ngspice | ratio |
 |---|---|---|---|---|
@@ -76,7 +76,7 @@ The common mode is the replica's VQ from the prediction less the 150 mV threshol
 
 The gain model is the simple one of the first integration phase, and it reads the latch pairs pessimistically. In a study of 24 mismatch samples of a 3.0/0.5 um latch (`.option seed=1` to 24, not kept), the latch added about 1.6 mV where the model gives 4.9 mV, so the latch devices are larger than they need to be. Their size costs only the capacitance of the internal nodes, which does not reach the inputs.
 
-The comparator's input capacitance at INP is measured by ngspice on the sized cell at tt with INN and INP at the common mode, once in reset (CLKI low) and once decided (CLKI high, the latch held in one state by .nodeset, because a latch at rest also has a metastable solution). On commit 2d8bc91 it was 10.75 fF in reset and 26.08 fF decided, 18.42 fF on average, and the average is written into the sizing as comparator cin. The test comparator-input-capacitance holds the decided value within 25% of the input device's cgg from the tables. Note that the amplifier of this commit is still sized with the 15 fF estimate of benches/ac.sp (ccomp), and the ac bench still loads VOUT with it. The measured value replaces it when the amplifier is sized again with the receiver top, where the comparator is the real load.
+The comparator's input capacitance at INP is measured by ngspice on the sized cell at tt with INN and INP at the common mode, once in reset (CLKI low) and once decided (CLKI high, the latch held in one state by .nodeset, because a latch at rest also has a metastable solution). On commit 2d8bc91 it was 10.75 fF in reset and 26.08 fF decided, 18.42 fF on average, and the average is written into the sizing as comparator cin. The test comparator-input-capacitance holds the decided value within 25% of the input device's cgg from the tables. Note that the amplifier is still sized with the 15 fF estimate, while the ac bench now loads VOUT with the real comparator of rx_top. The measured value replaces the estimate when the amplifier is sized again.
 
 ## Crossings
 

@@ -40,10 +40,12 @@ namespace eval azuta::size {
     # present once the comparator is sized
     variable device {w width l length}
     variable comparator_schema [dict create \
-        devices [dict create input $device latch_n $device latch_p $device reset $device tail $device \
-            gate_n $device gate_p $device] \
-        expected {sigma_mv number pair_mv number latch_n_mv number latch_p_mv number gain number vcm_v number
-            vcm_low_v number headroom_v number tail_drop_v number} \
+        devices [dict create pre $device load $device bias $device input $device latch_n $device \
+            latch_p $device reset $device tail $device gate_n $device gate_p $device] \
+        expected {sigma_mv number pre_mv number load_mv number pair_mv number latch_n_mv number
+            latch_p_mv number preamp_gain number preamp_gain_low number preamp_ua number preamp_mhz number gain number
+            vcm_v number vcm_low_v number latch_vcm_v number latch_vcm_low_v number headroom_v number
+            tail_drop_v number} \
         cin {reset farad decided farad average farad}]
 }
 

@@ -1,6 +1,7 @@
 comparator offset hand check: a slow ramp of inp through the offset bench's trip
-xdut inp inn clki dout vdd 0 comparator
+xdut inp inn clki en dout vdd 0 comparator
 vdd vdd 0 {vdd}
+ven en 0 {vdd}
 vclk clki 0 pulse(0 {vdd} 10n 100p 100p 9.9n 20n)
 vinn inn 0 {vdd/2-0.15}
 

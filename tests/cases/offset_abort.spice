@@ -1,5 +1,5 @@
 * offset_abort: an ideal comparator whose transient fails at abort, so later samples are missing
-.subckt comparator inp inn clki dout vdd vss
+.subckt comparator inp inn clki en dout vdd vss
 bdecide decide vss v = v(inp, inn) < trip ? v(vdd, vss) : 0
 
 * track while clki is high, hold while it is low

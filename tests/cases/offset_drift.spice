@@ -1,5 +1,5 @@
 * offset_drift: an ideal comparator whose trip moves from far to trip at time move
-.subckt comparator inp inn clki dout vdd vss
+.subckt comparator inp inn clki en dout vdd vss
 bdecide decide vss v = v(inp, inn) < (time < move ? far : trip) ? v(vdd, vss) : 0
 
 * track while clki is high, hold while it is low

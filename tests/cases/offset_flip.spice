@@ -1,5 +1,5 @@
 * offset_flip: a comparator whose decision flips back and forth below trip, low from trip - 2 flip to trip - flip
-.subckt comparator inp inn clki dout vdd vss
+.subckt comparator inp inn clki en dout vdd vss
 bdecide decide vss v = (v(inp, inn) < trip - 2*flip) || (v(inp, inn) >= trip - flip && v(inp, inn) < trip) ? v(vdd, vss) : 0
 
 * track while clki is high, hold while it is low

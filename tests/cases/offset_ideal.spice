@@ -1,5 +1,5 @@
 * offset_ideal: an ideal comparator, dout high while inp - inn is below trip (sense 1) or above it (sense -1)
-.subckt comparator inp inn clki dout vdd vss
+.subckt comparator inp inn clki en dout vdd vss
 bdecide decide vss v = (v(inp, inn) - trip) * sense < 0 ? v(vdd, vss) : 0
 
 * track while clki is high, hold while it is low

@@ -1,5 +1,5 @@
 * offset_mid: a comparator whose dout sits at mid-rail within window of trip
-.subckt comparator inp inn clki dout vdd vss
+.subckt comparator inp inn clki en dout vdd vss
 bdecide decide vss v = abs(v(inp, inn) - trip) < window ? v(vdd, vss) / 2 : (v(inp, inn) < trip ? v(vdd, vss) : 0)
 
 * track while clki is high, hold while it is low

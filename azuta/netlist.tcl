@@ -4,7 +4,7 @@ namespace eval azuta::netlist {
 
     # always-on enable inverter and clock gate
     variable enable_inverter {wn 0.42 wp 1.5 l 0.5}
-    variable clock_gate {nand_p {w 1.5 l 0.5} nand_n {w 1.5 l 0.5} inverter {wn 1.5 wp 6.0 l 0.5}}
+    variable clock_gate {nand_p {w 1.5 l 0.5} nand_n {w 3.0 l 0.5} inverter {wn 2.0 wp 10.0 l 0.5}}
 
     # comparator pins in the receiver
     variable comparator_nodes {INP VOUT INN VREF CLKI CLKI EN EN DOUT DOUT VDD VDD VSS VSS}

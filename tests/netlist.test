@@ -391,7 +391,7 @@ test netlist-top-ports {the rx_top port line in order and the closing line} -bod
 
 test netlist-top-blocks {one tia on the receiver pins and one comparator from VOUT, VREF and the gated clock} -body {
     list [lmap instance [instances $top tia] {nodes $instance}] [lmap instance [instances $top comparator] {nodes $instance}]
-} -result {{{IN VOUT VQ EN VDD VSS}} {{VOUT VREF CLKI DOUT VDD VSS}}}
+} -result {{{IN VOUT VQ EN VDD VSS}} {{VOUT VREF CLKI EN DOUT VDD VSS}}}
 
 test netlist-top-gate-count {one clock gate, two switch_p, two switch_n and one inv_pair} -body {
     lmap cell {switch_p switch_n inv_pair} {llength [instances $top $cell]}

@@ -25,21 +25,24 @@ Each stage has its own header (gate ENB) and footer (gate EN). The enable invert
 
 ## Comparator netlist
 
-comparator is a StrongARM latch with an NMOS input pair and an SR latch of two NAND2 gates, built from two comp_half instances. The halves are mirrored by their port order: each gives its own output X to the other's cross-coupled gates (Y) and its NAND2 output to the other's NAND2 (QO), and both share TAIL. Every size is an instance parameter of each half, so one input device can be changed in one half alone. No instance carries m=.
+comparator is a continuous pre-amplifier, a StrongARM latch with an NMOS input pair and an SR latch of two NAND2 gates, built from two comp_half instances. The halves are mirrored by their port order: each gives its own output X to the other's cross-coupled gates (Y) and its NAND2 output to the other's NAND2 (QO), and both share TAIL and the pre-amplifier's common source PS. Each pre-amplifier output (PO) drives the latch input (GI) of the other half, so that the inversion of the pre-amplifier leaves DOUT high when INP is below INN. Every size is an instance parameter of each half, so one input device can be changed in one half alone. No instance carries m=.
 
 | pin | direction | function |
 |---|---|---|
 | INP | input | compared voltage, VOUT in the receiver |
 | INN | input | threshold, VREF in the receiver |
 | CLKI | input | clock, rising edge decides, low resets |
+| EN | input | biases the pre-amplifier, active high |
 | DOUT | output | latched decision, high when INP is below INN (light) |
 | VDD, VSS | supply | always-on rails |
 
 | cell | schematic | contents |
 |---|---|---|
-| comp_half | cells/comp_half/comp_half.spice | input nfet, cross-coupled nfet and pfet, two reset pfets (output and input-pair drain), one tail finger, one NAND2 |
+| comp_half | cells/comp_half/comp_half.spice | pre-amplifier input nfet, diode-connected pfet load and tail nfet (gate EN); latch input nfet, cross-coupled nfet and pfet, two reset pfets (output and input-pair drain), one tail finger; one NAND2 |
 
-While CLKI is low the reset pfets hold both outputs and both input-pair drains at VDD. On the rising edge the tail turns on, the input pair discharges its drains, and the cross-coupled pair regenerates, so the half whose input is higher pulls its X low. DOUT is the NAND2 output of the INN half. In each NAND2, X drives the nfet next to VSS and QO the nfet above it. The source of the lower nfet never moves, so the state of the latch loads both X nodes alike. With X on the upper nfet the trip point moved with the previous decision by 5 mV (0.42 um gates) to 13 mV (1 um gates) in a staircase study of the first draft (design review K1), and the test offset-no-hysteresis holds a rising and a falling staircase within 1 mV of each other.
+The pre-amplifier is a differential pair with diode-connected pfet loads, so its gain is gm_n/gm_p. Its tail devices have EN on their gates and sit in triode while EN is high, and they cut the pre-amplifier off in sleep. It sits in front of the latch because the latch alone threw its clock-edge charge back into VOUT, whose source is the few-kohm output of stage 3, while VREF is stiff. That moved the clocked trip point by 46 to 148 mV (design review K2). The latch now sees two matched, low-impedance inputs, so the common-mode part of that charge cancels in the decision.
+
+While CLKI is low the reset pfets hold both outputs and both input-pair drains at VDD. On the rising edge the tail turns on, the input pair discharges its drains, and the cross-coupled pair regenerates, so the half whose latch input is higher pulls its X low. DOUT is the NAND2 output of the INN half. In each NAND2, X drives the nfet next to VSS and QO the nfet above it. The source of the lower nfet never moves, so the state of the latch loads both X nodes alike. With X on the upper nfet the trip point moved with the previous decision by 5 mV (0.42 um gates) to 13 mV (1 um gates) in a staircase study of the first draft (design review K1), and the test offset-no-hysteresis holds a rising and a falling staircase within 1 mV of each other.
 
 ## Receiver netlist
 
@@ -61,10 +64,10 @@ The clock gate makes CLKI = CLK and EN, so the comparator stays in reset during 
 | device | cell | W (um) | L (um) |
 |---|---|---|---|
 | NAND2 pull-up, two fingers | switch_p | 1.5 | 0.5 |
-| NAND2 pull-down, two fingers | switch_n | 1.5 | 0.5 |
-| inverter | inv_pair | 1.5 nfet, 6.0 pfet | 0.5 |
+| NAND2 pull-down, two fingers | switch_n | 3.0 | 0.5 |
+| inverter | inv_pair | 2.0 nfet, 10.0 pfet | 0.5 |
 
-The gate drives the comparator's two tail fingers and four reset pfets. The deck of the test netlist-top-gate-edge (tests/netlist.test), a transient of rx_top at ss_cold_low with CLK at 50 MHz and 100 ps edges, gave a CLKI rise of 130 ps from 10% to 90% on commit c6dd21c, and CLKI stayed under 5 mV after EN fell with CLK still running. The test holds both.
+The gate drives the comparator's two tail fingers and four reset pfets. The deck of the test netlist-top-gate-edge (tests/netlist.test), a transient of rx_top at ss_cold_low with CLK at 50 MHz and 100 ps edges, gave a CLKI rise of 160 ps from 10% to 90% with the first gate (1.5 um pull-down, 6 um inverter pfet) once the comparator's tail grew to 5.9 um, and 110 ps with the gate above, and CLKI stayed under 5 mV after EN fell with CLK still running. The test holds the rise under 150 ps and the sleep level under 0.1 V.
 
 ## ac
 
@@ -101,7 +104,7 @@ tests/offset.test checks the reading against behavioural comparators in tests/ca
 
 ## decision
 
-benches/decision.sp times the comparator alone for an input of 1 mV at the threshold common mode. A first decision sets the latch, and the next two are timed from the rising CLKI edge to DOUT crossing VDD/2, rising (INP 1 mV below INN) and falling (1 mV above). No row holds it, so signoff run does not run it. `signoff sim signoff/receiver.toml decision --corner ss_cold_low --schematic` on commit c18354e gave 2.09 ns rising and 2.26 ns falling, against 10 ns of evaluation phase (1.78 and 1.92 ns at tt).
+benches/decision.sp times the comparator alone for an input of 1 mV at the threshold common mode. A first decision sets the latch, and the next two are timed from the rising CLKI edge to DOUT crossing VDD/2, rising (INP 1 mV below INN) and falling (1 mV above). No row holds it, so signoff run does not run it. `signoff sim signoff/receiver.toml decision --corner ss_cold_low --schematic` on commit 0c7c9cb gave 1.26 ns rising and 1.39 ns falling, against 10 ns of evaluation phase (0.90 and 1.04 ns at tt).
 
 ## kickback
 

@@ -120,25 +120,25 @@ benches/kickback.sp holds rx_top with EN high, VREF from a source at VQ less 150
 
 The trip point is found as in the offset bench, by a coarse staircase of input current from -60 uA in 2 uA steps (71 steps) and a fine one of 0.1 uA steps from two coarse steps below the bracket to two above it, DOUT read 8 ns after each rising edge. The staircase starts below zero so that a trip pulled under zero is still found. An undecided or missing sample, a trip outside -60 to 80 uA, or a fine staircase that does not hold the trip stops the run with exit status 1 and no trip_ua. tests/kickback.test checks the reading on a behavioural rx_top (tests/cases/kickback_top.spice) that passes CLK straight to CLKI of behavioural amplifiers and comparators in tests/cases (kickback_*.spice), with an offset of +-20 mV, a kick during and after the decision, decisions that flip near the trip and the failure cases.
 
-Results of `signoff run signoff/receiver.toml` on commit c18354e (files under build/signoff/receiver/spec/kickback):
+Results of `signoff run signoff/receiver.toml` on commit 1be7222, with the pre-amplifier in the comparator (files under build/signoff/receiver/spec/kickback):
 
 | corner | zt_ohm | static_ua | trip_ua | trip_shift_mv | kick_mv |
 |---|---|---|---|---|---|
-| tt | 11578 | 9.32 | 0.75 | 99.2 | 241.5 |
-| ss_hot_low | 8090 | 15.51 | 4.75 | 87.0 | 217.6 |
-| ss_hot_low_rlow | 3442 | 38.82 | 15.25 | 81.1 | 209.5 |
-| ss_cold_low | 12341 | 10.36 | 6.65 | 45.7 | 156.8 |
-| ff_cold_high | 14512 | 5.59 | -2.45 | 116.7 | 310.0 |
-| ff_hot_high | 7961 | 12.48 | -6.05 | 147.5 | 375.6 |
-| ff_hot_low | 11065 | 10.44 | 0.85 | 106.1 | 255.3 |
-| sf_hot_low | 9343 | 12.39 | 1.85 | 98.5 | 234.3 |
-| fs_hot_low | 9817 | 12.79 | 3.05 | 95.7 | 239.7 |
-| sf_cold_high | 12894 | 6.57 | -1.95 | 109.9 | 290.8 |
-| fs_cold_high | 13522 | 6.85 | -1.25 | 109.5 | 292.4 |
+| tt | 11578 | 9.32 | 9.15 | 2.0 | 25.2 |
+| ss_hot_low | 8090 | 15.51 | 15.15 | 2.9 | 22.0 |
+| ss_hot_low_rlow | 3442 | 38.82 | 37.95 | 3.0 | 21.1 |
+| ss_cold_low | 12341 | 10.49 | 10.25 | 3.0 | 17.5 |
+| ff_cold_high | 14512 | 5.59 | 5.55 | 0.6 | 28.8 |
+| ff_hot_high | 7960 | 12.48 | 12.35 | 1.0 | 36.7 |
+| ff_hot_low | 11064 | 10.44 | 10.25 | 2.1 | 27.0 |
+| sf_hot_low | 9343 | 12.39 | 12.15 | 2.2 | 24.2 |
+| fs_hot_low | 9817 | 12.79 | 12.55 | 2.4 | 24.7 |
+| sf_cold_high | 12894 | 6.57 | 6.45 | 1.5 | 26.5 |
+| fs_cold_high | 13522 | 6.85 | 6.75 | 1.3 | 27.2 |
 
-Those runs drove CLKI from the clock directly, on tia and comparator. On rx_top, `signoff sim signoff/receiver.toml kickback --schematic --corner tt` on commit c6dd21c gave zt_ohm = 11578, static_ua = 9.32, trip_ua = 0.85, trip_shift_mv = 98.1 and kick_mv = 239.9, so the clock gate leaves the kickback at tt as it was.
+The static trip is 150 mV over Z_T less the dark VOUT - VQ offset of the amplifier, which sits in static_ua. Clocking now moves the trip by 0.6 to 3.0 mV, inside the 20 mV that the threshold budget allows.
 
-The static trip is 150 mV over Z_T less the dark VOUT - VQ offset of the amplifier, which sits in static_ua. Clocking moves the trip by 46 to 148 mV, far beyond the 20 mV that the threshold budget allows, and at five corners the trip lies below zero current, so a dark input reads light. The rising clock pulls the input pair's common source down by about 0.3 V, and the gate charge of the input pair pulls VOUT, behind the output resistance of stage 3, down at the moment of decision, while VREF is stiff. The comparator input must be isolated before the receiver top is built (design review K2).
+Without the pre-amplifier (the StrongARM's input pair on VOUT and VREF, clock on CLKI directly, commit c18354e) the same bench moved the trip by 46 to 148 mV (99 mV at tt, 148 mV at ff_hot_high) with kick_mv of 157 to 376 mV, and at five corners the trip lay below zero current, so a dark input read light. The rising clock pulled the input pair's common source down by about 0.3 V, and the pair's gate charge pulled VOUT, behind the output resistance of stage 3, down at the moment of decision, while VREF was stiff (design review K2). A matched 3 kohm and 60 fF on INN cut the shift at tt only to 43 mV.
 
 ## Results on the schematic
 
@@ -166,6 +166,6 @@ The sigma of the 40 offset samples, 4.72 mV, is 1.10 times the 4.31 mV that the 
 | fault | patch | caught by |
 |---|---|---|
 | gmid_slope | tests/faults/gmid_slope.patch inverts the slope of the VGS interpolation | `tclsh tests/all.tcl lookup.test`, which compares interpolated id and gm at fractions of 0.25 and 0.75 of a grid cell with ngspice within 2% |
-| comparator_narrow | tests/faults/comparator_narrow.patch gives the input device of the INP half 70% of its width in the netlist generator | the offset row (fails = "spec:offset"), after `bin/azuta netlist` rebuilds the comparator |
+| comparator_narrow | tests/faults/comparator_narrow.patch gives the pre-amplifier input device of the INP half 70% of its width in the netlist generator | the offset row (fails = "spec:offset"), after `bin/azuta netlist` rebuilds the comparator |
 
-The inverted slope leaves a look-up on a grid node below the top of the VGS grid unchanged and moves the predictions by less than the 25% of the pred rows, so the rows alone would not catch it. The narrowed input device gives the comparator a systematic offset of tens of mV (about 78 mV in a trial at one seed on a first draft of the cell), which every sample of the offset row sees.
+The inverted slope leaves a look-up on a grid node below the top of the VGS grid unchanged and moves the predictions by less than the 25% of the pred rows, so the rows alone would not catch it. The narrowed input device gives the comparator a systematic offset of tens of mV, which every sample of the offset row sees. `signoff sim signoff/receiver.toml offset --schematic --samples 0` on a copy with the patched netlist of commit 0c7c9cb read 28.25 mV at tt and 21.25 to 35.75 mV over the corners. Narrowing the latch input device of the same half instead read only -0.75 to 5.75 mV in the same runs, because the pre-amplifier divides it.

@@ -13,6 +13,9 @@ namespace eval azuta::comparator {
     variable preamp {load {w 4.0 l 2.0} bias {w 0.42 l 3.0}}
     variable least_gain 2.0
 
+    # 3 sigma of 16 mV at the corner of least gain, 4 mV inside the limit
+    variable sigma_bound [expr {16e-3 / 3.0}]
+
     # tail drop as a share of the pair's headroom
     variable tail_share 0.1
 
@@ -76,7 +79,6 @@ proc azuta::comparator::size {sizing dir} {
     variable lengths
     variable fixed
     variable preamp
-    variable least_gain
     variable tail_share
     variable offset_corner
     variable headroom_corner
@@ -98,16 +100,15 @@ proc azuta::comparator::size {sizing dir} {
     # provisional latch sizes do not change it
     set typical [azuta::spec::corner $offset_corner]
     set slow [azuta::spec::corner $headroom_corner]
-    set pre_typical [preamplifier $sizing $devices $typical $dir]
-    set pre_slow [preamplifier $sizing $devices $slow $dir]
-    foreach {corner figures} [list $offset_corner $pre_typical $headroom_corner $pre_slow] {
-        if {[dict get $figures gain] < $least_gain} {
-            error "comparator: the pre-amplifier gains only [format %.3f [dict get $figures gain]] at $corner (common mode [format %.4f [dict get $figures input_v]] V)"
-        }
-        if {[dict get $figures bandwidth_mhz] <= 0} {
-            error "comparator: the pre-amplifier's bandwidth at $corner was not found"
-        }
+    set measured [dict create]
+    foreach name [lsort -unique [list $offset_corner $headroom_corner {*}[azuta::spec::corners]]] {
+        set figures [preamplifier $sizing $devices [azuta::spec::corner $name] $dir]
+        check_preamplifier $name $figures
+        dict set measured $name $figures
     }
+    set pre_typical [dict get $measured $offset_corner]
+    set pre_slow [dict get $measured $headroom_corner]
+    set weakest [weakest $measured]
 
     # latch nfet referred by the first phase, the pfet by both, and each
     # by the pre-amplifier
@@ -122,11 +123,7 @@ proc azuta::comparator::size {sizing dir} {
     # tail for the headroom at the lowest common mode
     dict with slow {}
     set vcm_low [dict get $pre_slow output_v]
-    set vth [azuta::predict::device $process nfet vth $l_input $vcm_low $vcm_low $temp]
-    set headroom [expr {$vcm_low - $vth}]
-    if {$headroom <= 0} {
-        error "comparator: no headroom at $headroom_corner (latch common mode $vcm_low V, vth $vth V)"
-    }
+    set headroom [headroom $slow $vcm_low $l_input]
     set current [expr {2.0 * $w_input * [azuta::predict::device $process nfet id $l_input $vcm_low $vcm_low $temp]}]
     set l_tail [dict get $lengths tail]
     set ohm_um [expr {1.0 / [azuta::predict::device $process nfet gds $l_tail $vdd 0.0 $temp]}]
@@ -142,6 +139,11 @@ proc azuta::comparator::size {sizing dir} {
     set sigma_p [expr {[pair_sigma pfet $w_latch_p $l_latch] / $gain / $gain / $amplification}]
     set sigma [expr {sqrt($sigma_pre ** 2 + $sigma_load ** 2 + $sigma_pair ** 2 + $sigma_n ** 2 + $sigma_p ** 2)}]
 
+    # the parts behind the pre-amplifier grow as its gain falls
+    set scale [expr {$amplification / [dict get $measured $weakest gain]}]
+    set sigma_least [expr {sqrt($sigma_pre ** 2 + $scale ** 2 * ($sigma_load ** 2 + $sigma_pair ** 2 + $sigma_n ** 2 + $sigma_p ** 2))}]
+    check_sigma $weakest $sigma_least
+
     dict set devices latch_n [dict create w $w_latch_n l $l_latch]
     dict set devices latch_p [dict create w $w_latch_p l $l_latch]
     dict set devices tail [dict create w $w_tail l $l_tail]
@@ -151,6 +153,8 @@ proc azuta::comparator::size {sizing dir} {
         pair_mv [apply $millivolt $sigma_pair] latch_n_mv [apply $millivolt $sigma_n] \
         latch_p_mv [apply $millivolt $sigma_p] \
         preamp_gain [format %.3f $amplification] preamp_gain_low [format %.3f [dict get $pre_slow gain]] \
+        preamp_gain_least [format %.3f [dict get $measured $weakest gain]] preamp_least_corner $weakest \
+        sigma_least_mv [apply $millivolt $sigma_least] \
         preamp_ua [format %.2f [dict get $pre_typical current_ua]] \
         preamp_mhz [format %.1f [dict get $pre_typical bandwidth_mhz]] \
         gain [format %.3f $gain] vcm_v [format %.4f [dict get $pre_typical input_v]] \
@@ -158,6 +162,49 @@ proc azuta::comparator::size {sizing dir} {
         latch_vcm_v [format %.4f $vcm] latch_vcm_low_v [format %.4f $vcm_low] \
         headroom_v [format %.4f [expr {$headroom - $drop}]] tail_drop_v [format %.4f $drop]]
     return [dict create devices $devices expected $expected]
+}
+
+# latch pair overdrive at its common mode
+proc azuta::comparator::headroom {corner vcm l} {
+    dict with corner {}
+    set vth [azuta::predict::device $process nfet vth $l $vcm $vcm $temp]
+    set headroom [expr {$vcm - $vth}]
+    if {$headroom <= 0} {
+        error "comparator: no headroom at $name (latch common mode $vcm V, vth $vth V)"
+    }
+    return $headroom
+}
+
+proc azuta::comparator::check_preamplifier {corner figures} {
+    variable least_gain
+    if {[dict get $figures gain] < $least_gain} {
+        error "comparator: the pre-amplifier gains only [format %.3f [dict get $figures gain]] at $corner (common mode [format %.4f [dict get $figures input_v]] V)"
+    }
+    if {[dict get $figures bandwidth_mhz] <= 0} {
+        error "comparator: the pre-amplifier's bandwidth at $corner was not found"
+    }
+}
+
+proc azuta::comparator::check_sigma {corner sigma} {
+    variable sigma_bound
+    if {$sigma > $sigma_bound} {
+        error [format "comparator: expected offset sigma %.3f mV at %s, above %.3f mV" \
+            [expr {$sigma * 1e3}] $corner [expr {$sigma_bound * 1e3}]]
+    }
+}
+
+# corner of least gain
+proc azuta::comparator::weakest {measured} {
+    if {![dict size $measured]} {
+        error "comparator: no pre-amplifier corner measured"
+    }
+    set found {}
+    dict for {corner figures} $measured {
+        if {$found eq "" || [dict get $figures gain] < [dict get $measured $found gain]} {
+            set found $corner
+        }
+    }
+    return $found
 }
 
 # balanced pre-amplifier at the threshold common mode, latch in reset
@@ -229,10 +276,9 @@ proc azuta::comparator::netlist {sizing} {
     variable ports
     set devices [dict get $sizing comparator devices]
     set lines [list "* generated by bin/azuta netlist from build/sizing.tcl" ".subckt comparator [join $ports]"]
-    # each pre-amplifier output drives the latch input of the other half, so
-    # that the inversion of the pre-amplifier keeps DOUT high for INP below INN
-    lappend lines "xa INP POA POB XA XB TAIL PS CLKI EN QA DOUT VDD VSS comp_half [half_parameters $devices]"
-    lappend lines "xb INN POB POA XB XA TAIL PS CLKI EN DOUT QA VDD VSS comp_half [half_parameters $devices]"
+    # the pre-amplifier inverts, so DOUT is the NAND2 output of the INP half
+    lappend lines "xa INP POA XA XB TAIL PS CLKI EN DOUT QB VDD VSS comp_half [half_parameters $devices]"
+    lappend lines "xb INN POB XB XA TAIL PS CLKI EN QB DOUT VDD VSS comp_half [half_parameters $devices]"
     lappend lines ".ends comparator"
     return [join $lines \n]
 }
@@ -249,7 +295,7 @@ proc azuta::comparator::input_capacitance {sizing dir} {
     lappend lines "vdd vdd 0 $vdd" "ven en 0 $vdd" "vclk clki 0 0" "vinn inn 0 $vcm" "vinp inp 0 dc $vcm ac 1"
     lappend lines "xdut inp inn clki en dout vdd 0 comparator"
     lappend lines "* the decided state is held by nodeset, because a latch at rest has a metastable solution too"
-    lappend lines ".nodeset v(xdut.xa)=0 v(xdut.xb)=$vdd v(dout)=0 v(xdut.qa)=$vdd"
+    lappend lines ".nodeset v(xdut.xa)=0 v(xdut.xb)=$vdd v(dout)=$vdd v(xdut.qb)=0"
     lappend lines .control "set num_threads=1"
     foreach {phase clock} [list reset 0 decided $vdd] {
         lappend lines "alter vclk dc = $clock" op "ac lin 1 10meg 10meg"
@@ -290,6 +336,7 @@ proc azuta::comparator::report {sizing} {
     lappend lines "| pre-amplifier pair and load parts | [dict get $expected pre_mv] and [dict get $expected load_mv] mV |"
     lappend lines "| latch input pair, nfet and pfet parts | [dict get $expected pair_mv], [dict get $expected latch_n_mv] and [dict get $expected latch_p_mv] mV |"
     lappend lines "| pre-amplifier gain, bandwidth and current at $offset_corner | [dict get $expected preamp_gain], [dict get $expected preamp_mhz] MHz, [dict get $expected preamp_ua] uA |"
+    lappend lines "| least pre-amplifier gain, and the offset sigma it gives | [dict get $expected preamp_gain_least] at [dict get $expected preamp_least_corner], [dict get $expected sigma_least_mv] mV |"
     lappend lines "| latch first-phase gain, 2 vth / vov | [dict get $expected gain] |"
     lappend lines "| input common mode at $offset_corner and $headroom_corner | [dict get $expected vcm_v] V, [dict get $expected vcm_low_v] V |"
     lappend lines "| latch common mode at $offset_corner and $headroom_corner | [dict get $expected latch_vcm_v] V, [dict get $expected latch_vcm_low_v] V |"

@@ -44,7 +44,8 @@ namespace eval azuta::size {
         devices [dict create pre $device load $device bias $device input $device latch_n $device \
             latch_p $device reset $device tail $device gate_n $device gate_p $device] \
         expected {sigma_mv number pre_mv number load_mv number pair_mv number latch_n_mv number
-            latch_p_mv number preamp_gain number preamp_gain_low number preamp_ua number preamp_mhz number gain number
+            latch_p_mv number preamp_gain number preamp_gain_low number preamp_gain_least number preamp_least_corner name
+            sigma_least_mv number preamp_ua number preamp_mhz number gain number
             vcm_v number vcm_low_v number latch_vcm_v number latch_vcm_low_v number headroom_v number
             tail_drop_v number} \
         cin {reset farad decided farad average farad}]
@@ -537,5 +538,11 @@ proc azuta::size::check_number {where key value} {
 proc azuta::size::check_farad {where key value} {
     if {![azuta::spec::is_number $value] || $value <= 0} {
         error "$where: $key '$value' is not a positive capacitance in F"
+    }
+}
+
+proc azuta::size::check_name {where key value} {
+    if {![regexp {^[a-z][a-z0-9_]*$} $value]} {
+        error "$where: [join $key] '$value' is not a corner name"
     }
 }

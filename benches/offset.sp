@@ -29,6 +29,10 @@ while pass le 2
   tran 0.1n $&stop
   let high = 0.8 * v(vdd)[0]
   let low = 0.2 * v(vdd)[0]
+  if pass eq 1
+    let common = v(inn)[0]
+    echo "offset bench: INN held at $&common V"
+  end
 
   * dout is read 8 ns after each rising edge, when the latch has settled and before the reset
   let k = 0

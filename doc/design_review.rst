@@ -141,9 +141,10 @@ The table holds the faults found in its plan, each with the case that shows it, 
      - With the comparator on VOUT and VREF from a stiff source, the rising clock pulls the input-pair source down by about 0.3 V, and the gate charge that the input pair takes pulls VOUT down by over 100 mV at the moment of decision.
        At tt the clocked trip lies at -0.55 uA against 8.43 uA from the static figures, a shift of 114 mV against the 150 mV threshold margin, so a dark input reads light.
        A matched 3 kohm and 60 fF on INN cut the shift only to 43 mV in a trial at tt.
-     - Not fixed in this step.
-       The plan's remedy is to isolate the comparator input, by a pre-amplifier or a matched impedance on INN, and review the plan again; it comes before the wake bench, whose dark run must read 0.
-     - benches/kickback.sp (trip_shift_mv at every corner); pending as plan:design:comparator_isolation.
+     - A continuous pre-amplifier (NMOS pair, diode-connected pfet loads, tail gated by EN) now sits in front of the latch, inside each comp_half, and each of its outputs drives the latch input of the other half.
+       The latch sees two matched low-impedance inputs, so the common-mode charge of the clock edge cancels in the decision.
+       The comparator gains an EN pin, and the change was given to one fresh reviewer with the requirements and the plan (rows A1 and on).
+     - benches/kickback.sp on rx_top: trip_shift_mv 0.6 to 3.0 mV and kick_mv 17 to 37 mV over the 11 corners (signoff run on commit 1be7222, doc/benches.md, kickback).
    * - P1
      - medium
      - The prediction read the bandwidth 12 to 16% low, because each stage's forward admittance took cgd, the change of gate charge with the drain voltage, where the drain current follows cdg.

@@ -25,7 +25,7 @@ proc sized {} {
 
 proc instance_parameters {line} {
     set found {}
-    foreach word [lrange $line 15 end] {
+    foreach word [lrange $line 14 end] {
         lassign [split $word =] key value
         dict set found $key $value
     }
@@ -80,40 +80,60 @@ test comparator-preamp-off {a pre-amplifier that is off at the threshold fails} 
     } finally {
         set azuta::comparator::threshold $saved
     }
-} -returnCodes error -match glob -result {comparator: the pre-amplifier gains only * at tt *}
+} -returnCodes error -match glob -result {comparator: the pre-amplifier gains only * at * (common mode *}
 
-test comparator-preamp-gain-limit {a least gain just above the measured one fails, just below passes} -body {
-    set expected [dict get [sized] comparator expected]
-    set gain [expr {min([dict get $expected preamp_gain], [dict get $expected preamp_gain_low])}]
-    set saved $azuta::comparator::least_gain
-    set result {}
-    try {
-        foreach least [list [expr {$gain * 1.01}] [expr {$gain * 0.99}]] {
-            set azuta::comparator::least_gain $least
-            lappend result [catch {azuta::comparator::size $::small [makeDirectory limit]}]
-        }
-    } finally {
-        set azuta::comparator::least_gain $saved
+test comparator-preamp-gain-limit {a gain just under the least fails, just over passes} -body {
+    set least $azuta::comparator::least_gain
+    lmap gain [list [expr {$least * 0.99}] [expr {$least * 1.01}]] {
+        catch {azuta::comparator::check_preamplifier tt [dict create gain $gain bandwidth_mhz 100.0 input_v 1.5]}
     }
-    set result
 } -result {1 0}
 
-test comparator-no-headroom {a latch pair that is off fails} -body {
-    set saved $azuta::comparator::preamp
-    # a weak load pulls the pre-amplifier's output down below the latch's vth
-    dict set azuta::comparator::preamp load {w 1.0 l 4.0}
-    try {
-        azuta::comparator::size $::small [makeDirectory headroom]
-    } finally {
-        set azuta::comparator::preamp $saved
-    }
+test comparator-preamp-no-bandwidth {a pre-amplifier without a bandwidth edge fails} -body {
+    azuta::comparator::check_preamplifier tt [dict create gain 3.0 bandwidth_mhz 0 input_v 1.5]
+} -returnCodes error -result {comparator: the pre-amplifier's bandwidth at tt was not found}
+
+test comparator-sigma-bound {an expected sigma just over the bound fails, just under passes} -body {
+    set bound $azuta::comparator::sigma_bound
+    list [catch {azuta::comparator::check_sigma ss_hot_low [expr {$bound * 1.01}]} message] $message \
+        [catch {azuta::comparator::check_sigma ss_hot_low [expr {$bound * 0.99}]}]
+} -result {1 {comparator: expected offset sigma 5.387 mV at ss_hot_low, above 5.333 mV} 0}
+
+test comparator-weakest {the corner of least gain, whichever order the corners come in} -body {
+    set low {gain 2.5}
+    set high {gain 3.5}
+    list [azuta::comparator::weakest [dict create a $low b $high]] [azuta::comparator::weakest [dict create a $high b $low]]
+} -result {a b}
+
+test comparator-weakest-none {no measured corner fails} -body {
+    azuta::comparator::weakest {}
+} -returnCodes error -result {comparator: no pre-amplifier corner measured}
+
+test comparator-weakest-sigma {the least gain is the least over the corners, and its sigma is no smaller than at tt} -body {
+    set expected [dict get [sized] comparator expected]
+    list [expr {[dict get $expected preamp_gain_least] <= min([dict get $expected preamp_gain], [dict get $expected preamp_gain_low])}] \
+        [expr {[dict get $expected sigma_least_mv] >= [dict get $expected sigma_mv]}] \
+        [expr {[dict get $expected preamp_least_corner] in [azuta::spec::corners]}]
+} -result {1 1 1}
+
+test comparator-no-headroom {a latch common mode just under vth at ss_cold_low fails, just over passes} -body {
+    set corner [azuta::spec::corner ss_cold_low]
+    # vth at 1.0 V, where it changes little with the common mode
+    set vth [azuta::gmid::look_up ss nfet vth 1.0 1.0 1.0 -40]
+    list [catch {azuta::comparator::headroom $corner [expr {$vth - 0.01}] 1.0} message] \
+        [string match "comparator: no headroom at ss_cold_low *" $message] \
+        [expr {[azuta::comparator::headroom $corner [expr {$vth + 0.01}] 1.0] > 0}]
+} -result {1 1 1}
+
+test comparator-input-pair-off {a latch common mode under vth gives no first-phase gain} -body {
+    azuta::comparator::gain [azuta::spec::corner tt] 0.5
 } -returnCodes error -match glob -result {comparator: the input pair is off at tt *}
 
 test comparator-netlist-halves {two comp_half instances, mirrored by their ports} -body {
     set lines [split [azuta::comparator::netlist [sized]] \n]
     set halves [lsearch -all -inline -glob $lines x*]
-    lmap line $halves {lrange $line 0 13}
-} -result {{xa INP POA POB XA XB TAIL PS CLKI EN QA DOUT VDD VSS} {xb INN POB POA XB XA TAIL PS CLKI EN DOUT QA VDD VSS}}
+    lmap line $halves {lrange $line 0 12}
+} -result {{xa INP POA XA XB TAIL PS CLKI EN DOUT QB VDD VSS} {xb INN POB XB XA TAIL PS CLKI EN QB DOUT VDD VSS}}
 
 test comparator-netlist-ports {the port line and the closing line} -body {
     set lines [split [azuta::comparator::netlist [sized]] \n]

@@ -52,8 +52,8 @@ foreach light 1 0
     let supply = v(vdd)[0]
     let half = supply / 2
 
-    * meas prints each result as name = value, which signoff would read as a figure;
-    * a failed meas leaves the value set before it, -1 here, which no edge or dout level reads
+    * meas prints each result as name = value, which signoff would read as a figure.
+    * A failed meas leaves the value set before it, -1 here, which no edge or dout level reads.
     let wake = -1
     meas tran wake when v(en)=$&half rise=1 > /dev/null
     if wake lt 0
@@ -98,7 +98,7 @@ foreach light 1 0
       let k = k + 1
     end
 
-    * the edge after the last wrong decision; none in the window counts as the window
+    * valid from the edge after the last wrong decision, the window when there is none
     let valid = wrong + 1
     if valid lt k
       let wake_ns = floor((first + valid * period - wake) * 1e11 + 0.5) / 100

@@ -52,7 +52,8 @@ The table holds the faults found in its plan, each with the case that shows it, 
        The offset search spans at least +-300 mV and prints its bound when nothing trips.
        Both footer patches change the tiler as well as the schematic.
      - tests/offset.test (offset-above-span and offset-below-span print the bound at +-305 mV, offset-first-step and offset-last-step find trips at +-296 mV) and the comparator_narrow entry, caught by the offset row in signoff's faults check.
-       The wake measure and the two footer faults are not yet written (pending as plan:bench:wake, plan:fault:footer_open and plan:fault:footer_shorted).
+       tests/wake.test (wake-dead gives 2000 ns to both lit runs of a receiver that reads dark throughout, and wake-past-window and wake-flip-last give the window when the last decision is wrong).
+       The two footer faults are not yet written (pending as plan:fault:footer_open and plan:fault:footer_shorted).
    * - R6
      - medium
      - An offset search by alterparam and reset can draw a new mismatch sample when the seed is not in the deck, and it costs about 10 transients per sample.
@@ -79,7 +80,8 @@ The table holds the faults found in its plan, each with the case that shows it, 
        Any VREF filter in the system slower than about 200 ns then breaks the 500 ns wake-up limit.
      - VQ has no clamp and floats in sleep.
        The load that holds it is covered by C1.
-     - Wake bench (not yet written, pending as plan:bench:wake).
+     - benches/wake.sp, whose runs leave VQ floating from 100 ns into the sleep until EN.
+       The row t_wake waits for the receiver netlist (rx_top).
    * - R10
      - low
      - 300 uA at the tt transimpedance of 6 to 20 kohm needs more swing than the supply gives, so gain_large cannot be met at tt or at the faster corners.
@@ -104,7 +106,8 @@ The table holds the faults found in its plan, each with the case that shows it, 
        A load small enough to settle in time (under about 60 pF) is moved by 150 mV in 9 ms of sleep by 1 nA of leakage.
      - The wake bench carries the largest load that the system may hang on VQ, and starts VQ at 0 V and at VDD.
        The replica is sized or buffered to settle that load within the wake-up limit.
-     - Wake bench with the VQ load (not yet written, pending as plan:bench:wake).
+     - benches/wake.sp with 2 pF on VQ, started at 0 V and at VDD.
+       tests/wake.test, wake-vq-hand: VQ settling at ss_hot_low within a factor of 2 of the replica's time constant (166 and 180 ns against 172 and 171 ns on a provisional rx_top, see doc/benches.md, wake).
    * - C2
      - high
      - At the centre of a grid cell (t = 0.5 in VGS and VDS) every bilinear weight is 1/4, so code that uses 1-t for t, or swaps the VGS and VDS fractions, returns the correct value there.

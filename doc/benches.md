@@ -106,6 +106,56 @@ Results of `signoff run signoff/receiver.toml` on commit c18354e (files under bu
 
 The static trip is 150 mV over Z_T less the dark VOUT - VQ offset of the amplifier, which sits in static_ua. Clocking moves the trip by 46 to 148 mV, far beyond the 20 mV that the threshold budget allows, and at five corners the trip lies below zero current, so a dark input reads light. The rising clock pulls the input pair's common source down by about 0.3 V, and the gate charge of the input pair pulls VOUT, behind the output resistance of stage 3, down at the moment of decision, while VREF is stiff. The comparator input must be isolated before the receiver top is built (design review K2).
 
+## wake
+
+benches/wake.sp takes rx_top out of sleep and reads its first decisions. It carries the loads of the kickback bench (0.15 pF photodiode, 0.15 pF pad, 50 fF on VOUT), VREF from a source at VQ less 150 mV, and 2 pF on VQ, the largest load that the system may hang on it. CLK runs at 50 MHz for the whole transient, so the clock gate inside rx_top must hold the comparator in reset through the sleep. EN rises after 1 us of sleep, at 1005 ns, in the low phase of the clock and 5 ns before a rising edge.
+
+VQ is not clamped and holds no charge across sleep, so a wake-up may find it anywhere between the rails. Each run therefore sets VQ to its start level through a behavioural 100 ohm conductance that is switched off at 100 ns. From then until EN, VQ floats on its 2 pF and the replica's off devices, as it does in the system.
+
+| run | photocurrent | VQ at the start of sleep |
+|---|---|---|
+| lit_vss | 100 uA from the start of sleep | 0 V |
+| lit_vdd | 100 uA from the start of sleep | VDD |
+| dark_vss | none | 0 V |
+| dark_vdd | none | VDD |
+
+The four runs are transients of one ngspice run, changed with alter. In each, DOUT is read 8 ns after every rising CLK edge of the 2 us window that follows EN, 100 edges of which the first comes 5 ns after EN. A lit run must read 1 and a dark run 0. The valid edge of a run is the edge after its last wrong decision, so a decision that is right, flips and comes back counts from its return.
+
+| figure | definition |
+|---|---|
+| lit_vss_ns, lit_vdd_ns, dark_vss_ns, dark_vdd_ns | time from the 50% crossing of EN to that of the run's valid CLK edge |
+| t_ns | the largest of the four, held by the row t_wake |
+
+A run whose last decision in the window is wrong has no valid edge. Its figure is then the window length, 2000 ns, and the bench prints a line that says so, so a receiver that never wakes (footer_open) fails t_wake instead of voiding the run (design review R5). A DOUT sample between 20% and 80% of VDD, a sample that cannot be read because the transient stopped early, and a missing EN edge or fewer than two CLK edges after it stop the run with a line beginning "error: wake bench" and exit status 1, so no t_ns is printed. Each run also prints the time from EN after which VQ stays within 5 mV of its value at the end of the window, as a plain line that signoff does not judge.
+
+tests/wake.test checks the reading on a behavioural rx_top in tests/cases/wake_pattern.spice. The fake latches at each rising CLK edge a decision that turns right at a chosen time after EN for each of the four runs, can turn wrong again in a flip window, and can sit at mid-rail in another. Its replica drives VQ towards 1.5 V through 10 kohm while EN is high. The cases are a valid edge at each run's own time, at the first edge (5 ns) and at the last (1985 ns), a right decision 5 ns past the last edge and a receiver that reads dark throughout (2000 ns), a flip after the first right edge and one at the last edge, lit later than dark and dark later than lit, VQ from VDD later than from VSS and the reverse, DOUT levels at 81% and 79% and at 19% and 21% of VDD, a mid-rail DOUT, a transient that stops early, and EN or CLK that never rises. The settling line of the fake is held to 20 ns times ln(1500/5) from VSS and ln(1800/5) from VDD within 0.5 ns.
+
+### Hand check
+
+The replica is a diode-connected finger pair, so it settles VQ as one pole of C/(gm_n + gm_p). The test wake-vq-hand takes gm, cgg and cdd of the replica at ss_hot_low from azuta::predict::stage_devices, which folds in the degeneration by its header and footer, and predicts the time to settle within 5 mV as that time constant times ln(|V_start - VQ|/5 mV). It runs the dark runs of the bench at ss_hot_low and holds each settling time within a factor of 2 of the prediction.
+
+| quantity | VQ from 0 V | VQ from 2.97 V |
+|---|---|---|
+| gm_n + gm_p, tool | 67.8 uS | 67.8 uS |
+| C, 2 pF and the replica's own | 2.04 pF | 2.04 pF |
+| time constant | 30.1 ns | 30.1 ns |
+| VQ, tool | 1.526 V | 1.526 V |
+| settling, hand | 172.2 ns | 170.6 ns |
+| settling, bench (VQ ends at 1.525 V) | 166.3 ns | 180.2 ns |
+| ratio | 0.97 | 1.06 |
+
+These figures come from `tclsh tests/all.tcl wake.test` on commit cd2b002, with build/netlist/rx_top.spice a provisional top cell that was not committed. It held tia and comparator of `make netlist` and a clock gate of switch fingers (a NAND2 of CLK and EN and an inv_pair) on the always-on rails, and had no isolation of the comparator input.
+
+The same provisional cell, run by `signoff sim` with a configuration that added it as the cell rx_top, gave the following. One run at tt took 65 s.
+
+| corner | lit_vss_ns | lit_vdd_ns | dark_vss_ns | dark_vdd_ns | t_ns |
+|---|---|---|---|---|---|
+| tt | 5 | 5 | 5 | 105 | 105 |
+| ss_hot_low | 45 | 5 | 5 | 125 | 125 |
+| ff_hot_high | 25 | 5 | 2000 | 2000 | 2000 |
+
+In the dark run from VDD, VREF starts 150 mV below VDD and reads light until VQ has come down, so that run waits for the replica. At ff_hot_high both dark runs read light at every edge from 85 ns after EN to the end of the window, because kickback moves the clocked trip below zero current there (trip_ua of -6.05 uA in the kickback results). The row can hold at that corner only once the comparator input is isolated (design review K2).
+
 ## Results on the schematic
 
 From `signoff run signoff/receiver.toml` on commit c18354e (items ROW/schematic of report.json):

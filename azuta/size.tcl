@@ -16,7 +16,8 @@ namespace eval azuta::size {
 
     variable clamp {w 1.5 l 0.5}
     variable bench [file join $azuta::root benches ac.sp]
-    variable capacitors {source {cpd cpad} output {cload} comparator {ccomp}}
+    variable capacitors {source {cpd cpad} output {cload}}
+    variable comparator_estimate 15e-15
     variable suffixes {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3}
 
     variable drop 0.05
@@ -40,10 +41,12 @@ namespace eval azuta::size {
     # present once the comparator is sized
     variable device {w width l length}
     variable comparator_schema [dict create \
-        devices [dict create input $device latch_n $device latch_p $device reset $device tail $device \
-            gate_n $device gate_p $device] \
-        expected {sigma_mv number pair_mv number latch_n_mv number latch_p_mv number gain number vcm_v number
-            vcm_low_v number headroom_v number tail_drop_v number} \
+        devices [dict create pre $device load $device bias $device input $device latch_n $device \
+            latch_p $device reset $device tail $device gate_n $device gate_p $device] \
+        expected {sigma_mv number pre_mv number load_mv number pair_mv number latch_n_mv number
+            latch_p_mv number preamp_gain number preamp_gain_low number preamp_ua number preamp_mhz number gain number
+            vcm_v number vcm_low_v number latch_vcm_v number latch_vcm_low_v number headroom_v number
+            tail_drop_v number} \
         cin {reset farad decided farad average farad}]
 }
 
@@ -88,6 +91,7 @@ proc azuta::size::spice_number {text} {
 # loads from the ac bench
 proc azuta::size::loads {path} {
     variable capacitors
+    variable comparator_estimate
     set lines [lrange [split [azuta::read_text $path "no ac bench $path"] \n] 1 end]
     set load {}
     dict for {key names} $capacitors {
@@ -112,6 +116,7 @@ proc azuta::size::loads {path} {
         }
         dict set load $key [format %.6g $sum]
     }
+    dict set load comparator $comparator_estimate
     return $load
 }
 

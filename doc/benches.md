@@ -1,6 +1,6 @@
 # Benches
 
-The benches are run by signoff (signoff/receiver.toml) at every locked corner. Until the blocks are laid out they hold their schematics, build/netlist/tia.spice and build/netlist/comparator.spice, which `make netlist` writes from the sizing.
+The benches are run by signoff (signoff/receiver.toml) at every locked corner. Until the blocks are laid out they hold their schematics, build/netlist/tia.spice, build/netlist/comparator.spice and build/netlist/rx_top.spice, which `make netlist` writes from the sizing.
 
 ## Amplifier netlist
 
@@ -25,25 +25,53 @@ Each stage has its own header (gate ENB) and footer (gate EN). The enable invert
 
 ## Comparator netlist
 
-comparator is a StrongARM latch with an NMOS input pair and an SR latch of two NAND2 gates, built from two comp_half instances. The halves are mirrored by their port order: each gives its own output X to the other's cross-coupled gates (Y) and its NAND2 output to the other's NAND2 (QO), and both share TAIL. Every size is an instance parameter of each half, so one input device can be changed in one half alone. No instance carries m=.
+comparator is a continuous pre-amplifier, a StrongARM latch with an NMOS input pair and an SR latch of two NAND2 gates, built from two comp_half instances. The halves are mirrored by their port order: each gives its own output X to the other's cross-coupled gates (Y) and its NAND2 output to the other's NAND2 (QO), and both share TAIL and the pre-amplifier's common source PS. Each pre-amplifier output (PO) drives the latch input (GI) of the other half, so that the inversion of the pre-amplifier leaves DOUT high when INP is below INN. Every size is an instance parameter of each half, so one input device can be changed in one half alone. No instance carries m=.
 
 | pin | direction | function |
 |---|---|---|
 | INP | input | compared voltage, VOUT in the receiver |
 | INN | input | threshold, VREF in the receiver |
 | CLKI | input | clock, rising edge decides, low resets |
+| EN | input | biases the pre-amplifier, active high |
 | DOUT | output | latched decision, high when INP is below INN (light) |
 | VDD, VSS | supply | always-on rails |
 
 | cell | schematic | contents |
 |---|---|---|
-| comp_half | cells/comp_half/comp_half.spice | input nfet, cross-coupled nfet and pfet, two reset pfets (output and input-pair drain), one tail finger, one NAND2 |
+| comp_half | cells/comp_half/comp_half.spice | pre-amplifier input nfet, diode-connected pfet load and tail nfet (gate EN); latch input nfet, cross-coupled nfet and pfet, two reset pfets (output and input-pair drain), one tail finger; one NAND2 |
 
-While CLKI is low the reset pfets hold both outputs and both input-pair drains at VDD. On the rising edge the tail turns on, the input pair discharges its drains, and the cross-coupled pair regenerates, so the half whose input is higher pulls its X low. DOUT is the NAND2 output of the INN half. In each NAND2, X drives the nfet next to VSS and QO the nfet above it. The source of the lower nfet never moves, so the state of the latch loads both X nodes alike. With X on the upper nfet the trip point moved with the previous decision by 5 mV (0.42 um gates) to 13 mV (1 um gates) in a staircase study of the first draft (design review K1), and the test offset-no-hysteresis holds a rising and a falling staircase within 1 mV of each other.
+The pre-amplifier is a differential pair with diode-connected pfet loads, so its gain is gm_n/gm_p. Its tail devices have EN on their gates and sit in triode while EN is high, and they cut the pre-amplifier off in sleep. It sits in front of the latch because the latch alone threw its clock-edge charge back into VOUT, whose source is the few-kohm output of stage 3, while VREF is stiff. That moved the clocked trip point by 46 to 148 mV (design review K2). The latch now sees two matched, low-impedance inputs, so the common-mode part of that charge cancels in the decision.
+
+While CLKI is low the reset pfets hold both outputs and both input-pair drains at VDD. On the rising edge the tail turns on, the input pair discharges its drains, and the cross-coupled pair regenerates, so the half whose latch input is higher pulls its X low. DOUT is the NAND2 output of the INN half. In each NAND2, X drives the nfet next to VSS and QO the nfet above it. The source of the lower nfet never moves, so the state of the latch loads both X nodes alike. With X on the upper nfet the trip point moved with the previous decision by 5 mV (0.42 um gates) to 13 mV (1 um gates) in a staircase study of the first draft (design review K1), and the test offset-no-hysteresis holds a rising and a falling staircase within 1 mV of each other.
+
+## Receiver netlist
+
+rx_top holds one tia, the clock gate and one comparator. The tia's pins are the receiver's pins of the same names. The comparator instance is built pin by pin from azuta::comparator::ports, each pin looked up by name in azuta::netlist::comparator_nodes (INP on VOUT, INN on VREF, CLKI on the gated clock, EN, DOUT and the rails on theirs). A comparator that gains a pin therefore needs only a node for it there, and a pin without a node or named twice stops the netlist step.
+
+| pin | direction | function |
+|---|---|---|
+| IN | input | photodiode current |
+| EN | input | enable, active high |
+| CLK | input | comparator clock, rising edge samples |
+| VREF | input | decision threshold, set by the system from VQ |
+| VQ | output | replica of the quiescent VOUT level |
+| VOUT | output | amplifier output |
+| DOUT | output | latched decision, high when VOUT is below VREF (light) |
+| VDD, VSS | supply | 3.3 V nominal |
+
+The clock gate makes CLKI = CLK and EN, so the comparator stays in reset during sleep even when CLK runs. It is a NAND2 of two switch_p fingers in parallel from VDD to CLKB and two switch_n fingers in series from CLKB to VSS (CLK on the finger next to CLKB), followed by an inv_pair from CLKB to CLKI. All five sit on the always-on rails, VDD and VSS, and their sizes are set in azuta::netlist beside the enable inverter's.
+
+| device | cell | W (um) | L (um) |
+|---|---|---|---|
+| NAND2 pull-up, two fingers | switch_p | 1.5 | 0.5 |
+| NAND2 pull-down, two fingers | switch_n | 3.0 | 0.5 |
+| inverter | inv_pair | 2.0 nfet, 10.0 pfet | 0.5 |
+
+The gate drives the comparator's two tail fingers and four reset pfets. The deck of the test netlist-top-gate-edge (tests/netlist.test), a transient of rx_top at ss_cold_low with CLK at 50 MHz and 100 ps edges, gave a CLKI rise of 160 ps from 10% to 90% with the first gate (1.5 um pull-down, 6 um inverter pfet) once the comparator's tail grew to 5.9 um, and 110 ps with the gate above, and CLKI stayed under 5 mV after EN fell with CLK still running. The test holds the rise under 150 ps and the sleep level under 0.1 V.
 
 ## ac
 
-benches/ac.sp drives IN with an ac current of 1 A and a dc level of zero, loads IN with the 0.15 pF photodiode and the 0.15 pF pad, and VOUT with 50 fF and a 15 fF estimate of the comparator input (until the comparator exists). EN is tied to VDD.
+benches/ac.sp runs on rx_top. It drives IN with an ac current of 1 A and a dc level of zero, loads IN with the 0.15 pF photodiode and the 0.15 pF pad, and VOUT with 50 fF. EN is tied to VDD, VREF is a behavioural source at VQ less 150 mV, and CLK is held at 0 V, so the comparator in reset is the rest of the load on VOUT.
 
 | figure | definition |
 |---|---|
@@ -52,9 +80,13 @@ benches/ac.sp drives IN with an ac current of 1 A and a dc level of zero, loads 
 | gd_var_ps | greatest less least group delay (-dphase/domega) from 1 MHz to the -3 dB frequency, the value at that frequency included |
 | idd_ma | supply current at the operating point, not held to any row |
 
+The study and the predict bench run the same deck on the amplifier alone. azuta::study::deck puts the corner's header, the tia netlist and a stand-in rx_top after the bench's title line. The stand-in has the pins of rx_top and holds the tia and one capacitor from VOUT to VSS equal to the sizing's comparator load (load comparator in build/sizing.tcl), while CLK, VREF and DOUT end in it unconnected. The sources and loads are thus written once, in benches/ac.sp, and the comparator load once, in the sizing.
+
+`signoff sim signoff/receiver.toml ac --schematic --corner tt` on commit c6dd21c gave zt_ohm = 11578, bw_mhz = 178.9 and gd_var_ps = 450.9, with idd_ma = 0.2438. `tclsh bin/azuta study -out /tmp/rxtop/study tt` on the same commit and sizing, with the 15 fF comparator load, gave 11578 ohm, 179.5 MHz and 0.2438 mA.
+
 ## predict
 
-benches/predict.tcl is a command bench on tia. At each corner it runs the prediction of azuta::predict for build/sizing.tcl and the ac bench on the netlist that signoff hands over (with signoff's model header), and prints the ratios of predicted over simulated transimpedance, bandwidth and quiescent current (zt_ratio, bw_ratio, idd_ratio), followed by the predicted figures. It exits non-zero when a variable of signoff's is missing or a simulation fails. The rows pred_zt, pred_bw and pred_idd hold it at tt, and the stretch rows print it at every corner.
+benches/predict.tcl is a command bench on tia. At each corner it runs the prediction of azuta::predict for build/sizing.tcl and the ac bench on the netlist that signoff hands over (with signoff's model header), in the stand-in rx_top of the ac section, and prints the ratios of predicted over simulated transimpedance, bandwidth and quiescent current (zt_ratio, bw_ratio, idd_ratio), followed by the predicted figures. It exits non-zero when a variable of signoff's is missing or a simulation fails. The rows pred_zt, pred_bw and pred_idd hold it at tt, and the stretch rows print it at every corner.
 
 ## offset
 
@@ -72,11 +104,11 @@ tests/offset.test checks the reading against behavioural comparators in tests/ca
 
 ## decision
 
-benches/decision.sp times the comparator alone for an input of 1 mV at the threshold common mode. A first decision sets the latch, and the next two are timed from the rising CLKI edge to DOUT crossing VDD/2, rising (INP 1 mV below INN) and falling (1 mV above). No row holds it, so signoff run does not run it. `signoff sim signoff/receiver.toml decision --corner ss_cold_low --schematic` on commit c18354e gave 2.09 ns rising and 2.26 ns falling, against 10 ns of evaluation phase (1.78 and 1.92 ns at tt).
+benches/decision.sp times the comparator alone for an input of 1 mV at the threshold common mode. A first decision sets the latch, and the next two are timed from the rising CLKI edge to DOUT crossing VDD/2, rising (INP 1 mV below INN) and falling (1 mV above). No row holds it, so signoff run does not run it. `signoff sim signoff/receiver.toml decision --corner ss_cold_low --schematic` on commit 0c7c9cb gave 1.26 ns rising and 1.39 ns falling, against 10 ns of evaluation phase (0.90 and 1.04 ns at tt).
 
 ## kickback
 
-benches/kickback.sp holds the amplifier (tia) with the comparator on VOUT and VREF from a source at VQ less 150 mV, the dark input, and the 0.15 pF photodiode, 0.15 pF pad and 50 fF load of the ac bench. Until the receiver top exists the clock drives CLKI directly.
+benches/kickback.sp holds rx_top with EN high, VREF from a source at VQ less 150 mV, the dark input, and the 0.15 pF photodiode, 0.15 pF pad and 50 fF load of the ac bench. CLK drives the clock gate.
 
 | figure | definition |
 |---|---|
@@ -86,25 +118,27 @@ benches/kickback.sp holds the amplifier (tia) with the comparator on VOUT and VR
 | trip_ua | clocked trip point, the input current at which DOUT last rises, with the clock running |
 | trip_shift_mv | (static_ua - trip_ua) x zt_ohm, the threshold lost to clocking, positive when a dark input reads light sooner |
 
-The trip point is found as in the offset bench, by a coarse staircase of input current from -60 uA in 2 uA steps (71 steps) and a fine one of 0.1 uA steps from two coarse steps below the bracket to two above it, DOUT read 8 ns after each rising edge. The staircase starts below zero so that a trip pulled under zero is still found. An undecided or missing sample, a trip outside -60 to 80 uA, or a fine staircase that does not hold the trip stops the run with exit status 1 and no trip_ua. tests/kickback.test checks the reading on behavioural amplifiers and comparators in tests/cases (kickback_*.spice), with an offset of +-20 mV, a kick during and after the decision, decisions that flip near the trip and the failure cases.
+The trip point is found as in the offset bench, by a coarse staircase of input current from -60 uA in 2 uA steps (71 steps) and a fine one of 0.1 uA steps from two coarse steps below the bracket to two above it, DOUT read 8 ns after each rising edge. The staircase starts below zero so that a trip pulled under zero is still found. An undecided or missing sample, a trip outside -60 to 80 uA, or a fine staircase that does not hold the trip stops the run with exit status 1 and no trip_ua. tests/kickback.test checks the reading on a behavioural rx_top (tests/cases/kickback_top.spice) that passes CLK straight to CLKI of behavioural amplifiers and comparators in tests/cases (kickback_*.spice), with an offset of +-20 mV, a kick during and after the decision, decisions that flip near the trip and the failure cases.
 
-Results of `signoff run signoff/receiver.toml` on commit c18354e (files under build/signoff/receiver/spec/kickback):
+Results of `signoff run signoff/receiver.toml` on commit 1be7222, with the pre-amplifier in the comparator (files under build/signoff/receiver/spec/kickback):
 
 | corner | zt_ohm | static_ua | trip_ua | trip_shift_mv | kick_mv |
 |---|---|---|---|---|---|
-| tt | 11578 | 9.32 | 0.75 | 99.2 | 241.5 |
-| ss_hot_low | 8090 | 15.51 | 4.75 | 87.0 | 217.6 |
-| ss_hot_low_rlow | 3442 | 38.82 | 15.25 | 81.1 | 209.5 |
-| ss_cold_low | 12341 | 10.36 | 6.65 | 45.7 | 156.8 |
-| ff_cold_high | 14512 | 5.59 | -2.45 | 116.7 | 310.0 |
-| ff_hot_high | 7961 | 12.48 | -6.05 | 147.5 | 375.6 |
-| ff_hot_low | 11065 | 10.44 | 0.85 | 106.1 | 255.3 |
-| sf_hot_low | 9343 | 12.39 | 1.85 | 98.5 | 234.3 |
-| fs_hot_low | 9817 | 12.79 | 3.05 | 95.7 | 239.7 |
-| sf_cold_high | 12894 | 6.57 | -1.95 | 109.9 | 290.8 |
-| fs_cold_high | 13522 | 6.85 | -1.25 | 109.5 | 292.4 |
+| tt | 11578 | 9.32 | 9.15 | 2.0 | 25.2 |
+| ss_hot_low | 8090 | 15.51 | 15.15 | 2.9 | 22.0 |
+| ss_hot_low_rlow | 3442 | 38.82 | 37.95 | 3.0 | 21.1 |
+| ss_cold_low | 12341 | 10.49 | 10.25 | 3.0 | 17.5 |
+| ff_cold_high | 14512 | 5.59 | 5.55 | 0.6 | 28.8 |
+| ff_hot_high | 7960 | 12.48 | 12.35 | 1.0 | 36.7 |
+| ff_hot_low | 11064 | 10.44 | 10.25 | 2.1 | 27.0 |
+| sf_hot_low | 9343 | 12.39 | 12.15 | 2.2 | 24.2 |
+| fs_hot_low | 9817 | 12.79 | 12.55 | 2.4 | 24.7 |
+| sf_cold_high | 12894 | 6.57 | 6.45 | 1.5 | 26.5 |
+| fs_cold_high | 13522 | 6.85 | 6.75 | 1.3 | 27.2 |
 
-The static trip is 150 mV over Z_T less the dark VOUT - VQ offset of the amplifier, which sits in static_ua. Clocking moves the trip by 46 to 148 mV, far beyond the 20 mV that the threshold budget allows, and at five corners the trip lies below zero current, so a dark input reads light. The rising clock pulls the input pair's common source down by about 0.3 V, and the gate charge of the input pair pulls VOUT, behind the output resistance of stage 3, down at the moment of decision, while VREF is stiff. The comparator input must be isolated before the receiver top is built (design review K2).
+The static trip is 150 mV over Z_T less the dark VOUT - VQ offset of the amplifier, which sits in static_ua. Clocking now moves the trip by 0.6 to 3.0 mV, inside the 20 mV that the threshold budget allows.
+
+Without the pre-amplifier (the StrongARM's input pair on VOUT and VREF, clock on CLKI directly, commit c18354e) the same bench moved the trip by 46 to 148 mV (99 mV at tt, 148 mV at ff_hot_high) with kick_mv of 157 to 376 mV, and at five corners the trip lay below zero current, so a dark input read light. The rising clock pulled the input pair's common source down by about 0.3 V, and the pair's gate charge pulled VOUT, behind the output resistance of stage 3, down at the moment of decision, while VREF was stiff (design review K2). A matched 3 kohm and 60 fF on INN cut the shift at tt only to 43 mV.
 
 ## wake
 
@@ -182,6 +216,6 @@ The sigma of the 40 offset samples, 4.72 mV, is 1.10 times the 4.31 mV that the 
 | fault | patch | caught by |
 |---|---|---|
 | gmid_slope | tests/faults/gmid_slope.patch inverts the slope of the VGS interpolation | `tclsh tests/all.tcl lookup.test`, which compares interpolated id and gm at fractions of 0.25 and 0.75 of a grid cell with ngspice within 2% |
-| comparator_narrow | tests/faults/comparator_narrow.patch gives the input device of the INP half 70% of its width in the netlist generator | the offset row (fails = "spec:offset"), after `bin/azuta netlist` rebuilds the comparator |
+| comparator_narrow | tests/faults/comparator_narrow.patch gives the pre-amplifier input device of the INP half 70% of its width in the netlist generator | the offset row (fails = "spec:offset"), after `bin/azuta netlist` rebuilds the comparator |
 
-The inverted slope leaves a look-up on a grid node below the top of the VGS grid unchanged and moves the predictions by less than the 25% of the pred rows, so the rows alone would not catch it. The narrowed input device gives the comparator a systematic offset of tens of mV (about 78 mV in a trial at one seed on a first draft of the cell), which every sample of the offset row sees.
+The inverted slope leaves a look-up on a grid node below the top of the VGS grid unchanged and moves the predictions by less than the 25% of the pred rows, so the rows alone would not catch it. The narrowed input device gives the comparator a systematic offset of tens of mV, which every sample of the offset row sees. `signoff sim signoff/receiver.toml offset --schematic --samples 0` on a copy with the patched netlist of commit 0c7c9cb read 28.25 mV at tt and 21.25 to 35.75 mV over the corners. Narrowing the latch input device of the same half instead read only -0.75 to 5.75 mV in the same runs, because the pre-amplifier divides it.

@@ -81,7 +81,7 @@ The table holds the faults found in its plan, each with the case that shows it, 
      - VQ has no clamp and floats in sleep.
        The load that holds it is covered by C1.
      - benches/wake.sp, whose runs leave VQ floating from 100 ns into the sleep until EN.
-       The row t_wake waits for the receiver netlist (rx_top).
+       t_wake is at most 105 ns at the five corners run so far (doc/benches.md, wake results).
    * - R10
      - low
      - 300 uA at the tt transimpedance of 6 to 20 kohm needs more swing than the supply gives, so gain_large cannot be met at tt or at the faster corners.
@@ -107,7 +107,7 @@ The table holds the faults found in its plan, each with the case that shows it, 
      - The wake bench carries the largest load that the system may hang on VQ, and starts VQ at 0 V and at VDD.
        The replica is sized or buffered to settle that load within the wake-up limit.
      - benches/wake.sp with 2 pF on VQ, started at 0 V and at VDD.
-       tests/wake.test, wake-vq-hand: VQ settling at ss_hot_low within a factor of 2 of the replica's time constant (166 and 180 ns against 172 and 171 ns on a provisional rx_top, see doc/benches.md, wake).
+       tests/wake.test, wake-vq-hand: VQ settling at ss_hot_low within a factor of 2 of the replica's time constant (166 and 180 ns against 172 and 171 ns, see doc/benches.md, wake).
    * - C2
      - high
      - At the centre of a grid cell (t = 0.5 in VGS and VDS) every bilinear weight is 1/4, so code that uses 1-t for t, or swaps the VGS and VDS fractions, returns the correct value there.

@@ -164,6 +164,22 @@ A run whose last decision in the window is wrong has no valid edge. Its figure i
 
 tests/wake.test checks the reading on a behavioural rx_top in tests/cases/wake_pattern.spice. The fake latches at each rising CLK edge a decision that turns right at a chosen time after EN for each of the four runs, can turn wrong again in a flip window, and can sit at mid-rail in another. Its replica drives VQ towards 1.5 V through 10 kohm while EN is high. The cases are a valid edge at each run's own time, at the first edge (5 ns) and at the last (1985 ns), a right decision 5 ns past the last edge and a receiver that reads dark throughout (2000 ns), a flip after the first right edge and one at the last edge, lit later than dark and dark later than lit, VQ from VDD later than from VSS and the reverse, DOUT levels at 81% and 79% and at 19% and 21% of VDD, a mid-rail DOUT, a transient that stops early, and EN or CLK that never rises. The settling line of the fake is held to 20 ns times ln(1500/5) from VSS and ln(1800/5) from VDD within 0.5 ns.
 
+### Results
+
+`signoff sim signoff/receiver.toml wake --corner CORNER --schematic` on commit cd7a275 gave the following at five of the locked corners. One run at tt took 61 s.
+
+| corner | lit_vss_ns | lit_vdd_ns | dark_vss_ns | dark_vdd_ns | t_ns |
+|---|---|---|---|---|---|
+| tt | 25 | 5 | 5 | 65 | 65 |
+| ss_hot_low | 45 | 5 | 5 | 105 | 105 |
+| ss_cold_low | 45 | 5 | 5 | 65 | 65 |
+| ff_cold_high | 25 | 5 | 5 | 45 | 45 |
+| ff_hot_high | 25 | 5 | 5 | 65 | 65 |
+
+The dark run from VDD sets t_ns at every corner. There VREF starts 150 mV below VDD and reads light until VQ has come down far enough, so that run waits for the replica. Its decisions are right before VQ has settled to 5 mV (105 ns against 180 ns at ss_hot_low), because the 150 mV threshold leaves room for the rest of the settling.
+
+On commit cd2b002 a provisional top cell that was not committed, whose comparator had no pre-amplifier, read light in both dark runs at ff_hot_high at every edge from 85 ns after EN to the end of the window, so both counted as the window. This was the clocked trip below zero current of design review K2, and the pre-amplifier has removed it.
+
 ### Hand check
 
 The replica is a diode-connected finger pair, so it settles VQ as one pole of C/(gm_n + gm_p). The test wake-vq-hand takes gm, cgg and cdd of the replica at ss_hot_low from azuta::predict::stage_devices, which folds in the degeneration by its header and footer, and predicts the time to settle within 5 mV as that time constant times ln(|V_start - VQ|/5 mV). It runs the dark runs of the bench at ss_hot_low and holds each settling time within a factor of 2 of the prediction.
@@ -175,20 +191,10 @@ The replica is a diode-connected finger pair, so it settles VQ as one pole of C/
 | time constant | 30.1 ns | 30.1 ns |
 | VQ, tool | 1.526 V | 1.526 V |
 | settling, hand | 172.2 ns | 170.6 ns |
-| settling, bench (VQ ends at 1.525 V) | 166.3 ns | 180.2 ns |
+| settling, bench (VQ ends at 1.525 V) | 166.3 ns | 180.1 ns |
 | ratio | 0.97 | 1.06 |
 
-These figures come from `tclsh tests/all.tcl wake.test` on commit cd2b002, with build/netlist/rx_top.spice a provisional top cell that was not committed. It held tia and comparator of `make netlist` and a clock gate of switch fingers (a NAND2 of CLK and EN and an inv_pair) on the always-on rails, and had no isolation of the comparator input.
-
-The same provisional cell, run by `signoff sim` with a configuration that added it as the cell rx_top, gave the following. One run at tt took 65 s.
-
-| corner | lit_vss_ns | lit_vdd_ns | dark_vss_ns | dark_vdd_ns | t_ns |
-|---|---|---|---|---|---|
-| tt | 5 | 5 | 5 | 105 | 105 |
-| ss_hot_low | 45 | 5 | 5 | 125 | 125 |
-| ff_hot_high | 25 | 5 | 2000 | 2000 | 2000 |
-
-In the dark run from VDD, VREF starts 150 mV below VDD and reads light until VQ has come down, so that run waits for the replica. At ff_hot_high both dark runs read light at every edge from 85 ns after EN to the end of the window, because kickback moves the clocked trip below zero current there (trip_ua of -6.05 uA in the kickback results). The row can hold at that corner only once the comparator input is isolated (design review K2).
+These figures come from `tclsh tests/all.tcl wake.test` on commit cd7a275. On commit cd2b002 a provisional top cell that was not committed, whose comparator had no pre-amplifier, gave the same settling times within 0.1 ns, because the replica and its load are the same.
 
 ## Results on the schematic
 

@@ -144,8 +144,8 @@ The table holds the faults found in its plan, each with the case that shows it, 
      - With the comparator on VOUT and VREF from a stiff source, the rising clock pulls the input-pair source down by about 0.3 V, and the gate charge that the input pair takes pulls VOUT down by over 100 mV at the moment of decision.
        At tt the clocked trip lies at -0.55 uA against 8.43 uA from the static figures, a shift of 114 mV against the 150 mV threshold margin, so a dark input reads light.
        A matched 3 kohm and 60 fF on INN cut the shift only to 43 mV in a trial at tt.
-     - A continuous pre-amplifier (NMOS pair, diode-connected pfet loads, tail gated by EN) now sits in front of the latch, inside each comp_half, and each of its outputs drives the latch input of the other half.
-       The latch sees two matched low-impedance inputs, so the common-mode charge of the clock edge cancels in the decision.
+     - A continuous pre-amplifier (NMOS pair, diode-connected pfet loads, tail gated by EN) now sits in front of the latch, inside each comp_half.
+       The latch sees two matched inputs of equal impedance, so the common-mode charge of the clock edge cancels in the decision.
        The comparator gains an EN pin, and the change was given to one fresh reviewer with the requirements and the plan (rows A1 and on).
      - benches/kickback.sp on rx_top: trip_shift_mv 0.6 to 3.0 mV and kick_mv 17 to 37 mV over the 11 corners (signoff run on commit 1be7222, doc/benches.md, kickback).
    * - P1
@@ -156,3 +156,47 @@ The table holds the faults found in its plan, each with the case that shows it, 
      - The tables carry cdg and isub, y21 takes cdg and y22 adds the slope of isub.
        The search on the corrected prediction returns a sizing with 0.8% of bandwidth margin at ss_hot_low_rlow.
      - tests/predict.test (predict-stage-y, predict-stage-y-cold); the study in doc/sizing.md, bandwidth within 1% at tt, ss_hot_low and ff_cold_high.
+   * - A1
+     - medium
+     - The offset rows run their samples at tt only, while the pre-amplifier's gain, which divides the load and latch parts of the offset, is least at the hot corners of low supply.
+       The reviewer's decks gave 2.64 at fs_hot_low against 3.60 at tt and projected a 3 sigma of 17.3 to 19.0 mV there.
+     - The sizing measures the pre-amplifier at every corner, takes the corner of least gain (2.97 at ss_hot_low on the sizing of commit 19b0420), scales the parts behind the pre-amplifier by the ratio of gains, and refuses an expected sigma above 5.33 mV (3 sigma of 16 mV) there.
+       The expected sigma is 4.73 mV at tt and 5.08 mV at ss_hot_low.
+       make mc is to run the offset samples at ss_hot_low and fs_hot_low as well as at tt and ss_cold_low.
+     - tests/comparator.test (comparator-sigma-bound, comparator-weakest, comparator-weakest-sigma).
+       `signoff sim signoff/receiver.toml offset --schematic --samples 40` at ss_hot_low gave -12.25 to 13.25 mV and a 3 sigma of 14.6 mV, and at fs_hot_low -11.75 to 13.25 mV and 14.8 mV, on commit 19b0420; make mc is pending (plan:make:mc).
+   * - A2
+     - low
+     - The sizing refused a pre-amplifier gain under 2 only at tt and ss_cold_low, neither of which has the least gain, and the gain falls with the input common mode because the triode tail current follows it.
+     - The pre-amplifier is measured at all 11 corners, each at its own VQ less 150 mV from an operating point of the replica, and a gain under 2 or a missing bandwidth edge at any corner stops the sizing.
+     - tests/comparator.test (comparator-preamp-gain-limit, comparator-preamp-no-bandwidth, comparator-preamp-off).
+   * - A3
+     - low
+     - The offset bench did not state its input common mode, and with the triode tail the offset depends on it.
+     - The bench holds INN at VDD/2 less 150 mV, 1.500 V at tt against 1.499 V for VQ less 150 mV in the sizing, and prints that level as a plain line.
+       Its samples run at tt only.
+     - benches/offset.sp; doc/sizing.md (input common mode at tt).
+   * - A4
+     - low
+     - The latch inputs see 1/gm_p of the loads, 27 to 48 kohm, so the clock edge pulls both pre-amplifier outputs down by about 0.11 V (hand) and cuts the latch's headroom at the decision below the static 0.45 V.
+       The clocked trip of the sized comparator had been run at two corners only.
+     - None to the sizes.
+       The clocked trip was run at all 11 corners with the sized comparator, and the latch decides within 1.26 ns (rising) and 1.39 ns (falling) at ss_cold_low for a 1 mV input, against 10 ns of evaluation.
+     - benches/kickback.sp (trip_shift_mv 0.6 to 3.0 mV, signoff run on commit 1be7222); benches/decision.sp at ss_cold_low on commit 0c7c9cb.
+   * - A5
+     - low
+     - The thresh rows take 130 mV, the 150 mV threshold margin less the 20 mV comparator limit, which leaves no room for the clocked trip shift (up to 3.0 mV) or the pre-amplifier's noise (0.63 mV rms input-referred in the reviewer's deck), and nothing checks the sum.
+     - The kickback bench prints trip_shift_mv at every corner.
+       A check of the project's own, to come with the thresh bench, holds the thresh 3 sigma plus 20 mV plus the largest trip shift within 150 mV, with every limit as it is.
+     - Thresh bench (not yet written, pending as plan:bench:thresh).
+   * - A6
+     - low
+     - With each pre-amplifier output driving the latch input of the other half, two nets cross the mirror axis, and a crossing drawn on one layer leaves the halves unequal (about 0.4 mV of offset by hand, seen only after extraction).
+     - Each pre-amplifier output drives the latch input of its own half, and DOUT is the NAND2 output of the INP half, which restores its sense.
+     - tests/comparator.test (comparator-netlist-halves); the offset runs of A1 and at tt on commit 19b0420 (-11.25 to 12.75 mV, 3 sigma 13.7 mV).
+   * - A7
+     - medium
+     - The reviewer timed 15 to 17 s for one ngspice start with the kit's whole library, which would make about 200 starts take 28 minutes on 2 cores before any simulation.
+     - The project's own decks take only the kit's process section (azuta::spice::library), which loads in 0.17 s (one nfet op at tt and at ss_hot_low), and signoff's own runs are timed in the whole CI run.
+       The sizing adds 11 pre-amplifier runs of about 0.8 s each.
+     - doc/ci_budget.md.

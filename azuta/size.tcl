@@ -16,7 +16,8 @@ namespace eval azuta::size {
 
     variable clamp {w 1.5 l 0.5}
     variable bench [file join $azuta::root benches ac.sp]
-    variable capacitors {source {cpd cpad} output {cload} comparator {ccomp}}
+    variable capacitors {source {cpd cpad} output {cload}}
+    variable comparator_estimate 15e-15
     variable suffixes {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3}
 
     variable drop 0.05
@@ -88,6 +89,7 @@ proc azuta::size::spice_number {text} {
 # loads from the ac bench
 proc azuta::size::loads {path} {
     variable capacitors
+    variable comparator_estimate
     set lines [lrange [split [azuta::read_text $path "no ac bench $path"] \n] 1 end]
     set load {}
     dict for {key names} $capacitors {
@@ -112,6 +114,7 @@ proc azuta::size::loads {path} {
         }
         dict set load $key [format %.6g $sum]
     }
+    dict set load comparator $comparator_estimate
     return $load
 }
 

@@ -6,8 +6,6 @@ iin 0 in dc 0 ac 1
 cpd in 0 0.15p
 cpad in 0 0.15p
 cload vout 0 50f
-* comparator input, an estimate until the comparator exists
-ccomp vout 0 15f
 
 .control
 set num_threads=1

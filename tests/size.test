@@ -318,10 +318,10 @@ test size-fixed {finger and switch sizes from the cells, the segment from the ta
     list [dict get $fixed wn] [dict get $fixed switch] [dict get $fixed segment] [dict get $fixed clamp]
 } -result {1.5 {header {w 5.8 l 0.5} footer {w 1.5 l 0.5}} {w 0.69 l 2.0} {w 1.5 l 0.5}}
 
-test size-loads {cpd plus cpad, cload and ccomp of benches/ac.sp} -body {
+test size-loads {cpd plus cpad and cload of benches/ac.sp, and the comparator estimate} -body {
     set load [azuta::size::loads $azuta::size::bench]
     set fixed [dict get [azuta::size::fixed] load]
-    lmap {key want} {source 3e-13 output 5e-14 comparator 1.5e-14} {
+    lmap {key want} [list source 3e-13 output 5e-14 comparator $azuta::size::comparator_estimate] {
         if {[relative [dict get $load $key] $want] > 1e-9 || [relative [dict get $fixed $key] $want] > 1e-9} {
             list $key [dict get $load $key] [dict get $fixed $key]
         } else {
@@ -349,16 +349,16 @@ proc loads_of {path} {
     return $message
 }
 
-test size-loads-missing {a copy of the ac bench without ccomp fails, naming the file} -body {
-    loads_of [bench_copy no_ccomp.sp {^ccomp\s.*\n} {}]
-} -result {FILE: no ccomp capacitor}
+test size-loads-missing {a copy of the ac bench without cload fails, naming the file} -body {
+    loads_of [bench_copy no_cload.sp {^cload\s.*\n} {}]
+} -result {FILE: no cload capacitor}
 
 test size-loads-garbled {a garbled or cut capacitor line fails, naming the file} -body {
-    list [loads_of [bench_copy ccomp_unit.sp {^(ccomp\s+\S+\s+\S+\s+)\S+} {\1 15q}]] \
-        [loads_of [bench_copy ccomp_cut.sp {^(ccomp\s+\S+\s+\S+)\s+\S+} {\1}]] \
-        [loads_of [bench_copy ccomp_twice.sp {^(ccomp\s.*)$} "\\1\n\\1"]] \
+    list [loads_of [bench_copy cload_unit.sp {^(cload\s+\S+\s+\S+\s+)\S+} {\1 50q}]] \
+        [loads_of [bench_copy cload_cut.sp {^(cload\s+\S+\s+\S+)\s+\S+} {\1}]] \
+        [loads_of [bench_copy cload_twice.sp {^(cload\s.*)$} "\\1\n\\1"]] \
         [loads_of [bench_copy cpad_zero.sp {^(cpad\s+\S+\s+\S+\s+)\S+} {\10}]]
-} -result {{FILE: ccomp value '15q' is not a capacitance} {FILE: garbled line 'ccomp vout 0'} {FILE: ccomp appears twice} {FILE: cpad value '0' is not a capacitance}}
+} -result {{FILE: cload value '50q' is not a capacitance} {FILE: garbled line 'cload vout 0'} {FILE: cload appears twice} {FILE: cpad value '0' is not a capacitance}}
 
 test size-loads-no-bench {a missing ac bench fails} -body {
     azuta::size::loads [file join [makeDirectory size_no_bench] ac.sp]

@@ -43,7 +43,7 @@ While CLKI is low the reset pfets hold both outputs and both input-pair drains a
 
 ## ac
 
-benches/ac.sp drives IN with an ac current of 1 A and a dc level of zero, loads IN with the 0.15 pF photodiode and the 0.15 pF pad, and VOUT with 50 fF and a 15 fF estimate of the comparator input (until the comparator exists). EN is tied to VDD.
+benches/ac.sp drives IN with an ac current of 1 A and a dc level of zero, loads IN with the 0.15 pF photodiode and the 0.15 pF pad, and VOUT with 50 fF. It carries no comparator load, because the amplifier netlist holds no comparator. EN is tied to VDD.
 
 | figure | definition |
 |---|---|

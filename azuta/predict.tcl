@@ -315,20 +315,24 @@ proc azuta::predict::stage_devices {sizing corner fingers headers footers} {
     return $result
 }
 
-proc azuta::predict::stage {sizing corner index} {
+# scale multiplies the resistance of every segment, not its capacitance
+proc azuta::predict::stage {sizing corner index {scale 1.0}} {
     set spec [dict get $sizing stages $index]
     set result [stage_devices $sizing $corner [dict get $spec fingers] [dict get $spec headers] [dict get $spec footers]]
     lassign [segment [dict get $corner process] [dict get $corner res] [dict get $corner temp]] ohm farad
     set count [dict get $spec segments]
-    dict set result rf [expr {$count * $ohm}]
+    dict set result rf [expr {$count * $ohm * $scale}]
     dict set result cf [expr {$count * $farad}]
     return $result
 }
 
-proc azuta::predict::network {sizing corner} {
+proc azuta::predict::network {sizing corner {scale 1.0}} {
+    if {![string is double -strict $scale] || !($scale > 0) || $scale > 1e3} {
+        error "resistor scale '$scale' is not a positive number"
+    }
     set stages {}
     foreach index {1 2 3} {
-        lappend stages [stage $sizing $corner $index]
+        lappend stages [stage $sizing $corner $index $scale]
     }
     set load [dict get $sizing load]
     return [dict create source [dict get $load source] \
@@ -351,10 +355,18 @@ proc azuta::predict::quiescent {sizing corner network} {
     return $current
 }
 
-proc azuta::predict::figures {sizing corner} {
+proc azuta::predict::figures {sizing corner {scale 1.0}} {
     variable f_low
-    set network [network $sizing $corner]
+    set network [network $sizing $corner $scale]
     set current [quiescent $sizing $corner $network]
     return [dict create zt_ohm [magnitude $network $f_low] bw_mhz [expr {[bandwidth $network] / 1e6}] \
         idd_ma [expr {$current * 1e3}] vout [dict get [lindex [dict get $network stages] 2] v]]
+}
+
+# d ln zt / d ln r, every feedback resistor stepped by the same factor
+proc azuta::predict::sensitivity {sizing corner {scale 1.0} {step 0.01}} {
+    variable f_low
+    set up [magnitude [network $sizing $corner [expr {$scale * (1 + $step)}]] $f_low]
+    set down [magnitude [network $sizing $corner [expr {$scale * (1 - $step)}]] $f_low]
+    return [expr {log($up / $down) / log((1 + $step) / (1 - $step))}]
 }

@@ -1,15 +1,18 @@
 namespace eval azuta::size {
     variable space {
         lengths {0.5 0.6 0.8 1 1.5 2}
-        start {6 4 8}
         fingers_max 30
         segments1 {1 12}
         segments3 {1 10}
         segments2 60
+        candidates_max 3000
     }
 
     # design margins
     variable margins {zt 0.10 bw 0.15 idd 0.10}
+
+    # zt_mid must also hold with every feedback resistor at this share
+    variable resistors_low 0.9
 
     # comparator and logic, until the comparator exists
     variable other_current 5e-5
@@ -18,10 +21,21 @@ namespace eval azuta::size {
     variable bench [file join $azuta::root benches ac.sp]
     variable capacitors {source {cpd cpad} output {cload}}
     variable comparator_estimate 15e-15
+
+    # measured input capacitance of the comparator, once it is known
+    variable comparator_load {}
+    variable passes 2
     variable suffixes {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3}
 
     variable drop 0.05
+
+    # switch fingers are added while one more raises the stage's gm there by this share
+    variable switch_corner ss_hot_low
+    variable switch_gain 0.01
+    variable switches_max 100
+
     variable memo {}
+    variable hardest {}
     variable parts {}
     variable nominal {process tt vdd 3.3 temp 27}
     variable sizing_corner ff_cold_high
@@ -53,6 +67,7 @@ proc azuta::size::fixed {} {
     variable parts
     variable clamp
     variable bench
+    variable comparator_load
     if {![dict size $parts]} {
         set switches {}
         foreach {kind cell} {header switch_p footer switch_n} {
@@ -66,6 +81,9 @@ proc azuta::size::fixed {} {
             clamp $clamp \
             segment [dict create w [dict get $segment w] l [dict get $segment l]] \
             load [loads $bench]]
+    }
+    if {$comparator_load ne ""} {
+        return [dict replace $parts load [dict replace [dict get $parts load] comparator $comparator_load]]
     }
     return $parts
 }
@@ -137,13 +155,9 @@ proc azuta::size::pmos_width {wn l} {
     return [format %.3f [expr {max($wp, [dict get $azuta::cells::limits w_min])}]]
 }
 
-proc azuta::size::switch_fingers {sizing fingers corners} {
+# least count for the drop
+proc azuta::size::switch_drop {sizing fingers corners} {
     variable drop
-    variable memo
-    set key [list [dict get $sizing l] [dict get $sizing wn] $fingers [dict get $sizing switch] $corners]
-    if {[dict exists $memo $key]} {
-        return [dict get $memo $key]
-    }
     set wn [dict get $sizing wn]
     set l [dict get $sizing l]
     set headers 1
@@ -160,8 +174,57 @@ proc azuta::size::switch_fingers {sizing fingers corners} {
             set ${kind}s [expr {max([set ${kind}s], $need)}]
         }
     }
-    dict set memo $key [list $headers $footers]
     return [list $headers $footers]
+}
+
+# the kind with the greater gain, the first on a tie
+proc azuta::size::greater_gain {gains} {
+    set best {}
+    foreach {kind gain} $gains {
+        if {$best eq "" || $gain > [lindex $best 1]} {
+            set best [list $kind $gain]
+        }
+    }
+    if {$best eq ""} {
+        error "no switch gains to compare"
+    }
+    return $best
+}
+
+# from the drop count, one finger at a time where it gains the most gm
+proc azuta::size::switch_fingers {sizing fingers corners} {
+    variable memo
+    variable switch_corner
+    variable switch_gain
+    variable switches_max
+    set key [list switches [dict get $sizing l] [dict get $sizing wn] [dict get $sizing wp] $fingers \
+        [dict get $sizing switch] $corners $switch_corner $switch_gain]
+    if {[dict exists $memo $key]} {
+        return [dict get $memo $key]
+    }
+    lassign [switch_drop $sizing $fingers $corners] headers footers
+    set counts [dict create header $headers footer $footers]
+    set slow [azuta::spec::corner $switch_corner]
+    set gm [stage_gm $sizing $slow $fingers $counts]
+    while {[dict get $counts header] < $switches_max && [dict get $counts footer] < $switches_max} {
+        set gains {}
+        foreach kind {header footer} {
+            set trial [dict replace $counts $kind [expr {[dict get $counts $kind] + 1}]]
+            lappend gains $kind [expr {[stage_gm $sizing $slow $fingers $trial] / $gm - 1}]
+        }
+        lassign [greater_gain $gains] kind gain
+        if {!($gain >= $switch_gain)} break
+        dict incr counts $kind
+        set gm [stage_gm $sizing $slow $fingers $counts]
+    }
+    set result [list [dict get $counts header] [dict get $counts footer]]
+    dict set memo $key $result
+    return $result
+}
+
+proc azuta::size::stage_gm {sizing corner fingers counts} {
+    set devices [azuta::predict::stage_devices $sizing $corner $fingers [dict get $counts header] [dict get $counts footer]]
+    return [dict get $devices gm]
 }
 
 proc azuta::size::candidate {l wp fingers segments corners} {
@@ -173,34 +236,85 @@ proc azuta::size::candidate {l wp fingers segments corners} {
         dict set stages $index [dict create fingers $count segments $rf headers $headers footers $footers]
     }
     dict set sizing stages $stages
-    lassign [switch_fingers $sizing 1 $corners] headers footers
+    lassign [switch_drop $sizing 1 $corners] headers footers
     dict set sizing replica [dict create fingers 1 l $l headers $headers footers $footers]
     return $sizing
 }
 
-# unless complete is set, the bandwidth is skipped once a cheaper row
-# misses and stops at its own first miss, so such rows are partial
-proc azuta::size::margins {sizing corners targets {complete 0}} {
+# corners where a row last missed come first
+proc azuta::size::ordered {row corners} {
+    variable hardest
+    set first {}
+    set rest {}
+    set names [expr {[dict exists $hardest $row] ? [dict get $hardest $row] : {}}]
+    foreach corner $corners {
+        set at [lsearch -exact $names [dict get $corner name]]
+        if {$at >= 0} {
+            lappend first [list $at $corner]
+        } else {
+            lappend rest $corner
+        }
+    }
+    return [concat [lmap pair [lsort -integer -index 0 $first] {lindex $pair 1}] $rest]
+}
+
+proc azuta::size::missed {row name} {
+    variable hardest
+    set names [expr {[dict exists $hardest $row] ? [dict get $hardest $row] : {}}]
+    dict set hardest $row [linsert [lsearch -all -inline -not -exact $names $name] 0 $name]
+}
+
+# rows in the order given, each at every corner, the hardest corner first.
+# With a floor the rows stop at the first margin below it, and a bandwidth
+# is first tried at the frequency of the floor, so such rows are partial and
+# a bandwidth that fails there is given as that frequency, just under the floor.
+proc azuta::size::margins {sizing corners targets {floor {}} {names {idd_active zt_mid zt_low_resistors bw}}} {
     variable other_current
+    variable resistors_low
+    set f_low $azuta::predict::f_low
     set rows {}
     set networks {}
-    foreach corner $corners {
-        set name [dict get $corner name]
-        set network [azuta::predict::network $sizing $corner]
-        dict set networks $name $network
-        set zt [azuta::predict::magnitude $network $azuta::predict::f_low]
-        lappend rows [list zt_mid $name $zt [expr {$zt / [limit zt_mid $targets] - 1}]]
-        set idd [expr {([azuta::predict::quiescent $sizing $corner $network] + $other_current) * 1e3}]
-        lappend rows [list idd_active $name $idd [expr {1 - $idd / [limit idd_active $targets]}]]
-    }
-    if {!$complete && [lindex [worst $rows] 3] < 0} {
-        return [worst_first $rows]
-    }
-    dict for {name network} $networks {
-        set bw [expr {[azuta::predict::bandwidth $network] / 1e6}]
-        set margin [expr {$bw / [limit bw $targets] - 1}]
-        lappend rows [list bw $name $bw $margin]
-        if {!$complete && $margin < 0} break
+    foreach row $names {
+        set limit [limit $row $targets]
+        foreach corner [ordered $row $corners] {
+            set name [dict get $corner name]
+            if {![dict exists $networks $name]} {
+                dict set networks $name [azuta::predict::network $sizing $corner]
+            }
+            set network [dict get $networks $name]
+            switch -- $row {
+                idd_active {
+                    set value [expr {([azuta::predict::quiescent $sizing $corner $network] + $other_current) * 1e3}]
+                    set margin [expr {1 - $value / $limit}]
+                }
+                zt_mid {
+                    set value [azuta::predict::magnitude $network $f_low]
+                    set margin [expr {$value / $limit - 1}]
+                }
+                zt_low_resistors {
+                    set value [azuta::predict::magnitude [azuta::predict::network $sizing $corner $resistors_low] $f_low]
+                    set margin [expr {$value / $limit - 1}]
+                }
+                bw {
+                    set point [expr {$floor eq "" ? 0.0 : $limit * (1 + $floor) * 1e6}]
+                    if {$point > $f_low && [azuta::predict::magnitude $network $point] < [azuta::predict::magnitude $network $f_low] / sqrt(2.0)} {
+                        set value [expr {$point / 1e6}]
+                        set margin [expr {$floor - 1e-9}]
+                    } else {
+                        set value [expr {[azuta::predict::bandwidth $network] / 1e6}]
+                        set margin [expr {$value / $limit - 1}]
+                    }
+                }
+                default {
+                    error "no row $row"
+                }
+            }
+            lappend rows [list $row $name $value $margin]
+            if {$floor ne "" && !($margin >= $floor)} {
+                missed $row $name
+                return [worst_first $rows]
+            }
+        }
     }
     return [worst_first $rows]
 }
@@ -213,45 +327,47 @@ proc azuta::size::worst {rows} {
     return [lindex [worst_first $rows] 0]
 }
 
-proc azuta::size::least_zt {sizing corners targets} {
-    set least {}
-    foreach corner $corners {
-        set zt [azuta::predict::magnitude [azuta::predict::network $sizing $corner] $azuta::predict::f_low]
-        if {$least eq "" || $zt < $least} {
-            set least $zt
-        }
-    }
-    return $least
+proc azuta::size::found {sizing rows} {
+    return [dict create sizing $sizing rows $rows worst [worst $rows]]
 }
 
-# feedback segments for given fingers
+# both transimpedance rows at every corner
+proc azuta::size::holds_zt {sizing corners targets} {
+    set rows [margins $sizing $corners $targets 0.0 {zt_mid zt_low_resistors}]
+    return [expr {[lindex [worst $rows] 3] >= 0}]
+}
+
+# feedback segments for given fingers: for each Rf1 the least Rf3 that holds
+# the transimpedance, down a staircase, and the widest worst margin of those
 proc azuta::size::tune {l wp fingers corners targets} {
     variable space
     lassign [dict get $space segments1] low1 high1
     lassign [dict get $space segments3] low3 high3
-    set need [limit zt_mid $targets]
+
+    # every current and transimpedance row at the largest resistors, so that
+    # infeasible fingers compare on whole rows
+    set top [candidate $l $wp $fingers [list $high1 $high3] $corners]
+    set rows [margins $top $corners $targets {} {idd_active zt_mid zt_low_resistors}]
+    set best [found $top $rows]
+    if {![feasible $best]} {
+        return $best
+    }
+
     set best {}
+    set s3 $high3
     for {set s1 $low1} {$s1 <= $high1} {incr s1} {
-        set low $low3
-        set high $high3
-        if {[least_zt [candidate $l $wp $fingers [list $s1 $high] $corners] $corners $targets] < $need} {
-            set s3 $high
-        } else {
-            while {$low < $high} {
-                set middle [expr {($low + $high) / 2}]
-                if {[least_zt [candidate $l $wp $fingers [list $s1 $middle] $corners] $corners $targets] >= $need} {
-                    set high $middle
-                } else {
-                    set low [expr {$middle + 1}]
-                }
-            }
-            set s3 $low
-        }
         set sizing [candidate $l $wp $fingers [list $s1 $s3] $corners]
-        set rows [margins $sizing $corners $targets]
-        set found [dict create sizing $sizing rows $rows worst [worst $rows]]
-        if {$best eq "" || [better $found $best]} {
-            set best $found
+        if {![holds_zt $sizing $corners $targets]} continue
+        while {$s3 > $low3} {
+            set lower [candidate $l $wp $fingers [list $s1 [expr {$s3 - 1}]] $corners]
+            if {![holds_zt $lower $corners $targets]} break
+            set sizing $lower
+            incr s3 -1
+        }
+        set floor [expr {$best ne "" && [feasible $best] ? [lindex [dict get $best worst] 3] : 0.0}]
+        set next [found $sizing [margins $sizing $corners $targets $floor]]
+        if {$best eq "" || [better $next $best]} {
+            set best $next
         }
     }
     return $best
@@ -306,60 +422,90 @@ proc azuta::size::least_current {found_list} {
     return $best
 }
 
-# grow until feasible, then trim
-proc azuta::size::descend {l corners targets} {
-    variable space
-    set wp [pmos_width [dict get [fixed] wn] $l]
-    set fingers [dict get $space start]
-    set limit [dict get $space fingers_max]
-    set found [tune $l $wp $fingers $corners $targets]
-    set best_infeasible $found
-    while {![feasible $found]} {
-        if {[tcl::mathfunc::max {*}$fingers] >= $limit} {
-            return [dict create feasible 0 found $best_infeasible]
-        }
-        set fingers [lmap n $fingers {expr {min($n + max(1, $n / 4), $limit)}}]
-        set found [tune $l $wp $fingers $corners $targets]
-        if {[better $found $best_infeasible]} {
-            set best_infeasible $found
-        }
-    }
-
-    while 1 {
-        set moves {}
-        foreach index {0 1 2} {
-            if {[lindex $fingers $index] <= 1} continue
-            set trial [lreplace $fingers $index $index [expr {[lindex $fingers $index] - 1}]]
-            set next [tune $l $wp $trial $corners $targets]
-            if {[feasible $next]} {
-                lappend moves $next
+# finger pairs of stages 1, 2 and 3 that add up to total
+proc azuta::size::triples {total most} {
+    set result {}
+    for {set f1 1} {$f1 <= min($most, $total - 2)} {incr f1} {
+        for {set f2 1} {$f2 <= min($most, $total - $f1 - 1)} {incr f2} {
+            set f3 [expr {$total - $f1 - $f2}]
+            if {$f3 <= $most} {
+                lappend result [list $f1 $f2 $f3]
             }
         }
-        if {![llength $moves]} break
-        set found [least_current $moves]
-        set fingers [lmap index {1 2 3} {dict get $found sizing stages $index fingers}]
     }
-    return [dict create feasible 1 found $found]
+    return $result
+}
+
+proc azuta::size::over_current {found} {
+    foreach row [dict get $found rows] {
+        if {[lindex $row 0] eq "idd_active" && [lindex $row 3] < 0} {
+            return 1
+        }
+    }
+    return 0
+}
+
+# finger pairs in order of their sum, which orders the current up to the
+# switch drops; the first sum with a feasible sizing gives the least current
+proc azuta::size::walk {l corners targets} {
+    variable space
+    set wp [pmos_width [dict get [fixed] wn] $l]
+    set most [dict get $space fingers_max]
+    set count 0
+    set best_infeasible {}
+    for {set total 3} {$total <= 3 * $most} {incr total} {
+        set feasible {}
+        set affordable 0
+        foreach fingers [triples $total $most] {
+            if {[incr count] > [dict get $space candidates_max]} {
+                return [dict create feasible 0 found $best_infeasible stopped 1]
+            }
+            set found [tune $l $wp $fingers $corners $targets]
+            if {[feasible $found]} {
+                lappend feasible $found
+            } elseif {$best_infeasible eq "" || [better $found $best_infeasible]} {
+                set best_infeasible $found
+            }
+            if {![over_current $found]} {
+                set affordable 1
+            }
+        }
+        if {[llength $feasible]} {
+            return [dict create feasible 1 found [least_current $feasible] stopped 0]
+        }
+        if {!$affordable} break
+    }
+    return [dict create feasible 0 found $best_infeasible stopped 0]
+}
+
+# every row of a candidate
+proc azuta::size::complete {found corners targets} {
+    set sizing [dict get $found sizing]
+    return [found $sizing [margins $sizing $corners $targets]]
 }
 
 proc azuta::size::search {corners {targets {}}} {
     variable space
+    variable hardest
     if {$targets eq ""} {
         set targets [targets]
     }
+    set hardest {}
     set feasible {}
     set infeasible {}
     foreach l [dict get $space lengths] {
-        set result [descend $l $corners $targets]
+        set result [walk $l $corners $targets]
         set found [dict get $result found]
         if {[dict get $result feasible]} {
             lappend feasible $found
             lassign [current_row $found] corner current
             azuta::progress "size l $l um: feasible, [format %.3g $current] mA at $corner"
         } else {
+            set found [complete $found $corners $targets]
             lappend infeasible $found
             lassign [dict get $found worst] row corner
-            azuta::progress "size l $l um: infeasible, worst $row at $corner"
+            set stopped [expr {[dict get $result stopped] ? ", stopped after [dict get $space candidates_max] candidates" : ""}]
+            azuta::progress "size l $l um: infeasible, worst $row at $corner$stopped"
         }
     }
     if {[llength $feasible]} {
@@ -373,9 +519,37 @@ proc azuta::size::search {corners {targets {}}} {
         }
     }
     lassign [dict get $best worst] row corner value
-    set unit [dict get {zt_mid ohm bw MHz idd_active mA} $row]
+    set unit [dict get {zt_mid ohm zt_low_resistors ohm bw MHz idd_active mA} $row]
     error "infeasible: row $row at corner $corner, best [format %.4g $value] $unit\
         (limit [format %.4g [limit $row $targets]] $unit with the design margin)"
+}
+
+# zt_mid at the least of the corners with every feedback resistor low by
+# the rule, and the slope d ln zt / d ln r there at the corner's own resistors
+proc azuta::size::resistor_rule {sizing corners {targets {}}} {
+    variable resistors_low
+    if {![llength $corners]} {
+        error "resistor rule: no corners"
+    }
+    if {$targets eq ""} {
+        set targets [targets]
+    }
+    set limit [limit zt_low_resistors $targets]
+    set least {}
+    foreach corner $corners {
+        set zt [azuta::predict::magnitude [azuta::predict::network $sizing $corner $resistors_low] $azuta::predict::f_low]
+        if {$least eq "" || $zt < [lindex $least 1]} {
+            set least [list $corner $zt]
+        }
+    }
+    lassign $least corner zt
+    set name [dict get $corner name]
+    if {!($zt >= $limit)} {
+        error [format "resistor rule: zt_mid is %.4g ohm at %s with every feedback resistor at %g of its value, under %.4g ohm" \
+            $zt $name $resistors_low $limit]
+    }
+    return [dict create corner $name scale $resistors_low zt_ohm $zt limit_ohm $limit margin [expr {$zt / $limit - 1}] \
+        sensitivity [azuta::predict::sensitivity $sizing $corner]]
 }
 
 # limit with the design margin
@@ -383,16 +557,18 @@ proc azuta::size::limit {row targets} {
     variable margins
     switch -- $row {
         zt_mid {return [expr {[dict get $targets zt] * (1 + [dict get $margins zt])}]}
+        zt_low_resistors {return [expr {double([dict get $targets zt])}]}
         bw {return [expr {[dict get $targets bw] * (1 + [dict get $margins bw])}]}
         idd_active {return [expr {[dict get $targets idd] * (1 - [dict get $margins idd])}]}
     }
     error "no limit for row $row"
 }
 
-proc azuta::size::write {found dir} {
+proc azuta::size::write {found dir {notes {}}} {
     variable other_current
+    variable resistors_low
     set sizing [check [dict get $found sizing] sizing]
-    set code [list "# generated by bin/azuta size from signoff/receiver.limits.toml, build/gmid, benches/ac.sp and the cell schematics"]
+    set code [list "# generated by bin/azuta size from signoff/receiver.limits.toml, build/gmid, benches/ac.sp, the cell schematics and the comparator's measured input capacitance"]
     dict for {key value} $sizing {
         lappend code [list $key $value]
     }
@@ -407,10 +583,16 @@ proc azuta::size::write {found dir} {
     }
     set replica [dict get $sizing replica]
     lappend lines "| replica | [dict get $replica fingers] finger pair at L = [dict get $replica l] um, [dict get $replica headers] header and [dict get $replica footers] footer fingers |"
+    lappend lines [format "| load at VOUT | %.4g fF, of which %.4g fF for the comparator |" \
+        [expr {([dict get $sizing load output] + [dict get $sizing load comparator]) * 1e15}] [expr {[dict get $sizing load comparator] * 1e15}]]
     set allowance [format %.3g [expr {$other_current * 1e3}]]
+    set share [format %g [expr {100 * (1 - $resistors_low)}]]
     lappend lines "" "Margins are over the limit with the design margin (transimpedance 10% and bandwidth 15% above, current 10% below).\
+        The column with the resistors $share% low is held against the zt_mid limit alone.\
         The current includes $allowance mA for the comparator and logic, so it is $allowance mA above the predict bench's predicted_idd_ma at every corner." ""
-    lappend lines "| corner | zt_mid (ohm) | margin | bw (MHz) | margin | idd_active with logic (mA) | margin |" "|---|---|---|---|---|---|---|"
+    set columns {zt_mid zt_low_resistors bw idd_active}
+    lappend lines "| corner | zt_mid (ohm) | margin | zt_mid, resistors $share% low (ohm) | margin | bw (MHz) | margin | idd_active with logic (mA) | margin |" \
+        "|---|---|---|---|---|---|---|---|---|"
     set table {}
     foreach row [dict get $found rows] {
         lassign $row name corner value margin
@@ -418,10 +600,27 @@ proc azuta::size::write {found dir} {
     }
     foreach corner [azuta::spec::corners] {
         if {![dict exists $table $corner]} continue
-        set cells [lmap name {zt_mid bw idd_active} {
+        set cells [lmap name $columns {
             expr {[dict exists $table $corner $name] ? [dict get $table $corner $name] : "not computed | "}
         }]
         lappend lines "| $corner | [join $cells { | }] |"
+    }
+
+    if {[dict exists $notes rule]} {
+        set rule [dict get $notes rule]
+        lappend lines "" "## Resistors low" "" "| figure | value |" "|---|---|"
+        lappend lines "| worst corner | [dict get $rule corner] |"
+        lappend lines [format "| zt_mid with every feedback resistor at %g of its value | %.4g ohm against %.4g ohm, %+.1f%% |" \
+            [dict get $rule scale] [dict get $rule zt_ohm] [dict get $rule limit_ohm] [expr {100 * [dict get $rule margin]}]]
+        lappend lines [format "| d ln Z_T / d ln R at %s | %.2f |" [dict get $rule corner] [dict get $rule sensitivity]]
+    }
+
+    if {[dict exists $notes passes]} {
+        lappend lines "" "## Comparator load" "" "| pass | comparator load of the amplifier (fF) | measured input capacitance, average (fF) |" "|---|---|---|"
+        foreach pass [dict get $notes passes] {
+            lassign $pass index load cin
+            lappend lines [format "| %d | %.2f | %.2f |" $index [expr {$load * 1e15}] [expr {$cin * 1e15}]]
+        }
     }
 
     if {[dict exists $sizing comparator]} {
@@ -536,4 +735,35 @@ proc azuta::size::check_farad {where key value} {
     if {![azuta::spec::is_number $value] || $value <= 0} {
         error "$where: $key '$value' is not a positive capacitance in F"
     }
+}
+
+# amplifier with the estimate, then with the comparator it drives, a fixed count of passes
+proc azuta::size::with_comparator {corners dir} {
+    variable comparator_load
+    variable comparator_estimate
+    variable passes
+    set comparator_load {}
+    set record {}
+    try {
+        for {set pass 1} {$pass <= $passes} {incr pass} {
+            set load [dict get [fixed] load comparator]
+            set found [search $corners]
+            set sizing [dict get $found sizing]
+            dict set sizing comparator [azuta::comparator::size $sizing]
+            set cin [azuta::comparator::input_capacitance $sizing [file join $dir cin]]
+            dict set sizing comparator cin $cin
+            dict set found sizing $sizing
+            set average [dict get $cin average]
+            lappend record [list $pass $load $average]
+            lassign [current_row $found] corner current
+            azuta::progress [format "size pass %d: amplifier at L = %s um with %s finger pairs, %.3g mA at %s, for %.2f fF of comparator; comparator %.2f mV expected sigma, %.3f V headroom at %s, %.2f fF at INP" \
+                $pass [dict get $sizing l] [join [lmap index {1 2 3} {dict get $sizing stages $index fingers}] /] \
+                $current $corner [expr {$load * 1e15}] [dict get $sizing comparator expected sigma_mv] \
+                [dict get $sizing comparator expected headroom_v] $azuta::comparator::headroom_corner [expr {$average * 1e15}]]
+            set comparator_load [format %.6g $average]
+        }
+    } finally {
+        set comparator_load {}
+    }
+    return [dict create found $found passes $record]
 }

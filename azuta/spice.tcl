@@ -1,14 +1,21 @@
 namespace eval azuta::spice {
     variable corners {nom low high}
 
+    # res_high_po is the body sheet resistance and the head factor of the
+    # kit's resistor corner, so both scale the resistance of a segment
+    variable resistor_parameters {sw_sky130_fd_pr__res_high_po_rs sw_poly_head_res}
+
     # the legacy rescap files of the kit call the nominal corner typical
     variable legacy {nom typical low low high high}
 }
 
-# kit library section
-proc azuta::spice::library {process res cap} {
+# kit library section, with the res_high_po resistance times scale
+proc azuta::spice::library {process res cap {scale 1.0}} {
     variable corners
     variable legacy
+    if {![string is double -strict $scale] || !($scale > 0) || $scale > 1e3} {
+        error "resistor scale '$scale' is not a positive number"
+    }
 
     foreach {kind corner} [list resistor $res capacitor $cap] {
         if {$corner ni $corners} {
@@ -40,10 +47,43 @@ proc azuta::spice::library {process res cap} {
                 error "the kit has no $file for process $process, res $res, cap $cap"
             }
             set line ".include $file"
+            if {$scale != 1.0 && [string match parameters_res_*.spice [file tail $file]]} {
+                set line [scaled_resistors [azuta::read_text $file "no resistor parameters $file"] $scale $file]
+                incr scaled
+            }
         }
         lappend section $line
     }
+    if {$scale != 1.0 && ![info exists scaled]} {
+        error "no resistor parameters in the kit's section $process to scale"
+    }
     return [join $section \n]
+}
+
+# a later .param does not override the kit's corner parameters in ngspice,
+# so the corner's own parameter lines are copied with the scale in them
+proc azuta::spice::scaled_resistors {text scale what} {
+    variable resistor_parameters
+    set lines [list "* $what, res_high_po resistance times $scale"]
+    set found {}
+    foreach line [split [string trimright $text] \n] {
+        foreach name $resistor_parameters {
+            if {[regexp "^\\.param\\s+$name\\s*=\\s*\\{(\[^{}\]*)\\}(.*)\$" $line -> value rest]} {
+                if {$name in $found} {
+                    error "$what: $name appears twice"
+                }
+                lappend found $name
+                set line ".param $name = {$scale*($value)}$rest"
+            }
+        }
+        lappend lines $line
+    }
+    foreach name $resistor_parameters {
+        if {$name ni $found} {
+            error "$what: no parameter $name to scale"
+        }
+    }
+    return [join $lines \n]
 }
 
 proc azuta::spice::run_ngspice {dir deck} {

@@ -25,9 +25,9 @@ proc azuta::study::corner {name} {
 }
 
 # models, temperature, supply and leaf cells
-proc azuta::study::header {corner} {
+proc azuta::study::header {corner {scale 1.0}} {
     dict with corner {}
-    set lines [list [azuta::spice::library $process $res $cap] ".temp $temp" ".param vdd=$vdd"]
+    set lines [list [azuta::spice::library $process $res $cap $scale] ".temp $temp" ".param vdd=$vdd"]
     set cells [lsort [glob -nocomplain -directory [file join $azuta::root cells] */*.spice]]
     if {![llength $cells]} {
         error "no cell schematics under [file join $azuta::root cells]"
@@ -89,8 +89,15 @@ proc azuta::study::run {sizing corner dir {header {}}} {
     return [simulate $dir $header $netlist "study at corner [dict get $corner name]"]
 }
 
-proc azuta::study::compare {sizing corners out} {
+# the amplifier netlist holds no comparator and the ac bench no stand-in
+# for it, so the prediction that is set against them leaves it out
+proc azuta::study::as_benched {sizing} {
+    return [dict replace $sizing load [dict replace [dict get $sizing load] comparator 0.0]]
+}
+
+proc azuta::study::compare {sizing corners out {scale 1.0}} {
     variable figures
+    set benched [as_benched $sizing]
 
     # headers and predictions before any run
     set predicted {}
@@ -98,13 +105,13 @@ proc azuta::study::compare {sizing corners out} {
     set headers {}
     foreach corner $corners {
         set name [dict get $corner name]
-        dict set headers $name [header $corner]
+        dict set headers $name [header $corner $scale]
 
         # tables loaded first, so that only the prediction is timed
-        azuta::predict::figures $sizing $corner
+        azuta::predict::figures $benched $corner $scale
         set azuta::predict::memo {}
         set start [clock microseconds]
-        dict set predicted $name [azuta::predict::figures $sizing $corner]
+        dict set predicted $name [azuta::predict::figures $benched $corner $scale]
         dict set predict_us $name [expr {[clock microseconds] - $start}]
     }
 
@@ -137,7 +144,11 @@ proc azuta::study::compare {sizing corners out} {
         azuta::progress "study $name: predicted over ngspice [join $ratios {, }]"
     }
 
-    set text [join [list {*}$lines "" {*}$times] \n]
+    set notes {}
+    if {$scale != 1.0} {
+        set notes [list "Every feedback resistor at $scale of its value, in the prediction and in the kit's res_high_po parameters." ""]
+    }
+    set text [join [list {*}$notes {*}$lines "" {*}$times] \n]
     azuta::write_text [file join $out study.md] "$text\n"
     return $text
 }

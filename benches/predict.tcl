@@ -19,7 +19,7 @@ if {[catch {
         temp [setting TEMP] res [passive [setting RES]] cap [passive [setting CAP]]]
     set azuta::predict::tables [file join $root build gmid]
     set sizing [azuta::size::from_file [file join $root build sizing.tcl]]
-    set predicted [azuta::predict::figures $sizing $corner]
+    set predicted [azuta::predict::figures [azuta::study::as_benched $sizing] $corner]
     set simulated [azuta::study::simulate [setting DIR] [list ".include [setting HEADER]"] [setting NETLIST] \
         "ac bench at [setting CORNER]"]
     foreach figure $azuta::study::figures {

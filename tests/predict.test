@@ -260,6 +260,28 @@ test predict-figures-tt {figures of a small sizing at tt within 1% of those that
     set off
 } -result {}
 
+test predict-network-scale {a resistor scale multiplies the resistance of every stage and leaves its capacitance} -body {
+    set corner [azuta::spec::corner tt]
+    set drawn [dict get [azuta::predict::network $small $corner] stages]
+    set low [dict get [azuta::predict::network $small $corner 0.9] stages]
+    lmap a $drawn b $low {
+        list [expr {abs([dict get $b rf] / [dict get $a rf] - 0.9) < 1e-12}] [expr {[dict get $b cf] == [dict get $a cf]}]
+    }
+} -result {{1 1} {1 1} {1 1}}
+
+test predict-network-scale-garbled {a resistor scale that is not a positive number fails} -body {
+    lmap scale {0 -1 0.9x NaN} {catch {azuta::predict::network $small [azuta::spec::corner tt] $scale} message; set message}
+} -result {{resistor scale '0' is not a positive number} {resistor scale '-1' is not a positive number} {resistor scale '0.9x' is not a positive number} {resistor scale 'NaN' is not a positive number}}
+
+test predict-sensitivity {d ln zt / d ln r from a 1% step matches the slope over a 10% step within 5%, and is positive} -body {
+    set corner [azuta::spec::corner ss_hot_low]
+    set slope [azuta::predict::sensitivity $small $corner]
+    set up [azuta::predict::magnitude [azuta::predict::network $small $corner 1.05] 1e6]
+    set down [azuta::predict::magnitude [azuta::predict::network $small $corner [expr {1 / 1.05}]] 1e6]
+    set wide [expr {log($up / $down) / log(1.05 * 1.05)}]
+    list [expr {$slope > 0}] [expr {abs($slope / $wide - 1) < 0.05 ? "within 5%" : "$slope against $wide"}]
+} -result {1 {within 5%}}
+
 test predict-figures-corner {the tt corner with a garbled temperature fails in the look-up} -body {
     azuta::predict::figures $small [dict replace [azuta::spec::corner tt] temp 27x]
 } -returnCodes error -result {temp must be a number in C, got '27x'}

@@ -15,7 +15,7 @@ azuta::spec::load $spec
 set cases [file join $root tests cases]
 
 set corners [list [azuta::spec::corner ff_cold_high] [azuta::spec::corner ss_hot_low]]
-set narrow {lengths {1} start {2 2 2} fingers_max 4 segments1 {1 4} segments3 {1 4} segments2 20}
+set narrow {lengths {1} fingers_max 4 segments1 {1 4} segments3 {1 4} segments2 20 candidates_max 100}
 
 set small {
     l 1.0  wn 1.5  wp 5.8
@@ -54,6 +54,7 @@ proc narrow_search {corners targets} {
 proc forget {} {
     set azuta::predict::memo {}
     set azuta::size::memo {}
+    set azuta::size::hardest {}
 }
 
 test size-worst {the least margin, in both orders} -body {
@@ -113,9 +114,9 @@ test size-switch-grows {a larger stage needs at least as many switch fingers} -b
         [expr {$headers_large + $footers_large > $headers_small + $footers_small}]
 } -result {1 1 1}
 
-# drops at the sized count and one fewer
+# drops at the drop count and one fewer
 proc drops {sizing fingers corners} {
-    lassign [azuta::size::switch_fingers $sizing $fingers $corners] headers footers
+    lassign [azuta::size::switch_drop $sizing $fingers $corners] headers footers
     set wn [dict get $sizing wn]
     set l [dict get $sizing l]
     set result {}
@@ -134,7 +135,7 @@ proc drops {sizing fingers corners} {
     return $result
 }
 
-test size-switch-drop {the drop at the sized count is at most 5% of vdd at each corner} -body {
+test size-switch-drop {the drop at the drop count is at most 5% of vdd at each corner} -body {
     set sizing [dict merge [azuta::size::fixed] {l 1 wp 5.82}]
     set misses {}
     foreach fingers {2 12} {
@@ -148,7 +149,7 @@ test size-switch-drop {the drop at the sized count is at most 5% of vdd at each 
     set misses
 } -result {}
 
-test size-switch-least {one switch finger fewer would exceed 5% at some corner} -body {
+test size-switch-least {one switch finger fewer than the drop count would exceed 5% at some corner} -body {
     set sizing [dict merge [azuta::size::fixed] {l 1 wp 5.82}]
     set spare {}
     foreach kind {header footer} {
@@ -165,6 +166,97 @@ test size-switch-least {one switch finger fewer would exceed 5% at some corner} 
     }
     set spare
 } -result {}
+
+# stage gm at ss_hot_low with the given switch fingers
+proc slow_gm {sizing fingers headers footers} {
+    dict get [azuta::predict::stage_devices $sizing [azuta::spec::corner ss_hot_low] $fingers $headers $footers] gm
+}
+
+test size-switch-enough {at the sized count one more header or footer raises the gm at ss_hot_low by less than 1%} -body {
+    set sizing [dict merge [azuta::size::fixed] {l 1 wp 5.82}]
+    set misses {}
+    foreach fingers {1 4 12} {
+        lassign [azuta::size::switch_fingers $sizing $fingers $corners] headers footers
+        set gm [slow_gm $sizing $fingers $headers $footers]
+        set more_headers [expr {[slow_gm $sizing $fingers [expr {$headers + 1}] $footers] / $gm - 1}]
+        set more_footers [expr {[slow_gm $sizing $fingers $headers [expr {$footers + 1}]] / $gm - 1}]
+        if {!($more_headers < 0.01 && $more_footers < 0.01)} {
+            lappend misses [format "%d fingers, %d and %d switches: %.4f and %.4f" $fingers $headers $footers $more_headers $more_footers]
+        }
+    }
+    set misses
+} -result {}
+
+test size-switch-worth {above the drop count the last switch finger raised the gm at ss_hot_low by at least 1%} -body {
+    set sizing [dict merge [azuta::size::fixed] {l 1 wp 5.82}]
+    set result {}
+    foreach fingers {1 4 12} {
+        lassign [azuta::size::switch_drop $sizing $fingers $corners] least_headers least_footers
+        lassign [azuta::size::switch_fingers $sizing $fingers $corners] headers footers
+        set gm [slow_gm $sizing $fingers $headers $footers]
+        set gains {}
+        if {$headers > $least_headers} {
+            lappend gains [expr {$gm / [slow_gm $sizing $fingers [expr {$headers - 1}] $footers] - 1}]
+        }
+        if {$footers > $least_footers} {
+            lappend gains [expr {$gm / [slow_gm $sizing $fingers $headers [expr {$footers - 1}]] - 1}]
+        }
+        lappend result [expr {[llength $gains] && [tcl::mathfunc::max {*}$gains] >= 0.01}]
+    }
+    set result
+} -result {1 1 1}
+
+test size-switch-gain {the kind with the greater gain, in both orders, the first on a tie} -body {
+    list [azuta::size::greater_gain {header 0.02 footer 0.05}] [azuta::size::greater_gain {footer 0.05 header 0.02}] \
+        [azuta::size::greater_gain {header 0.03 footer 0.03}] [azuta::size::greater_gain {footer 0.03 header 0.03}]
+} -result {{footer 0.05} {footer 0.05} {header 0.03} {footer 0.03}}
+
+test size-switch-gain-none {no gains to compare fails} -body {
+    azuta::size::greater_gain {}
+} -returnCodes error -result {no switch gains to compare}
+
+test size-triples {finger pairs of the three stages that add up to a sum, within the most per stage} -body {
+    list [azuta::size::triples 5 2] [azuta::size::triples 3 30] [azuta::size::triples 2 30] [llength [azuta::size::triples 12 4]]
+} -result {{{1 2 2} {2 1 2} {2 2 1}} {{1 1 1}} {} 1}
+
+test size-ordered {a corner that missed comes first for that row alone, in both corner orders} -body {
+    forget
+    set pair [list [azuta::spec::corner tt] [azuta::spec::corner ss_hot_low]]
+    azuta::size::missed bw ss_hot_low
+    set result [list [lmap corner [azuta::size::ordered bw $pair] {dict get $corner name}] \
+        [lmap corner [azuta::size::ordered bw [lreverse $pair]] {dict get $corner name}] \
+        [lmap corner [azuta::size::ordered zt_mid $pair] {dict get $corner name}]]
+    azuta::size::missed bw tt
+    lappend result [lmap corner [azuta::size::ordered bw [lreverse $pair]] {dict get $corner name}]
+    forget
+    set result
+} -result {{ss_hot_low tt} {ss_hot_low tt} {tt ss_hot_low} {tt ss_hot_low}}
+
+test size-margins-complete {without a floor every row is given at every corner} -body {
+    forget
+    set rows [azuta::size::margins $small $corners {zt 3000 bw 100 idd 2}]
+    lsort [lmap row $rows {string cat [lindex $row 0] / [lindex $row 1]}]
+} -result {bw/ff_cold_high bw/ss_hot_low idd_active/ff_cold_high idd_active/ss_hot_low zt_low_resistors/ff_cold_high zt_low_resistors/ss_hot_low zt_mid/ff_cold_high zt_mid/ss_hot_low}
+
+test size-margins-floor {a floor just above the worst bandwidth margin stops at it, just under the floor; one just below does not} -body {
+    forget
+    set targets {zt 10 bw 100 idd 100}
+    set rows [azuta::size::margins $small $corners $targets]
+    set least {}
+    foreach row $rows {
+        if {[lindex $row 0] eq "bw" && ($least eq "" || [lindex $row 3] < [lindex $least 3])} {
+            set least $row
+        }
+    }
+    set margin [lindex $least 3]
+    set above [azuta::size::worst [azuta::size::margins $small $corners $targets [expr {$margin + 0.001}]]]
+    set below [azuta::size::margins $small $corners $targets [expr {$margin - 0.001}]]
+    list [lrange $above 0 1] [expr {[lindex $above 3] < $margin + 0.001}] [expr {[llength $below] == [llength $rows]}]
+} -result {{bw ss_hot_low} 1 1}
+
+test size-margins-row {an unknown row fails} -body {
+    azuta::size::margins $small $corners {zt 3000 bw 100 idd 2} {} {zt_mid gain}
+} -returnCodes error -result {no limit for row gain}
 
 test size-search-repeat {a narrow search gives the same sizing twice} -body {
     set targets {zt 1000 bw 100 idd 2}
@@ -188,38 +280,47 @@ test size-search-subset {a narrow search at tt and ss_hot_low gives a sizing} -b
 } -result 1
 
 # ngspice on tests/cases/sizing_narrow_top.tcl, the largest sizing of the
-# narrow space (bin/azuta study -sizing tests/cases/sizing_narrow_top.tcl
-# -out build/narrow_top ss_hot_low ff_cold_high). The prediction read 9% and
-# 11% high there, so 15% is allowed.
-set top_zt {ss_hot_low 5405 ff_cold_high 10430}
-set top_tolerance 0.15
+# narrow space, with its resistors as drawn (bin/azuta study -sizing
+# tests/cases/sizing_narrow_top.tcl -out build/narrow_top ss_hot_low
+# ff_cold_high) and 10% low (the same with -resistors 0.9 -out
+# build/narrow_top_low). The prediction read 2% to 3.5% high there.
+set top_zt {ss_hot_low 10339 ff_cold_high 17420}
+set top_zt_low {ss_hot_low 7544.5 ff_cold_high 13323}
+set top_tolerance 0.05
 
-test size-search-infeasible {a transimpedance 25% above ngspice's best in the space fails at ss_hot_low} -body {
+test size-search-infeasible {a transimpedance 20% above ngspice's best in the space with the resistors 10% low fails there at ss_hot_low} -body {
     forget
-    set best [dict get $top_zt ss_hot_low]
-    set zt [expr {1.25 * $best / (1 + [dict get $azuta::size::margins zt])}]
-    catch {narrow_search $corners [list zt $zt bw 1 idd 100]} message
-    if {![regexp {^infeasible: row zt_mid at corner (\S+), best (\S+) ohm} $message -> corner value]} {
+    set best [dict get $top_zt_low ss_hot_low]
+    catch {narrow_search $corners [list zt [expr {1.2 * $best}] bw 1 idd 100]} message
+    if {![regexp {^infeasible: row zt_low_resistors at corner (\S+), best (\S+) ohm} $message -> corner value]} {
         return $message
     }
-    list $corner [expr {[relative $value $best] < $top_tolerance ? "within 15%" : "best $value against $best ohm"}]
-} -result {ss_hot_low {within 15%}}
+    list $corner [expr {[relative $value $best] < $top_tolerance ? "within 5%" : "best $value against $best ohm"}]
+} -result {ss_hot_low {within 5%}}
 
-test size-search-reachable {a transimpedance 20% below ngspice's best in the space passes} -body {
+test size-search-reachable {a transimpedance 20% below ngspice's best in the space with the resistors 10% low passes} -body {
     forget
-    set zt [expr {0.80 * [dict get $top_zt ss_hot_low] / (1 + [dict get $azuta::size::margins zt])}]
-    azuta::size::feasible [narrow_search $corners [list zt $zt bw 1 idd 100]]
+    azuta::size::feasible [narrow_search $corners [list zt [expr {0.8 * [dict get $top_zt_low ss_hot_low]}] bw 1 idd 100]]
 } -result 1
+
+test size-search-drawn {the same targets hold zt_mid with the resistors as drawn, within 5% of ngspice's figure} -body {
+    forget
+    set found [narrow_search $corners [list zt [expr {0.8 * [dict get $top_zt_low ss_hot_low]}] bw 1 idd 100]]
+    set top [azuta::size::margins [azuta::size::from_file [case sizing_narrow_top.tcl]] $corners {zt 1 bw 1 idd 100}]
+    set row [lsearch -inline -index 1 [lsearch -all -inline -index 0 $top zt_mid] ss_hot_low]
+    list [azuta::size::feasible $found] [expr {[relative [lindex $row 2] [dict get $top_zt ss_hot_low]] < $top_tolerance}]
+} -result {1 1}
 
 # a stand-in prediction: zt is k (100 f1 s1 + 10 f2 + f3 s3) ohm with k 1 at
 # ss_hot_low and 2 elsewhere, so the largest sizing of the narrow space gives
-# 1656 ohm at ss_hot_low; 500 MHz and 0.1 mA everywhere
+# 1656 ohm at ss_hot_low; 500 MHz and 0.1 mA everywhere. It takes no resistor
+# scale, so the row with the resistors low holds whenever zt_mid does.
 proc stand_in {script} {
     set names {network magnitude bandwidth quiescent}
     foreach name $names {
         rename ::azuta::predict::$name ::azuta::predict::real_$name
     }
-    proc ::azuta::predict::network {sizing corner} {
+    proc ::azuta::predict::network {sizing corner {scale 1.0}} {
         dict create stages [dict get $sizing stages] corner [dict get $corner name]
     }
     proc ::azuta::predict::magnitude {network frequency} {
@@ -271,17 +372,32 @@ test size-search-exact-reachable {1% below the stand-in's best passes with the l
         [lmap index {1 3} {dict get $found sizing stages $index segments}]
 } -result {1 {4 4 4} {4 4}}
 
-# by hand: grows 2, 3, 4, then trims 4 4 4 to 4 4 3 (1643 ohm) and 4 3 3
-# (1642 ohm, tied with 4 4 2, the earlier move kept), where every further
-# trim misses 1639 ohm
-test size-search-exact-trimmed {1% below the stand-in's best passes after trimming} -body {
+# by hand: 1639.4 ohm needs f1 4 and s1 4, and then 10 f2 + f3 s3 of at
+# least 39.4 ohm, which 4 4 1 at s3 1 gives (1641 ohm) and no sum of 8 or 9
+# does; a descent from 2 2 2 that trims one finger at a time stopped at 4 3 3
+test size-search-exact-least {1% below the stand-in's best passes with the fewest finger pairs} -body {
     stand_in {
         forget
         set found [narrow_search $corners [list zt [stand_in_target 0.99] bw 1 idd 100]]
     }
     list [azuta::size::feasible $found] [lmap index {1 2 3} {dict get $found sizing stages $index fingers}] \
         [lmap index {1 3} {dict get $found sizing stages $index segments}]
-} -result {1 {4 3 3} {4 4}}
+} -result {1 {4 4 1} {4 1}}
+
+test size-search-stopped {a walk cut short by the candidate count is infeasible and says so} -setup {
+    set azuta::quiet 0
+} -body {
+    stand_in {
+        forget
+        set saved $::narrow
+        dict set ::narrow candidates_max 5
+        catch {narrow_search $corners [list zt [stand_in_target 0.99] bw 1 idd 100]} message
+        set ::narrow $saved
+    }
+    string match "infeasible: row zt_mid at corner ss_hot_low, *" $message
+} -cleanup {
+    set azuta::quiet 1
+} -result 1 -output "size l 1 um: infeasible, worst zt_mid at ss_hot_low, stopped after 5 candidates\n"
 
 test size-progress {one line per length, feasible with its current or infeasible with its worst row} -setup {
     set azuta::quiet 0

@@ -91,6 +91,43 @@ test study-library-no-root {a missing PDK_ROOT fails} -body {
     set message
 } -result "PDK_ROOT is not set"
 
+test study-library-scaled {a scale replaces the kit's resistor corner parameters by a copy with both res_high_po parameters scaled} -body {
+    set text [azuta::spice::library ss low low 0.9]
+    list [regexp -line {^\.include \S*parameters_res_low\.spice$} $text] \
+        [regexp -line {^\.param sw_sky130_fd_pr__res_high_po_rs = \{0\.9\*\(325\.0\+corner_factor\*-48\.0\)\}} $text] \
+        [regexp -line {^\.param sw_poly_head_res = \{0\.9\*\(1\.0\+corner_factor\*-0\.125\)\}} $text] \
+        [regexp -line {^\.param sw_sky130_fd_pr__res_xhigh_po_rs = \{2000\.0} $text]
+} -result {0 1 1 1}
+
+test study-library-scale-garbled {a resistor scale that is not a positive number fails} -body {
+    lmap scale {0 -0.9 abc {} 1e9} {catch {azuta::spice::library tt nom nom $scale} message; set message}
+} -result {{resistor scale '0' is not a positive number} {resistor scale '-0.9' is not a positive number} {resistor scale 'abc' is not a positive number} {resistor scale '' is not a positive number} {resistor scale '1e9' is not a positive number}}
+
+test study-scaled-missing {resistor parameters without the head factor, or with the sheet resistance twice, fail} -body {
+    set rs {.param sw_sky130_fd_pr__res_high_po_rs = {325.0+corner_factor*-48.0}}
+    set head {.param sw_poly_head_res = {1.0+corner_factor*-0.125}}
+    list [catch {azuta::spice::scaled_resistors $rs 0.9 low} one] $one \
+        [catch {azuta::spice::scaled_resistors "$rs\n$head\n$rs" 0.9 low} two] $two
+} -result {1 {low: no parameter sw_poly_head_res to scale} 1 {low: sw_sky130_fd_pr__res_high_po_rs appears twice}}
+
+# a later .param leaves the kit's value in place, which is why the copy is made
+test study-scaled-segment {ngspice gives one res_seg 0.9 of its resistance with the scaled parameters, and a later .param changes nothing} -body {
+    set result {}
+    foreach {name scale extra} {drawn 1.0 {} scaled 0.9 {} late 1.0 {.param sw_sky130_fd_pr__res_high_po_rs = 200}} {
+        set dir [makeDirectory segment_$name]
+        set lines [list "one res_high_po segment" [azuta::spice::library ss low low $scale] $extra ".temp 125"]
+        lappend lines [slurp [file join $root cells res_seg res_seg.spice]] "x1 a 0 0 res_seg" "v1 a 0 1"
+        lappend lines .control "set num_threads=1" op {let ohm = 1 / abs(v1#branch)} {echo "ohm = $&ohm"} .endc .end
+        azuta::write_text [file join $dir segment.sp] [join $lines \n]\n
+        if {![regexp -line {^ohm = (\S+)} [azuta::spice::run_ngspice $dir segment.sp] -> ohm]} {
+            error "no resistance printed in $dir"
+        }
+        dict set result $name $ohm
+    }
+    list [near [expr {[dict get $result scaled] / [dict get $result drawn]}] 0.9 1e-4] \
+        [near [dict get $result late] [dict get $result drawn] 1e-6]
+} -result {ok ok}
+
 test study-corner-crossing {a crossing takes the resistor corner for the capacitor} -body {
     azuta::study::corner ss/2.97/-40/low
 } -result {name ss_2.97_-40_low process ss vdd 2.97 temp -40 res low cap low}
@@ -139,9 +176,9 @@ test study-deck-no-bench {a missing ac bench fails} -body {
     set message
 } -match glob -result "no ac bench */no_bench/ac.sp"
 
-test study-run-tt {the small sizing at tt within 2% of the figures of "tclsh bin/azuta netlist -sizing tests/cases/study_small.tcl -out build/netlist", then "signoff sim signoff/receiver.toml ac --corner tt", at commit 60cd4c6} -body {
+test study-run-tt {the small sizing at tt within 2% of the figures of "tclsh bin/azuta netlist -sizing tests/cases/study_small.tcl -out build/netlist", then "signoff sim signoff/receiver.toml ac --corner tt", at commit COMMIT} -body {
     lassign [small_tt] dir figures
-    lmap {figure want} {zt_ohm 511.87 bw_mhz 175.81 idd_ma 0.34145} {
+    lmap {figure want} {zt_ohm 511.87 bw_mhz 176.58 idd_ma 0.34145} {
         near [dict get $figures $figure] $want 0.02
     }
 } -result {ok ok ok}
@@ -206,6 +243,24 @@ test study-command-crossing {a garbled crossing after tt fails before any ngspic
 test study-command-out {-out without a value is refused} -body {
     azuta study -spec $spec -out
 } -result {1 {} {azuta: study: -out needs a value}}
+
+test study-as-benched {the prediction set against the ac bench leaves the comparator load out and the rest as sized} -body {
+    set benched [azuta::study::as_benched $small]
+    list [dict get $benched load] [expr {[dict remove $benched load] eq [dict remove $small load]}]
+} -result {{source 3e-13 output 5e-14 comparator 0.0} 1}
+
+test study-command-resistors {a resistor scale that is no number fails before any ngspice run} -body {
+    set out [makeDirectory command_resistors]
+    lassign [azuta study -spec $spec -tables $tables -sizing $small_file -resistors 0.9x -out $out tt] code output errors
+    list $code $errors [glob -nocomplain -directory $out *]
+} -result {1 {azuta: resistor scale '0.9x' is not a positive number} {}}
+
+test study-command-scaled {bin/azuta study with the resistors 10% low says so in study.md} -body {
+    set out [makeDirectory command_scaled]
+    lassign [azuta study -spec $spec -tables $tables -sizing $small_file -resistors 0.9 -out $out tt] code output errors
+    set text [slurp [file join $out study.md]]
+    list $code [string match "Every feedback resistor at 0.9 of its value*" $text] [regexp -line {^\| tt \| zt_ohm \|} $text]
+} -result {0 1 1}
 
 test study-command-fingers {a sizing with fingers four fails naming the file and the key} -body {
     set out [makeDirectory command_fingers]

@@ -413,6 +413,95 @@ test size-progress {one line per length, feasible with its current or infeasible
     set azuta::quiet 1
 } -output "size l 1 um: feasible, 0.15 mA at ff_cold_high\nsize l 1 um: infeasible, worst zt_mid at ss_hot_low\n"
 
+set resized [azuta::size::from_file [case sizing_resized.tcl]]
+set all_corners [lmap name [azuta::spec::corners] {azuta::spec::corner $name}]
+
+proc rule_zt {corners targets} {
+    dict get [azuta::size::resistor_rule $::resized $corners $targets] zt_ohm
+}
+
+test size-rule-holds {the sizing of make size holds zt_mid with every feedback resistor 10% low at its worst corner} -body {
+    set rule [azuta::size::resistor_rule $resized $all_corners]
+    list [dict get $rule corner] [dict get $rule scale] [expr {[dict get $rule zt_ohm] >= 3000}] [dict get $rule limit_ohm] \
+        [expr {[dict get $rule sensitivity] > 1}]
+} -result {ss_hot_low_rlow 0.9 1 3000.0 1}
+
+test size-rule-past {a zt_mid limit 0.1% above the rule's figure fails, 0.1% below passes} -body {
+    set zt [rule_zt $all_corners {zt 3000 bw 100 idd 2}]
+    list [catch {rule_zt $all_corners [list zt [expr {$zt * 1.001}] bw 100 idd 2]} message] \
+        [string match "resistor rule: zt_mid is * ohm at ss_hot_low_rlow with every feedback resistor at 0.9 of its value, under * ohm" $message] \
+        [catch {rule_zt $all_corners [list zt [expr {$zt * 0.999}] bw 100 idd 2]}]
+} -result {1 1 0}
+
+test size-rule-order {the least corner and figure in both corner orders} -body {
+    set pair [list [azuta::spec::corner ss_hot_low_rlow] [azuta::spec::corner ss_hot_low]]
+    set first [azuta::size::resistor_rule $resized $pair]
+    set second [azuta::size::resistor_rule $resized [lreverse $pair]]
+    list [dict get $first corner] [dict get $second corner] [expr {[dict get $first zt_ohm] == [dict get $second zt_ohm]}]
+} -result {ss_hot_low_rlow ss_hot_low_rlow 1}
+
+test size-rule-no-corners {the rule with no corner fails} -body {
+    azuta::size::resistor_rule $resized {}
+} -returnCodes error -result {resistor rule: no corners}
+
+test size-rule-garbled {a sizing without stage 3 or a corner with a garbled temperature fails} -body {
+    set cut [dict remove $resized stages]
+    dict set cut stages [dict remove [dict get $resized stages] 3]
+    list [catch {azuta::size::resistor_rule $cut $all_corners}] \
+        [catch {azuta::size::resistor_rule $resized [list [dict replace [azuta::spec::corner tt] temp 27x]]}]
+} -result {1 1}
+
+# stand-ins for the search and the comparator: the search keeps the comparator
+# load it was given, and the measured input capacitance is 20 fF, then 21 fF
+proc comparator_stand_in {script} {
+    set names {::azuta::size::search ::azuta::comparator::size ::azuta::comparator::input_capacitance}
+    foreach name $names {
+        rename $name ${name}_real
+    }
+    set ::seen {}
+    set ::measured {2e-14 2.1e-14}
+    proc ::azuta::size::search {corners {targets {}}} {
+        set sizing [dict replace $::small load [dict get [azuta::size::fixed] load]]
+        lappend ::seen [dict get $sizing load comparator]
+        dict create sizing $sizing rows {{idd_active ff_cold_high 0.4 0.8}} worst {idd_active ff_cold_high 0.4 0.8}
+    }
+    proc ::azuta::comparator::size {sizing} {
+        dict create devices {} expected {sigma_mv 4.0 headroom_v 0.3}
+    }
+    proc ::azuta::comparator::input_capacitance {sizing dir} {
+        set ::measured [lassign $::measured value]
+        if {$value eq ""} {
+            error "no measurement left"
+        }
+        dict create reset $value decided $value average $value
+    }
+    try {
+        uplevel 1 $script
+    } finally {
+        foreach name $names {
+            rename $name {}
+            rename ${name}_real $name
+        }
+    }
+}
+
+test size-comparator-passes {the second pass sizes the amplifier with the input capacitance measured in the first} -body {
+    comparator_stand_in {
+        set result [azuta::size::with_comparator $corners [makeDirectory size_passes]]
+    }
+    set sizing [dict get $result found sizing]
+    list [dict get $result passes] $::seen [dict get $sizing load comparator] [dict get $sizing comparator cin average] \
+        $azuta::size::comparator_load
+} -result {{{1 15e-15 2e-14} {2 2e-14 2.1e-14}} {15e-15 2e-14} 2e-14 2.1e-14 {}}
+
+test size-comparator-failed {a measurement that fails in the second pass stops the size step and leaves the estimate in place} -body {
+    comparator_stand_in {
+        set ::measured {2e-14}
+        set status [catch {azuta::size::with_comparator $corners [makeDirectory size_passes_failed]} message]
+    }
+    list $status $message $azuta::size::comparator_load [dict get [azuta::size::fixed] load comparator]
+} -result {1 {no measurement left} {} 15e-15}
+
 test size-feasible-zero {a worst margin of exactly zero is feasible, one just below is not} -body {
     lmap margin {0.0 -1e-9 1e-9} {azuta::size::feasible [found 1.2 $margin]}
 } -result {1 0 1}

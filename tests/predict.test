@@ -249,7 +249,7 @@ test predict-stage-clamp {the stage's cdd is the nfet, pfet and off clamp drain 
         [expr {$clamp > 0.05 * $cdd}]
 } -result {1 1 1}
 
-test predict-figures-tt {figures of a small sizing at tt within 1% of those that azuta::predict::figures printed for it on commit bc54761 (567.3 ohm, 178.06 MHz, 0.3472 mA)} -body {
+test predict-figures-tt {figures of a small sizing at tt within 1% of those that azuta::predict::figures printed for it on commit 8ebf393 (567.3 ohm, 178.06 MHz, 0.3472 mA, as on commit bc54761)} -body {
     set figures [azuta::predict::figures $small [azuta::spec::corner tt]]
     set off {}
     foreach {figure value} {zt_ohm 567.3 bw_mhz 178.06 idd_ma 0.3472} {

@@ -283,7 +283,8 @@ test size-search-subset {a narrow search at tt and ss_hot_low gives a sizing} -b
 # narrow space, with its resistors as drawn (bin/azuta study -sizing
 # tests/cases/sizing_narrow_top.tcl -out build/narrow_top ss_hot_low
 # ff_cold_high) and 10% low (the same with -resistors 0.9 -out
-# build/narrow_top_low). The prediction read 2% to 3.5% high there.
+# build/narrow_top_low), both on commit 8ebf393. The prediction read 2% to
+# 3.5% high there.
 set top_zt {ss_hot_low 10339 ff_cold_high 17420}
 set top_zt_low {ss_hot_low 7544.5 ff_cold_high 13323}
 set top_tolerance 0.05

@@ -176,7 +176,7 @@ test study-deck-no-bench {a missing ac bench fails} -body {
     set message
 } -match glob -result "no ac bench */no_bench/ac.sp"
 
-test study-run-tt {the small sizing at tt within 2% of the figures of "tclsh bin/azuta netlist -sizing tests/cases/study_small.tcl -out build/netlist", then "signoff sim signoff/receiver.toml ac --corner tt", at commit COMMIT} -body {
+test study-run-tt {the small sizing at tt within 2% of the figures of "tclsh bin/azuta netlist -sizing tests/cases/study_small.tcl -out build/netlist", then "signoff sim signoff/receiver.toml ac --corner tt", at commit 8ebf393} -body {
     lassign [small_tt] dir figures
     lmap {figure want} {zt_ohm 511.87 bw_mhz 176.58 idd_ma 0.34145} {
         near [dict get $figures $figure] $want 0.02

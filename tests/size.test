@@ -421,6 +421,13 @@ proc rule_zt {corners targets} {
     dict get [azuta::size::resistor_rule $::resized $corners $targets] zt_ohm
 }
 
+test size-switch-report {in the sizing of make size every stage has at least its drop count, and its switches give gm back} -body {
+    lmap row [azuta::size::switch_report $resized $all_corners] {
+        lassign $row index fingers least_headers least_footers headers footers gain
+        list $index [expr {$fingers == [dict get $resized stages $index fingers]}] [expr {$headers >= $least_headers && $footers >= $least_footers}] [expr {$gain >= 0}]
+    }
+} -result {{1 1 1 1} {2 1 1 1} {3 1 1 1}}
+
 test size-rule-holds {the sizing of make size holds zt_mid with every feedback resistor 10% low at its worst corner} -body {
     set rule [azuta::size::resistor_rule $resized $all_corners]
     list [dict get $rule corner] [dict get $rule scale] [expr {[dict get $rule zt_ohm] >= 3000}] [dict get $rule limit_ohm] \
@@ -689,6 +696,17 @@ test size-file-round-trip {a written sizing reads back as written} -body {
     }
     list $differ [file exists [file join $dir sizing.md]]
 } -result {{} 1}
+
+test size-write-notes {sizing.md carries the rule, the switches and the comparator passes when they are given} -body {
+    set dir [makeDirectory size_write_notes]
+    set rows {{zt_mid tt 3500.0 0.06} {zt_low_resistors tt 3100.0 0.03} {idd_active tt 1.1 0.39}}
+    set notes [dict create rule {corner tt scale 0.9 zt_ohm 3100.0 limit_ohm 3000.0 margin 0.0333 sensitivity 3.1} \
+        switches {{1 2 1 1 3 2 0.12} {2 2 1 1 3 2 0.12} {3 3 1 1 4 3 0.15}} passes {{1 15e-15 2e-14} {2 2e-14 2.1e-14}}]
+    azuta::size::write [dict create sizing $small rows $rows worst [lindex $rows 1]] $dir $notes
+    set text [azuta::read_text [file join $dir sizing.md] "no sizing.md"]
+    list [regexp -line {^\| d ln Z_T / d ln R at tt \| 3.10 \|$} $text] [regexp -line {^\| 3 \| 3 \| 1 and 1 \| 4 and 3 \| \+15.0% \|$} $text] \
+        [regexp -line {^\| 2 \| 20.00 \| 21.00 \|$} $text] [regexp -line {^\| tt \| 3500 \| \+6.0% \| 3100 \| \+3.0% \| not computed \| +\| 1.1 \| \+39.0% \|$} $text]
+} -result {1 1 1 1}
 
 proc listing {dir} {
     lsort [glob -nocomplain -tails -directory $dir *]

@@ -36,8 +36,11 @@ netlist: $(NETLISTS)
 $(NETLISTS) &: $(SIZING) $(TOOL)
 	tclsh bin/azuta netlist -sizing build/sizing.tcl -out build/netlist
 
+STUDY_CORNERS := tt ss_hot_low ss_hot_low_rlow ff_cold_high
+
 study: $(SIZING)
-	tclsh bin/azuta study -sizing build/sizing.tcl -out build/study tt ss_hot_low ff_cold_high
+	tclsh bin/azuta study -sizing build/sizing.tcl -out build/study $(STUDY_CORNERS)
+	tclsh bin/azuta study -sizing build/sizing.tcl -resistors low -out build/study_low $(STUDY_CORNERS)
 
 crossings: $(SIZING)
 	tclsh bin/azuta crossings -sizing build/sizing.tcl -tables build/gmid -out build/crossings

@@ -255,9 +255,9 @@ test study-command-resistors {a resistor scale that is no number fails before an
     list $code $errors [glob -nocomplain -directory $out *]
 } -result {1 {azuta: resistor scale '0.9x' is not a positive number} {}}
 
-test study-command-scaled {bin/azuta study with the resistors 10% low says so in study.md} -body {
+test study-command-scaled {bin/azuta study with the resistors low by the sizing rule says so in study.md} -body {
     set out [makeDirectory command_scaled]
-    lassign [azuta study -spec $spec -tables $tables -sizing $small_file -resistors 0.9 -out $out tt] code output errors
+    lassign [azuta study -spec $spec -tables $tables -sizing $small_file -resistors low -out $out tt] code output errors
     set text [slurp [file join $out study.md]]
     list $code [string match "Every feedback resistor at 0.9 of its value*" $text] [regexp -line {^\| tt \| zt_ohm \|} $text]
 } -result {0 1 1}

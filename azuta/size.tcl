@@ -222,7 +222,7 @@ proc azuta::size::switch_fingers {sizing fingers corners} {
     return $result
 }
 
-# each stage's switches against the drop count, and the gm they give back
+# switches against the drop count
 proc azuta::size::switch_report {sizing corners} {
     variable switch_corner
     set slow [azuta::spec::corner $switch_corner]
@@ -280,10 +280,9 @@ proc azuta::size::missed {row name} {
     dict set hardest $row [linsert [lsearch -all -inline -not -exact $names $name] 0 $name]
 }
 
-# rows in the order given, each at every corner, the hardest corner first.
-# With a floor the rows stop at the first margin below it, and a bandwidth
-# is first tried at the frequency of the floor, so such rows are partial and
-# a bandwidth that fails there is given as that frequency, just under the floor.
+# with a floor the rows stop at the first margin below it, and a bandwidth
+# that fails at the floor's frequency is given as that frequency, just under
+# the floor, so such rows are partial
 proc azuta::size::margins {sizing corners targets {floor {}} {names {idd_active zt_mid zt_low_resistors bw}}} {
     variable other_current
     variable resistors_low
@@ -353,8 +352,7 @@ proc azuta::size::holds_zt {sizing corners targets} {
     return [expr {[lindex [worst $rows] 3] >= 0}]
 }
 
-# feedback segments for given fingers: for each Rf1 the least Rf3 that holds
-# the transimpedance, down a staircase, and the widest worst margin of those
+# least Rf3 for each Rf1 down a staircase, widest worst margin kept
 proc azuta::size::tune {l wp fingers corners targets} {
     variable space
     lassign [dict get $space segments1] low1 high1
@@ -461,8 +459,8 @@ proc azuta::size::over_current {found} {
     return 0
 }
 
-# finger pairs in order of their sum, which orders the current up to the
-# switch drops; the first sum with a feasible sizing gives the least current
+# the sum of finger pairs orders the current up to the switch drops, so the
+# first sum with a feasible sizing gives the least current
 proc azuta::size::walk {l corners targets} {
     variable space
     set wp [pmos_width [dict get [fixed] wn] $l]
@@ -540,8 +538,7 @@ proc azuta::size::search {corners {targets {}}} {
         (limit [format %.4g [limit $row $targets]] $unit with the design margin)"
 }
 
-# zt_mid at the least of the corners with every feedback resistor low by
-# the rule, and the slope d ln zt / d ln r there at the corner's own resistors
+# zt_mid with every feedback resistor low, at the least corner
 proc azuta::size::resistor_rule {sizing corners {targets {}}} {
     variable resistors_low
     if {![llength $corners]} {
@@ -766,7 +763,7 @@ proc azuta::size::check_farad {where key value} {
     }
 }
 
-# amplifier with the estimate, then with the comparator it drives, a fixed count of passes
+# amplifier and comparator, a fixed count of passes
 proc azuta::size::with_comparator {corners dir} {
     variable comparator_load
     variable comparator_estimate

@@ -117,6 +117,12 @@ The table holds the faults found in its plan, each with the case that shows it, 
      - Counting 40 samples per row at all 11 corners gives 880 model loads, about 44 minutes on 2 cores.
      - None, because the count is wrong: rows with samples run at the typical corner (signoff help spec), so CI runs 40 comparator samples.
      - doc/ci_budget.md, which holds the time of the offset bench and of the whole signoff run.
+   * - D4
+     - medium
+     - The rule that zt_mid holds with every feedback resistor 10% low failed on the sizing of commit 5e72879, at 2470 ohm in the prediction at ss_hot_low_rlow.
+     - The search holds zt_mid with every feedback resistor at 0.9 of its value as a row at every corner, against 3000 ohm, and the size step checks the final sizing and prints d ln Z_T / d ln R.
+       Header and footer fingers are added while each gives back 1% of a stage's gm at ss_hot_low, which gains the margin without more current.
+     - tests/size.test (size-rule-holds, size-rule-past, size-search-infeasible); the study with `-resistors low` in doc/sizing.md, 3250 ohm in ngspice at ss_hot_low_rlow.
    * - D5
      - medium
      - Kickback of several fC into VOUT, which sees the output resistance of stage 3, moves the clocked decision by up to tens of mV, while VREF on INN is stiff.
@@ -124,6 +130,11 @@ The table holds the faults found in its plan, each with the case that shows it, 
      - The kickback bench also finds the clocked trip point of the amplifier and comparator and compares it with the static one.
        It found a shift of over 100 mV (K2).
      - benches/kickback.sp (kick_mv, trip_ua, trip_shift_mv at every corner) and tests/kickback.test.
+   * - N2
+     - medium
+     - Z_T at ss_hot_low_rlow falls as about R to the power 3, because each local loop has a small gm Rf there and the undecoupled switches take part of the gm.
+     - The sizing holds the rule of D4, and the study scales the resistors in ngspice through the kit's res_high_po parameters, with no ideal resistor in the netlist.
+     - tests/study.test (study-scaled-segment); doc/sizing.md, section Resistors low, with d ln Z_T / d ln R of 3.23 in the prediction and 3.33 over the 10% step in ngspice.
    * - L2
      - high
      - With both comparator halves as one subcircuit, a patch to comp_half narrows both input devices, which adds no systematic offset.

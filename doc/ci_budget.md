@@ -29,7 +29,7 @@ All five in parallel took 19.5 s on 8 cores, and 24.7 s when held to two cores w
 
 ## Sizing
 
-The search of `bin/azuta size` took about 80 s on one core (`make size` 99.5 s with the tables rebuilt first, on 8 cores). It runs in one Tcl process, so it takes about as long on 2 cores.
+The search of `bin/azuta size` took about 80 s on one core (`make size` 99.5 s with the tables rebuilt first, on 8 cores). It runs in one Tcl process, so it takes about as long on 2 cores. On commit 59f3355, where the search walks the finger pairs in order of their sum and sizes the amplifier twice around the comparator, `make size` took 27 s with the tables in place, and tests/size.test took 30 s.
 
 The prediction and ngspice were timed side by side in one run of `make study` on the commit that added the sizing tool. The prediction was timed after the tables were loaded and with its bias cache emptied, and ngspice includes its start and model load.
 

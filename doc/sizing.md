@@ -1,6 +1,6 @@
 # Sizing
 
-`make size` turns the specification into the sizes of the amplifier. It writes build/spec.json from signoff/receiver.limits.toml (python3's tomllib), reads it with tcllib's json package, and searches for the sizing of least current at ff_cold_high that meets the transimpedance, bandwidth and current rows at every locked corner with a design margin. The result is build/sizing.tcl (a Tcl dict, read by the netlist and layout steps) and build/sizing.md (the same as tables, with the margin of every row at every corner). Neither is committed, because both are rebuilt from the tables on every run.
+`make size` turns the specification into the sizes of the amplifier and the comparator. It writes build/spec.json from signoff/receiver.limits.toml (python3's tomllib), reads it with tcllib's json package, and searches for the sizing of least current at ff_cold_high that meets the transimpedance, bandwidth and current rows at every locked corner with a design margin, and that still meets zt_mid with every feedback resistor a further 10% low. The amplifier is sized twice, first for a 15 fF estimate of the comparator input and then for the measured input capacitance of the comparator sized after it. The result is build/sizing.tcl (a Tcl dict, read by the netlist and layout steps) and build/sizing.md (the same as tables, with the margin of every row at every corner). Neither is committed, because both are rebuilt from the tables on every run.
 
 ## Prediction
 
@@ -17,7 +17,9 @@ y21 takes cdg and not cgd, because the charge model is not reciprocal, and y22 a
 
 The source capacitance, the three stages and the load are multiplied as 2x2 complex chain matrices at each frequency, and the transimpedance is 1/C of the product. The bandwidth is the first frequency above 1 MHz at which the magnitude falls 3 dB below its 1 MHz value, found on a grid of 5 points per decade and refined by bisection. The quiescent current adds the replica to the three stages.
 
-The source and load capacitances are read from the capacitors of the ac bench, benches/ac.sp, which is their one home: the source is cpd plus cpad (0.15 pF each) and the load is cload (50 fF) plus ccomp, the 15 fF estimate of the comparator input that the amplifier is sized with until the receiver top gives the comparator as its real load.
+The source and output capacitances are read from the capacitors of the ac bench, benches/ac.sp, which is their one home. The source is cpd plus cpad (0.15 pF each) and the output is cload (50 fF). The comparator adds its input capacitance to the output, first as the 15 fF estimate of azuta::size (comparator_estimate) and then as measured (section Comparator load). The ac bench carries no comparator, because the amplifier netlist holds none, so the study and the predict bench take the comparator load out of the prediction that they set against ngspice (azuta::study::as_benched).
+
+A resistor scale multiplies the resistance of every feedback segment, heads included, and leaves its substrate capacitance as it is. The sensitivity d ln Z_T / d ln R is the log ratio of the 1 MHz transimpedance with every feedback resistor 1% high and 1% low, over the log ratio of those resistances.
 
 ## Search
 
@@ -26,38 +28,130 @@ The source and load capacitances are read from the capacitors of the ac bench, b
 | channel length | one for all stages, from the table grid (0.5 to 2 um) |
 | nfet finger width | 1.5 um, the inv_pair default |
 | pfet finger width | the width that puts the trip point at VDD/2 at tt, 27 C and 3.3 V, on the 5 nm grid |
-| finger pairs per stage | descent from 6, 4 and 8, growing until feasible, then removing one finger at a time while the sizing stays feasible |
-| Rf1 and Rf3 segments | for each Rf1 from 1 to 12 segments, the least Rf3 (1 to 10) that meets the transimpedance, the best worst margin kept |
+| finger pairs per stage | 1 to 30, every combination, walked in order of their sum |
+| Rf1 and Rf3 segments | for each Rf1 from 1 to 12 segments the least Rf3 (1 to 10) that holds both transimpedance rows, and of those the one with the widest worst margin |
 | Rf2 segments | 60, large, so that stage 2 loses little gain |
-| header and footer fingers | the least count that keeps the drop within 5% of VDD at the stage's current, at every corner |
-| replica | one finger pair at the stage length, with its own switches |
+| header and footer fingers | the least count that keeps the drop within 5% of VDD at the stage's current at every corner, then more while each raises the stage's gm at ss_hot_low by 1% or more (section Switch fingers) |
+| replica | one finger pair at the stage length, with the least switch count for the drop |
 | clamps | one 1.5/0.5 um pfet per stage output |
 
-The design margins are 10% on the transimpedance, 15% on the bandwidth and 10% on the current (which adds 0.05 mA for the comparator and logic, so the current column of build/sizing.md reads 0.05 mA above the predict bench's predicted_idd_ma). The search is deterministic, prints one line for each channel length it tries, and an infeasible specification stops it with the row, the corner and the best figure found. Note that the descent from a fixed start can stop at a local optimum. On commit 1691337 it returns L = 2 um with 4, 1 and 7 finger pairs at 0.49 mA and 0.8% of bandwidth margin at ss_hot_low_rlow, while the earlier sizing of 4, 1 and 3 finger pairs at L = 1.5 um would hold 0.48 mA with wider margins under the same prediction.
+| row | limit |
+|---|---|
+| zt_mid | 3000 ohm and a design margin of 10% |
+| zt_mid with every feedback resistor at 0.9 of its value | 3000 ohm, with no further margin (section Resistors low) |
+| bw | 100 MHz and a design margin of 15% |
+| idd_active | 2 mA less a design margin of 10%, with 0.05 mA added for the comparator and logic |
+
+The current column of build/sizing.md therefore reads 0.05 mA above the predict bench's predicted_idd_ma.
+
+The current of a stage at ff_cold_high is close to proportional to its finger pairs, whatever the stage, because every stage is the same inverter at the same trip point. The search therefore walks the finger pairs of the three stages in order of their sum, which orders the current up to the switch drops. At each sum it tries every combination, and the first sum that holds a feasible sizing gives the result (the least current of that sum's feasible sizings, and on a tie the widest worst margin). At one length the walk stops when every combination of a sum misses the current row, or after 3000 combinations, which it reports. The search is deterministic, prints one line for each channel length, and an infeasible specification stops it with the row, the corner and the best figure found.
+
+The walk replaces a descent from 6, 4 and 8 finger pairs that removed one finger at a time. The descent could stop at a local optimum. On commit 1691337 it returned L = 2 um with 4, 1 and 7 finger pairs at 0.49 mA, while 4, 1 and 3 finger pairs at L = 1.5 um held 0.48 mA with wider margins under the same prediction. The test size-search-exact-least shows the difference on a stand-in prediction, where the walk finds 4, 4 and 1 finger pairs and the descent stopped at 4, 3 and 3.
+
+Most combinations fail, so each is first tried at its largest resistors, where the current and both transimpedance rows are computed at every corner, and it is dropped when one of them misses. For the others, the least Rf3 of each Rf1 is found down a staircase, because the least Rf3 does not grow with Rf1. The rows of a candidate are computed in the order current, transimpedance, resistors low and bandwidth, each at the corner where it last missed first, and they stop at the first margin below the best worst margin found so far for those finger pairs (below zero before one is found). A bandwidth is first tried at the frequency of that margin, so a candidate that misses there costs one evaluation. Note that the rows of a candidate dropped this way are partial, and only the winning sizing and the best infeasible one are reported with every row. `make size` took 27 s on one core on commit 59f3355, with both passes and the two ngspice runs of the comparator, and tests/size.test took 30 s.
+
+## Switch fingers
+
+The header and footer resistance degenerates every stage, and at the least count for the 5% drop it took about 30% of the gm of stages 1 and 3 at ss_hot_low (against switches of no resistance, in a one-off prediction on commit 664917e that is not kept). An off switch leaks little. The ff table gives about 0.8 nA per um for the nfet at 125 C, VGS = 0 and VDS = 3.63 V (1.2 nA for one 1.5 um footer finger) and about 0.01 nA per um for the pfet, so tens of fingers stay far below the 1 uA power-down limit, and the cost of a switch finger is its area. The tool starts each stage at the drop count and adds one header or footer finger at a time, the one that raises the stage's gm at ss_hot_low the more, as long as it raises it by at least 1%. The gain of each added finger falls about as the inverse square of the count, so the rule ends at a few fingers per stage, where the switches still take about 10% of gm in the same one-off prediction. build/sizing.md lists the drop count and the sized count of every stage with the gm that the added fingers give back. The replica keeps the drop count, because it carries no signal, and in the same prediction its trip point differs from that of stage 3 by 2.5 to 4 mV at tt, ss_hot_low and ff_cold_high.
+
+## Resistors low
+
+Each stage is a local shunt-feedback loop with a small loop gain at the slow corners, so the transimpedance falls faster than the resistors do. The sizing therefore holds zt_mid at its worst corner with every feedback resistor a further 10% low. The search holds it as a row at every corner (zt_low_resistors, the resistors at 0.9 of their value, azuta::size::resistors_low), against the 3000 ohm limit with no design margin of its own, and `bin/azuta size` checks the final sizing with azuta::size::resistor_rule and prints the figure, its margin and d ln Z_T / d ln R at that corner. The tests size-rule-holds and size-rule-past hold the rule on tests/cases/sizing_resized.tcl, the sizing of `make size` on commit 664917e, which is the same as that of the section Result. A limit 0.1% above its figure fails and one 0.1% below passes.
+
+The study scales the resistors in ngspice through the kit's own parameters of res_high_po, the body sheet resistance sw_sky130_fd_pr__res_high_po_rs and the head factor sw_poly_head_res, which the corner's continuous/parameters_res_*.spice sets. `bin/azuta study -resistors low` (or `-resistors SCALE`) replaces the include of that file in the deck by a copy with both values multiplied by the scale. The amplifier netlist keeps its res_seg instances, and no ideal resistor enters it. Note that a later .param of the same name in the deck leaves the kit's value in place in ngspice 45, which is why the file is copied. The test study-scaled-segment holds both facts on one segment at ss, low and 125 C, which reads 0.9 of its resistance with the copy and is unchanged by a later .param.
+
+On commit 59f3355, `make size` and then `tclsh bin/azuta study -sizing build/sizing.tcl -out build/study tt ss_hot_low ss_hot_low_rlow ff_cold_high` and the same with `-resistors low -out build/study_low` gave the following transimpedance.
+
+| corner | predicted, as drawn (ohm) | ngspice, as drawn (ohm) | predicted, resistors 10% low (ohm) | ngspice, resistors 10% low (ohm) |
+|---|---|---|---|---|
+| tt | 15648 | 15502 | 11865 | 11747 |
+| ss_hot_low | 10822 | 10760 | 7963.8 | 7914.3 |
+| ss_hot_low_rlow | 4650.4 | 4616.4 | 3276.4 | 3249.6 |
+| ff_cold_high | 20134 | 19826 | 15558 | 15309 |
+
+| figure at ss_hot_low_rlow | prediction | ngspice |
+|---|---|---|
+| zt_mid with every feedback resistor 10% low | 3276 ohm, 9.2% over 3000 ohm | 3250 ohm, 8.3% over 3000 ohm |
+| d ln Z_T / d ln R, 1% steps about the drawn resistors | 3.23 | |
+| ln(Z_T ratio) / ln 0.9 over the 10% step | 3.32 | 3.33 |
+
+The sizing of commit 5e72879 (4, 1 and 7 finger pairs, Rf1 and Rf3 of 9 and 10 segments) reads 2470 ohm under the same rule in azuta::size::resistor_rule (a one-off run on commit 59f3355, not kept), with a sensitivity of 3.24.
+
+## Comparator load
+
+The comparator is sized after the amplifier and its input capacitance is measured (section Comparator), so the amplifier is sized for a load that depends on the comparator. azuta::size::with_comparator runs a fixed count of passes (azuta::size::passes, 2). The first pass sizes the amplifier with the 15 fF estimate, sizes the comparator and measures its input capacitance at INP (the average of reset and decided). Each later pass sizes the amplifier with the capacitance measured in the pass before, then sizes and measures the comparator again. Every pass prints one line, and build/sizing.md lists the load that each pass was sized with and the capacitance it measured. The sizing keeps the load that its amplifier was sized with (load comparator) and the last measurement (comparator cin), which may differ by the change of the last pass. A comparator with a pre-amplifier is measured by the same call, azuta::comparator::input_capacitance.
+
+| pass | comparator load of the amplifier | measured input capacitance, average |
+|---|---|---|
+| 1 | 15.00 fF | 18.42 fF |
+| 2 | 18.42 fF | 18.42 fF |
+
+These are the figures of `make size` on commit 59f3355. The comparator sizes do not depend on the amplifier beyond the replica's VQ, so the second measurement repeats the first.
+
+## Result
+
+`make size` on commit 59f3355 gave the following sizing, at 0.418 mA at ff_cold_high with the 0.05 mA for the comparator and logic. The walk found the least current at L = 2 um, and the other lengths gave 0.434 mA (L = 1.5 um) and more in the same run.
+
+| parameter | value |
+|---|---|
+| channel length | 2 um |
+| finger widths, nfet and pfet | 1.5 um, 6.610 um |
+| stage 1 | 4 finger pairs, Rf1 of 11 segments, 5 header and 5 footer fingers |
+| stage 2 | 1 finger pair, Rf2 of 60 segments, 3 header and 3 footer fingers |
+| stage 3 | 3 finger pairs, Rf3 of 10 segments, 5 header and 4 footer fingers |
+| replica | 1 finger pair at L = 2 um, 1 header and 1 footer finger |
+| load at VOUT | 68.42 fF, of which 18.42 fF for the comparator |
+
+Margins are over the limit with the design margin, and the column with the resistors low is held against 3000 ohm alone (section Search).
+
+| corner | zt_mid (ohm) | margin | zt_mid, resistors 10% low (ohm) | margin | bw (MHz) | margin | idd_active with logic (mA) | margin |
+|---|---|---|---|---|---|---|---|---|
+| tt | 15650 | +374.2% | 11870 | +295.5% | 191.4 | +66.4% | 0.2551 | +85.8% |
+| ss_hot_low | 10820 | +227.9% | 7964 | +165.5% | 123.7 | +7.5% | 0.1695 | +90.6% |
+| ss_hot_low_rlow | 4650 | +40.9% | 3276 | +9.2% | 122.6 | +6.6% | 0.1695 | +90.6% |
+| ss_cold_low | 16040 | +386.0% | 12120 | +304.0% | 172.1 | +49.6% | 0.1559 | +91.3% |
+| ff_cold_high | 20130 | +510.1% | 15560 | +418.6% | 267.8 | +132.9% | 0.4176 | +76.8% |
+| ff_hot_high | 11130 | +237.4% | 8347 | +178.2% | 175.8 | +52.9% | 0.343 | +80.9% |
+| ff_hot_low | 14900 | +351.5% | 11170 | +272.3% | 136.8 | +18.9% | 0.2032 | +88.7% |
+| sf_hot_low | 12490 | +278.6% | 9271 | +209.0% | 129.8 | +12.9% | 0.1825 | +89.9% |
+| fs_hot_low | 13170 | +299.1% | 9803 | +226.8% | 133.7 | +16.3% | 0.1887 | +89.5% |
+| sf_cold_high | 17730 | +437.4% | 13630 | +354.2% | 267.3 | +132.4% | 0.3703 | +79.4% |
+| fs_cold_high | 18640 | +464.9% | 14350 | +378.4% | 275.1 | +139.2% | 0.3877 | +78.5% |
+
+| stage | headers and footers for the drop | headers and footers | gm at ss_hot_low over that at the drop count |
+|---|---|---|---|
+| 1 | 1 and 2 | 5 and 5 | +27.6% |
+| 2 | 1 and 1 | 3 and 3 | +9.0% |
+| 3 | 1 and 1 | 5 and 4 | +29.2% |
+
+The bandwidth at ss_hot_low_rlow and ss_hot_low binds, and the resistor rule comes next with 9.2%. Against the sizing of commit 5e72879 (4, 1 and 7 finger pairs, Rf1, Rf2 and Rf3 of 9, 60 and 10 segments, 0.49 mA), stages 1 and 2 keep their finger pairs, stage 3 has 3 instead of 7, and Rf1 has 11 segments instead of 9. The margin for the rule came from the switch fingers, which give back 9 to 29% of gm at ss_hot_low, and from the two segments of Rf1, while the current fell by 0.075 mA. In the prediction (a one-off run on commit 59f3355, not kept), gm Rf at ss_hot_low_rlow is 3.96, 5.74 and 2.75 for stages 1, 2 and 3, and 5.24, 7.59 and 3.63 at ss_hot_low, where the sizing of commit a773fbf had 2.5 and 4.7 for stages 1 and 3 at ss_hot_low_rlow. Note that with fewer fingers stage 3 has a higher output resistance, so the comparator's kickback moves VOUT more. `signoff sim signoff/receiver.toml kickback --corner tt` and `--corner ss_hot_low` on commit 2e5fc5c, on this sizing, gave trip shifts of 119.8 and 104.0 mV and kicks of 302.1 and 266.3 mV, against 99.2 and 87.0 mV and 241.5 and 217.6 mV on commit c18354e (Benches, section kickback).
 
 ## Prediction against ngspice
 
-The study (`make study`, which runs `bin/azuta study`) writes the amplifier netlist of the sizing it is given (azuta::netlist::tia) into a run folder for each corner under build/study/ and runs the ac bench, benches/ac.sp, on it below a header of the corner's library section, `.temp`, `.param vdd` and the leaf cell schematics. The predict bench runs the same deck on signoff's netlist (azuta::study::simulate). Every corner name is checked, and every prediction made, before the first ngspice run. The sizing that `make size` gives on commit a773fbf has L = 2 um, 4, 1 and 7 finger pairs, and Rf1, Rf2 and Rf3 of 9, 60 and 10 segments. On it `tclsh bin/azuta study -out /tmp/h1study tt ss_hot_low ff_cold_high` gave the following on the same commit.
+The study (`make study`, which runs `bin/azuta study`) writes the amplifier netlist of the sizing it is given (azuta::netlist::tia) into a run folder for each corner under build/study/ and runs the ac bench, benches/ac.sp, on it below a header of the corner's library section, `.temp`, `.param vdd` and the leaf cell schematics. The predict bench runs the same deck on signoff's netlist (azuta::study::simulate). Every corner name is checked, and every prediction made, before the first ngspice run. `make study` runs ss_hot_low_rlow besides tt, ss_hot_low and ff_cold_high, once with the resistors as drawn into build/study and once with the resistors low by the sizing rule into build/study_low. Both the prediction and the deck leave the comparator out (section Prediction). On the sizing of the section Result, `tclsh bin/azuta study -sizing build/sizing.tcl -out build/study tt ss_hot_low ss_hot_low_rlow ff_cold_high` gave the following on commit 59f3355.
 
 | corner | figure | predicted | ngspice | ratio |
 |---|---|---|---|---|
-| tt | zt_ohm | 11800 | 11580 | 1.019 |
-| tt | bw_mhz | 177.7 | 179.5 | 0.990 |
-| tt | idd_ma | 0.25 | 0.2438 | 1.025 |
-| ss_hot_low | zt_ohm | 8194 | 8090 | 1.013 |
-| ss_hot_low | bw_mhz | 117.6 | 118.5 | 0.993 |
-| ss_hot_low | idd_ma | 0.1464 | 0.1434 | 1.021 |
-| ff_cold_high | zt_ohm | 15060 | 14510 | 1.038 |
-| ff_cold_high | bw_mhz | 240.4 | 238.1 | 1.009 |
-| ff_cold_high | idd_ma | 0.4426 | 0.4314 | 1.026 |
+| tt | zt_ohm | 15648 | 15502 | 1.009 |
+| tt | bw_mhz | 189.77 | 190.63 | 0.995 |
+| tt | idd_ma | 0.20514 | 0.20308 | 1.010 |
+| ss_hot_low | zt_ohm | 10822 | 10760 | 1.006 |
+| ss_hot_low | bw_mhz | 122.77 | 123.76 | 0.992 |
+| ss_hot_low | idd_ma | 0.11948 | 0.11851 | 1.008 |
+| ss_hot_low_rlow | zt_ohm | 4650.4 | 4616.4 | 1.007 |
+| ss_hot_low_rlow | bw_mhz | 122.09 | 123.23 | 0.991 |
+| ss_hot_low_rlow | idd_ma | 0.11948 | 0.11851 | 1.008 |
+| ff_cold_high | zt_ohm | 20134 | 19826 | 1.016 |
+| ff_cold_high | bw_mhz | 263.91 | 263.31 | 1.002 |
+| ff_cold_high | idd_ma | 0.36755 | 0.36602 | 1.004 |
 
-The bandwidth agrees within 1% and the transimpedance and current within 4% at all three corners. Note that the bandwidth is now read up to 1% high (ff_cold_high), where it used to be read low.
+The bandwidth agrees within 1% and the transimpedance and current within 1.6% at all four corners. With the resistors 10% low (`-resistors low`) the ratios stay within 0.1% of these.
 
-The same command on commit a64f8ef, on the sizing of that commit (L = 1.5 um, 4, 1 and 3 finger pairs, 8, 60 and 10 segments), read the bandwidth 10 to 14% low: ratios of 0.880 at tt, 0.861 at ss_hot_low and 0.904 at ff_cold_high, with the transimpedance and current within 4%. The cause was the forward admittance of each stage. y21 took cgd, the change of gate charge with the drain voltage, which in saturation is little more than the overlap, while the drain current follows cdg, the change of drain charge with the gate voltage, which also holds the intrinsic charge. An ac run of one stage (four finger pairs at L = 1.5 um and the sized pfet width, tt, 27 C, input and output held at the 1.65 V trip point, 200 MHz) gave a capacitive part of y21 of 39.0 fF against 7.3 fF from cgd, while the capacitive parts of y11, y12 and y22 and the real part of y21 agreed within 0.5%. The run was a one-off script on the tables of commit a64f8ef and is not kept, but the test predict-stage-y repeats the comparison at L = 1 um with two finger pairs. The tables now carry cdg, and y21 uses it.
+The study on commit a64f8ef, on the sizing of that commit (L = 1.5 um, 4, 1 and 3 finger pairs, 8, 60 and 10 segments), read the bandwidth 10 to 14% low: ratios of 0.880 at tt, 0.861 at ss_hot_low and 0.904 at ff_cold_high, with the transimpedance and current within 4%. The cause was the forward admittance of each stage. y21 took cgd, the change of gate charge with the drain voltage, which in saturation is little more than the overlap, while the drain current follows cdg, the change of drain charge with the gate voltage, which also holds the intrinsic charge. An ac run of one stage (four finger pairs at L = 1.5 um and the sized pfet width, tt, 27 C, input and output held at the 1.65 V trip point, 200 MHz) gave a capacitive part of y21 of 39.0 fF against 7.3 fF from cgd, while the capacitive parts of y11, y12 and y22 and the real part of y21 agreed within 0.5%. The run was a one-off script on the tables of commit a64f8ef and is not kept, but the test predict-stage-y repeats the comparison at L = 1 um with two finger pairs. The tables now carry cdg, and y21 uses it.
 
-With cdg alone (commit af15e66), the same command on the sizing above gave bandwidth ratios of 0.990, 0.993 and 1.060 and a transimpedance ratio of 1.063 at ff_cold_high. That residue came from the output conductance. At ff, -40 C and 3.63 V the impact ionization current of the 5 V pfet rises steeply with vds, and its slope doubles the output conductance of a stage at L = 2 um. The tables now carry isub, and y22 adds its slope (test predict-stage-y-cold), which gives the figures of the table above.
+With cdg alone (commit af15e66), the study of the sizing of commit a773fbf (L = 2 um, 4, 1 and 7 finger pairs) gave bandwidth ratios of 0.990, 0.993 and 1.060 and a transimpedance ratio of 1.063 at ff_cold_high. That residue came from the output conductance. At ff, -40 C and 3.63 V the impact ionization current of the 5 V pfet rises steeply with vds, and its slope doubles the output conductance of a stage at L = 2 um. The tables now carry isub, and y22 adds its slope (test predict-stage-y-cold).
 
-Note that the spread of the transimpedance over the corners is large (3513 ohm at ss_hot_low_rlow against 15060 ohm at ff_cold_high in the sizing report of `make size` on commit a773fbf), because the loop gains are small at the slow corners, where the transimpedance and bandwidth rows bind. In the prediction on that sizing, gm Rf is 2.5 for stage 1 and 4.7 for stage 3 at ss_hot_low_rlow, and 3.4 and 6.3 at ss_hot_low. The current row has a wide margin (0.49 mA against 2 mA at ff_cold_high). The stretch rows that depend on the swing (gain_large) are expected to miss at every corner with this transimpedance.
+Note that the spread of the transimpedance over the corners is large (4650 ohm at ss_hot_low_rlow against 20134 ohm at ff_cold_high in the prediction), because the loop gains are small at the slow corners, where the transimpedance and bandwidth rows bind. The current row has a wide margin (0.418 mA against 2 mA at ff_cold_high). The stretch rows that depend on the swing (gain_large) are expected to miss at every corner with this transimpedance.
 
 ## Comparator
 
@@ -72,35 +166,35 @@ The comparator is sized after the amplifier, by azuta::comparator, and written i
 | tail | two fingers at L = 0.5 um whose drop at the pair's starting current is 10% of the headroom at ss_cold_low |
 | SR latch NAND2 | 1.0/0.5 um nfets and pfets |
 
-The common mode is the replica's VQ from the prediction less the 150 mV threshold, 1.499 V at tt and 1.256 V at ss_cold_low. The headroom is the common mode less the input device's VTH from the tables and less the tail drop. The tool prints the expected offset sigma and the headroom at ss_cold_low as it sizes. On commit 2d8bc91 `make size` gave an input pair of 8.405/1.0 um, latch nfets of 17.84/1.0 um, latch pfets of 6.485/1.0 um and tail fingers of 4.205/0.5 um, with an expected sigma of 4.31 mV (4.00 mV from the pair, 1.13 mV from each latch pair) and 0.285 V of headroom at ss_cold_low.
+The common mode is the replica's VQ from the prediction less the 150 mV threshold, 1.499 V at tt and 1.256 V at ss_cold_low. The headroom is the common mode less the input device's VTH from the tables and less the tail drop. The tool prints the expected offset sigma and the headroom at ss_cold_low as it sizes. On commit 2d8bc91 `make size` gave, and on commit 59f3355 it gave again, an input pair of 8.405/1.0 um, latch nfets of 17.84/1.0 um, latch pfets of 6.485/1.0 um and tail fingers of 4.205/0.5 um, with an expected sigma of 4.31 mV (4.00 mV from the pair, 1.13 mV from each latch pair) and 0.285 V of headroom at ss_cold_low.
 
 The gain model is the simple one of the first integration phase, and it reads the latch pairs pessimistically. In a study of 24 mismatch samples of a 3.0/0.5 um latch (`.option seed=1` to 24, not kept), the latch added about 1.6 mV where the model gives 4.9 mV, so the latch devices are larger than they need to be. Their size costs only the capacitance of the internal nodes, which does not reach the inputs.
 
-The comparator's input capacitance at INP is measured by ngspice on the sized cell at tt with INN and INP at the common mode, once in reset (CLKI low) and once decided (CLKI high, the latch held in one state by .nodeset, because a latch at rest also has a metastable solution). On commit 2d8bc91 it was 10.75 fF in reset and 26.08 fF decided, 18.42 fF on average, and the average is written into the sizing as comparator cin. The test comparator-input-capacitance holds the decided value within 25% of the input device's cgg from the tables. Note that the amplifier of this commit is still sized with the 15 fF estimate of benches/ac.sp (ccomp), and the ac bench still loads VOUT with it. The measured value replaces it when the amplifier is sized again with the receiver top, where the comparator is the real load.
+The comparator's input capacitance at INP is measured by ngspice on the sized cell at tt with INN and INP at the common mode, once in reset (CLKI low) and once decided (CLKI high, the latch held in one state by .nodeset, because a latch at rest also has a metastable solution). On commits 2d8bc91 and 59f3355 it was 10.75 fF in reset and 26.08 fF decided, 18.42 fF on average, and the average is written into the sizing as comparator cin. The test comparator-input-capacitance holds the decided value within 25% of the input device's cgg from the tables. The average goes back into the amplifier's load (section Comparator load).
 
 ## Crossings
 
 `bin/azuta crossings` (`make crossings`) runs the prediction at every crossing of the specification's ranges, which are the five process corners, the supply at 2.97 and 3.63 V, the temperature at -40 and 125 C and the resistor corner low and high, with the capacitor corner equal to the resistor corner (40 crossings). A crossing is written as PROCESS/VDD/TEMP/RES, the form that `bin/azuta study` also accepts. The command writes the predicted zt_ohm, bw_mhz and idd_ma of every crossing into build/crossings/crossings.md and prints the least transimpedance and bandwidth with their crossings.
 
-On the sizing of commit 1691337 (`tclsh bin/azuta crossings`), both minima fall at ss/2.97/125/low, which is the locked corner ss_hot_low_rlow, so no row was added. The greatest predicted current is at ff/3.63/-40/low, the locked corner ff_cold_high.
+On the sizing of the section Result, `tclsh bin/azuta crossings` on commit 59f3355 puts both minima at ss/2.97/125/low, which is the locked corner ss_hot_low_rlow, so no row was added. The greatest predicted current is at ff/3.63/-40/low, the locked corner ff_cold_high. These figures carry the comparator load and leave out the 0.05 mA for the comparator and logic.
 
 | figure | extreme | crossing |
 |---|---|---|
-| zt_ohm, least | 3513 | ss/2.97/125/low |
-| bw_mhz, least | 115.9 | ss/2.97/125/low |
-| idd_ma, greatest | 0.4426 | ff/3.63/-40/low |
+| zt_ohm, least | 4650 | ss/2.97/125/low |
+| bw_mhz, least | 122.6 | ss/2.97/125/low |
+| idd_ma, greatest | 0.3676 | ff/3.63/-40/low |
 
-The study was also run in ngspice at seven crossings that are not locked corners (slow and cold, fast and hot at low supply, and the resistor corner against the transistor corner) and at ss/2.97/125/low, by `tclsh bin/azuta study -out build/crossings ss/2.97/-40/low ff/2.97/125/low ff/2.97/-40/high sf/2.97/125/low fs/2.97/125/low ss/3.63/125/low tt/2.97/125/low ss/2.97/125/low` on the same commit.
+The study was also run in ngspice at seven crossings that are not locked corners (slow and cold, fast and hot at low supply, and the resistor corner against the transistor corner) and at ss/2.97/125/low, by `tclsh bin/azuta study -out build/crossings ss/2.97/-40/low ff/2.97/125/low ff/2.97/-40/high sf/2.97/125/low fs/2.97/125/low ss/3.63/125/low tt/2.97/125/low ss/2.97/125/low` on the same commit, without the comparator load.
 
 | crossing | zt_ohm (ngspice) | bw_mhz (ngspice) | idd_ma (ngspice) |
 |---|---|---|---|
-| ss/2.97/-40/low | 5776 | 173.6 | 0.1290 |
-| ff/2.97/125/low | 4992 | 129.2 | 0.1835 |
-| ff/2.97/-40/high | 17328 | 181.3 | 0.1809 |
-| sf/2.97/125/low | 4083 | 122.4 | 0.1590 |
-| fs/2.97/125/low | 4331 | 126.6 | 0.1657 |
-| ss/3.63/125/low | 6166 | 153.7 | 0.2845 |
-| tt/2.97/125/low | 4211 | 124.6 | 0.1624 |
-| ss/2.97/125/low | 3442 | 116.1 | 0.1434 |
+| ss/2.97/-40/low | 7407.6 | 175.17 | 0.1042 |
+| ff/2.97/125/low | 6697.6 | 137.84 | 0.15208 |
+| ff/2.97/-40/high | 22674 | 191.46 | 0.14765 |
+| sf/2.97/125/low | 5471.2 | 130.11 | 0.13137 |
+| fs/2.97/125/low | 5815.1 | 134.09 | 0.13755 |
+| ss/3.63/125/low | 8502.4 | 165.76 | 0.24077 |
+| tt/2.97/125/low | 5644.4 | 132.15 | 0.13447 |
+| ss/2.97/125/low | 4616.4 | 123.23 | 0.11851 |
 
-Every crossing meets the transimpedance and bandwidth rows. At each of them the prediction reads the transimpedance 2 to 3% high, the bandwidth within 1% and the current 2 to 3% high.
+Every crossing meets the transimpedance and bandwidth rows. At each of them the prediction reads the transimpedance 0.7 to 1.2% high, the bandwidth within 1% and the current 0.7 to 1.6% high.

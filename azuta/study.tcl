@@ -25,9 +25,9 @@ proc azuta::study::corner {name} {
 }
 
 # models, temperature, supply and leaf cells
-proc azuta::study::header {corner} {
+proc azuta::study::header {corner {scale 1.0}} {
     dict with corner {}
-    set lines [list [azuta::spice::library $process $res $cap] ".temp $temp" ".param vdd=$vdd"]
+    set lines [list [azuta::spice::library $process $res $cap $scale] ".temp $temp" ".param vdd=$vdd"]
     set cells [lsort [glob -nocomplain -directory [file join $azuta::root cells] */*.spice]]
     if {![llength $cells]} {
         error "no cell schematics under [file join $azuta::root cells]"
@@ -101,7 +101,7 @@ proc azuta::study::run {sizing corner dir {header {}}} {
     return [simulate $dir $header $netlist [dict get $sizing load comparator] "study at corner [dict get $corner name]"]
 }
 
-proc azuta::study::compare {sizing corners out} {
+proc azuta::study::compare {sizing corners out {scale 1.0}} {
     variable figures
 
     # headers and predictions before any run
@@ -110,13 +110,13 @@ proc azuta::study::compare {sizing corners out} {
     set headers {}
     foreach corner $corners {
         set name [dict get $corner name]
-        dict set headers $name [header $corner]
+        dict set headers $name [header $corner $scale]
 
         # tables loaded first, so that only the prediction is timed
-        azuta::predict::figures $sizing $corner
+        azuta::predict::figures $sizing $corner $scale
         set azuta::predict::memo {}
         set start [clock microseconds]
-        dict set predicted $name [azuta::predict::figures $sizing $corner]
+        dict set predicted $name [azuta::predict::figures $sizing $corner $scale]
         dict set predict_us $name [expr {[clock microseconds] - $start}]
     }
 
@@ -149,7 +149,11 @@ proc azuta::study::compare {sizing corners out} {
         azuta::progress "study $name: predicted over ngspice [join $ratios {, }]"
     }
 
-    set text [join [list {*}$lines "" {*}$times] \n]
+    set notes {}
+    if {$scale != 1.0} {
+        set notes [list "Every feedback resistor at $scale of its value, in the prediction and in the kit's res_high_po parameters." ""]
+    }
+    set text [join [list {*}$notes {*}$lines "" {*}$times] \n]
     azuta::write_text [file join $out study.md] "$text\n"
     return $text
 }

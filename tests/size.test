@@ -15,7 +15,7 @@ azuta::spec::load $spec
 set cases [file join $root tests cases]
 
 set corners [list [azuta::spec::corner ff_cold_high] [azuta::spec::corner ss_hot_low]]
-set narrow {lengths {1} start {2 2 2} fingers_max 4 segments1 {1 4} segments3 {1 4} segments2 20}
+set narrow {lengths {1} fingers_max 4 segments1 {1 4} segments3 {1 4} segments2 20 candidates_max 100}
 
 set small {
     l 1.0  wn 1.5  wp 5.8
@@ -54,6 +54,7 @@ proc narrow_search {corners targets} {
 proc forget {} {
     set azuta::predict::memo {}
     set azuta::size::memo {}
+    set azuta::size::hardest {}
 }
 
 test size-worst {the least margin, in both orders} -body {
@@ -113,9 +114,9 @@ test size-switch-grows {a larger stage needs at least as many switch fingers} -b
         [expr {$headers_large + $footers_large > $headers_small + $footers_small}]
 } -result {1 1 1}
 
-# drops at the sized count and one fewer
+# drops at the drop count and one fewer
 proc drops {sizing fingers corners} {
-    lassign [azuta::size::switch_fingers $sizing $fingers $corners] headers footers
+    lassign [azuta::size::switch_drop $sizing $fingers $corners] headers footers
     set wn [dict get $sizing wn]
     set l [dict get $sizing l]
     set result {}
@@ -134,7 +135,7 @@ proc drops {sizing fingers corners} {
     return $result
 }
 
-test size-switch-drop {the drop at the sized count is at most 5% of vdd at each corner} -body {
+test size-switch-drop {the drop at the drop count is at most 5% of vdd at each corner} -body {
     set sizing [dict merge [azuta::size::fixed] {l 1 wp 5.82}]
     set misses {}
     foreach fingers {2 12} {
@@ -148,7 +149,7 @@ test size-switch-drop {the drop at the sized count is at most 5% of vdd at each 
     set misses
 } -result {}
 
-test size-switch-least {one switch finger fewer would exceed 5% at some corner} -body {
+test size-switch-least {one switch finger fewer than the drop count would exceed 5% at some corner} -body {
     set sizing [dict merge [azuta::size::fixed] {l 1 wp 5.82}]
     set spare {}
     foreach kind {header footer} {
@@ -165,6 +166,97 @@ test size-switch-least {one switch finger fewer would exceed 5% at some corner} 
     }
     set spare
 } -result {}
+
+# stage gm at ss_hot_low with the given switch fingers
+proc slow_gm {sizing fingers headers footers} {
+    dict get [azuta::predict::stage_devices $sizing [azuta::spec::corner ss_hot_low] $fingers $headers $footers] gm
+}
+
+test size-switch-enough {at the sized count one more header or footer raises the gm at ss_hot_low by less than 1%} -body {
+    set sizing [dict merge [azuta::size::fixed] {l 1 wp 5.82}]
+    set misses {}
+    foreach fingers {1 4 12} {
+        lassign [azuta::size::switch_fingers $sizing $fingers $corners] headers footers
+        set gm [slow_gm $sizing $fingers $headers $footers]
+        set more_headers [expr {[slow_gm $sizing $fingers [expr {$headers + 1}] $footers] / $gm - 1}]
+        set more_footers [expr {[slow_gm $sizing $fingers $headers [expr {$footers + 1}]] / $gm - 1}]
+        if {!($more_headers < 0.01 && $more_footers < 0.01)} {
+            lappend misses [format "%d fingers, %d and %d switches: %.4f and %.4f" $fingers $headers $footers $more_headers $more_footers]
+        }
+    }
+    set misses
+} -result {}
+
+test size-switch-worth {above the drop count the last switch finger raised the gm at ss_hot_low by at least 1%} -body {
+    set sizing [dict merge [azuta::size::fixed] {l 1 wp 5.82}]
+    set result {}
+    foreach fingers {1 4 12} {
+        lassign [azuta::size::switch_drop $sizing $fingers $corners] least_headers least_footers
+        lassign [azuta::size::switch_fingers $sizing $fingers $corners] headers footers
+        set gm [slow_gm $sizing $fingers $headers $footers]
+        set gains {}
+        if {$headers > $least_headers} {
+            lappend gains [expr {$gm / [slow_gm $sizing $fingers [expr {$headers - 1}] $footers] - 1}]
+        }
+        if {$footers > $least_footers} {
+            lappend gains [expr {$gm / [slow_gm $sizing $fingers $headers [expr {$footers - 1}]] - 1}]
+        }
+        lappend result [expr {[llength $gains] && [tcl::mathfunc::max {*}$gains] >= 0.01}]
+    }
+    set result
+} -result {1 1 1}
+
+test size-switch-gain {the kind with the greater gain, in both orders, the first on a tie} -body {
+    list [azuta::size::greater_gain {header 0.02 footer 0.05}] [azuta::size::greater_gain {footer 0.05 header 0.02}] \
+        [azuta::size::greater_gain {header 0.03 footer 0.03}] [azuta::size::greater_gain {footer 0.03 header 0.03}]
+} -result {{footer 0.05} {footer 0.05} {header 0.03} {footer 0.03}}
+
+test size-switch-gain-none {no gains to compare fails} -body {
+    azuta::size::greater_gain {}
+} -returnCodes error -result {no switch gains to compare}
+
+test size-triples {finger pairs of the three stages that add up to a sum, within the most per stage} -body {
+    list [azuta::size::triples 5 2] [azuta::size::triples 3 30] [azuta::size::triples 2 30] [llength [azuta::size::triples 12 4]]
+} -result {{{1 2 2} {2 1 2} {2 2 1}} {{1 1 1}} {} 1}
+
+test size-ordered {a corner that missed comes first for that row alone, in both corner orders} -body {
+    forget
+    set pair [list [azuta::spec::corner tt] [azuta::spec::corner ss_hot_low]]
+    azuta::size::missed bw ss_hot_low
+    set result [list [lmap corner [azuta::size::ordered bw $pair] {dict get $corner name}] \
+        [lmap corner [azuta::size::ordered bw [lreverse $pair]] {dict get $corner name}] \
+        [lmap corner [azuta::size::ordered zt_mid $pair] {dict get $corner name}]]
+    azuta::size::missed bw tt
+    lappend result [lmap corner [azuta::size::ordered bw [lreverse $pair]] {dict get $corner name}]
+    forget
+    set result
+} -result {{ss_hot_low tt} {ss_hot_low tt} {tt ss_hot_low} {tt ss_hot_low}}
+
+test size-margins-complete {without a floor every row is given at every corner} -body {
+    forget
+    set rows [azuta::size::margins $small $corners {zt 3000 bw 100 idd 2}]
+    lsort [lmap row $rows {string cat [lindex $row 0] / [lindex $row 1]}]
+} -result {bw/ff_cold_high bw/ss_hot_low idd_active/ff_cold_high idd_active/ss_hot_low zt_low_resistors/ff_cold_high zt_low_resistors/ss_hot_low zt_mid/ff_cold_high zt_mid/ss_hot_low}
+
+test size-margins-floor {a floor just above the worst bandwidth margin stops at it, just under the floor; one just below does not} -body {
+    forget
+    set targets {zt 10 bw 100 idd 100}
+    set rows [azuta::size::margins $small $corners $targets]
+    set least {}
+    foreach row $rows {
+        if {[lindex $row 0] eq "bw" && ($least eq "" || [lindex $row 3] < [lindex $least 3])} {
+            set least $row
+        }
+    }
+    set margin [lindex $least 3]
+    set above [azuta::size::worst [azuta::size::margins $small $corners $targets [expr {$margin + 0.001}]]]
+    set below [azuta::size::margins $small $corners $targets [expr {$margin - 0.001}]]
+    list [lrange $above 0 1] [expr {[lindex $above 3] < $margin + 0.001}] [expr {[llength $below] == [llength $rows]}]
+} -result {{bw ss_hot_low} 1 1}
+
+test size-margins-row {an unknown row fails} -body {
+    azuta::size::margins $small $corners {zt 3000 bw 100 idd 2} {} {zt_mid gain}
+} -returnCodes error -result {no limit for row gain}
 
 test size-search-repeat {a narrow search gives the same sizing twice} -body {
     set targets {zt 1000 bw 100 idd 2}
@@ -188,38 +280,48 @@ test size-search-subset {a narrow search at tt and ss_hot_low gives a sizing} -b
 } -result 1
 
 # ngspice on tests/cases/sizing_narrow_top.tcl, the largest sizing of the
-# narrow space (bin/azuta study -sizing tests/cases/sizing_narrow_top.tcl
-# -out build/narrow_top ss_hot_low ff_cold_high). The prediction read 9% and
-# 11% high there, so 15% is allowed.
-set top_zt {ss_hot_low 5405 ff_cold_high 10430}
-set top_tolerance 0.15
+# narrow space, with its resistors as drawn (bin/azuta study -sizing
+# tests/cases/sizing_narrow_top.tcl -out build/narrow_top ss_hot_low
+# ff_cold_high) and 10% low (the same with -resistors 0.9 -out
+# build/narrow_top_low), both on commit 8ebf393. The prediction read 2% to
+# 3.5% high there.
+set top_zt {ss_hot_low 10339 ff_cold_high 17420}
+set top_zt_low {ss_hot_low 7544.5 ff_cold_high 13323}
+set top_tolerance 0.05
 
-test size-search-infeasible {a transimpedance 25% above ngspice's best in the space fails at ss_hot_low} -body {
+test size-search-infeasible {a transimpedance 20% above ngspice's best in the space with the resistors 10% low fails there at ss_hot_low} -body {
     forget
-    set best [dict get $top_zt ss_hot_low]
-    set zt [expr {1.25 * $best / (1 + [dict get $azuta::size::margins zt])}]
-    catch {narrow_search $corners [list zt $zt bw 1 idd 100]} message
-    if {![regexp {^infeasible: row zt_mid at corner (\S+), best (\S+) ohm} $message -> corner value]} {
+    set best [dict get $top_zt_low ss_hot_low]
+    catch {narrow_search $corners [list zt [expr {1.2 * $best}] bw 1 idd 100]} message
+    if {![regexp {^infeasible: row zt_low_resistors at corner (\S+), best (\S+) ohm} $message -> corner value]} {
         return $message
     }
-    list $corner [expr {[relative $value $best] < $top_tolerance ? "within 15%" : "best $value against $best ohm"}]
-} -result {ss_hot_low {within 15%}}
+    list $corner [expr {[relative $value $best] < $top_tolerance ? "within 5%" : "best $value against $best ohm"}]
+} -result {ss_hot_low {within 5%}}
 
-test size-search-reachable {a transimpedance 20% below ngspice's best in the space passes} -body {
+test size-search-reachable {a transimpedance 20% below ngspice's best in the space with the resistors 10% low passes} -body {
     forget
-    set zt [expr {0.80 * [dict get $top_zt ss_hot_low] / (1 + [dict get $azuta::size::margins zt])}]
-    azuta::size::feasible [narrow_search $corners [list zt $zt bw 1 idd 100]]
+    azuta::size::feasible [narrow_search $corners [list zt [expr {0.8 * [dict get $top_zt_low ss_hot_low]}] bw 1 idd 100]]
 } -result 1
+
+test size-search-drawn {the same targets hold zt_mid with the resistors as drawn, within 5% of ngspice's figure} -body {
+    forget
+    set found [narrow_search $corners [list zt [expr {0.8 * [dict get $top_zt_low ss_hot_low]}] bw 1 idd 100]]
+    set top [azuta::size::margins [azuta::size::from_file [case sizing_narrow_top.tcl]] $corners {zt 1 bw 1 idd 100}]
+    set row [lsearch -inline -index 1 [lsearch -all -inline -index 0 $top zt_mid] ss_hot_low]
+    list [azuta::size::feasible $found] [expr {[relative [lindex $row 2] [dict get $top_zt ss_hot_low]] < $top_tolerance}]
+} -result {1 1}
 
 # a stand-in prediction: zt is k (100 f1 s1 + 10 f2 + f3 s3) ohm with k 1 at
 # ss_hot_low and 2 elsewhere, so the largest sizing of the narrow space gives
-# 1656 ohm at ss_hot_low; 500 MHz and 0.1 mA everywhere
+# 1656 ohm at ss_hot_low; 500 MHz and 0.1 mA everywhere. It takes no resistor
+# scale, so the row with the resistors low holds whenever zt_mid does.
 proc stand_in {script} {
     set names {network magnitude bandwidth quiescent}
     foreach name $names {
         rename ::azuta::predict::$name ::azuta::predict::real_$name
     }
-    proc ::azuta::predict::network {sizing corner} {
+    proc ::azuta::predict::network {sizing corner {scale 1.0}} {
         dict create stages [dict get $sizing stages] corner [dict get $corner name]
     }
     proc ::azuta::predict::magnitude {network frequency} {
@@ -271,17 +373,32 @@ test size-search-exact-reachable {1% below the stand-in's best passes with the l
         [lmap index {1 3} {dict get $found sizing stages $index segments}]
 } -result {1 {4 4 4} {4 4}}
 
-# by hand: grows 2, 3, 4, then trims 4 4 4 to 4 4 3 (1643 ohm) and 4 3 3
-# (1642 ohm, tied with 4 4 2, the earlier move kept), where every further
-# trim misses 1639 ohm
-test size-search-exact-trimmed {1% below the stand-in's best passes after trimming} -body {
+# by hand: 1639.4 ohm needs f1 4 and s1 4, and then 10 f2 + f3 s3 of at
+# least 39.4 ohm, which 4 4 1 at s3 1 gives (1641 ohm) and no sum of 8 or 9
+# does; a descent from 2 2 2 that trims one finger at a time stopped at 4 3 3
+test size-search-exact-least {1% below the stand-in's best passes with the fewest finger pairs} -body {
     stand_in {
         forget
         set found [narrow_search $corners [list zt [stand_in_target 0.99] bw 1 idd 100]]
     }
     list [azuta::size::feasible $found] [lmap index {1 2 3} {dict get $found sizing stages $index fingers}] \
         [lmap index {1 3} {dict get $found sizing stages $index segments}]
-} -result {1 {4 3 3} {4 4}}
+} -result {1 {4 4 1} {4 1}}
+
+test size-search-stopped {a walk cut short by the candidate count is infeasible and says so} -setup {
+    set azuta::quiet 0
+} -body {
+    stand_in {
+        forget
+        set saved $::narrow
+        dict set ::narrow candidates_max 5
+        catch {narrow_search $corners [list zt [stand_in_target 0.99] bw 1 idd 100]} message
+        set ::narrow $saved
+    }
+    string match "infeasible: row zt_mid at corner ss_hot_low, *" $message
+} -cleanup {
+    set azuta::quiet 1
+} -result 1 -output "size l 1 um: infeasible, worst zt_mid at ss_hot_low, stopped after 5 candidates\n"
 
 test size-progress {one line per length, feasible with its current or infeasible with its worst row} -setup {
     set azuta::quiet 0
@@ -296,6 +413,102 @@ test size-progress {one line per length, feasible with its current or infeasible
 } -cleanup {
     set azuta::quiet 1
 } -output "size l 1 um: feasible, 0.15 mA at ff_cold_high\nsize l 1 um: infeasible, worst zt_mid at ss_hot_low\n"
+
+set resized [azuta::size::from_file [case sizing_resized.tcl]]
+set all_corners [lmap name [azuta::spec::corners] {azuta::spec::corner $name}]
+
+proc rule_zt {corners targets} {
+    dict get [azuta::size::resistor_rule $::resized $corners $targets] zt_ohm
+}
+
+test size-switch-report {in the sizing of make size every stage has at least its drop count, and its switches give gm back} -body {
+    lmap row [azuta::size::switch_report $resized $all_corners] {
+        lassign $row index fingers least_headers least_footers headers footers gain
+        list $index [expr {$fingers == [dict get $resized stages $index fingers]}] [expr {$headers >= $least_headers && $footers >= $least_footers}] [expr {$gain >= 0}]
+    }
+} -result {{1 1 1 1} {2 1 1 1} {3 1 1 1}}
+
+test size-rule-holds {the sizing of make size holds zt_mid with every feedback resistor 10% low at its worst corner} -body {
+    set rule [azuta::size::resistor_rule $resized $all_corners]
+    list [dict get $rule corner] [dict get $rule scale] [expr {[dict get $rule zt_ohm] >= 3000}] [dict get $rule limit_ohm] \
+        [expr {[dict get $rule sensitivity] > 1}]
+} -result {ss_hot_low_rlow 0.9 1 3000.0 1}
+
+test size-rule-past {a zt_mid limit 0.1% above the rule's figure fails, 0.1% below passes} -body {
+    set zt [rule_zt $all_corners {zt 3000 bw 100 idd 2}]
+    list [catch {rule_zt $all_corners [list zt [expr {$zt * 1.001}] bw 100 idd 2]} message] \
+        [string match "resistor rule: zt_mid is * ohm at ss_hot_low_rlow with every feedback resistor at 0.9 of its value, under * ohm" $message] \
+        [catch {rule_zt $all_corners [list zt [expr {$zt * 0.999}] bw 100 idd 2]}]
+} -result {1 1 0}
+
+test size-rule-order {the least corner and figure in both corner orders} -body {
+    set pair [list [azuta::spec::corner ss_hot_low_rlow] [azuta::spec::corner ss_hot_low]]
+    set first [azuta::size::resistor_rule $resized $pair]
+    set second [azuta::size::resistor_rule $resized [lreverse $pair]]
+    list [dict get $first corner] [dict get $second corner] [expr {[dict get $first zt_ohm] == [dict get $second zt_ohm]}]
+} -result {ss_hot_low_rlow ss_hot_low_rlow 1}
+
+test size-rule-no-corners {the rule with no corner fails} -body {
+    azuta::size::resistor_rule $resized {}
+} -returnCodes error -result {resistor rule: no corners}
+
+test size-rule-garbled {a sizing without stage 3 or a corner with a garbled temperature fails} -body {
+    set cut [dict remove $resized stages]
+    dict set cut stages [dict remove [dict get $resized stages] 3]
+    list [catch {azuta::size::resistor_rule $cut $all_corners}] \
+        [catch {azuta::size::resistor_rule $resized [list [dict replace [azuta::spec::corner tt] temp 27x]]}]
+} -result {1 1}
+
+# stand-ins for the search and the comparator: the search keeps the comparator
+# load it was given, and the measured input capacitance is 20 fF, then 21 fF
+proc comparator_stand_in {script} {
+    set names {::azuta::size::search ::azuta::comparator::size ::azuta::comparator::input_capacitance}
+    foreach name $names {
+        rename $name ${name}_real
+    }
+    set ::seen {}
+    set ::measured {2e-14 2.1e-14}
+    proc ::azuta::size::search {corners {targets {}}} {
+        set sizing [dict replace $::small load [dict get [azuta::size::fixed] load]]
+        lappend ::seen [dict get $sizing load comparator]
+        dict create sizing $sizing rows {{idd_active ff_cold_high 0.4 0.8}} worst {idd_active ff_cold_high 0.4 0.8}
+    }
+    proc ::azuta::comparator::size {sizing dir} {
+        dict create devices {} expected {sigma_mv 4.0 headroom_v 0.3}
+    }
+    proc ::azuta::comparator::input_capacitance {sizing dir} {
+        set ::measured [lassign $::measured value]
+        if {$value eq ""} {
+            error "no measurement left"
+        }
+        dict create reset $value decided $value average $value
+    }
+    try {
+        uplevel 1 $script
+    } finally {
+        foreach name $names {
+            rename $name {}
+            rename ${name}_real $name
+        }
+    }
+}
+
+test size-comparator-passes {the second pass sizes the amplifier with the input capacitance measured in the first} -body {
+    comparator_stand_in {
+        set result [azuta::size::with_comparator $corners [makeDirectory size_passes]]
+    }
+    set sizing [dict get $result found sizing]
+    list [dict get $result passes] $::seen [dict get $sizing load comparator] [dict get $sizing comparator cin average] \
+        $azuta::size::comparator_load
+} -result {{{1 15e-15 2e-14} {2 2e-14 2.1e-14}} {15e-15 2e-14} 2e-14 2.1e-14 {}}
+
+test size-comparator-failed {a measurement that fails in the second pass stops the size step and leaves the estimate in place} -body {
+    comparator_stand_in {
+        set ::measured {2e-14}
+        set status [catch {azuta::size::with_comparator $corners [makeDirectory size_passes_failed]} message]
+    }
+    list $status $message $azuta::size::comparator_load [dict get [azuta::size::fixed] load comparator]
+} -result {1 {no measurement left} {} 15e-15}
 
 test size-feasible-zero {a worst margin of exactly zero is feasible, one just below is not} -body {
     lmap margin {0.0 -1e-9 1e-9} {azuta::size::feasible [found 1.2 $margin]}
@@ -321,7 +534,7 @@ test size-fixed {finger and switch sizes from the cells, the segment from the ta
 test size-loads {cpd plus cpad and cload of benches/ac.sp, and the comparator estimate} -body {
     set load [azuta::size::loads $azuta::size::bench]
     set fixed [dict get [azuta::size::fixed] load]
-    lmap {key want} {source 3e-13 output 5e-14 comparator 1.5e-14} {
+    lmap {key want} [list source 3e-13 output 5e-14 comparator $azuta::size::comparator_estimate] {
         if {[relative [dict get $load $key] $want] > 1e-9 || [relative [dict get $fixed $key] $want] > 1e-9} {
             list $key [dict get $load $key] [dict get $fixed $key]
         } else {
@@ -483,6 +696,17 @@ test size-file-round-trip {a written sizing reads back as written} -body {
     }
     list $differ [file exists [file join $dir sizing.md]]
 } -result {{} 1}
+
+test size-write-notes {sizing.md carries the rule, the switches and the comparator passes when they are given} -body {
+    set dir [makeDirectory size_write_notes]
+    set rows {{zt_mid tt 3500.0 0.06} {zt_low_resistors tt 3100.0 0.03} {idd_active tt 1.1 0.39}}
+    set notes [dict create rule {corner tt scale 0.9 zt_ohm 3100.0 limit_ohm 3000.0 margin 0.0333 sensitivity 3.1} \
+        switches {{1 2 1 1 3 2 0.12} {2 2 1 1 3 2 0.12} {3 3 1 1 4 3 0.15}} passes {{1 15e-15 2e-14} {2 2e-14 2.1e-14}}]
+    azuta::size::write [dict create sizing $small rows $rows worst [lindex $rows 1]] $dir $notes
+    set text [azuta::read_text [file join $dir sizing.md] "no sizing.md"]
+    list [regexp -line {^\| d ln Z_T / d ln R at tt \| 3.10 \|$} $text] [regexp -line {^\| 3 \| 3 \| 1 and 1 \| 4 and 3 \| \+15.0% \|$} $text] \
+        [regexp -line {^\| 2 \| 20.00 \| 21.00 \|$} $text] [regexp -line {^\| tt \| 3500 \| \+6.0% \| 3100 \| \+3.0% \| not computed \| +\| 1.1 \| \+39.0% \|$} $text]
+} -result {1 1 1 1}
 
 proc listing {dir} {
     lsort [glob -nocomplain -tails -directory $dir *]

@@ -52,7 +52,8 @@ The table holds the faults found in its plan, each with the case that shows it, 
        The offset search spans at least +-300 mV and prints its bound when nothing trips.
        Both footer patches change the tiler as well as the schematic.
      - tests/offset.test (offset-above-span and offset-below-span print the bound at +-305 mV, offset-first-step and offset-last-step find trips at +-296 mV) and the comparator_narrow entry, caught by the offset row in signoff's faults check.
-       The wake measure and the two footer faults are not yet written (pending as plan:bench:wake, plan:fault:footer_open and plan:fault:footer_shorted).
+       The footer_shorted and footer_open patches change stage 3 in the netlist generator; their layout side comes with the tiler.
+       footer_shorted is caught by the ipd row at every corner (doc/benches.md, Planted faults), and footer_open waits for the wake bench (pending as plan:bench:wake and plan:fault:footer_open).
    * - R6
      - medium
      - An offset search by alterparam and reset can draw a new mismatch sample when the seed is not in the deck, and it costs about 10 transients per sample.
@@ -112,6 +113,13 @@ The table holds the faults found in its plan, each with the case that shows it, 
        A tool with this error passes both parts of the prediction check.
      - The look-up test compares at unequal fractions (0.25 in VGS, 0.75 in VDS) and includes a triode point where ID depends on both voltages.
      - tests/lookup.test, which also confirms that at its points a reversed slope moves id by more than 4%.
+   * - D2
+     - high
+     - A pd bench that starts asleep never clocks the comparator, so the SR latch rests at its symmetric metastable point and both NAND2 gates draw trip-point current of tens of uA.
+       ipd then fails, and footer_shorted proves nothing.
+     - The pd bench starts awake with a lit input, takes four clocked decisions, then drops EN, CLK and the photocurrent and averages the supply current over the last 100 ns of 1 us asleep.
+       It fails when DOUT does not hold its 1 through sleep.
+     - benches/pd.sp (ipd_ua at every corner, 1.9 to 22.5 nA on the schematic), tests/pd.test with its hand check at ff_hot_high, and the footer_shorted entry.
    * - D3
      - medium
      - Counting 40 samples per row at all 11 corners gives 880 model loads, about 44 minutes on 2 cores.

@@ -140,6 +140,55 @@ Those runs drove CLKI from the clock directly, on tia and comparator. On rx_top,
 
 The static trip is 150 mV over Z_T less the dark VOUT - VQ offset of the amplifier, which sits in static_ua. Clocking moves the trip by 46 to 148 mV, far beyond the 20 mV that the threshold budget allows, and at five corners the trip lies below zero current, so a dark input reads light. The rising clock pulls the input pair's common source down by about 0.3 V, and the gate charge of the input pair pulls VOUT, behind the output resistance of stage 3, down at the moment of decision, while VREF is stiff. The comparator input must be isolated before the receiver top is built (design review K2).
 
+## pd
+
+benches/pd.sp holds rx_top with the sources and loads of the kickback bench: VREF from a source at VQ less 150 mV, the 0.15 pF photodiode and 0.15 pF pad on IN, and 50 fF on VOUT. The run starts awake, with EN high, CLK at 50 MHz with 100 ps edges and a lit input of 100 uA, so the rising edges at 10, 30, 50 and 70 ns take four decisions, each DOUT = 1. At 85 ns, in the low phase of the clock, EN and the photocurrent fall in 100 ps, and CLK is held low from then on. The transient ends 1 us later, at 1085 ns.
+
+The run starts awake because a run that starts asleep never clocks the comparator. Its SR latch would then rest at the symmetric metastable point, where both NAND2 gates draw trip-point current of tens of uA (design review D2). The lit input leaves a 1 in the latch, so the run also shows that sleep does not lose it.
+
+| figure | definition |
+|---|---|
+| ipd_ua | average VDD current from 985 to 1085 ns, the last 100 ns of 1 us asleep |
+
+DOUT is printed in a plain line, which signoff does not judge, at 84 ns (before sleep), at 1085 ns (the end of sleep) and at its lowest in sleep. DOUT below 80% of VDD at any of the three ends the run with a line beginning "pd:" and exit status 1, so no ipd_ua is printed. A transient that stops early leaves no sample at 1085 ns and fails the same way. tests/pd.test checks this reading on a fake rx_top (tests/cases/pd_top.spice) whose DOUT and supply current follow set times: DOUT at 79% and 81% of VDD before and in sleep, DOUT falling 1 ns into sleep and 5 ns before its end, a current step 1 ns on either side of the start of the window, and a transient stopped at 600 ns.
+
+Results of `signoff sim signoff/receiver.toml pd --schematic -j 2 --out build/pd_runs/all` on commit 98173c5. DOUT stayed within 60 uV of VDD from before sleep to its end at every corner.
+
+| corner | ipd_ua |
+|---|---|
+| tt | 0.0025126 |
+| ss_hot_low | 0.0048794 |
+| ss_hot_low_rlow | 0.0056976 |
+| ss_cold_low | 0.0020337 |
+| ff_cold_high | 0.0019172 |
+| ff_hot_high | 0.013092 |
+| ff_hot_low | 0.011504 |
+| sf_hot_low | 0.022464 |
+| fs_hot_low | 0.0044674 |
+| sf_cold_high | 0.0018672 |
+| fs_cold_high | 0.0020744 |
+
+The largest figure, 22.5 nA at sf_hot_low, is about 45 times below the 1 uA limit. At ff_hot_high and sf_hot_low the figure is the leakage of the off devices. Their sum from azuta::leakage::check (see the hand check below) on the same commit came to 82% of it at both corners. At the cool corners it is mostly the current that still charges the floating VSSI rails of the stages, which the stage nfets pull up from the clamped outputs. At tt those rails rose by 4.5 mV over the window and the 100 ns before it averaged 2.80 nA against 2.51 nA, while an operating point of rx_top asleep at tt draws 0.18 nA. At ff_hot_high the two windows differ by 0.4%.
+
+### Leakage hand check
+
+The test pd-hand-check in tests/pd.test holds the bench against the leakage of the off devices at ff_hot_high. It runs benches/pd.sp with the project's own model header (azuta::study::header), then two operating points of rx_top asleep, with EN, CLK and IN at zero and DOUT started high by .nodeset, the state in which the bench ends. The first lists the devices of the expanded netlist, and the second prints vgs, vds and id of each. A device blocks its path when its gate-source voltage, taken in the sense that turns it on, is below 50 mV and more than 0.5 V lies across it, and the check sums the drain currents of those devices (azuta::leakage). The bench and the sum must agree within a factor of 2.
+
+`tclsh tests/all.tcl pd.test` on commit 98173c5 gave 0.01309 uA from the bench, 0.01079 uA summed over 16 devices and 0.01186 uA drawn at the operating point, a ratio of 1.21. The operating point draws 1.07 nA more than the sum, which is close to the 1.11 nA of drain and source junction leakage that ngspice reports for all devices at that point.
+
+| group | devices | current (nA) |
+|---|---|---|
+| stage footers | xf1_1, xf1_2, xf2_1, xf3_1, xf3_2 | 4.59 |
+| replica header, in series with its footer | xhq_1 | 0.05 |
+| enable inverter nfet | xenb | 0.93 |
+| clock gate | nfet next to CLKB, inverter pfet | 0.37 |
+| comparator latch tails | xa.xmt, xb.xmt | 3.56 |
+| pre-amplifier tails | xa.xpt, xb.xpt | 0.01 |
+| SR latch | both pfets of the low NAND2 (xa), the QO nfet of the high one (xb) | 1.28 |
+| sum | 16 | 10.79 |
+
+The check is held at ff_hot_high because leakage sets the figure there. azuta::leakage::check at tt on the same commit summed 0.034 nA against the bench's 2.5 nA, for the reason given above.
+
 ## Results on the schematic
 
 From `signoff run signoff/receiver.toml` on commit c18354e (items ROW/schematic of report.json):
@@ -167,5 +216,11 @@ The sigma of the 40 offset samples, 4.72 mV, is 1.10 times the 4.31 mV that the 
 |---|---|---|
 | gmid_slope | tests/faults/gmid_slope.patch inverts the slope of the VGS interpolation | `tclsh tests/all.tcl lookup.test`, which compares interpolated id and gm at fractions of 0.25 and 0.75 of a grid cell with ngspice within 2% |
 | comparator_narrow | tests/faults/comparator_narrow.patch gives the input device of the INP half 70% of its width in the netlist generator | the offset row (fails = "spec:offset"), after `bin/azuta netlist` rebuilds the comparator |
+| footer_shorted | tests/faults/footer_shorted.patch leaves out both footer fingers of stage 3 in the netlist generator and ties the sources of the stage's finger pairs to VSS | the ipd row (fails = "spec:ipd"), after `bin/azuta netlist` rebuilds the netlists |
+| footer_open | tests/faults/footer_open.patch leaves out both footer fingers of stage 3 and leaves vssi3 on the sources of the stage's finger pairs alone | the t_wake row (fails = "spec:t_wake"), once the wake bench exists |
 
 The inverted slope leaves a look-up on a grid node below the top of the VGS grid unchanged and moves the predictions by less than the 25% of the pred rows, so the rows alone would not catch it. The narrowed input device gives the comparator a systematic offset of tens of mV (about 78 mV in a trial at one seed on a first draft of the cell), which every sample of the offset row sees.
+
+Stage 3 carries both footer faults because its output VOUT is clamped in sleep, while the replica is not clamped and would show a shorted footer in no row. With the footer shorted, the clamps on VOUT and n2 drive current through the seven stage 3 nfets in sleep. On a copy of commit 98173c5 with the patch applied and the netlists rebuilt, `signoff sim signoff/receiver.toml pd --schematic -j 2` read 238.3 uA (ss_hot_low) to 533.8 uA (ff_cold_high), so the ipd row misses at every corner. At tt all of the 366.7 uA passed through the stage 3 nfets, 228.3 uA of it from the VOUT clamp and the rest through Rf3 from n2, which stayed at 2.52 V, while VOUT fell to 0.49 V. The design review estimated about 100 uA (Checked and found to close). The VOUT clamp alone gives more than twice that, and Rf3 adds a second path.
+
+With the footer open, the stage 3 nfets carry only picoamps, and VOUT is held by the stage's pfets and by Rf3 to n2. Operating points of rx_top with EN high and CLK low on a copy of commit 98173c5 with the patch applied put VOUT 0.70 to 0.89 V above VREF in the dark and 1.37 to 1.81 V above it at 100 uA, at tt, ss_hot_low and ff_cold_high. The stage no longer inverts, so a lit input raises VOUT, DOUT would read 0, and no edge of a lit wake run could be right. The catch by the t_wake row has not been run, because the wake bench is not written yet.

@@ -52,5 +52,6 @@ Timed with `signoff sim signoff/receiver.toml BENCH --corner tt --schematic` on 
 | offset | 4.0 s | one sample without mismatch, two staircase transients of 92 decisions; the rows run 40 samples at tt only, 19 s on 8 cores |
 | kickback | 31.4 s | amplifier and comparator, 0.7 us of dark transient and two staircases of 1.4 and 2.0 us |
 | decision | under 1 s | not run by signoff run, because no row holds it |
+| pd | 7.9 s | rx_top, 85 ns awake and 1 us asleep in one transient; all 11 corners took 48 s with -j 2 |
 
-The first three rows were timed on the commit that added the benches, and offset and kickback on commit c18354e. With the ac and kickback benches on rx_top (commit c6dd21c), one run at tt took 1.2 s (ac) and 45.9 s (kickback) on a machine shared with other runs. The whole `signoff run` with the ac and predict benches and the gmid_slope fault took 39 s, of which the fault took 34 s. On commit c18354e, with the offset and kickback benches and the comparator_narrow fault added, it took 150 s on 6 cores (taskset -c 0-5), of which the spec check took 94 s and the two faults 56 s.
+The first three rows were timed on the commit that added the benches, and offset and kickback on commit c18354e. With the ac and kickback benches on rx_top (commit c6dd21c), one run at tt took 1.2 s (ac) and 45.9 s (kickback) on a machine shared with other runs. The whole `signoff run` with the ac and predict benches and the gmid_slope fault took 39 s, of which the fault took 34 s. On commit c18354e, with the offset and kickback benches and the comparator_narrow fault added, it took 150 s on 6 cores (taskset -c 0-5), of which the spec check took 94 s and the two faults 56 s. The pd bench was timed on commit 98173c5, on a machine shared with other runs. ngspice alone took 7.4 s of the 7.9 s at tt, and `tclsh tests/all.tcl pd.test`, which runs the bench at ff_hot_high beside its fakes and two operating points, took 10 s.

@@ -412,7 +412,7 @@ test size-progress {one line per length, feasible with its current or infeasible
     return
 } -cleanup {
     set azuta::quiet 1
-} -output "size l 1 um: feasible, 0.15 mA at ff_cold_high\nsize l 1 um: infeasible, worst zt_mid at ss_hot_low\n"
+} -output "size l 1 um: feasible, 0.2 mA at ff_cold_high\nsize l 1 um: infeasible, worst zt_mid at ss_hot_low\n"
 
 set resized [azuta::size::from_file [case sizing_resized.tcl]]
 set all_corners [lmap name [azuta::spec::corners] {azuta::spec::corner $name}]
@@ -731,12 +731,12 @@ test size-write-kept {a failed write leaves the earlier sizing as it was} -body 
 } -result {1 sizing.tcl {l 1.0
 }}
 
-test size-write-allowance {sizing.md says that its current carries 0.05 mA for the comparator and logic} -body {
+test size-write-allowance {sizing.md says that its current carries 0.1 mA for the comparator and logic} -body {
     set dir [makeDirectory size_write_allowance]
     set rows {{zt_mid tt 3500.0 0.06} {idd_active tt 1.1 0.39}}
     azuta::size::write [dict create sizing $small rows $rows worst [lindex $rows 0]] $dir
     set text [azuta::read_text [file join $dir sizing.md] "no sizing.md"]
-    list [regexp {includes 0.05 mA for the comparator and logic, so it is 0.05 mA above the predict bench's predicted_idd_ma} $text] \
+    list [regexp {includes 0.1 mA for the comparator and logic, so it is 0.1 mA above the predict bench's predicted_idd_ma} $text] \
         [regexp {\| idd_active with logic \(mA\) \|} $text]
 } -result {1 1}
 

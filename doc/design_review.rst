@@ -53,9 +53,8 @@ The table holds the faults found in its plan, each with the case that shows it, 
        Both footer patches change the tiler as well as the schematic.
      - tests/offset.test (offset-above-span and offset-below-span print the bound at +-305 mV, offset-first-step and offset-last-step find trips at +-296 mV) and the comparator_narrow entry, caught by the offset row in signoff's faults check.
        tests/wake.test (wake-dead gives 2000 ns to both lit runs of a receiver that reads dark throughout, and wake-past-window and wake-flip-last give the window when the last decision is wrong).
-       The two footer faults are not yet written (pending as plan:fault:footer_open and plan:fault:footer_shorted).
        The footer_shorted and footer_open patches change stage 3 in the netlist generator; their layout side comes with the tiler.
-       footer_shorted is caught by the ipd row and footer_open by the t_wake row (doc/benches.md, Planted faults).
+       In signoff's faults check on commit 70ca006 footer_shorted is caught by the ipd row (181 to 485 uA) and footer_open by the t_wake row (2000 ns at all 11 corners, doc/benches.md, Planted faults).
    * - R6
      - medium
      - An offset search by alterparam and reset can draw a new mismatch sample when the seed is not in the deck, and it costs about 10 transients per sample.
@@ -123,7 +122,7 @@ The table holds the faults found in its plan, each with the case that shows it, 
        ipd then fails, and footer_shorted proves nothing.
      - The pd bench starts awake with a lit input, takes four clocked decisions, then drops EN, CLK and the photocurrent and averages the supply current over the last 100 ns of 1 us asleep.
        It fails when DOUT does not hold its 1 through sleep.
-     - benches/pd.sp (ipd_ua at every corner, 1.9 to 22.5 nA on the schematic), tests/pd.test with its hand check at ff_hot_high, and the footer_shorted entry.
+     - benches/pd.sp (ipd_ua at every corner, 1.9 to 33.0 nA on the schematic in signoff run on commit 70ca006), tests/pd.test with its hand check at ff_hot_high, and the footer_shorted entry.
    * - D3
      - medium
      - Counting 40 samples per row at all 11 corners gives 880 model loads, about 44 minutes on 2 cores.

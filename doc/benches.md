@@ -120,23 +120,23 @@ benches/kickback.sp holds rx_top with EN high, VREF from a source at VQ less 150
 
 The trip point is found as in the offset bench, by a coarse staircase of input current from -60 uA in 2 uA steps (71 steps) and a fine one of 0.1 uA steps from two coarse steps below the bracket to two above it, DOUT read 8 ns after each rising edge. The staircase starts below zero so that a trip pulled under zero is still found. An undecided or missing sample, a trip outside -60 to 80 uA, or a fine staircase that does not hold the trip stops the run with exit status 1 and no trip_ua. tests/kickback.test checks the reading on a behavioural rx_top (tests/cases/kickback_top.spice) that passes CLK straight to CLKI of behavioural amplifiers and comparators in tests/cases (kickback_*.spice), with an offset of +-20 mV, a kick during and after the decision, decisions that flip near the trip and the failure cases.
 
-Results of `signoff run signoff/receiver.toml` on commit 1be7222, with the pre-amplifier in the comparator (files under build/signoff/receiver/spec/kickback):
+Results of `signoff run signoff/receiver.toml` on commit 70ca006, with the pre-amplifier in the comparator and the resized amplifier (files under build/signoff/receiver/spec/kickback):
 
 | corner | zt_ohm | static_ua | trip_ua | trip_shift_mv | kick_mv |
 |---|---|---|---|---|---|
-| tt | 11578 | 9.32 | 9.15 | 2.0 | 25.2 |
-| ss_hot_low | 8090 | 15.51 | 15.15 | 2.9 | 22.0 |
-| ss_hot_low_rlow | 3442 | 38.82 | 37.95 | 3.0 | 21.1 |
-| ss_cold_low | 12341 | 10.49 | 10.25 | 3.0 | 17.5 |
-| ff_cold_high | 14512 | 5.59 | 5.55 | 0.6 | 28.8 |
-| ff_hot_high | 7960 | 12.48 | 12.35 | 1.0 | 36.7 |
-| ff_hot_low | 11064 | 10.44 | 10.25 | 2.1 | 27.0 |
-| sf_hot_low | 9343 | 12.39 | 12.15 | 2.2 | 24.2 |
-| fs_hot_low | 9817 | 12.79 | 12.55 | 2.4 | 24.7 |
-| sf_cold_high | 12894 | 6.57 | 6.45 | 1.5 | 26.5 |
-| fs_cold_high | 13522 | 6.85 | 6.75 | 1.3 | 27.2 |
+| tt | 15502 | 9.88 | 9.65 | 3.6 | 29.9 |
+| ss_hot_low | 10760 | 14.21 | 13.75 | 5.0 | 25.9 |
+| ss_hot_low_rlow | 4616 | 33.14 | 32.05 | 5.0 | 25.2 |
+| ss_cold_low | 15896 | 9.53 | 9.25 | 4.5 | 20.8 |
+| ff_cold_high | 19826 | 7.78 | 7.65 | 2.5 | 34.5 |
+| ff_hot_high | 10955 | 14.20 | 14.05 | 1.6 | 43.3 |
+| ff_hot_low | 14755 | 10.39 | 10.15 | 3.5 | 31.9 |
+| sf_hot_low | 12428 | 12.30 | 11.95 | 4.4 | 28.3 |
+| fs_hot_low | 13086 | 11.72 | 11.45 | 3.6 | 29.0 |
+| sf_cold_high | 17512 | 8.75 | 8.65 | 1.7 | 31.6 |
+| fs_cold_high | 18390 | 8.40 | 8.25 | 2.8 | 32.2 |
 
-The static trip is 150 mV over Z_T less the dark VOUT - VQ offset of the amplifier, which sits in static_ua. Clocking now moves the trip by 0.6 to 3.0 mV, inside the 20 mV that the threshold budget allows.
+The static trip is 150 mV over Z_T less the dark VOUT - VQ offset of the amplifier, which sits in static_ua. Clocking now moves the trip by 1.6 to 5.0 mV, inside the 20 mV that the threshold budget allows. On the amplifier of commit 5e72879 (stage 3 of 7 finger pairs) the same bench moved it by 0.6 to 3.0 mV (commit 1be7222); stage 3 now has 3 finger pairs and a higher output resistance.
 
 Without the pre-amplifier (the StrongARM's input pair on VOUT and VREF, clock on CLKI directly, commit c18354e) the same bench moved the trip by 46 to 148 mV (99 mV at tt, 148 mV at ff_hot_high) with kick_mv of 157 to 376 mV, and at five corners the trip lay below zero current, so a dark input read light. The rising clock pulled the input pair's common source down by about 0.3 V, and the pair's gate charge pulled VOUT, behind the output resistance of stage 3, down at the moment of decision, while VREF was stiff (design review K2). A matched 3 kohm and 60 fF on INN cut the shift at tt only to 43 mV.
 
@@ -166,15 +166,21 @@ tests/wake.test checks the reading on a behavioural rx_top in tests/cases/wake_p
 
 ### Results
 
-`signoff sim signoff/receiver.toml wake --corner CORNER --schematic` on commit cd7a275 gave the following at five of the locked corners. One run at tt took 61 s.
+`signoff run signoff/receiver.toml` on commit 70ca006 gave the following (files under build/signoff/receiver/spec/wake). One run at tt took 61 s on commit cd7a275.
 
 | corner | lit_vss_ns | lit_vdd_ns | dark_vss_ns | dark_vdd_ns | t_ns |
 |---|---|---|---|---|---|
 | tt | 25 | 5 | 5 | 65 | 65 |
-| ss_hot_low | 45 | 5 | 5 | 105 | 105 |
+| ss_hot_low | 45 | 5 | 5 | 85 | 85 |
+| ss_hot_low_rlow | 65 | 5 | 5 | 85 | 85 |
 | ss_cold_low | 45 | 5 | 5 | 65 | 65 |
 | ff_cold_high | 25 | 5 | 5 | 45 | 45 |
 | ff_hot_high | 25 | 5 | 5 | 65 | 65 |
+| ff_hot_low | 25 | 5 | 5 | 85 | 85 |
+| sf_hot_low | 45 | 5 | 5 | 85 | 85 |
+| fs_hot_low | 45 | 5 | 5 | 85 | 85 |
+| sf_cold_high | 25 | 5 | 5 | 45 | 45 |
+| fs_cold_high | 25 | 5 | 5 | 45 | 45 |
 
 The dark run from VDD sets t_ns at every corner. There VREF starts 150 mV below VDD and reads light until VQ has come down far enough, so that run waits for the replica. Its decisions are right before VQ has settled to 5 mV (105 ns against 180 ns at ss_hot_low), because the 150 mV threshold leaves room for the rest of the settling.
 
@@ -208,31 +214,31 @@ The run starts awake because a run that starts asleep never clocks the comparato
 
 DOUT is printed in a plain line, which signoff does not judge, at 84 ns (before sleep), at 1085 ns (the end of sleep) and at its lowest in sleep. DOUT below 80% of VDD at any of the three ends the run with a line beginning "pd:" and exit status 1, so no ipd_ua is printed. A transient that stops early leaves no sample at 1085 ns and fails the same way. tests/pd.test checks this reading on a fake rx_top (tests/cases/pd_top.spice) whose DOUT and supply current follow set times: DOUT at 79% and 81% of VDD before and in sleep, DOUT falling 1 ns into sleep and 5 ns before its end, a current step 1 ns on either side of the start of the window, and a transient stopped at 600 ns.
 
-Results of `signoff sim signoff/receiver.toml pd --schematic -j 2 --out build/pd_runs/all` on commit 98173c5. DOUT stayed within 60 uV of VDD from before sleep to its end at every corner.
+Results of `signoff run signoff/receiver.toml` on commit 70ca006 (files under build/signoff/receiver/spec/pd). DOUT held through sleep at every corner.
 
 | corner | ipd_ua |
 |---|---|
-| tt | 0.0025126 |
-| ss_hot_low | 0.0048794 |
-| ss_hot_low_rlow | 0.0056976 |
-| ss_cold_low | 0.0020337 |
-| ff_cold_high | 0.0019172 |
-| ff_hot_high | 0.013092 |
-| ff_hot_low | 0.011504 |
-| sf_hot_low | 0.022464 |
-| fs_hot_low | 0.0044674 |
-| sf_cold_high | 0.0018672 |
-| fs_cold_high | 0.0020744 |
+| tt | 0.0026 |
+| ss_hot_low | 0.0057 |
+| ss_hot_low_rlow | 0.0052 |
+| ss_cold_low | 0.0020 |
+| ff_cold_high | 0.0019 |
+| ff_hot_high | 0.0191 |
+| ff_hot_low | 0.0163 |
+| sf_hot_low | 0.0330 |
+| fs_hot_low | 0.0049 |
+| sf_cold_high | 0.0019 |
+| fs_cold_high | 0.0021 |
 
-The largest figure, 22.5 nA at sf_hot_low, is about 45 times below the 1 uA limit. At ff_hot_high and sf_hot_low the figure is the leakage of the off devices. Their sum from azuta::leakage::check (see the hand check below) on the same commit came to 82% of it at both corners. At the cool corners it is mostly the current that still charges the floating VSSI rails of the stages, which the stage nfets pull up from the clamped outputs. At tt those rails rose by 4.5 mV over the window and the 100 ns before it averaged 2.80 nA against 2.51 nA, while an operating point of rx_top asleep at tt draws 0.18 nA. At ff_hot_high the two windows differ by 0.4%.
+The largest figure, 33.0 nA at sf_hot_low, is about 30 times below the 1 uA limit. At ff_hot_high and sf_hot_low the figure is the leakage of the off devices. On commit 98173c5, with the sizing of that time, their sum from azuta::leakage::check (see the hand check below) came to 82% of it at both corners. At the cool corners it is mostly the current that still charges the floating VSSI rails of the stages, which the stage nfets pull up from the clamped outputs. At tt those rails rose by 4.5 mV over the window and the 100 ns before it averaged 2.80 nA against 2.51 nA, while an operating point of rx_top asleep at tt draws 0.18 nA. At ff_hot_high the two windows differ by 0.4%.
 
 ### Leakage hand check
 
 The test pd-hand-check in tests/pd.test holds the bench against the leakage of the off devices at ff_hot_high. It runs benches/pd.sp with the project's own model header (azuta::study::header), then two operating points of rx_top asleep, with EN, CLK and IN at zero and DOUT started high by .nodeset, the state in which the bench ends. The first lists the devices of the expanded netlist, and the second prints vgs, vds and id of each. A device blocks its path when its gate-source voltage, taken in the sense that turns it on, is below 50 mV and more than 0.5 V lies across it, and the check sums the drain currents of those devices (azuta::leakage). The bench and the sum must agree within a factor of 2.
 
-`tclsh tests/all.tcl pd.test` on commit 98173c5 gave 0.01309 uA from the bench, 0.01079 uA summed over 16 devices and 0.01186 uA drawn at the operating point, a ratio of 1.21. The operating point draws 1.07 nA more than the sum, which is close to the 1.11 nA of drain and source junction leakage that ngspice reports for all devices at that point.
+`make test` on commit 70ca006 gave 0.01908 uA from the bench, 0.01698 uA summed over 23 devices and 0.01803 uA drawn at the operating point, a ratio of 1.12. `tclsh tests/all.tcl pd.test` on commit 98173c5, with the sizing of that time (five stage footers), gave 0.01309 uA from the bench, 0.01079 uA summed over 16 devices and 0.01186 uA drawn at the operating point, a ratio of 1.21, split as below. The operating point draws 1.07 nA more than the sum, which is close to the 1.11 nA of drain and source junction leakage that ngspice reports for all devices at that point.
 
-| group | devices | current (nA) |
+| group, commit 98173c5 | devices | current (nA) |
 |---|---|---|
 | stage footers | xf1_1, xf1_2, xf2_1, xf3_1, xf3_2 | 4.59 |
 | replica header, in series with its footer | xhq_1 | 0.05 |
@@ -247,24 +253,26 @@ The check is held at ff_hot_high because leakage sets the figure there. azuta::l
 
 ## Results on the schematic
 
-From `signoff run signoff/receiver.toml` on commit c18354e (items ROW/schematic of report.json):
+From `signoff run signoff/receiver.toml` on commit 70ca006 (items ROW/schematic of report.json). zt_mid, bw, ipd and t_wake are measured on rx_top, offset on the comparator and the pred rows on tia.
 
 | row | least or worst value | corner |
 |---|---|---|
-| zt_mid | 3442 ohm | ss_hot_low_rlow |
-| bw | 116.1 MHz | ss_hot_low_rlow |
-| offset | 15.75 mV, 40 samples from -10.75 to 15.75 mV | tt |
-| offset_3sigma | 13.76 mV (sigma 4.72 mV about a mean of -0.41 mV) | tt |
-| pred_zt | 1.019 | tt |
-| pred_bw | 0.990 | tt |
-| pred_idd | 1.026 | tt |
-| pred_zt_corners | 1.038 | ff_cold_high |
-| pred_bw_corners | 1.013 | ff_hot_high |
-| pred_idd_corners | 1.034 | fs_cold_high |
-| gd_var (stretch) | 672 ps, missed at 4 of 11 corners | ss_cold_low |
-| kickback (stretch) | 157 to 376 mV | all 11, see kickback |
+| zt_mid | 4616 ohm | ss_hot_low_rlow |
+| bw | 122.9 MHz | ss_hot_low_rlow |
+| ipd | 0.033 uA | sf_hot_low |
+| t_wake | 85 ns | ss_hot_low, ss_hot_low_rlow, ff_hot_low, sf_hot_low, fs_hot_low |
+| offset | 12.75 mV, 40 samples from -11.25 to 12.75 mV | tt |
+| offset_3sigma | 13.70 mV (sigma 5.03 mV about a mean of -1.40 mV) | tt |
+| pred_zt | 1.009 | tt |
+| pred_bw | 0.996 | tt |
+| pred_idd | 1.010 | tt |
+| pred_zt_corners | 1.016 | ff_hot_high |
+| pred_bw_corners | 0.992 | ss_hot_low_rlow |
+| pred_idd_corners | 1.016 | ss_cold_low |
+| gd_var (stretch) | 633 ps, missed at 8 of 11 corners | ss_cold_low |
+| kickback (stretch) | 20.8 to 43.3 mV | all 11, see kickback |
 
-The sigma of the 40 offset samples, 4.72 mV, is 1.10 times the 4.31 mV that the sizing expects, inside the factor of 1.5 of the hand check.
+The sigma of the 40 offset samples, 5.03 mV, is 1.06 times the 4.73 mV that the sizing expects, inside the factor of 1.5 of the hand check.
 
 ## Planted faults
 
@@ -272,11 +280,11 @@ The sigma of the 40 offset samples, 4.72 mV, is 1.10 times the 4.31 mV that the 
 |---|---|---|
 | gmid_slope | tests/faults/gmid_slope.patch inverts the slope of the VGS interpolation | `tclsh tests/all.tcl lookup.test`, which compares interpolated id and gm at fractions of 0.25 and 0.75 of a grid cell with ngspice within 2% |
 | comparator_narrow | tests/faults/comparator_narrow.patch gives the pre-amplifier input device of the INP half 70% of its width in the netlist generator | the offset row (fails = "spec:offset"), after `bin/azuta netlist` rebuilds the comparator |
-| footer_shorted | tests/faults/footer_shorted.patch leaves out both footer fingers of stage 3 in the netlist generator and ties the sources of the stage's finger pairs to VSS | the ipd row (fails = "spec:ipd"), after `bin/azuta netlist` rebuilds the netlists |
-| footer_open | tests/faults/footer_open.patch leaves out both footer fingers of stage 3 and leaves vssi3 on the sources of the stage's finger pairs alone | the t_wake row (fails = "spec:t_wake"), once the wake bench exists |
+| footer_shorted | tests/faults/footer_shorted.patch leaves out every footer finger of stage 3 in the netlist generator and ties the sources of the stage's finger pairs to VSS | the ipd row (fails = "spec:ipd"), after `bin/azuta netlist` rebuilds the netlists |
+| footer_open | tests/faults/footer_open.patch leaves out every footer finger of stage 3 and leaves vssi3 on the sources of the stage's finger pairs alone | the t_wake row (fails = "spec:t_wake"), after `bin/azuta netlist` rebuilds the netlists |
 
 The inverted slope leaves a look-up on a grid node below the top of the VGS grid unchanged and moves the predictions by less than the 25% of the pred rows, so the rows alone would not catch it. The narrowed input device gives the comparator a systematic offset of tens of mV, which every sample of the offset row sees. `signoff sim signoff/receiver.toml offset --schematic --samples 0` on a copy with the patched netlist of commit 0c7c9cb read 28.25 mV at tt and 21.25 to 35.75 mV over the corners. Narrowing the latch input device of the same half instead read only -0.75 to 5.75 mV in the same runs, because the pre-amplifier divides it.
 
-Stage 3 carries both footer faults because its output VOUT is clamped in sleep, while the replica is not clamped and would show a shorted footer in no row. With the footer shorted, the clamps on VOUT and n2 drive current through the seven stage 3 nfets in sleep. On a copy of commit 98173c5 with the patch applied and the netlists rebuilt, `signoff sim signoff/receiver.toml pd --schematic -j 2` read 238.3 uA (ss_hot_low) to 533.8 uA (ff_cold_high), so the ipd row misses at every corner. At tt all of the 366.7 uA passed through the stage 3 nfets, 228.3 uA of it from the VOUT clamp and the rest through Rf3 from n2, which stayed at 2.52 V, while VOUT fell to 0.49 V. The design review estimated about 100 uA (Checked and found to close). The VOUT clamp alone gives more than twice that, and Rf3 adds a second path.
+Stage 3 carries both footer faults because its output VOUT is clamped in sleep, while the replica is not clamped and would show a shorted footer in no row. With the footer shorted, the clamps on VOUT and n2 drive current through the stage 3 nfets in sleep. In the faults check of `signoff run signoff/receiver.toml` on commit 70ca006 (build/signoff/receiver/faults/footer_shorted) the pd bench read 181.0 uA (ss_hot_low_rlow) to 484.7 uA (ff_cold_high), so the ipd row misses at every corner. On commit 98173c5, with the sizing of that time, all of the 366.7 uA at tt passed through the stage 3 nfets, 228.3 uA of it from the VOUT clamp and the rest through Rf3 from n2, which stayed at 2.52 V, while VOUT fell to 0.49 V. The design review estimated about 100 uA (Checked and found to close). The VOUT clamp alone gives more than twice that, and Rf3 adds a second path.
 
-With the footer open, the stage 3 nfets carry only picoamps, and VOUT is held by the stage's pfets and by Rf3 to n2. Operating points of rx_top with EN high and CLK low on a copy of commit 98173c5 with the patch applied put VOUT 0.70 to 0.89 V above VREF in the dark and 1.37 to 1.81 V above it at 100 uA, at tt, ss_hot_low and ff_cold_high. The stage no longer inverts, so a lit input raises VOUT, DOUT would read 0, and no edge of a lit wake run could be right. The catch by the t_wake row has not been run, because the wake bench is not written yet.
+With the footer open, the stage 3 nfets carry only picoamps, and VOUT is held by the stage's pfets and by Rf3 to n2. Operating points of rx_top with EN high and CLK low on a copy of commit 98173c5 with the patch applied put VOUT 0.70 to 0.89 V above VREF in the dark and 1.37 to 1.81 V above it at 100 uA, at tt, ss_hot_low and ff_cold_high. The stage no longer inverts, so a lit input raises VOUT and DOUT reads 0. In the faults check of the same run on commit 70ca006 the wake bench found no valid edge in a lit run and printed t_ns = 2000 at all 11 corners, so the t_wake row misses.

@@ -83,14 +83,14 @@ The comparator is sized after the amplifier and its input capacitance is measure
 
 | pass | comparator load of the amplifier | measured input capacitance, average |
 |---|---|---|
-| 1 | 15.00 fF | 18.42 fF |
-| 2 | 18.42 fF | 18.42 fF |
+| 1 | 15.00 fF | 21.27 fF |
+| 2 | 21.27 fF | 21.27 fF |
 
-These are the figures of `make size` on commit 59f3355. The comparator sizes do not depend on the amplifier beyond the replica's VQ, so the second measurement repeats the first.
+These are the figures of `make size` on commit 70ca006, with the pre-amplifier in the comparator. The comparator sizes do not depend on the amplifier beyond the replica's VQ, so the second measurement repeats the first, and the amplifier of both passes is the same.
 
 ## Result
 
-`make size` on commit 59f3355 gave the following sizing, at 0.418 mA at ff_cold_high with the 0.05 mA for the comparator and logic. The walk found the least current at L = 2 um, and the other lengths gave 0.434 mA (L = 1.5 um) and more in the same run.
+`make size` on commit 59f3355 gave the following amplifier, at 0.418 mA at ff_cold_high with 0.05 mA for the comparator and logic. The walk found the least current at L = 2 um, and the other lengths gave 0.434 mA (L = 1.5 um) and more in the same run. `make size` on commit 70ca006, with the pre-amplifier in the comparator, its 21.27 fF at INP and 0.1 mA for the comparator and logic, gave the same amplifier at 0.468 mA, and the table below is from that run.
 
 | parameter | value |
 |---|---|
@@ -100,23 +100,23 @@ These are the figures of `make size` on commit 59f3355. The comparator sizes do 
 | stage 2 | 1 finger pair, Rf2 of 60 segments, 3 header and 3 footer fingers |
 | stage 3 | 3 finger pairs, Rf3 of 10 segments, 5 header and 4 footer fingers |
 | replica | 1 finger pair at L = 2 um, 1 header and 1 footer finger |
-| load at VOUT | 68.42 fF, of which 18.42 fF for the comparator |
+| load at VOUT | 71.27 fF, of which 21.27 fF for the comparator |
 
 Margins are over the limit with the design margin, and the column with the resistors low is held against 3000 ohm alone (section Search).
 
 | corner | zt_mid (ohm) | margin | zt_mid, resistors 10% low (ohm) | margin | bw (MHz) | margin | idd_active with logic (mA) | margin |
 |---|---|---|---|---|---|---|---|---|
-| tt | 15650 | +374.2% | 11870 | +295.5% | 191.4 | +66.4% | 0.2551 | +85.8% |
-| ss_hot_low | 10820 | +227.9% | 7964 | +165.5% | 123.7 | +7.5% | 0.1695 | +90.6% |
-| ss_hot_low_rlow | 4650 | +40.9% | 3276 | +9.2% | 122.6 | +6.6% | 0.1695 | +90.6% |
-| ss_cold_low | 16040 | +386.0% | 12120 | +304.0% | 172.1 | +49.6% | 0.1559 | +91.3% |
-| ff_cold_high | 20130 | +510.1% | 15560 | +418.6% | 267.8 | +132.9% | 0.4176 | +76.8% |
-| ff_hot_high | 11130 | +237.4% | 8347 | +178.2% | 175.8 | +52.9% | 0.343 | +80.9% |
-| ff_hot_low | 14900 | +351.5% | 11170 | +272.3% | 136.8 | +18.9% | 0.2032 | +88.7% |
-| sf_hot_low | 12490 | +278.6% | 9271 | +209.0% | 129.8 | +12.9% | 0.1825 | +89.9% |
-| fs_hot_low | 13170 | +299.1% | 9803 | +226.8% | 133.7 | +16.3% | 0.1887 | +89.5% |
-| sf_cold_high | 17730 | +437.4% | 13630 | +354.2% | 267.3 | +132.4% | 0.3703 | +79.4% |
-| fs_cold_high | 18640 | +464.9% | 14350 | +378.4% | 275.1 | +139.2% | 0.3877 | +78.5% |
+| tt | 1.565e+04 | +374.2% | 1.187e+04 | +295.5% | 191.2 | +66.3% | 0.3051 | +83.0% |
+| ss_hot_low | 1.082e+04 | +227.9% | 7964 | +165.5% | 123.6 | +7.5% | 0.2195 | +87.8% |
+| ss_hot_low_rlow | 4650 | +40.9% | 3276 | +9.2% | 122.5 | +6.5% | 0.2195 | +87.8% |
+| ss_cold_low | 1.604e+04 | +386.0% | 1.212e+04 | +304.0% | 171.8 | +49.4% | 0.2059 | +88.6% |
+| ff_cold_high | 2.013e+04 | +510.1% | 1.556e+04 | +418.6% | 267.7 | +132.8% | 0.4676 | +74.0% |
+| ff_hot_high | 1.113e+04 | +237.4% | 8347 | +178.2% | 175.8 | +52.9% | 0.393 | +78.2% |
+| ff_hot_low | 1.49e+04 | +351.5% | 1.117e+04 | +272.3% | 136.8 | +18.9% | 0.2532 | +85.9% |
+| sf_hot_low | 1.249e+04 | +278.6% | 9271 | +209.0% | 129.7 | +12.8% | 0.2325 | +87.1% |
+| fs_hot_low | 1.317e+04 | +299.1% | 9803 | +226.8% | 133.6 | +16.2% | 0.2387 | +86.7% |
+| sf_cold_high | 1.773e+04 | +437.4% | 1.363e+04 | +354.2% | 266.8 | +132.0% | 0.4203 | +76.6% |
+| fs_cold_high | 1.864e+04 | +464.9% | 1.435e+04 | +378.4% | 274.7 | +138.8% | 0.4377 | +75.7% |
 
 | stage | headers and footers for the drop | headers and footers | gm at ss_hot_low over that at the drop count |
 |---|---|---|---|
@@ -124,28 +124,28 @@ Margins are over the limit with the design margin, and the column with the resis
 | 2 | 1 and 1 | 3 and 3 | +9.0% |
 | 3 | 1 and 1 | 5 and 4 | +29.2% |
 
-The bandwidth at ss_hot_low_rlow and ss_hot_low binds, and the resistor rule comes next with 9.2%. Against the sizing of commit 5e72879 (4, 1 and 7 finger pairs, Rf1, Rf2 and Rf3 of 9, 60 and 10 segments, 0.49 mA), stages 1 and 2 keep their finger pairs, stage 3 has 3 instead of 7, and Rf1 has 11 segments instead of 9. The margin for the rule came from the switch fingers, which give back 9 to 29% of gm at ss_hot_low, and from the two segments of Rf1, while the current fell by 0.075 mA. In the prediction (a one-off run on commit 59f3355, not kept), gm Rf at ss_hot_low_rlow is 3.96, 5.74 and 2.75 for stages 1, 2 and 3, and 5.24, 7.59 and 3.63 at ss_hot_low, where the sizing of commit a773fbf had 2.5 and 4.7 for stages 1 and 3 at ss_hot_low_rlow. Note that with fewer fingers stage 3 has a higher output resistance, so the comparator's kickback moves VOUT more. `signoff sim signoff/receiver.toml kickback --corner tt` and `--corner ss_hot_low` on commit 2e5fc5c, on this sizing, gave trip shifts of 119.8 and 104.0 mV and kicks of 302.1 and 266.3 mV, against 99.2 and 87.0 mV and 241.5 and 217.6 mV on commit c18354e (Benches, section kickback).
+The bandwidth at ss_hot_low_rlow and ss_hot_low binds, and the resistor rule comes next with 9.2%. Against the sizing of commit 5e72879 (4, 1 and 7 finger pairs, Rf1, Rf2 and Rf3 of 9, 60 and 10 segments, 0.49 mA), stages 1 and 2 keep their finger pairs, stage 3 has 3 instead of 7, and Rf1 has 11 segments instead of 9. The margin for the rule came from the switch fingers, which give back 9 to 29% of gm at ss_hot_low, and from the two segments of Rf1, while the current fell by 0.075 mA. In the prediction (a one-off run on commit 59f3355, not kept), gm Rf at ss_hot_low_rlow is 3.96, 5.74 and 2.75 for stages 1, 2 and 3, and 5.24, 7.59 and 3.63 at ss_hot_low, where the sizing of commit a773fbf had 2.5 and 4.7 for stages 1 and 3 at ss_hot_low_rlow. Note that with fewer fingers stage 3 has a higher output resistance, so the comparator's kickback moves VOUT more. With the comparator of that time, without its pre-amplifier, `signoff sim signoff/receiver.toml kickback --corner tt` and `--corner ss_hot_low` on commit 2e5fc5c gave trip shifts of 119.8 and 104.0 mV, against 99.2 and 87.0 mV on commit c18354e. With the pre-amplifier the trip moves by 1.6 to 5.0 mV over the 11 corners on this sizing (Benches, section kickback, commit 70ca006).
 
 ## Prediction against ngspice
 
-The study (`make study`, which runs `bin/azuta study`) writes the amplifier netlist of the sizing it is given (azuta::netlist::tia) into a run folder for each corner under build/study/ and runs the ac bench, benches/ac.sp, on it below a header of the corner's library section, `.temp`, `.param vdd` and the leaf cell schematics. The predict bench runs the same deck on signoff's netlist (azuta::study::simulate). Every corner name is checked, and every prediction made, before the first ngspice run. `make study` runs ss_hot_low_rlow besides tt, ss_hot_low and ff_cold_high, once with the resistors as drawn into build/study and once with the resistors low by the sizing rule into build/study_low. Both place the tia in a stand-in rx_top with the sizing's comparator load. On the sizing of the section Result, `tclsh bin/azuta study -sizing build/sizing.tcl -out build/study tt ss_hot_low ss_hot_low_rlow ff_cold_high` gave the following on commit 59f3355.
+The study (`make study`, which runs `bin/azuta study`) writes the amplifier netlist of the sizing it is given (azuta::netlist::tia) into a run folder for each corner under build/study/ and runs the ac bench, benches/ac.sp, on it below a header of the corner's library section, `.temp`, `.param vdd` and the leaf cell schematics. The predict bench runs the same deck on signoff's netlist (azuta::study::simulate). Every corner name is checked, and every prediction made, before the first ngspice run. `make study` runs ss_hot_low_rlow besides tt, ss_hot_low and ff_cold_high, once with the resistors as drawn into build/study and once with the resistors low by the sizing rule into build/study_low. Both place the tia in a stand-in rx_top with the sizing's comparator load. On the sizing of the section Result, `make study` gave the following on commit 70ca006, with the comparator load of 21.27 fF in the deck and in the prediction.
 
 | corner | figure | predicted | ngspice | ratio |
 |---|---|---|---|---|
 | tt | zt_ohm | 15648 | 15502 | 1.009 |
-| tt | bw_mhz | 189.77 | 190.63 | 0.995 |
+| tt | bw_mhz | 191.21 | 191.94 | 0.996 |
 | tt | idd_ma | 0.20514 | 0.20308 | 1.010 |
 | ss_hot_low | zt_ohm | 10822 | 10760 | 1.006 |
-| ss_hot_low | bw_mhz | 122.77 | 123.76 | 0.992 |
+| ss_hot_low | bw_mhz | 123.58 | 124.43 | 0.993 |
 | ss_hot_low | idd_ma | 0.11948 | 0.11851 | 1.008 |
 | ss_hot_low_rlow | zt_ohm | 4650.4 | 4616.4 | 1.007 |
-| ss_hot_low_rlow | bw_mhz | 122.09 | 123.23 | 0.991 |
+| ss_hot_low_rlow | bw_mhz | 122.47 | 123.45 | 0.992 |
 | ss_hot_low_rlow | idd_ma | 0.11948 | 0.11851 | 1.008 |
 | ff_cold_high | zt_ohm | 20134 | 19826 | 1.016 |
-| ff_cold_high | bw_mhz | 263.91 | 263.31 | 1.002 |
+| ff_cold_high | bw_mhz | 267.68 | 267.13 | 1.002 |
 | ff_cold_high | idd_ma | 0.36755 | 0.36602 | 1.004 |
 
-The bandwidth agrees within 1% and the transimpedance and current within 1.6% at all four corners. With the resistors 10% low (`-resistors low`) the ratios stay within 0.1% of these.
+The bandwidth agrees within 1% and the transimpedance and current within 1.6% at all four corners. With the resistors 10% low (build/study_low of the same run) the ratios stay within 0.1% of these.
 
 The study on commit a64f8ef, on the sizing of that commit (L = 1.5 um, 4, 1 and 3 finger pairs, 8, 60 and 10 segments), read the bandwidth 10 to 14% low: ratios of 0.880 at tt, 0.861 at ss_hot_low and 0.904 at ff_cold_high, with the transimpedance and current within 4%. The cause was the forward admittance of each stage. y21 took cgd, the change of gate charge with the drain voltage, which in saturation is little more than the overlap, while the drain current follows cdg, the change of drain charge with the gate voltage, which also holds the intrinsic charge. An ac run of one stage (four finger pairs at L = 1.5 um and the sized pfet width, tt, 27 C, input and output held at the 1.65 V trip point, 200 MHz) gave a capacitive part of y21 of 39.0 fF against 7.3 fF from cgd, while the capacitive parts of y11, y12 and y22 and the real part of y21 agreed within 0.5%. The run was a one-off script on the tables of commit a64f8ef and is not kept, but the test predict-stage-y repeats the comparison at L = 1 um with two finger pairs. The tables now carry cdg, and y21 uses it.
 
@@ -155,22 +155,47 @@ Note that the spread of the transimpedance over the corners is large (4650 ohm a
 
 ## Comparator
 
-The comparator is sized after the amplifier, by azuta::comparator, and written into build/sizing.tcl under the key comparator, with a section of its own in build/sizing.md. The offset rows are held at tt, so the input pair and the latch are sized there, and the tail is sized at ss_cold_low, where the common mode is lowest and the threshold highest.
+The comparator is sized after the amplifier, by azuta::comparator, and written into build/sizing.tcl under the key comparator, with a section of its own in build/sizing.md. It is a pre-amplifier (an nfet pair with diode-connected pfet loads and a tail gated by EN) in front of a StrongARM latch (Benches, Comparator netlist). The offset rows are held at tt, so the pairs and the latch are sized there, and the latch tail is sized at ss_cold_low, where the common mode is lowest and the threshold highest.
 
 | device | rule |
 |---|---|
-| input pair | W L = 2 (A_VT / sigma)^2 with A_VT = 8.2 mV um, for a pair sigma of 4 mV (5 mV less a 20% design margin), at L = 1 um |
-| latch nfet | its pair sigma, divided by the first-phase gain 2 VTH / VOV of the input pair, under 1.13 mV at the input (half the 1.6 mV budget in power) |
-| latch pfet | the same with A_VT = 12 mV um, divided by the square of that gain because the pfets conduct only after the second phase |
+| pre-amplifier pair | W L = 2 (A_VT / sigma)^2 with A_VT = 8.2 mV um, for a pair sigma of 4 mV (5 mV less a 20% design margin), at L = 1 um |
+| pre-amplifier load | 4.0/2.0 um pfets, diode-connected, which set the gain gm_n/gm_p and the latch's common mode |
+| pre-amplifier tail | 0.42/3.0 um nfets with EN on the gate, in triode while EN is high |
+| latch input pair | the pre-amplifier pair's rule, 8.405/1.0 um |
+| latch nfet | its pair sigma, divided by the first-phase gain 2 VTH / VOV of the latch input pair and by the pre-amplifier gain, under 1.13 mV at the input (half the 1.6 mV budget in power) |
+| latch pfet | the same with A_VT = 12 mV um, divided by the square of the first-phase gain because the pfets conduct only after the second phase |
 | reset pfets | 1.0/0.5 um; they are off while the comparator decides and add no offset beyond their drain capacitance |
-| tail | two fingers at L = 0.5 um whose drop at the pair's starting current is 10% of the headroom at ss_cold_low |
+| latch tail | two fingers at L = 0.5 um whose drop at the pair's starting current is 10% of the headroom at ss_cold_low |
 | SR latch NAND2 | 1.0/0.5 um nfets and pfets |
 
-The common mode is the replica's VQ from the prediction less the 150 mV threshold, 1.499 V at tt and 1.256 V at ss_cold_low. The headroom is the common mode less the input device's VTH from the tables and less the tail drop. The tool prints the expected offset sigma and the headroom at ss_cold_low as it sizes. On commit 2d8bc91 `make size` gave, and on commit 59f3355 it gave again, an input pair of 8.405/1.0 um, latch nfets of 17.84/1.0 um, latch pfets of 6.485/1.0 um and tail fingers of 4.205/0.5 um, with an expected sigma of 4.31 mV (4.00 mV from the pair, 1.13 mV from each latch pair) and 0.285 V of headroom at ss_cold_low.
+The pre-amplifier is measured by ngspice before the latch is sized. One op and ac run at each of the 11 corners (azuta::comparator::preamplifier) holds both inputs at that corner's VQ less 150 mV, the replica's VQ from the prediction, with the latch in reset, and reads the mean output level, the gain, the bandwidth and the tail current. A gain under 2 or a missing bandwidth edge at any corner stops the sizing. The latch input common mode is the pre-amplifier's output level. The expected sigma adds the pre-amplifier pair, its load divided by the gain, and the latch parts divided by the gain. At the corner of least gain the parts behind the pre-amplifier are scaled by the ratio of gains, and an expected sigma there above 5.33 mV (3 sigma of 16 mV, azuta::comparator::sigma_bound) stops the sizing (design review A1).
 
-The gain model is the simple one of the first integration phase, and it reads the latch pairs pessimistically. In a study of 24 mismatch samples of a 3.0/0.5 um latch (`.option seed=1` to 24, not kept), the latch added about 1.6 mV where the model gives 4.9 mV, so the latch devices are larger than they need to be. Their size costs only the capacitance of the internal nodes, which does not reach the inputs.
+`make size` on commit 70ca006 gave the following.
 
-The comparator's input capacitance at INP is measured by ngspice on the sized cell at tt with INN and INP at the common mode, once in reset (CLKI low) and once decided (CLKI high, the latch held in one state by .nodeset, because a latch at rest also has a metastable solution). On commits 2d8bc91 and 59f3355 it was 10.75 fF in reset and 26.08 fF decided, 18.42 fF on average, and the average is written into the sizing as comparator cin. The test comparator-input-capacitance holds the decided value within 25% of the input device's cgg from the tables. The average goes back into the amplifier's load (section Comparator load).
+| device | W (um) | L (um) |
+|---|---|---|
+| pre-amplifier pair | 8.405 | 1.0 |
+| pre-amplifier load | 4.0 | 2.0 |
+| pre-amplifier tail | 0.42 | 3.0 |
+| latch input pair | 8.405 | 1.0 |
+| latch nfet | 2.310 | 1.0 |
+| latch pfet | 1.465 | 1.0 |
+| latch tail | 5.900 | 0.5 |
+
+| figure | value |
+|---|---|
+| expected offset sigma at tt | 4.73 mV (pre-amplifier pair 4.00, load 1.63, latch input pair 1.09, latch nfet and pfet 1.13 each) |
+| pre-amplifier gain, bandwidth and current at tt | 3.67, 215 MHz, 24.5 uA |
+| least pre-amplifier gain and the expected sigma there | 2.97 at ss_hot_low, 5.08 mV |
+| input common mode at tt and ss_cold_low | 1.499 V, 1.256 V |
+| latch common mode at tt and ss_cold_low | 1.718 V, 1.445 V |
+| headroom of the latch pair at ss_cold_low, tail drop taken | 0.454 V |
+| input capacitance at INP, reset and decided | 21.28 and 21.27 fF |
+
+The gain model of the latch is the simple one of the first integration phase, and it reads the latch pairs pessimistically. In a study of 24 mismatch samples of a 3.0/0.5 um latch without the pre-amplifier (`.option seed=1` to 24, not kept), the latch added about 1.6 mV where the model gives 4.9 mV.
+
+The comparator's input capacitance at INP is measured by ngspice on the sized cell at tt with INN and INP at the common mode, once in reset (CLKI low) and once decided (CLKI high, the latch held in one state by .nodeset, because a latch at rest also has a metastable solution). With the pre-amplifier in front, the two agree within 0.1%, and the average goes back into the amplifier's load (section Comparator load). The test comparator-input-capacitance holds the average within 25% of a hand figure from the pre-amplifier device, (cgg - cgd)(1 - a) + cgd(1 + A(1 - a)), where a = gm/(2 gm + g_tail) is the share of the input that the common source follows, A the measured gain, gm taken as A times the load's gm from the tables (the tables carry no body effect), and cgg and cgd from the tables at the device's bias. Without the pre-amplifier (commit 2d8bc91) the latch input pair gave 10.75 fF in reset and 26.08 fF decided.
 
 ## Crossings
 

@@ -205,6 +205,7 @@ test supply-sine-hand {at tt the ac rejection and the sine transient agree withi
     azuta::spec::load [file join $root build spec.json]
     set bench [receiver bench tt supply.sp]
     set sine [receiver sine tt supply_sine.sp]
+    puts "supply-sine-hand: [string trim [lindex [regexp -all -inline -line {^supply sine: .*$} $sine] end]]"
     lmap ac {psrr_db psrr_diff_db} transient {sine_db sine_diff_db} {
         set got [figure $bench $ac]
         set want [figure $sine $transient]

@@ -251,6 +251,70 @@ The test pd-hand-check in tests/pd.test holds the bench against the leakage of t
 
 The check is held at ff_hot_high because leakage sets the figure there. azuta::leakage::check at tt on the same commit summed 0.034 nA against the bench's 2.5 nA, for the reason given above.
 
+## supply
+
+benches/supply.sp holds rx_top awake and dark, with the sources and loads of the ac bench. VREF comes from a source at VQ less 150 mV, IN carries the 0.15 pF photodiode and the 0.15 pF pad, and VOUT carries 50 fF. CLK is held at 0 V, so the comparator stays in reset and loads VOUT as in the ac bench. VQ carries 2 pF, the largest load that the system may hang on it. That load makes VQ lag VOUT the most, so it leaves the least rejection in VOUT minus VQ.
+
+VDD is one source with an ac amplitude of 1 V for the ac analysis and a transient step of 100 mV that rises from 10 to 11 ns. EN comes from its own source at the corner's supply and does not follow VDD. EN is a logic input driven from outside the block, and the figures are meant to show the block's own supply pin. With EN tied to VDD the figures moved by about 0.1 dB and at most 2.3 mV (table below).
+
+| figure | definition |
+|---|---|
+| psrr_db | 20 log abs(VOUT / VDD) at 1 MHz, negative where VOUT moves less than VDD |
+| psrr_diff_db | 20 log abs((VOUT - VQ) / VDD) at 1 MHz |
+| step_mv | the larger of the rise and the fall of VOUT from its value at 10 ns, up to 310 ns |
+| step_diff_mv | the larger of the rise and the fall of VOUT - VQ from its value at 10 ns, up to 310 ns |
+
+The rows psrr and supply_step print psrr_db and step_mv as stretch rows with no limit. psrr_diff_db and step_diff_mv are printed beside them because the threshold is taken from VQ, so VOUT minus VQ is what reaches the decision.
+
+The transient runs to 310 ns with a step of at most 50 ps, and the rise and the fall of VOUT and of VOUT minus VQ are printed in plain lines. A response that still moves by more than 1 mV over the last 100 ns may peak after the window, so it stops the run with exit status 1 and no figure. An ac analysis that gives no result, a VDD without its ac source, a VOUT or a VOUT minus VQ that does not follow VDD at all, and a transient that stops before 310 ns fail in the same way. Each of these prints a line beginning "supply:".
+
+tests/supply.test checks the reading on a fake rx_top (tests/cases/supply_top.spice) whose VOUT and VQ follow VDD by set gains and carry rectangular pulses and a final creep at set times. The cases are the gains against their hand values, a VOUT rise larger and smaller than a VOUT fall with either one first, a VQ pulse larger and smaller than the VOUT pulse, a creep of 0.9 mV and of 1.1 mV in VOUT and in VQ, a response of 1e-6 and one of zero, a VQ that follows VDD as VOUT does, a VDD without its ac source, outputs that are no number from the start, and a transient that stops at 309 ns.
+
+### Results
+
+`signoff sim signoff/receiver.toml supply --schematic -j 2` on commit c20c917 gave the following (files under build/signoff/receiver.sim.supply/spec/supply). One run at tt took 3.4 s.
+
+| corner | psrr_db | psrr_diff_db | step_mv | step_diff_mv |
+|---|---|---|---|---|
+| tt | -4.77 | -22.08 | 181.5 | 173.4 |
+| ss_hot_low | -4.48 | -18.72 | 126.5 | 119.1 |
+| ss_hot_low_rlow | -4.50 | -19.16 | 92.0 | 85.4 |
+| ss_cold_low | -4.93 | -21.30 | 179.8 | 171.7 |
+| ff_cold_high | -4.81 | -24.67 | 254.2 | 245.1 |
+| ff_hot_high | -4.54 | -22.00 | 143.6 | 135.7 |
+| ff_hot_low | -4.54 | -19.60 | 152.9 | 145.0 |
+| sf_hot_low | -4.60 | -19.19 | 135.6 | 128.0 |
+| fs_hot_low | -4.43 | -19.16 | 144.5 | 136.8 |
+| sf_cold_high | -4.96 | -24.57 | 229.4 | 220.8 |
+| fs_cold_high | -4.76 | -24.41 | 248.4 | 239.6 |
+
+At 1 MHz VOUT follows 0.57 to 0.60 of the supply, since the self-biased stages sit near half of it. VQ follows it almost alike, so VOUT minus VQ rejects the supply by 18.7 to 24.7 dB. The peak is a rise at every corner. The step lifts VOUT by up to 2.5 times its own height at the cold corners of high supply, and VOUT minus VQ by nearly as much, because VQ behind its 2 pF follows only with the replica's time constant.
+
+The same command on copies of commit c20c917 with one line of the bench changed gave the ranges below over the 11 corners.
+
+| change | psrr_db | psrr_diff_db | step_mv | step_diff_mv |
+|---|---|---|---|---|
+| none | -4.96 to -4.43 | -24.67 to -18.72 | 92.0 to 254.2 | 85.4 to 245.1 |
+| step falling to {vdd - 0.1} | -4.96 to -4.43 | -24.67 to -18.72 | 83.3 to 221.2 | 77.0 to 212.4 |
+| no load on VQ | -4.96 to -4.43 | -48.65 to -35.60 | 91.6 to 253.4 | 38.5 to 196.6 |
+| EN tied to VDD | -5.03 to -4.53 | -24.79 to -18.81 | 91.2 to 252.0 | 84.6 to 243.0 |
+
+The design review (Checked and found to close) expected VOUT minus VQ to reject the supply by about 30 dB. With VQ unloaded it rejects by 35.6 to 48.6 dB, and the 2 pF that the system may add takes it down to 18.7 dB at ss_hot_low.
+
+A falling step takes VOUT minus VQ down, towards VREF. Before the step VOUT sits 1.5 to 5.5 mV above VQ, so a fall of a little over 150 mV takes VOUT below VREF, where DOUT reads light. With the step falling, VOUT minus VQ reached -208 mV at ff_cold_high, -201 mV at fs_cold_high and -185 mV at sf_cold_high, so a dark input sampled in that moment reads light at those corners. At tt it reached -144 mV.
+
+### Hand check
+
+The test supply-sine-hand runs the bench and benches/supply_sine.sp at tt with the project's own model header. The sine deck drives VDD with a 10 mV, 1 MHz sine about the corner's supply in a 3 us transient with a step of at most 1 ns. It lets the first period settle and projects VDD, VOUT and VOUT minus VQ onto the sine and the cosine at 1 MHz over the next two whole periods. That gives the amplitude of each at 1 MHz, and the offsets drop out. The ac and the sine reading must agree within 1 dB.
+
+| quantity | VOUT | VOUT minus VQ |
+|---|---|---|
+| amplitude at 1 MHz, VDD at 10 mV | 5.773 mV | 0.787 mV |
+| sine run | -4.772 dB | -22.082 dB |
+| bench | -4.772 dB | -22.082 dB |
+
+These figures come from `tclsh tests/all.tcl supply.test` on commit 9f741c1.
+
 ## Results on the schematic
 
 From `signoff run signoff/receiver.toml` on commit 70ca006 (items ROW/schematic of report.json). zt_mid, bw, ipd and t_wake are measured on rx_top, offset on the comparator and the pred rows on tia.

@@ -251,6 +251,77 @@ The test pd-hand-check in tests/pd.test holds the bench against the leakage of t
 
 The check is held at ff_hot_high because leakage sets the figure there. azuta::leakage::check at tt on the same commit summed 0.034 nA against the bench's 2.5 nA, for the reason given above.
 
+## pulse
+
+benches/pulse.sp holds rx_top with the sources and loads of the kickback bench, that is EN high, VREF from a source at VQ less 150 mV, the 0.15 pF photodiode and 0.15 pF pad on IN, and 50 fF on VOUT. CLK runs at 50 MHz with 100 ps edges throughout. The photocurrent is a train of pulses 100 ns wide at half height, with 1 ns edges and a period of 200 ns, and the first pulse starts at 408 ns, after two dark periods. Each pulse starts and ends 2 ns before a rising CLK edge, 8 ns into the reset phase, when VOUT has settled from the clock's kick, so both ends of a step are read at the same phase of the clock.
+
+The deck runs twice in one ngspice run. The large-signal run drives 300 uA pulses and ends at 808 ns. The small-signal run drives 10 uA pulses, set by alterparam, and ends with its second pulse at 708 ns.
+
+| figure | definition |
+|---|---|
+| dark_ma | average VDD current of the large-signal run over the two dark periods, 8 to 408 ns |
+| lit_ma | average VDD current over the first two pulse periods, 408 to 808 ns |
+| idd_ma | the larger of dark_ma and lit_ma, held by the row idd_active |
+| zt_small_ohm | VOUT at the start of the second 10 uA pulse (608 ns) less VOUT at its end (708 ns), over 10 uA |
+| zt_large_ohm | the same step of the second 300 uA pulse, over 300 uA |
+| gain_drop_db | 20 log of zt_small_ohm over zt_large_ohm, held by the stretch row gain_large |
+| in_v | IN at the end of the second 300 uA pulse |
+
+Both averages span 400 ns, which is 20 clock cycles, so each holds the whole charge of the clock. Both steps are also printed in a plain line. A run that stops before its end, a supply current of zero or less in either window, and a VOUT that does not fall under either pulse end the run with a line beginning "pulse:" and exit status 1, so no figure is printed. A meas that fails leaves no current or a rising step behind it, so it fails in the same way.
+
+tests/pulse.test checks this reading on a fake rx_top (tests/cases/pulse_top.spice). Its supply current is a set dark current plus a part that follows the input current, and its VOUT falls from 1.5 V through a set transimpedance, with a square-law term that gives part of the swing back at 300 uA. The cases are a linear fake, a lit average above and below the dark one, current steps 1 ns inside the ends of both windows, a square law that drops the gain by 9.348 dB, a transimpedance that changes after the first pulse, steps of -1 mV and +1 mV at each level, currents of +1 nA and -1 nA, and transients that stop in the dark, 1 ns before the end of the large-signal run and 1 ns before the end of the small-signal pulse. Eight cases that failed on their first run are kept as listed misses, each beside its corrected case. Five expected the exponent of an ngspice vector in lower case, one of them also a lit current of exactly -1 nA. Two held the transimpedance to finer than the six figures that ngspice prints, and one took a node that the headers of its case reach for one that no device reaches.
+
+### Results
+
+`signoff sim signoff/receiver.toml pulse --schematic -j 2` on commit 5de6ef4 gave the following (files under build/signoff/receiver.sim.pulse/spec). The last column is in_v less the corner's VDD.
+
+| corner | dark_ma | lit_ma | idd_ma | zt_small_ohm | zt_large_ohm | gain_drop_db | in_v | IN above VDD (V) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.2513 | 0.2260 | 0.2513 | 15746 | 3759 | 12.44 | 5.265 | 1.965 |
+| ss_hot_low | 0.1519 | 0.1374 | 0.1519 | 10956 | 2327 | 13.46 | 6.240 | 3.270 |
+| ss_hot_low_rlow | 0.1519 | 0.1360 | 0.1519 | 4678 | 1327 | 10.94 | 4.970 | 2.000 |
+| ss_cold_low | 0.1383 | 0.1508 | 0.1508 | 16320 | 3374 | 13.69 | 5.622 | 2.652 |
+| ff_cold_high | 0.4413 | 0.3764 | 0.4413 | 19974 | 4696 | 12.58 | 4.466 | 0.836 |
+| ff_hot_high | 0.3519 | 0.3003 | 0.3519 | 11038 | 3462 | 10.07 | 5.019 | 1.389 |
+| ff_hot_low | 0.1915 | 0.1676 | 0.1915 | 14981 | 2921 | 14.20 | 6.352 | 3.382 |
+| sf_hot_low | 0.1678 | 0.1483 | 0.1678 | 12638 | 2472 | 14.17 | 6.276 | 3.306 |
+| fs_hot_low | 0.1737 | 0.1554 | 0.1737 | 13334 | 2789 | 13.59 | 6.311 | 3.341 |
+| sf_cold_high | 0.3849 | 0.3381 | 0.3849 | 17697 | 4333 | 12.22 | 4.411 | 0.781 |
+| fs_cold_high | 0.4003 | 0.3512 | 0.4003 | 18624 | 4771 | 11.83 | 4.432 | 0.802 |
+
+idd_active is met at every corner, with 0.441 mA at ff_cold_high against 2 mA. The lit average lies below the dark one at ten corners, as the design review found (Checked and found to close). At ss_cold_low it lies 9% above it, and there the row reads the lit figure.
+
+gain_large misses at all 11 corners, by 10.07 dB (ff_hot_high) to 14.20 dB (ff_hot_low), as design review R10 expects. At tt the 300 uA pulse would need a swing of 4.72 V at the small-signal transimpedance, and VOUT falls by only 1.13 V, from 1.651 V to 0.523 V. It is a stretch row, which gates nothing in signoff, so it has no row in signoff/pending.
+
+IN stands 0.78 V (sf_cold_high) to 3.38 V (ff_hot_low) above VDD at the end of a 300 uA pulse, 6.35 V at its highest. Stage 1 is driven to its low rail there, so IN rises to n1 plus 300 uA times Rf1, and the ideal source of the bench holds its current whatever the voltage of IN. An operating point of the bench's circuit at tt with 300 uA held into IN, on the netlist of commit 5de6ef4, put n1 at 0.42 V and IN at 5.265 V. A photodiode whose cathode sits at VDD loses its reverse bias as IN passes VDD, so this is a condition of the bench and not of the photodiode. It also puts up to 6.3 V across the gate of the stage 1 nfets, above the 5 V gate rating of sky130_fd_pr__nfet_g5v0d10v5.
+
+### Hand check
+
+The test pulse-hand-check in tests/pulse.test holds dark_ma at tt against a figure from one operating point within 10%. It runs benches/pulse.sp with the project's own model header (azuta::study::header), then two operating points of the bench's own circuit, where its sources sit at their time-zero values, that is EN high, CLK low and no photocurrent. The first lists the devices of the expanded netlist, and the second prints their currents and capacitances (azuta::active).
+
+The hand figure is the static current of the stage and replica headers and the pre-amplifier tails, plus f times the charge C ΔV that the clock draws from VDD in each cycle. C of a node is the sum of the terminal capacitances of the devices on it at the operating point, with the gate as cgg + cgso + cgdo + cgbo and the drain as cdd + cgdo + capbd, as in the device tables, and the source as css + cgso + capbs. CLKB, CLKI and both drains of the input pair fall by VDD in every cycle, one latch output of the two falls at each decision, and the tail falls from the level at which it rests in reset. The clock frequency is read from the bench's CLK source. The parts of the check are tested on readings written in the test file, with the terminals of a listing, the currents of each group, node capacitances whose terms are unequal powers of two, the charge of a node that falls in half the cycles and of one that falls from its own level, ratios of 9.9% and 10.1% either way, and missing or garbled readings.
+
+| part, tt | C (fF) | ΔV (V) | current (mA) |
+|---|---|---|---|
+| stage 1 headers | | | 0.0896 |
+| stage 2 headers | | | 0.0235 |
+| stage 3 headers | | | 0.0680 |
+| replica header | | | 0.0220 |
+| pre-amplifier tails | | | 0.0277 |
+| static sum | | | 0.2308 |
+| CLKB | 17.42 | 3.3 | |
+| CLKI | 26.69 | 3.3 | |
+| latch outputs XA and XB, one a cycle | 11.30 each | 3.3 | |
+| input-pair drains | 7.40 and 7.42 | 3.3 | |
+| tail | 18.96 | 1.369 | |
+| clock charge at 50 MHz | | | 0.0129 |
+| hand figure | | | 0.2436 |
+| bench, dark_ma | | | 0.2513 |
+
+The ratio of the bench to the hand figure is 1.032. These figures come from `tclsh tests/all.tcl pulse.test` on commit 5de6ef4. azuta::active::check on the same commit gave 0.4413 mA against 0.4267 mA at ff_cold_high (1.034) and 0.1519 mA against 0.1449 mA at ss_hot_low (1.048).
+
+The bench draws 20.6 uA more than the static sum at tt, and the charged capacitance explains 12.9 uA of it. The hand figure leaves out the crowbar current of the clock gate and of the latch while they switch, and the change of the device capacitances over the swing, which one operating point does not see. The operating point at ff_cold_high leaves the SR latch at its metastable point, with DOUT at 1.55 V, where both NAND2 gates draw current. The hand figure sums the groups above and not the supply current of the operating point, so the latch does not enter it.
+
 ## Results on the schematic
 
 From `signoff run signoff/receiver.toml` on commit 70ca006 (items ROW/schematic of report.json). zt_mid, bw, ipd and t_wake are measured on rx_top, offset on the comparator and the pred rows on tia.

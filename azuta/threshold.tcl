@@ -14,7 +14,7 @@ proc azuta::threshold::stages {sizing corner} {
     set devices [azuta::predict::stage_devices $own $corner [dict get $replica fingers] \
         [dict get $replica headers] [dict get $replica footers]]
     set network [azuta::predict::network $sizing $corner]
-    return [dict create replica [dict get $devices v] stages [dict get $network stages]]
+    return [dict create replica [dict get $devices v] devices $devices stages [dict get $network stages]]
 }
 
 # dark VOUT less VQ, each stage linearised about its own trip point. IN
@@ -40,10 +40,10 @@ proc azuta::threshold::dark_error {sizing corner} {
     set k3 [expr {($g(3) - $gm(3)) / ($go(3) + $g(3))}]
     set x2 [expr {(($gm(2) + $go(2)) * $d2 - ($gm(2) - $g(2)) * $a1)
         / (($gm(2) - $g(2)) * $b1 + $go(2) + $g(2) + $g(3) - $g(3) * $k3)}]
-    set vout [expr {$trip(3) + $k3 * $x2}]
+    set nodes [lmap x [list [expr {$a1 + $b1 * $x2}] $x2 [expr {$k3 * $x2}]] {expr {$trip(3) + $x}}]
 
-    return [dict create replica_v $replica trips [list $trip(1) $trip(2) $trip(3)] vout_v $vout \
-        trip_mv [expr {($trip(3) - $replica) * 1e3}] err_mv [expr {($vout - $replica) * 1e3}]]
+    return [dict create replica_v $replica trips [list $trip(1) $trip(2) $trip(3)] nodes $nodes \
+        trip_mv [expr {($trip(3) - $replica) * 1e3}] err_mv [expr {([lindex $nodes 2] - $replica) * 1e3}]]
 }
 
 proc azuta::threshold::number {value} {

@@ -113,8 +113,18 @@ test thresh-hand-check {at tt the bench and the stages linearised about their tr
     set bench [figure [azuta::spice::run_ngspice $dir thresh.sp]]
     set hand [azuta::threshold::dark_error $sizing $corner]
     dict with hand {}
-    puts [format "thresh-hand-check: VQ %.5f V, trip points %s V, VOUT %.5f V; stage 3 less replica %.3f mV, network %.3f mV, bench %.3f mV" \
-        $replica_v [join [lmap v $trips {format %.5f $v}] {, }] $vout_v $trip_mv $err_mv $bench]
+    set stages [azuta::threshold::stages $sizing $corner]
+    puts [format "thresh-hand-check: VQ %.5f V, trip points %s V, nodes %s V; stage 3 less replica %.3f mV, solved %.3f mV, bench %.3f mV" \
+        $replica_v [join [lmap v $trips {format %.5f $v}] {, }] [join [lmap v $nodes {format %.5f $v}] {, }] $trip_mv $err_mv $bench]
+    foreach name {replica stage_3} devices [list [dict get $stages devices] [lindex [dict get $stages stages] 2]] {
+        dict with devices {}
+        puts [format "thresh-hand-check: %s %.1f uA, header drop %.2f mV, footer drop %.2f mV" \
+            $name [expr {$current * 1e6}] [expr {([dict get $corner vdd] - $source_p) * 1e3}] [expr {$source_n * 1e3}]]
+    }
+    foreach index {1 2 3} stage [dict get $stages stages] {
+        puts [format "thresh-hand-check: stage %d gm %.1f uS, gds %.2f uS, rf %.1f kohm" \
+            $index [expr {[dict get $stage gm] * 1e6}] [expr {[dict get $stage gds] * 1e6}] [expr {[dict get $stage rf] / 1e3}]]
+    }
     within $bench $err_mv 10
 } -result ok
 

@@ -20,7 +20,9 @@ The table holds the faults found in its plan, each with the case that shows it, 
      - The offset rows cover the comparator cell alone.
        VOUT minus VQ is held by its own rows (thresh_sys, thresh_3sigma) to 130 mV, which is the 150 mV threshold margin less the comparator's 20 mV.
        Every stage uses one L, and the replica may grow in area at the same W/L.
-     - Offset bench on the comparator cell (benches/offset.sp, 40 samples in signoff); thresh bench at every corner with 40 samples and with 500 in make mc (not yet written, pending as plan:bench:thresh and plan:make:mc).
+     - Offset bench on the comparator cell (benches/offset.sp, 40 samples in signoff).
+       benches/thresh.sp on rx_top: err_mv of 1.5 to 5.5 mV over the 11 corners, and 40 samples at tt from -12.0 to 12.6 mV with a 3 sigma of 18.7 mV about the mean (signoff sim of the kickback and thresh benches on commit 53ff51c, doc/benches.md, thresh).
+       The 500 samples of make mc are pending as plan:make:mc.
    * - R2
      - high
      - With gmid_slope planted, a look-up moves by one grid cell at most (4 to 10% in ID, 3 to 5% in gm), and not at all on a node other than the top VGS node, where the fraction of 1 becomes -1.
@@ -74,7 +76,8 @@ The table holds the faults found in its plan, each with the case that shows it, 
        Nodes 1 and 2 are held by the feedback of stages 1 and 3, so Rf2 sets nothing at DC, and the imbalance current of stage 2 flows through Rf3.
      - The plan now gives Rf2 the role of lowering the output resistance of stage 2.
        Trip-point differences are held by the thresh rows, and every stage uses one L.
-     - Thresh bench (not yet written, pending as plan:bench:thresh).
+     - benches/thresh.sp, 1.5 to 5.5 mV over the 11 corners on commit 53ff51c.
+       The hand check thresh-hand-check in tests/thresh.test solves the three stages about their own trip points at tt: 3.03 mV against 3.16 mV from the bench, of which stages 1 and 2 give -0.03 mV, because Rf2 carries most of the imbalance current of stage 2 back to node 1 (doc/benches.md, thresh).
    * - R9
      - low
      - With VQ clamped to VDD in sleep, VQ steps by 1.5 to 1.9 V at wake-up.
@@ -206,8 +209,10 @@ The table holds the faults found in its plan, each with the case that shows it, 
      - low
      - The thresh rows take 130 mV, the 150 mV threshold margin less the 20 mV comparator limit, which leaves no room for the clocked trip shift (up to 3.0 mV) or the pre-amplifier's noise (0.63 mV rms input-referred in the reviewer's deck), and nothing checks the sum.
      - The kickback bench prints trip_shift_mv at every corner.
-       A check of the project's own, to come with the thresh bench, holds the thresh 3 sigma plus 20 mV plus the largest trip shift within 150 mV, with every limit as it is.
-     - Thresh bench (not yet written, pending as plan:bench:thresh).
+       A check of the project's own holds the thresh 3 sigma plus 20 mV plus the largest trip shift within 150 mV, with every limit as it is.
+     - `bin/azuta budget`, which .ci/run runs after `signoff run`, with tests/budget.test.
+       On the signoff sim run of the kickback and thresh benches on commit 53ff51c it gave 18.72 mV of thresh 3 sigma, 20 mV for the comparator and 5.04 mV of trip shift at ss_hot_low_rlow, 43.76 mV in all against 150 mV (doc/benches.md, threshold budget).
+       The pre-amplifier's noise is not in the sum until the noise bench measures it.
    * - A6
      - low
      - With each pre-amplifier output driving the latch input of the other half, two nets cross the mirror axis, and a crossing drawn on one layer leaves the halves unequal (about 0.4 mV of offset by hand, seen only after extraction).

@@ -54,5 +54,6 @@ Timed with `signoff sim signoff/receiver.toml BENCH --corner tt --schematic` on 
 | decision | under 1 s | not run by signoff run, because no row holds it |
 | wake | 61 s | four transients of 3 us from sleep, timed on commit cd7a275 |
 | pd | 7.9 s | rx_top, 85 ns awake and 1 us asleep in one transient; all 11 corners took 48 s with -j 2 |
+| thresh | 1.3 s | one op of rx_top; the 11 corners and 40 samples at tt, 51 runs, took 19.6 s with -j 2 (35 s of CPU) on commit f0d8a66 |
 
 The first three rows were timed on the commit that added the benches, and offset and kickback on commit c18354e. With the ac and kickback benches on rx_top (commit c6dd21c), one run at tt took 1.2 s (ac) and 45.9 s (kickback) on a machine shared with other runs. The whole `signoff run` with the ac and predict benches and the gmid_slope fault took 39 s, of which the fault took 34 s. On commit c18354e, with the offset and kickback benches and the comparator_narrow fault added, it took 150 s on 6 cores (taskset -c 0-5), of which the spec check took 94 s and the two faults 56 s. On commit 70ca006, with the wake and pd benches and the two footer faults added, the whole `signoff run` took 665 s on 8 cores shared with no other run, 45.6 CPU minutes, of which the spec check took 227 s and the four faults 437 s. footer_open reruns the wake bench at all 11 corners, so the wake bench runs 22 times in one signoff run. The pd bench was timed on commit 98173c5, on a machine shared with other runs. ngspice alone took 7.4 s of the 7.9 s at tt, and `tclsh tests/all.tcl pd.test`, which runs the bench at ff_hot_high beside its fakes and two operating points, took 10 s.

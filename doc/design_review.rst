@@ -225,3 +225,11 @@ The table holds the faults found in its plan, each with the case that shows it, 
      - The project's own decks take only the kit's process section (azuta::spice::library), which loads in 0.17 s (one nfet op at tt and at ss_hot_low), and signoff's own runs are timed in the whole CI run.
        The sizing adds 11 pre-amplifier runs of about 0.8 s each.
      - doc/ci_budget.md.
+   * - S1
+     - medium
+     - A falling 100 mV, 1 ns step on VDD takes VOUT minus VQ down by up to 208 mV (ff_cold_high), 201 mV (fs_cold_high) and 185 mV (sf_cold_high) with 2 pF on VQ, so VOUT falls below VREF for about 1.2 to 1.4 ns and a clock edge in that time reads a dark input as light.
+       The 2 pF on VQ holds VQ while VOUT follows the supply; with VQ unloaded VOUT minus VQ rejects the supply by 35.6 to 48.6 dB at 1 MHz, with the 2 pF by only 18.7 to 24.7 dB.
+     - Not fixed.
+       The plan allows the system up to 2 pF on VQ, and a larger or a faster threshold needs a VQ buffer and a new review.
+       supply_step is a stretch row with no limit, and the finding stays open in signoff/pending.
+     - benches/supply.sp (step_mv and step_diff_mv with a rising step at every corner) and the falling step on copies of commit c20c917 (doc/benches.md, supply); pending as plan:design:supply_step.

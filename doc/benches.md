@@ -449,12 +449,13 @@ The figures come from `tclsh bin/azuta budget -signoff build/signoff/budget_sim`
 
 ## Results on the schematic
 
-From `signoff run signoff/receiver.toml` on commit 70ca006 (items ROW/schematic of report.json). zt_mid, bw, ipd and t_wake are measured on rx_top, offset on the comparator and the pred rows on tia.
+From `signoff run signoff/receiver.toml` on commit 70ca006 (items ROW/schematic of report.json), and for idd_active and the thresh, gain_large, psrr and supply_step rows on commit 7c81f79. zt_mid, bw, idd_active, ipd, t_wake and the stretch rows of those benches are measured on rx_top, offset on the comparator and the pred rows on tia.
 
 | row | least or worst value | corner |
 |---|---|---|
 | zt_mid | 4616 ohm | ss_hot_low_rlow |
 | bw | 122.9 MHz | ss_hot_low_rlow |
+| idd_active | 0.441 mA | ff_cold_high |
 | ipd | 0.033 uA | sf_hot_low |
 | t_wake | 85 ns | ss_hot_low, ss_hot_low_rlow, ff_hot_low, sf_hot_low, fs_hot_low |
 | offset | 12.75 mV, 40 samples from -11.25 to 12.75 mV | tt |
@@ -466,6 +467,11 @@ From `signoff run signoff/receiver.toml` on commit 70ca006 (items ROW/schematic 
 | pred_bw_corners | 0.992 | ss_hot_low_rlow |
 | pred_idd_corners | 1.016 | ss_cold_low |
 | gd_var (stretch) | 633 ps, missed at 8 of 11 corners | ss_cold_low |
+| thresh_sys (stretch) | 5.52 mV | ff_hot_high |
+| thresh_3sigma (stretch) | 18.72 mV (40 samples, -12.95 to 18.72 mV about the mean) | tt |
+| gain_large (stretch) | 14.20 dB, missed at all 11 corners (least 10.07 dB at ff_hot_high) | ff_hot_low |
+| psrr (stretch) | -4.43 to -4.96 dB | all 11, see supply |
+| supply_step (stretch) | 92.0 to 254.2 mV | all 11, see supply |
 | kickback (stretch) | 20.8 to 43.3 mV | all 11, see kickback |
 
 The sigma of the 40 offset samples, 5.03 mV, is 1.06 times the 4.73 mV that the sizing expects, inside the factor of 1.5 of the hand check.

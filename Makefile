@@ -1,6 +1,6 @@
 SIGNOFF_CONFIG := signoff/receiver.toml
-CELLS := inv_pair
-DRAW := bin/azuta azuta/azuta.tcl azuta/cells.tcl
+CELLS := inv_pair switch_p switch_n finger_endcap inv_pair_row3 switch_p_row3 switch_n_row3 finger_row
+DRAW := bin/azuta azuta/azuta.tcl azuta/cells.tcl cells/finger.tcl
 
 PROCESSES := tt ff ss fs sf
 TABLES := $(PROCESSES:%=build/gmid/%.csv) build/gmid/res.csv
@@ -48,7 +48,7 @@ crossings: $(SIZING)
 layout: $(CELLS:%=build/gds/%.gds)
 
 define cell_rule
-build/gds/$(1).gds: cells/$(1)/$(1).tcl $(DRAW)
+build/gds/$(1).gds: $(wildcard cells/*/$(1).tcl) $(DRAW)
 	tclsh bin/azuta cell $(1) -out build
 endef
 $(foreach cell,$(CELLS),$(eval $(call cell_rule,$(cell))))

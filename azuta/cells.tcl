@@ -8,8 +8,24 @@ namespace eval azuta::cells {
         grid  0.005
     }
 
-    variable drawn {inv_pair}
+    variable drawn {inv_pair switch_p switch_n finger_endcap inv_pair_row3 switch_p_row3 switch_n_row3 finger_row}
     variable memo {}
+
+    # widths a finger row is drawn for: a size of the cell, or a limit where it has no such device
+    variable row_widths {
+        inv_pair      {row_wn wn row_wp wp}
+        switch_p      {row_wn w_min row_wp w}
+        switch_n      {row_wn w row_wp w_min}
+        finger_endcap {row_wn w_min row_wp w_min}
+    }
+
+    # test cells drawn from leaf cells, with the options of the leaf where there is one
+    variable parts {
+        inv_pair_row3 inv_pair
+        switch_p_row3 switch_p
+        switch_n_row3 switch_n
+        finger_row    {inv_pair switch_p switch_n}
+    }
 }
 
 proc azuta::cells::known {} {
@@ -41,13 +57,81 @@ proc azuta::cells::sizes {cell} {
     return $result
 }
 
+# the drawing script, in the folder of the cell or of its leaf
+proc azuta::cells::script {cell} {
+    set found [glob -nocomplain [file join $azuta::root cells * $cell.tcl]]
+    if {[llength $found] != 1} {
+        error "no drawing script cells/*/$cell.tcl"
+    }
+    return [lindex $found 0]
+}
+
 proc azuta::cells::options {cell arguments} {
-    variable limits
+    variable parts
 
     if {$cell ni [known]} {
         error "unknown cell '$cell': known cells are [join [known] {, }]"
     }
-    set params [sizes $cell]
+    if {![dict exists $parts $cell]} {
+        return [leaf_options $cell $cell $arguments]
+    }
+    set leaves [dict get $parts $cell]
+    if {[llength $leaves] == 1} {
+        return [leaf_options $cell [lindex $leaves 0] $arguments]
+    }
+    if {[llength $arguments]} {
+        error "$cell takes no options, got '[join $arguments]'"
+    }
+    return [common_row [lmap leaf $leaves {list $leaf [leaf_options $cell $leaf {}]}]]
+}
+
+# row widths raised to the widest cell of the row
+proc azuta::cells::common_row {cells} {
+    set widest {}
+    foreach pair $cells {
+        lassign $pair leaf params
+        foreach key {row_wn row_wp} {
+            if {![dict exists $widest $key] || [dict get $params $key] > [dict get $widest $key]} {
+                dict set widest $key [dict get $params $key]
+            }
+        }
+    }
+    set result {}
+    foreach pair $cells {
+        lassign $pair leaf params
+        dict set result $leaf [dict merge $params $widest]
+    }
+    return $result
+}
+
+# least value of each option; a row is never narrower than the cell's own device
+proc azuta::cells::least {leaf params} {
+    variable limits
+    variable row_widths
+    set rows [expr {[dict exists $row_widths $leaf] ? [dict get $row_widths $leaf] : {}}]
+    set result {}
+    foreach key [dict keys $params] {
+        if {$key eq "l"} {
+            set source l_min
+        } elseif {[dict exists $rows $key]} {
+            set source [dict get $rows $key]
+        } else {
+            set source w_min
+        }
+        dict set result $key [expr {[dict exists $params $source] ? [dict get $params $source] : [dict get $limits $source]}]
+    }
+    return $result
+}
+
+proc azuta::cells::leaf_options {cell leaf arguments} {
+    variable limits
+    variable row_widths
+
+    set params [sizes $leaf]
+    set rows [expr {[dict exists $row_widths $leaf] ? [dict keys [dict get $row_widths $leaf]] : {}}]
+    foreach key $rows {
+        dict set params $key {}
+    }
     if {[llength $arguments] % 2} {
         error "$cell: options come in pairs (-name value), got '[join $arguments]'"
     }
@@ -63,11 +147,17 @@ proc azuta::cells::options {cell arguments} {
         dict set params $key $value
     }
 
+    set least [least $leaf $params]
+    foreach key $rows {
+        if {[dict get $params $key] eq ""} {
+            dict set params $key [dict get $least $key]
+        }
+    }
     dict for {key value} $params {
-        set least [expr {$key eq "l" ? [dict get $limits l_min] : [dict get $limits w_min]}]
-        if {$value < $least - 1e-9} {
-            set what [expr {$key eq "l" ? "length" : "width"}]
-            error "$cell: $what -$key $value um is under the minimum of $least um"
+        set minimum [dict get $least $key]
+        if {$value < $minimum - 1e-9} {
+            set what [expr {$key eq "l" ? "length" : $key in $rows ? "row width" : "width"}]
+            error "$cell: $what -$key $value um is under the minimum of $minimum um"
         }
         set steps [expr {$value / [dict get $limits grid]}]
         if {abs($steps - round($steps)) > 1e-6} {

@@ -41,6 +41,19 @@ proc files {dir} {
     }]
 }
 
+# abutment box and port rectangles of a drawn cell, in magic's units of 5 nm
+proc abutment {out} {
+    set fd [open [file join $out mag inv_pair.mag]]
+    set text [read $fd]
+    close $fd
+    regexp -line {^string FIXED_BBOX (.*)$} $text -> box
+    set ports {}
+    foreach {- area name} [regexp -all -line -inline {^rlabel metal1 (\S+ \S+ \S+ \S+) 0 (\S+)$} $text] {
+        dict set ports $name $area
+    }
+    return [list $box $ports]
+}
+
 proc extracted {out} {
     set script [makeFile [string map [list @MAG@ [file join $out mag]] {
         cd @MAG@
@@ -60,7 +73,7 @@ proc extracted {out} {
 
 test cell-options-default {defaults of inv_pair} -body {
     azuta::cells::options inv_pair {}
-} -result {wn 1.5 wp 5.8 l 1.0}
+} -result {wn 1.5 wp 5.8 l 1.0 row_wn 1.5 row_wp 5.8}
 
 test cell-options-width-past {a width just under 0.42 um is refused} -body {
     azuta::cells::options inv_pair {-wn 0.41}
@@ -76,7 +89,27 @@ test cell-options-length-past {a length just under 0.5 um is refused} -body {
 
 test cell-options-inside {the least width and length are taken} -body {
     azuta::cells::options inv_pair {-wn 0.42 -wp 0.42 -l 0.5}
-} -result {wn 0.42 wp 0.42 l 0.5}
+} -result {wn 0.42 wp 0.42 l 0.5 row_wn 0.42 row_wp 0.42}
+
+test cell-options-row-past {a row narrower than the nmos is refused} -body {
+    azuta::cells::options inv_pair {-wn 2 -row_wn 1.995}
+} -returnCodes error -match glob -result {*row width -row_wn 1.995 um is under the minimum of 2 um}
+
+test cell-options-prow-past {a row narrower than the pmos is refused} -body {
+    azuta::cells::options inv_pair {-row_wp 5.795}
+} -returnCodes error -match glob -result {*row width -row_wp 5.795 um is under the minimum of 5.8 um}
+
+test cell-options-row-inside {a row as wide as the devices is taken} -body {
+    azuta::cells::options inv_pair {-row_wp 5.8 -wn 2 -row_wn 2}
+} -result {wn 2 wp 5.8 l 1.0 row_wn 2 row_wp 5.8}
+
+test cell-options-row-default {the row follows the devices unless given} -body {
+    azuta::cells::options inv_pair {-wn 3 -wp 7.5 -row_wp 9}
+} -result {wn 3 wp 7.5 l 1.0 row_wn 3 row_wp 9}
+
+test cell-options-row-garbled {a row width that is no number is refused} -body {
+    azuta::cells::options inv_pair {-row_wn wide}
+} -returnCodes error -match glob -result {*-row_wn must be a number in um, got 'wide'}
 
 test cell-options-garbled {a non-number is refused} -body {
     azuta::cells::options inv_pair {-wn 1.5x}
@@ -125,6 +158,18 @@ test draw-sizes {other sizes reach the layout} -body {
     set netlist [extracted $out]
     list $status [regexp {nfet_g5v0d10v5 .*w=3 l=2} $netlist] [regexp {pfet_g5v0d10v5 .*w=9.5 l=2} $netlist]
 } -result {0 1 1}
+
+test draw-abutment {rails run across the abutment box} -body {
+    lassign [draw] status output out
+    lassign [abutment $out] box ports
+    list $status $box [dict get $ports VDD] [dict get $ports VSS]
+} -result {0 {0 0 392 2119} {0 1962 392 2020} {0 46 392 104}}
+
+test draw-row-height {a wider pmos row raises the box and the vdd rail and keeps the gate line} -body {
+    lassign [draw -row_wp 7.0] status output out
+    lassign [abutment $out] box ports
+    list $status $box [dict get $ports VDD] [dict get $ports IN]
+} -result {0 {0 0 392 2359} {0 2202 392 2260} {167 595 225 653}}
 
 test draw-out-missing {-out without a value is refused and nothing is written} -body {
     set dir [makeDirectory out_missing]

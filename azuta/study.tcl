@@ -28,7 +28,12 @@ proc azuta::study::corner {name} {
 proc azuta::study::header {corner {scale 1.0}} {
     dict with corner {}
     set lines [list [azuta::spice::library $process $res $cap $scale] ".temp $temp" ".param vdd=$vdd"]
-    set cells [lsort [glob -nocomplain -directory [file join $azuta::root cells] */*.spice]]
+    # leaf cells only, named after their folders; the test rows beside them stay out
+    set cells [lsort [lmap folder [glob -nocomplain -type d -directory [file join $azuta::root cells] *] {
+        set path [file join $folder [file tail $folder].spice]
+        if {![file exists $path]} continue
+        set path
+    }]]
     if {![llength $cells]} {
         error "no cell schematics under [file join $azuta::root cells]"
     }

@@ -1,28 +1,125 @@
 # Leaf cells
 
+## Finger rows
+
+The amplifier's finger pairs and the power-down switches are drawn on one row frame, so that a stage row of inv_pair cells, its headers, footers and clamps and the end caps share one height, one VSS strip, one VDD strip, one N-well and one gate line. Each cell has a fixed abutment box with its lower left corner at the origin, recorded in Magic as the FIXED_BBOX property, which Magic's LEF writer takes as the cell's size. Cells placed box to box join their strips, rails and wells and never their diffusions.
+
+The rules and the drawing procedures of all finger cells are in cells/finger.tcl (Magic Tcl, box and paint only). Each cell has a short script beside its schematic that calls them.
+
+The frame is set by two widths, the NMOS and the PMOS width that the row is drawn for (options -row_wn and -row_wp of every finger cell, N and P below). The NMOS finger touches the top of its band and the PMOS finger the bottom of its band, so the gate pad and the inner ends of every source and drain column sit at the same heights in every cell of a row. A strap across the row meets every NMOS column within the narrowest NMOS finger below the top of the NMOS band, and every PMOS column within the narrowest PMOS finger above the bottom of the PMOS band.
+
+| part | from (um above the box bottom) | to |
+|---|---|---|
+| VSS P+ strip | 0.135 | 0.615 |
+| VSS met1 rail | 0.23 | 0.52 |
+| NMOS band | 1.015 | 1.015 + N |
+| gate pad, met1 (IN, G) | 1.475 + N | 1.765 + N |
+| N-well | 1.615 + N | box top |
+| PMOS band | 2.015 + N | 2.015 + N + P |
+| VDD N+ strip | 2.415 + N + P | 2.895 + N + P |
+| VDD met1 rail | 2.51 + N + P | 2.80 + N + P |
+| box top | 3.295 + N + P | |
+
+A finger cell of gate length l is 0.96 + l um wide. Its diffusion runs from 0.15 um to 0.81 + l um, half of the 0.30 um MV diffusion spacing inside each side. Both strips and both rails run the full width. The N-well overhangs each side by 0.40 um, its enclosure of the N+ strip, so that a cell alone is clean in DRC and the wells of neighbours overlap.
+
+The P+ strip is 0.48 um tall. Under about 0.47 um Magic grows the thick-oxide layer (HVI) of a thin P+ strip to its 0.84 um minimum width in steps, and where two such cells meet the steps leave a notch that fails hvi.2a.
+
+### Between rows
+
+The half-spacing inside the box covers like layers only. The tiler keeps the following between a finger row and its neighbours.
+
+| neighbour | what the tiler keeps |
+|---|---|
+| another finger cell of the row | nothing, box to box |
+| a row end | finger_endcap, the left one mirrored |
+| a P+ strip or a second capped row beyond an end cap | nothing, box to box |
+| a finger row mirrored about the shared VDD or VSS edge | nothing, box to box |
+| a finger row above, not mirrored | 0.225 um between the boxes (diff/tap.20, P+ strip to N+ strip) |
+| a P+ tap above the box top | 0.36 um above the box top (diff/tap.20) |
+| a separate N-well above the box top | 2.0 um (nwell.8) |
+| an N+ tap or a PMOS below the box bottom | 0.625 um below the box bottom (diff/tap.20) |
+
 ## inv_pair
 
-inv_pair is the unit finger pair of the amplifier stages. It holds one sky130_fd_pr__nfet_g5v0d10v5 finger and one sky130_fd_pr__pfet_g5v0d10v5 finger with a common vertical poly gate, their drains joined by a met1 bar. The NMOS sits at the bottom over its own P+ substrate tie, and the PMOS sits above it in an N-well with its own N+ tie, so the cell is clean in DRC on its own. The gate is contacted between the two devices. Sources and bodies are separate pins, because the stage sources go to the switched rails VDDI and VSSI while the bodies stay on VDD and VSS.
+inv_pair is the unit finger pair of the amplifier stages. It holds one sky130_fd_pr__nfet_g5v0d10v5 finger and one sky130_fd_pr__pfet_g5v0d10v5 finger with a common vertical poly gate, contacted on the gate line between them, and their drains joined by a met1 bar. The NMOS sits over the VSS strip and the PMOS in the N-well under the VDD strip. Sources and bodies are separate pins, because the stage sources go to the switched rails VDDI and VSSI while the bodies stay on VDD and VSS.
 
-The cell is drawn by cells/inv_pair/inv_pair.tcl (Magic Tcl, box and paint only) and its schematic is cells/inv_pair/inv_pair.spice.
+Its drawing script is cells/inv_pair/inv_pair.tcl and its schematic cells/inv_pair/inv_pair.spice.
 
-| pin | direction | layer | function |
+| pin | direction | layer | place |
 |---|---|---|---|
-| IN | input | met1 | common gate |
-| OUT | output | met1 | joined drains |
-| VDDI | supply | met1 | PMOS source, switched rail |
-| VSSI | supply | met1 | NMOS source, switched ground |
-| VDD | supply | met1 | N-well tie |
-| VSS | supply | met1 | substrate tie |
+| IN | input | met1 | gate pad |
+| OUT | output | met1 | drain bar from the NMOS to the PMOS drain column |
+| VDDI | supply | met1 | PMOS source column |
+| VSSI | supply | met1 | NMOS source column |
+| VDD | supply | met1 | VDD rail, N-well tie |
+| VSS | supply | met1 | VSS rail, substrate tie |
 
 | parameter | option | default | least |
 |---|---|---|---|
 | NMOS width | -wn | 1.5 um | 0.42 um |
 | PMOS width | -wp | 5.8 um | 0.42 um |
 | length of both | -l | 1.0 um | 0.5 um |
+| NMOS band of the row | -row_wn | -wn | -wn |
+| PMOS band of the row | -row_wp | -wp | -wp |
 
-Every size must lie on the 5 nm grid. A size under its least value, a non-number, an unknown option or an option without a value stops the drawing with a message and exit status 1.
+At the default sizes the self-biased cell sits at 1.649 V with VDD at 3.3 V and tt at 27 C (`ngspice -b trip.sp` in cells/inv_pair, one operating point with IN tied to OUT), and it draws 51.5 uA.
 
-At the default sizes the self-biased cell sits at 1.649 V with VDD at 3.3 V and tt at 27 C (`ngspice -b trip.sp` in cells/inv_pair, one operating point with IN tied to OUT), and it draws 51.5 uA. The drawn cell is 25.84 um2 (signoff's inv_pair.area_um2) with 5.57 fF of wiring capacitance after extraction (inv_pair.wiring_fF), both from `signoff run signoff/receiver.toml` on the commit that added the cell.
+## switch_p and switch_n
 
-The 0.42 um and 0.5 um limits and one size of 4, 12 and 2 um were drawn and passed signoff's DRC once while the cell was written; signoff checks the default sizes on every run.
+switch_p is one header or clamp finger, a sky130_fd_pr__pfet_g5v0d10v5 in the PMOS band, and switch_n one footer finger, a sky130_fd_pr__nfet_g5v0d10v5 in the NMOS band. Each is drawn on the full row frame, with both strips and the N-well, so that it can stand in a stage row between inv_pair cells. The gate is contacted on the gate line. The strip that is not the finger's body has no pin. In switch_p the VSS strip ties the substrate, and in switch_n the VDD strip ties the N-well, and each joins its rail in a row.
+
+The drawing scripts are cells/switch_p/switch_p.tcl and cells/switch_n/switch_n.tcl, and the schematics cells/switch_p/switch_p.spice and cells/switch_n/switch_n.spice.
+
+| pin | direction | layer | place |
+|---|---|---|---|
+| D | inout | met1 | drain column, on the right |
+| G | input | met1 | gate pad |
+| S | inout | met1 | source column, on the left |
+| B of switch_p | supply | met1 | VDD rail, N-well tie |
+| B of switch_n | supply | met1 | VSS rail, substrate tie |
+
+| parameter | option | switch_p default | switch_p least | switch_n default | switch_n least |
+|---|---|---|---|---|---|
+| finger width | -w | 5.8 um | 0.42 um | 1.5 um | 0.42 um |
+| length | -l | 0.5 um | 0.5 um | 0.5 um | 0.5 um |
+| NMOS band of the row | -row_wn | 0.42 um | 0.42 um | -w | -w |
+| PMOS band of the row | -row_wp | -w | -w | 0.42 um | 0.42 um |
+
+## finger_endcap
+
+finger_endcap closes a finger row at either end, mirrored at the left. It is 1.40 um wide, the 0.40 um over which the last cell's N-well overhangs its box and half of the 2.0 um that nwell.8 asks between separate high-voltage N-wells. It carries the VSS strip and rail on to 0.38 um short of its outer edge, half of the 0.76 um that diff/tap.20 asks between a P+ tap and an N+ tap, and holds nothing else. A capped row end thus keeps at least half of diff/tap.20, nwell.8 and poly.9 to its outer edge, whatever stands beyond it. Its only pin is VSS, on the rail.
+
+The drawing script is cells/finger_endcap/finger_endcap.tcl and its schematic cells/finger_endcap/finger_endcap.spice, a subcircuit without devices. It takes -row_wn and -row_wp, 0.42 um by default and at least, which set only its height.
+
+signoff's lvs refuses a schematic without a device, so the end cap is not listed alone in signoff/receiver.toml. It is checked in DRC, LVS and extraction inside finger_row.
+
+## Options
+
+bin/azuta cell NAME draws every cell above and every test cell below, at the sizes given as options in um. Every size must lie on the 5 nm grid. A size under its least value, a row band narrower than the cell's own finger, a non-number, an unknown option or an option without a value stops the drawing with a message and exit status 1, and no file is written.
+
+## Test cells
+
+Each test cell is drawn by a script beside its leaf, which draws the leaf and places it with getcell at its box pitch, and it has a schematic of its own. Every port left open in the row is a pin of the test cell, and the rails, joined by abutment, are labelled once along the row.
+
+| cell | contents | options | schematic |
+|---|---|---|---|
+| inv_pair_row3 | three inv_pair | those of inv_pair | cells/inv_pair/inv_pair_row3.spice |
+| switch_p_row3 | three switch_p | those of switch_p | cells/switch_p/switch_p_row3.spice |
+| switch_n_row3 | three switch_n | those of switch_n | cells/switch_n/switch_n_row3.spice |
+| finger_row | a mirrored end cap, inv_pair, switch_p, switch_n and an end cap, each leaf at its default sizes and all at the widest row of the three | none | cells/finger_endcap/finger_row.spice |
+
+## Sign-off figures
+
+`signoff run signoff/receiver.toml --only drc,lvs,pex` on commit 358ceab passed DRC, LVS and extraction for each cell below. The area is signoff's CELL.area_um2, the extent of the layout with the N-well overhang and the implants, and the wiring capacitance is CELL.wiring_fF. The box is the FIXED_BBOX.
+
+| cell | box (um) | area (um2) | wiring (fF) |
+|---|---|---|---|
+| inv_pair | 1.96 by 10.595 | 29.38 | 5.886 |
+| switch_p | 1.46 by 9.515 | 21.62 | 4.478 |
+| switch_n | 1.46 by 5.215 | 11.90 | 1.581 |
+| inv_pair_row3 | 5.88 by 10.595 | 71.11 | 15.85 |
+| switch_p_row3 | 4.38 by 9.515 | 49.55 | 11.71 |
+| switch_n_row3 | 4.38 by 5.215 | 27.27 | 4.162 |
+| finger_row | 7.68 by 10.595 | 81.75 | 11.67 |
+
+Rows of three were also drawn with bin/azuta cell at the least sizes (0.42 um and 0.5 um), at the stage sizes of build/sizing.tcl (1.5 um, 6.61 um and 2 um), with 4 um and 12 um fingers in a 5 um by 13 um row, with a 12 um by 3 um switch_p and with an 8 um switch_n, and end caps for rows of 0.42 um and of 4 um by 9 um. Each passed signoff's DRC once while the cells were written. So did a stage row at those sizes with end caps, two such rows mirrored about their VDD and about their VSS edge, two rows stacked 0.225 um apart, two capped rows end to end, and a capped row between two P+ strips placed box to box, all drawn with the procedures of cells/finger.tcl in scratch scripts that are not kept. signoff checks the default sizes on every run.

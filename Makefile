@@ -1,5 +1,5 @@
 SIGNOFF_CONFIG := signoff/receiver.toml
-CELLS := inv_pair
+CELLS := inv_pair res_seg
 DRAW := bin/azuta azuta/azuta.tcl azuta/cells.tcl
 
 PROCESSES := tt ff ss fs sf
@@ -45,13 +45,16 @@ study: $(SIZING)
 crossings: $(SIZING)
 	tclsh bin/azuta crossings -sizing build/sizing.tcl -tables build/gmid -out build/crossings
 
-layout: $(CELLS:%=build/gds/%.gds)
+layout: $(CELLS:%=build/gds/%.gds) build/gds/res_seg_row3.gds
 
 define cell_rule
 build/gds/$(1).gds: cells/$(1)/$(1).tcl $(DRAW)
 	tclsh bin/azuta cell $(1) -out build
 endef
 $(foreach cell,$(CELLS),$(eval $(call cell_rule,$(cell))))
+
+build/gds/res_seg_row3.gds: cells/res_seg/res_seg_row3.tcl build/gds/res_seg.gds $(DRAW)
+	tclsh bin/azuta cell res_seg_row3 -out build
 
 signoff: netlist layout
 	signoff run $(SIGNOFF_CONFIG)

@@ -8,8 +8,20 @@ namespace eval azuta::cells {
         grid  0.005
     }
 
-    variable drawn {inv_pair}
+    # a res_high_po body is drawn 0.16 um shorter than its l, and poly.1a asks for 0.35 um
+    variable least {res_seg {l 0.51}}
+
+    # test cells drawn in their leaf cell's folder
+    variable folders {res_seg_row3 res_seg}
+
+    variable drawn {inv_pair res_seg res_seg_row3}
     variable memo {}
+}
+
+proc azuta::cells::path {cell extension} {
+    variable folders
+    set folder [expr {[dict exists $folders $cell] ? [dict get $folders $cell] : $cell}]
+    return [file join $azuta::root cells $folder $cell.$extension]
 }
 
 proc azuta::cells::known {} {
@@ -23,7 +35,7 @@ proc azuta::cells::sizes {cell} {
     if {[dict exists $memo $cell]} {
         return [dict get $memo $cell]
     }
-    set path [file join $azuta::root cells $cell $cell.spice]
+    set path [path $cell spice]
     set text [azuta::read_text $path "no schematic $path for cell '$cell'"]
     if {![regexp -line -nocase "^\\.subckt\\s+$cell\\s+(.*)\$" $text -> rest]} {
         error "$path has no .subckt $cell line"
@@ -43,6 +55,7 @@ proc azuta::cells::sizes {cell} {
 
 proc azuta::cells::options {cell arguments} {
     variable limits
+    variable least
 
     if {$cell ni [known]} {
         error "unknown cell '$cell': known cells are [join [known] {, }]"
@@ -64,10 +77,13 @@ proc azuta::cells::options {cell arguments} {
     }
 
     dict for {key value} $params {
-        set least [expr {$key eq "l" ? [dict get $limits l_min] : [dict get $limits w_min]}]
-        if {$value < $least - 1e-9} {
+        set minimum [expr {$key eq "l" ? [dict get $limits l_min] : [dict get $limits w_min]}]
+        if {[dict exists $least $cell $key]} {
+            set minimum [dict get $least $cell $key]
+        }
+        if {$value < $minimum - 1e-9} {
             set what [expr {$key eq "l" ? "length" : "width"}]
-            error "$cell: $what -$key $value um is under the minimum of $least um"
+            error "$cell: $what -$key $value um is under the minimum of $minimum um"
         }
         set steps [expr {$value / [dict get $limits grid]}]
         if {abs($steps - round($steps)) > 1e-6} {

@@ -28,7 +28,15 @@ proc azuta::study::corner {name} {
 proc azuta::study::header {corner {scale 1.0}} {
     dict with corner {}
     set lines [list [azuta::spice::library $process $res $cap $scale] ".temp $temp" ".param vdd=$vdd"]
-    set cells [lsort [glob -nocomplain -directory [file join $azuta::root cells] */*.spice]]
+
+    # a leaf cell's schematic is named after its folder; test rows beside it are left out
+    set cells {}
+    foreach folder [lsort [glob -nocomplain -type d -directory [file join $azuta::root cells] *]] {
+        set path [file join $folder [file tail $folder].spice]
+        if {[file exists $path]} {
+            lappend cells $path
+        }
+    }
     if {![llength $cells]} {
         error "no cell schematics under [file join $azuta::root cells]"
     }

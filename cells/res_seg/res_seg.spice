@@ -1,4 +1,4 @@
-* res_seg: one feedback resistor segment, 0.69 by 2 um
-.subckt res_seg A B SUB
-XR A B SUB sky130_fd_pr__res_high_po_0p69 l=2
+* res_seg: one feedback resistor segment, 0.69 um wide, 2 um long by default
+.subckt res_seg A B SUB l=2
+XR A B SUB sky130_fd_pr__res_high_po_0p69 l={l}
 .ends

@@ -1,0 +1,7 @@
+* res_seg as Magic extracts it
+.subckt res_seg A B SUB
+X0 A B SUB sky130_fd_pr__res_high_po_0p69 l=2
+Cw0 A B 2.243e-17
+Cw1 A SUB 6.5249e-16
+Cw2 B SUB 6.6096e-16
+.ends res_seg

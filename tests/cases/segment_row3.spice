@@ -1,4 +1,4 @@
-* res_seg_row3 as Magic extracts it
+* res_seg_row3 as Magic extracts it, with part of its wiring capacitance
 .subckt res_seg_row3 A B SUB
 X0 net_1_41_4_89 net_0_24_0_89 SUB sky130_fd_pr__res_high_po_0p69 l=2
 X1 A net_0_24_0_89 SUB sky130_fd_pr__res_high_po_0p69 l=2

@@ -8,8 +8,29 @@ namespace eval azuta::cells {
         grid  0.005
     }
 
-    variable drawn {inv_pair switch_p switch_n finger_endcap inv_pair_row3 switch_p_row3 switch_n_row3 finger_row}
+    variable drawn {inv_pair switch_p switch_n finger_endcap inv_pair_row3 switch_p_row3 switch_n_row3 finger_row
+        res_seg res_seg_row3}
     variable memo {}
+
+    # cells drawn by a script of another name, relative to cells/
+    variable scripts {
+        ring_strip_p      ring_strip/ring_strip.tcl
+        ring_strip_n      ring_strip/ring_strip.tcl
+        ring_strip_p_row3 ring_strip/ring_test.tcl
+        ring_strip_n_row3 ring_strip/ring_test.tcl
+        ring_n_test       ring_strip/ring_test.tcl
+        ring_p_inv        ring_strip/ring_test.tcl
+        ring_p_inv_flip   ring_strip/ring_test.tcl
+    }
+    lappend drawn {*}[dict keys $scripts]
+
+    # least sizes other than the device limits, um; a res_high_po body is
+    # drawn 0.16 um shorter than its l, and poly.1a asks for 0.35 um
+    variable floors {
+        res_seg      {l 0.51}
+        ring_strip_p {length 0.36 width 0.41}
+        ring_strip_n {length 0.36 width 0.41}
+    }
 
     # widths a finger row is drawn for: a size of the cell, or a limit where it has no such device
     variable row_widths {
@@ -39,7 +60,7 @@ proc azuta::cells::sizes {cell} {
     if {[dict exists $memo $cell]} {
         return [dict get $memo $cell]
     }
-    set path [file join $azuta::root cells $cell $cell.spice]
+    set path [schematic $cell]
     set text [azuta::read_text $path "no schematic $path for cell '$cell'"]
     if {![regexp -line -nocase "^\\.subckt\\s+$cell\\s+(.*)\$" $text -> rest]} {
         error "$path has no .subckt $cell line"
@@ -59,9 +80,26 @@ proc azuta::cells::sizes {cell} {
 
 # the drawing script, in the folder of the cell or of its leaf
 proc azuta::cells::script {cell} {
+    variable scripts
+    if {[dict exists $scripts $cell]} {
+        return [file join $azuta::root cells [dict get $scripts $cell]]
+    }
     set found [glob -nocomplain [file join $azuta::root cells * $cell.tcl]]
     if {[llength $found] != 1} {
         error "no drawing script cells/*/$cell.tcl"
+    }
+    return [lindex $found 0]
+}
+
+# the schematic beside the drawing script
+proc azuta::cells::schematic {cell} {
+    variable scripts
+    if {[dict exists $scripts $cell]} {
+        return [file join [file dirname [script $cell]] $cell.spice]
+    }
+    set found [glob -nocomplain [file join $azuta::root cells * $cell.spice]]
+    if {[llength $found] != 1} {
+        return [file join $azuta::root cells $cell $cell.spice]
     }
     return [lindex $found 0]
 }
@@ -108,6 +146,7 @@ proc azuta::cells::common_row {cells} {
 proc azuta::cells::least {leaf params} {
     variable limits
     variable row_widths
+    variable floors
     set rows [expr {[dict exists $row_widths $leaf] ? [dict get $row_widths $leaf] : {}}]
     set result {}
     foreach key [dict keys $params] {
@@ -119,6 +158,9 @@ proc azuta::cells::least {leaf params} {
             set source w_min
         }
         dict set result $key [expr {[dict exists $params $source] ? [dict get $params $source] : [dict get $limits $source]}]
+        if {[dict exists $floors $leaf $key]} {
+            dict set result $key [dict get $floors $leaf $key]
+        }
     }
     return $result
 }
@@ -156,7 +198,7 @@ proc azuta::cells::leaf_options {cell leaf arguments} {
     dict for {key value} $params {
         set minimum [dict get $least $key]
         if {$value < $minimum - 1e-9} {
-            set what [expr {$key eq "l" ? "length" : $key in $rows ? "row width" : "width"}]
+            set what [expr {$key in {l length} ? "length" : $key in $rows ? "row width" : "width"}]
             error "$cell: $what -$key $value um is under the minimum of $minimum um"
         }
         set steps [expr {$value / [dict get $limits grid]}]

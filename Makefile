@@ -53,5 +53,16 @@ build/gds/$(1).gds: cells/$(1)/$(1).tcl $(DRAW)
 endef
 $(foreach cell,$(CELLS),$(eval $(call cell_rule,$(cell))))
 
+RING_STRIPS := ring_strip_p ring_strip_n
+RING_TESTS := ring_strip_p_row3 ring_strip_n_row3 ring_n_test ring_p_inv ring_p_inv_flip
+
+layout: $(RING_STRIPS:%=build/gds/%.gds) $(RING_TESTS:%=build/gds/%.gds)
+
+$(RING_STRIPS:%=build/gds/%.gds): build/gds/%.gds: cells/ring_strip/ring_strip.tcl $(DRAW)
+	tclsh bin/azuta cell $* -out build
+
+$(RING_TESTS:%=build/gds/%.gds): build/gds/%.gds: cells/ring_strip/ring_test.tcl $(RING_STRIPS:%=build/gds/%.gds) build/gds/inv_pair.gds $(DRAW)
+	tclsh bin/azuta cell $* -out build
+
 signoff: netlist layout
 	signoff run $(SIGNOFF_CONFIG)

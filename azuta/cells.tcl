@@ -10,6 +10,36 @@ namespace eval azuta::cells {
 
     variable drawn {inv_pair}
     variable memo {}
+
+    # cells drawn by a script of another name, relative to cells/
+    variable scripts {
+        ring_strip_p      ring_strip/ring_strip.tcl
+        ring_strip_n      ring_strip/ring_strip.tcl
+        ring_strip_p_row3 ring_strip/ring_test.tcl
+        ring_strip_n_row3 ring_strip/ring_test.tcl
+        ring_n_test       ring_strip/ring_test.tcl
+        ring_p_inv        ring_strip/ring_test.tcl
+        ring_p_inv_flip   ring_strip/ring_test.tcl
+    }
+    lappend drawn {*}[dict keys $scripts]
+
+    # least sizes other than a transistor's, um
+    variable least {
+        ring_strip_p {length 0.36 width 0.41}
+        ring_strip_n {length 0.36 width 0.41}
+    }
+}
+
+proc azuta::cells::script {cell} {
+    variable scripts
+    if {[dict exists $scripts $cell]} {
+        return [file join $azuta::root cells [dict get $scripts $cell]]
+    }
+    return [file join $azuta::root cells $cell $cell.tcl]
+}
+
+proc azuta::cells::schematic {cell} {
+    return [file join [file dirname [script $cell]] $cell.spice]
 }
 
 proc azuta::cells::known {} {
@@ -23,7 +53,7 @@ proc azuta::cells::sizes {cell} {
     if {[dict exists $memo $cell]} {
         return [dict get $memo $cell]
     }
-    set path [file join $azuta::root cells $cell $cell.spice]
+    set path [schematic $cell]
     set text [azuta::read_text $path "no schematic $path for cell '$cell'"]
     if {![regexp -line -nocase "^\\.subckt\\s+$cell\\s+(.*)\$" $text -> rest]} {
         error "$path has no .subckt $cell line"
@@ -43,6 +73,7 @@ proc azuta::cells::sizes {cell} {
 
 proc azuta::cells::options {cell arguments} {
     variable limits
+    variable least
 
     if {$cell ni [known]} {
         error "unknown cell '$cell': known cells are [join [known] {, }]"
@@ -64,10 +95,14 @@ proc azuta::cells::options {cell arguments} {
     }
 
     dict for {key value} $params {
-        set least [expr {$key eq "l" ? [dict get $limits l_min] : [dict get $limits w_min]}]
-        if {$value < $least - 1e-9} {
-            set what [expr {$key eq "l" ? "length" : "width"}]
-            error "$cell: $what -$key $value um is under the minimum of $least um"
+        if {[dict exists $least $cell $key]} {
+            set floor [dict get $least $cell $key]
+        } else {
+            set floor [expr {$key eq "l" ? [dict get $limits l_min] : [dict get $limits w_min]}]
+        }
+        if {$value < $floor - 1e-9} {
+            set what [expr {$key in {l length} ? "length" : "width"}]
+            error "$cell: $what -$key $value um is under the minimum of $floor um"
         }
         set steps [expr {$value / [dict get $limits grid]}]
         if {abs($steps - round($steps)) > 1e-6} {

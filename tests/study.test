@@ -159,7 +159,7 @@ test study-header {the header holds the corner's library, temperature, supply an
     list [string match *parameters_res_high* $text] [regexp -line {^\.temp 125$} $text] \
         [regexp -line {^\.param vdd=2.97$} $text] \
         [lsort [regexp -all -inline -line {(?i)^\.subckt\s+\S+} $text]]
-} -result {1 1 1 {{.subckt comp_half} {.subckt inv_pair} {.subckt res_seg} {.subckt switch_n} {.subckt switch_p}}}
+} -result {1 1 1 {{.subckt comp_half} {.subckt inv_pair} {.subckt res_seg} {.subckt ring_n_test} {.subckt ring_p_inv} {.subckt ring_p_inv_flip} {.subckt ring_strip_n} {.subckt ring_strip_n_row3} {.subckt ring_strip_p} {.subckt ring_strip_p_row3} {.subckt switch_n} {.subckt switch_p}}}
 
 test study-deck-bench {the deck is the ac bench with the header, the netlist and the amplifier's rx_top after its title} -body {
     set bench [split [string trimright [slurp [file join $root benches ac.sp]]] \n]

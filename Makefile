@@ -56,5 +56,16 @@ $(foreach cell,$(CELLS),$(eval $(call cell_rule,$(cell))))
 build/gds/res_seg_row3.gds: cells/res_seg/res_seg_row3.tcl build/gds/res_seg.gds $(DRAW)
 	tclsh bin/azuta cell res_seg_row3 -out build
 
+RING_STRIPS := ring_strip_p ring_strip_n
+RING_TESTS := ring_strip_p_row3 ring_strip_n_row3 ring_n_test ring_p_inv ring_p_inv_flip
+
+layout: $(RING_STRIPS:%=build/gds/%.gds) $(RING_TESTS:%=build/gds/%.gds)
+
+$(RING_STRIPS:%=build/gds/%.gds): build/gds/%.gds: cells/ring_strip/ring_strip.tcl $(DRAW)
+	tclsh bin/azuta cell $* -out build
+
+$(RING_TESTS:%=build/gds/%.gds): build/gds/%.gds: cells/ring_strip/ring_test.tcl $(RING_STRIPS:%=build/gds/%.gds) build/gds/inv_pair.gds $(DRAW)
+	tclsh bin/azuta cell $* -out build
+
 signoff: netlist layout
 	signoff run $(SIGNOFF_CONFIG)

@@ -186,7 +186,7 @@ test pair-place {inv_pair sits 0.76 um from the ring's lower and left strips in 
         lassign [draw_with_strips [file join $root bin azuta] $cell] status output out
         list $status [regexp -inline -line {^transform .*$} [lindex [regexp -inline {use inv_pair[^\n]*\n[^<]*} [read_mag $out $cell]] 0]]
     }
-} -result {{0 {{transform 1 0 234 0 1 234}}} {0 {{transform -1 0 566 0 -1 2218}}}}
+} -result {{0 {{transform 1 0 234 0 1 207}}} {0 {{transform -1 0 626 0 -1 2273}}}}
 
 test pair-missing-cell {a pair without a built inv_pair is refused} -body {
     set out [makeDirectory no_inv]

@@ -1,0 +1,35 @@
+#!/usr/bin/env tclsh
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path $root
+package require azuta
+
+proc setting {name} {
+    if {![info exists ::env(SIGNOFF_$name)] || $::env(SIGNOFF_$name) eq ""} {
+        error "SIGNOFF_$name is not set"
+    }
+    return $::env(SIGNOFF_$name)
+}
+
+# the transient runs at the typical corner alone, where noise_tran holds it
+if {[catch {
+    set corner [setting CORNER]
+    set header [list ".include [setting HEADER]" ".include [setting NETLIST]"]
+
+    # gmin and source stepping leave the sr latch at its metastable point;
+    # without them ngspice finds the op by a transient, which keeps DOUT
+    # low as a dark input leaves it
+    set circuit [list {*}[azuta::noise::fixture] ".nodeset v(dout)=0" ".option gminsteps=0 srcsteps=0"]
+    set result [azuta::noise::run [setting DIR] "noise bench at $corner" $header $circuit \
+        [setting TEMP] [expr {$corner eq "tt"}]]
+    puts [join [dict get $result lines] \n]
+    puts [format "irn_na = %.4g" [expr {[dict get $result input] * 1e9}]]
+    puts [format "onoise_uv = %.4g" [expr {[dict get $result output] * 1e6}]]
+    puts [format "band_mhz = %.4g" [expr {[dict get $result f3db] / 1e6}]]
+    if {[dict exists $result ratio]} {
+        puts [format "tran_uv = %.4g" [expr {[dict get $result transient] * 1e6}]]
+        puts [format "tran_ratio = %.4f" [dict get $result ratio]]
+    }
+} message]} {
+    puts stderr "noise bench: $message"
+    exit 1
+}

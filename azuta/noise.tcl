@@ -584,6 +584,30 @@ proc azuta::noise::kit_power {frequencies contributions name low high} {
     return [format %.3g $power]
 }
 
+# what the switches and the kit's flicker terms carry of the band power
+proc azuta::noise::shares {frequencies contributions spectra switches kit output low high} {
+    set power [expr {$output * $output}]
+    set replaced 0.0
+    set own 0.0
+    foreach name [dict keys $switches] {
+        set replaced [expr {$replaced + [band $frequencies [dict get $spectra $name] $low $high]}]
+        set own [expr {[dict get $kit $name] eq "NaN" || $own eq "NaN" ? "NaN" : $own + [dict get $kit $name]}]
+    }
+    set flicker 0.0
+    dict for {name contribution} $contributions {
+        if {![dict exists $switches $name] && [dict exists $contribution terms 1overf]} {
+            set flicker [expr {$flicker + [band $frequencies [dict get $contribution terms 1overf] $low $high]}]
+        }
+    }
+    set reading NaN
+    if {$own ne "NaN"} {
+        set reading [format %.3f [expr {($power - $replaced + $own) / $power}]]
+    }
+    return [list [format "noise: the fully-on devices carry %.2f%% of the band power, and the kit's own noise for them would make it %s of the reference" \
+            [expr {100 * $replaced / $power}] $reading] \
+        [format "noise: the kit's flicker terms carry %.2f%% of the band power" [expr {100 * $flicker / $power}]]]
+}
+
 # outputs of an earlier run must not stand in for a failed one
 proc azuta::noise::clear {dir patterns} {
     foreach pattern $patterns {
@@ -655,6 +679,7 @@ proc azuta::noise::run {dir title header circuit temp transient} {
             [dict get $reading vgs] [expr {[dict get $reading vds] * 1e3}] [expr {$conductance * 1e6}] \
             [dict get $kit $name] [band $frequencies [dict get $spectra $name] $low $f3db]]
     }
+    lappend lines {*}[shares $frequencies $contributions $spectra $switches $kit [dict get $reference output] $low $f3db]
     set result [dict create zt $zt f3db $f3db switches $switches kit $kit readings $readings contributions $contributions \
         output [dict get $reference output] input [dict get $reference input]]
     if {!$transient} {

@@ -31,7 +31,7 @@ proc azuta::noise::finite {value} {
     expr {[string is double -strict $value] && ![regexp -nocase {nan|inf} $value]}
 }
 
-# circuit lines of the ac bench, between its title and its control block
+# circuit lines of the ac bench
 proc azuta::noise::fixture {} {
     variable fixture
     set lines [split [string trimright [azuta::read_text $fixture "noise: no ac bench $fixture"]] \n]
@@ -46,7 +46,7 @@ proc azuta::noise::deck {title header circuit control} {
     return "[join [list $title {*}$header {*}$circuit .control {*}$control .endc .end] \n]\n"
 }
 
-# mosfets and resistors of an expanded listing, with their nodes
+# listed mosfets and resistors
 proc azuta::noise::elements {listing} {
     set found [dict create]
     foreach line [split $listing \n] {
@@ -72,7 +72,7 @@ proc azuta::noise::kind {elements kind} {
     return $names
 }
 
-# nodes whose injected current the transfers need, ground left out
+# nodes to inject at
 proc azuta::noise::transfer_nodes {elements names} {
     set nodes {}
     foreach name $names {
@@ -117,7 +117,7 @@ proc azuta::noise::grid_top {f3db} {
     return [expr {$low * pow(10.0, double($steps) / $per_decade)}]
 }
 
-# op readings, .noise spectra and one ac run per injected node; printed to
+# op readings, .noise spectra and one ac run per injected node, all to
 # files, since the notes that ngspice writes to stderr break lines of a log
 proc azuta::noise::analysis_control {elements nodes top} {
     variable input
@@ -155,7 +155,7 @@ proc azuta::noise::analysis_control {elements nodes top} {
     return $lines
 }
 
-# every "@element[quantity] = value" line of a log
+# op readings
 proc azuta::noise::readings {log elements} {
     set values [dict create]
     foreach {-> name quantity value} [regexp -all -inline -line {^@(\S+)\[(\w+)\] = (\S+)\s*$} $log] {
@@ -185,7 +185,7 @@ proc azuta::noise::band_edges {log} {
     return [list $zt $f3db]
 }
 
-# fully-on devices, named by their operating point alone
+# fully-on devices
 proc azuta::noise::switches {readings} {
     variable switch_vds
     variable switch_overdrive
@@ -195,8 +195,8 @@ proc azuta::noise::switches {readings} {
             continue
         }
         dict with reading {}
-        # ngspice gives pfet voltages with the sign of an nfet; a negative
-        # vds puts the source at the other end
+        # pfet voltages come with an nfet's sign, and a negative vds means
+        # that the source is the other end
         set gate [expr {$vds >= 0 ? $vgs : $vgs - $vds}]
         if {abs($vds) < $switch_vds && $gate - abs($vth) > $switch_overdrive} {
             lappend found $name
@@ -205,7 +205,7 @@ proc azuta::noise::switches {readings} {
     return $found
 }
 
-# an ascii raw file of one plot, as a dict of vectors
+# ascii raw file of one plot
 proc azuta::noise::read_raw {text} {
     set variables [string first "\nVariables:" $text]
     set values [string first "\nValues:" $text]
@@ -255,7 +255,7 @@ proc azuta::noise::read_raw {text} {
     return $result
 }
 
-# noise vectors of each element: its total and its terms
+# noise vectors by element
 proc azuta::noise::contributions {vectors elements} {
     set result [dict create]
     dict for {vector values} $vectors {
@@ -284,7 +284,7 @@ proc azuta::noise::contributions {vectors elements} {
     return $result
 }
 
-# complex transfer to the output, one line per frequency
+# complex transfer to the output
 proc azuta::noise::read_transfer {text what} {
     set rows {}
     foreach line [split [string trim $text] \n] {
@@ -351,7 +351,7 @@ proc azuta::noise::check {name values frequencies} {
     }
 }
 
-# output spectrum of each element, a fully-on switch as 4kT g_on through its transfer
+# output spectra, switches as 4kT g_on
 proc azuta::noise::spectra {frequencies contributions elements switches gains temp} {
     set result [dict create]
     dict for {name element} $elements {
@@ -418,7 +418,7 @@ proc azuta::noise::band {frequencies values low high} {
     return $sum
 }
 
-# one white current per contributor: its band power over its band transfer
+# one white current per contributor, its band power over its band transfer
 proc azuta::noise::sources {frequencies spectra gains elements low high} {
     variable floor
     variable step
@@ -467,7 +467,7 @@ proc azuta::noise::source_lines {sources} {
     return $lines
 }
 
-# rms of the output over the band, and of its input-referred current
+# output and input-referred rms
 proc azuta::noise::reference {frequencies spectra input low high} {
     set total [lrepeat [llength $frequencies] 0.0]
     dict for {name spectrum} $spectra {
@@ -485,7 +485,7 @@ proc azuta::noise::reference {frequencies spectra input low high} {
         input [expr {sqrt([band $frequencies $referred $low $high])}]]
 }
 
-# res_high_po density from .noise and its transfer, over 4kT/R
+# res_high_po against 4kT/R
 proc azuta::noise::resistor_ratios {sources elements readings temp} {
     variable resistor_tolerance
     set ratios {}
@@ -584,7 +584,7 @@ proc azuta::noise::kit_power {frequencies contributions name low high} {
     return [format %.3g $power]
 }
 
-# what the switches and the kit's flicker terms carry of the band power
+# switch and flicker shares
 proc azuta::noise::shares {frequencies contributions spectra switches kit output low high} {
     set power [expr {$output * $output}]
     set replaced 0.0

@@ -10,15 +10,16 @@ proc setting {name} {
     return $::env(SIGNOFF_$name)
 }
 
-# the transient runs at the typical corner alone, where noise_tran holds it
 if {[catch {
     set corner [setting CORNER]
     set header [list ".include [setting HEADER]" ".include [setting NETLIST]"]
 
-    # gmin and source stepping leave the sr latch at its metastable point;
-    # without them ngspice finds the op by a transient, which keeps DOUT
-    # low as a dark input leaves it
+    # gmin and source stepping leave the sr latch at its metastable point,
+    # so they are off and ngspice finds the op by a transient from power-up,
+    # which leaves the latch in a stable state, most often the nodeset's
     set circuit [list {*}[azuta::noise::fixture] ".nodeset v(dout)=0" ".option gminsteps=0 srcsteps=0"]
+
+    # the transient runs at tt alone, the one corner of noise_tran
     set result [azuta::noise::run [setting DIR] "noise bench at $corner" $header $circuit \
         [setting TEMP] [expr {$corner eq "tt"}]]
     puts [join [dict get $result lines] \n]

@@ -37,7 +37,8 @@ The table holds the faults found in its plan, each with the case that shows it, 
        A trnoise amplitude taken from its .noise contribution is NaN (void run), or the .noise total reads low, so noise_tran fails or passes falsely.
      - Each fully-on switch is modelled as 4kT g_on at its operating point in both the trnoise source and the .noise reference, and the bench states this.
        The noise sizer fails on a negative or NaN contribution.
-     - Noise sizer tests (negative and NaN input, one resistor against 4kT/R, one fully-on switch against 4kT g_on from its operating point) and the noise bench (not yet written, pending as plan:check:noise_sizer and plan:bench:noise).
+     - tests/noise.test (noise-negative, noise-nan, noise-segment-sizer, noise-switch-kit, noise-switch-sizer) and benches/noise.tcl, which models 39 fully-on devices as 4kT g_on at every corner and lists them in its output.
+       With the kit's own noise for those devices the band power would read 0.689 of the reference at sf_cold_high and 0.935 at tt (signoff sim of the noise bench on commit a244de5, doc/benches.md, noise).
    * - R4
      - medium
      - The res_high_po card adds about 400 ohm of head resistance to each 0.69 um wide segment.
@@ -120,6 +121,14 @@ The table holds the faults found in its plan, each with the case that shows it, 
        A tool with this error passes both parts of the prediction check.
      - The look-up test compares at unequal fractions (0.25 in VGS, 0.75 in VDS) and includes a triode point where ID depends on both voltages.
      - tests/lookup.test, which also confirms that at its points a reversed slope moves id by more than 4%.
+   * - D1
+     - high
+     - The noise bench of the plan replaced only the footers.
+       With EN high and CLK held low, the enable inverter's and the clock gate's pull-down nfets and the low NAND2 of the SR latch are fully on too, so the sizer stops or the .noise total is NaN, and noise_tran has no value.
+     - Fully-on devices are chosen from the operating point (VDS under 0.1 V, VGS more than 1 V over VTH), not by name, and the bench lists them.
+       Gmin and source stepping are switched off in the bench, because gmin stepping left the SR latch at its metastable point at four corners, where the rule then found fewer devices.
+     - benches/noise.tcl picks 39 devices at every corner, among them the enable inverter's pull-down, three devices of the clock gate, the four reset pfets and four devices of the SR latch (doc/benches.md, noise).
+       tests/noise.test checks the rule 0.1 mV and 1 mV on either side of its limits.
    * - D2
      - high
      - A pd bench that starts asleep never clocks the comparator, so the SR latch rests at its symmetric metastable point and both NAND2 gates draw trip-point current of tens of uA.
@@ -145,6 +154,14 @@ The table holds the faults found in its plan, each with the case that shows it, 
      - The kickback bench also finds the clocked trip point of the amplifier and comparator and compares it with the static one.
        It found a shift of over 100 mV (K2).
      - benches/kickback.sp (kick_mv, trip_ua, trip_shift_mv at every corner) and tests/kickback.test.
+   * - N1
+     - high
+     - The kit's res_high_po reads no thermal noise in .noise, because its resistance is an expression.
+       A one-segment deck read 0 against 4.98 nV/rtHz for a plain 1.49 kohm resistor, so irn and the noise_tran reference would read 25 to 35% low.
+     - None needed with ngspice 45 and the installed kit, where one res_seg reads 4kT R in .noise within 1%.
+       The bench takes the resistor noise from the kit and adds no 4kT/R source of its own, which would count it twice.
+       It stops on a resistor element that reads no noise, and at tt on one whose density is more than 1% from 4kT/R.
+     - tests/noise.test (noise-segment-kit, noise-segment-sizer); benches/noise.tcl, where the 162 resistor elements of rx_top read 1.0000 to 1.0015 of 4kT/R at tt (doc/benches.md, noise).
    * - N2
      - medium
      - Z_T at ss_hot_low_rlow falls as about R to the power 3, because each local loop has a small gm Rf there and the undecoupled switches take part of the gm.

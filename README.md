@@ -39,7 +39,7 @@ The project's sign-off is the `signoff` command, configured in signoff/receiver.
 | azuta/ | the Tcl package |
 | bin/ | azuta, the command-line entry |
 | cells/ | leaf cell drawings (Magic Tcl) and their SPICE schematics |
-| benches/ | signoff's decks (ac, offset, kickback, decision, wake, pd, pulse, supply, thresh), the predict command bench, the slow-ramp deck of the offset hand check and the sine deck of the supply hand check |
+| benches/ | signoff's decks (ac, offset, kickback, decision, wake, pd, pulse, supply, thresh), the predict and noise command benches, the slow-ramp deck of the offset hand check and the sine deck of the supply hand check |
 | signoff/ | receiver.toml, receiver.limits.toml (locked copy), pending |
 | doc/ | cell reference, design review table, CI budget |
 | tests/ | tcltest files; cases/ for inputs the project writes, faults/ for planted-bug patches. No test reads a file from elsewhere yet, so tests/fixtures/ does not exist |

@@ -447,6 +447,101 @@ The plan has the imbalance current of stage 2 flow through Rf3. With stage 1 tri
 
 The figures come from `tclsh bin/azuta budget -signoff build/signoff/budget_sim` after the signoff sim run of the results above. The noise of the pre-amplifier (0.63 mV rms input-referred in the reviewer's deck of design review A5) is not in the sum, because no bench measures it yet. tests/budget.test checks the sum just past the margin (125.01 mV of thresh) and just inside it, the lower side of the spread, the largest shift with either corner first and with a negative shift, and a values.csv without thresh_3sigma, a garbled value, a file without signoff's header, a kickback log without trip_shift_mv, with a garbled one and with two, and a corner without its log. The case tests/cases/budget_run holds a values.csv and eleven kickback run logs in the folders that signoff writes, with the thresh figures above and the kickback figures of the signoff run on commit 70ca006.
 
+## noise
+
+benches/noise.tcl is a command bench on rx_top. At each corner it writes its own decks into signoff's run folder, each with signoff's model header and netlist and the circuit of the ac bench. EN is high and CLK held low, the input is dark with the 0.15 pF photodiode and 0.15 pF pad on IN, VOUT carries 50 fF, and VREF comes from a source at VQ less 150 mV. Gmin and source stepping are switched off in these decks, because gmin stepping settled the SR latch at its metastable point (both latch outputs at 1.55 V at ff_cold_high). ngspice then finds the operating point by a transient from power-up, which leaves the latch in a stable state. A nodeset asks for DOUT low, as a dark input leaves it, and the latch settles there at nine corners and with DOUT high at fs_hot_low and sf_cold_high. Either state leaves four devices of the latch fully on. azuta::noise::run runs the decks and sizes the noise sources.
+
+| deck | contents |
+|---|---|
+| listing.sp | the flattened mosfets and resistors with their nodes, and the -3 dB frequency found as the ac bench finds it |
+| analysis.sp | VGS, VDS, VTH and gds of every mosfet and the resistance of every resistor at the operating point, .noise with the contribution of every element at 50 points a decade from 1 MHz to past 1.25 times the -3 dB frequency, and one ac run of the same grid for each node that a transfer needs, with a unit current injected there |
+| transient.sp | at tt only, the circuit with one trnoise current source per contributor, 4096 steps of 0.25 ns after 50 ns of settling, and an fft of VOUT |
+
+At tt every node of every element gets an ac run (190 runs), and at the other corners only the drain and source nodes of the mosfets. ac spreads its points evenly in log up to its stop frequency, while .noise steps by a factor of 10^(1/50) and stops short of it, so the stop frequency is put on a point of the .noise grid and the two grids are compared point by point. The band is integrated by the trapezoid rule in frequency, with the last interval cut at the -3 dB frequency by linear interpolation.
+
+| figure | definition |
+|---|---|
+| irn_na | input-referred rms noise current, the output density over the squared transimpedance integrated from 1 MHz to the -3 dB frequency, square root |
+| onoise_uv | rms output noise over the same band, the .noise reference |
+| band_mhz | the -3 dB frequency, the top of the band |
+| tran_uv | rms of VOUT over the same band in the trnoise transient, tt only |
+| tran_ratio | tran_uv over onoise_uv, tt only |
+
+The row noise_tran holds tran_ratio at tt, and the stretch row irn prints irn_na at every corner. signoff accepts tran_ratio missing at the corners outside the row's, and `signoff sim` of all 11 corners judges it at tt alone. The bench prints, as plain lines that signoff does not judge, the band, each replaced device, the resistor check, the number of sources and the share of the band power that the switches and the kit's flicker terms carry. Any failed step stops the run with a line beginning "noise bench:" and exit status 1, so no figure is printed.
+
+### Fully-on switches
+
+The kit gives a fully-on nfet_g5v0d10v5 negative channel thermal noise, which .noise turns into NaN when it prints noise in its usual root form (design review R3). The bench therefore chooses fully-on devices from the operating point alone. A mosfet is fully on when its VDS is under 0.1 V in size and its VGS exceeds its VTH by more than 1 V, with VGS taken from the other end when VDS is negative. Each such device, nfet or pfet, is modelled as 4kT g_on between its drain and source in place of all of its kit noise, with g_on the gds of its operating point. The .noise reference carries 4kT g_on through the transfer from a unit current between those nodes to VOUT, and the transient carries it as a trnoise current source. Every other contribution is read from .noise, and a negative or NaN one stops the run.
+
+The rule picks 39 devices at every corner, the same ones but for the latch, whose state differs at two corners.
+
+| group | devices | VDS at tt |
+|---|---|---|
+| footers | 12 stage footers and the replica's | 10.7 to 30.3 mV |
+| headers | 13 stage headers and the replica's | 8.8 to 24.7 mV |
+| enable inverter | the pull-down nfet | under 0.2 mV |
+| clock gate | the NAND2 nfet on EN, the NAND2 pfet on CLK, the inverter's nfet | under 0.2 mV |
+| comparator | the four reset pfets | under 0.2 mV |
+| SR latch | both nfets of the NAND2 whose output is low, the nfet on X of the other NAND2, and its pfet on the low output | under 0.2 mV |
+
+The largest VDS of a chosen device over the 11 corners is 52.9 mV, the replica's footer at ff_hot_high. The nearest device that the rule leaves out is the pre-amplifier's bias nfet, with 2.1 to 3.0 V of gate drive and 0.26 to 0.76 V across it, whose kit noise is positive (readings.txt of each corner of the run below). At tt the kit gives a stage 1 footer finger -2.15e-9 V^2 of output noise in the band against 1.44e-9 V^2 for 4kT g_on, and a stage 1 header finger 1.06e-9 V^2 against 1.34e-9 V^2. The kit's fully-on pfets are thus positive, at 0.78 to 0.83 of 4kT g_on at tt, and the rule replaces them as well. The replaced devices carry 3.5 to 5.5% of the output band power. With the kit's own noise for them the band power would read 0.689 of the reference at sf_cold_high and 0.935 at tt, while at ss_hot_low their kit noise is positive and it would read 0.981.
+
+### Resistors
+
+Design review N1 found that the kit's res_high_po read no thermal noise in .noise. With ngspice 45 and the installed kit it does. The test noise-segment-kit reads the .noise density of one res_seg within 1% of 4kT R of its two elements, and at tt each of the 162 rhead and rbody elements of rx_top gives a density of 1.0000 to 1.0015 times 4kT/R from its .noise contribution and its transfer. The bench therefore takes the resistor noise from the kit and adds no 4kT/R source of its own, which would count it twice. A resistor element that reads no noise stops the run at every corner, and at tt so does one whose density is more than 1% from 4kT/R, so a later kit that drops the noise or adds a second source is noticed.
+
+### Transient sources
+
+Each contributor with more than 1e-6 of the band power gets one white current source between its two nodes. Its density S is its band power at VOUT over the band integral of its |H|^2, the squared transfer from a unit current between its nodes to VOUT. The transient's expected band power thus equals the reference, whatever the shape of each density inside the band. At tt 213 sources are sized, and the 31 contributors left out carry 2.2e-7 of the band power.
+
+trnoise(NA NT 0 0) draws a Gaussian sample of rms NA every NT and interpolates linearly between samples. Its one-sided density is 2 NA^2 NT well below 1/NT, falling as sinc(f NT)^4. A density S therefore needs NA = sqrt(S / (2 NT)), which is sqrt(S fs / 2) with fs = 1/NT. The test noise-segment-trnoise holds this rule on one res_seg, whose two sources sized by it must give a transient band power within 0.8 to 1.25 of .noise. With NT = 0.25 ns, that factor takes 1.5% off the density at 190 MHz and about 0.5% off the band power.
+
+The stage nfets have a 1/f corner near 2.9 MHz and the pfets near 0.5 MHz, from the ratio of the kit's flicker and channel terms at 1 MHz in noise.raw of the tt run. Flicker noise is 41% of the output density at 1 MHz, but the kit's flicker terms carry only 2.0 to 2.4% of the band power. It is kept in each contributor's band power and carried by its white source, so the transient holds its power and not its 1/f shape.
+
+### Statistics of the transient
+
+trnoise does not repeat in ngspice 45. Two runs of one deck with `.option seed=5`, and two with `set rndseed=5`, gave different results. The length of the transient is therefore chosen for its spread. 4096 steps of 0.25 ns are 1.024 us, so the band of 1 to 190.5 MHz at tt holds 194 fft bins, each an independent complex sample. The band power then spreads by 1/sqrt(194), 7.2%, and its rms by 3.6%, which puts the row's lower edge of 0.8 at 5.6 sigma and its upper edge of 1.25 at 6.9 sigma. Seven runs at tt on commit ef59f93 (`signoff sim signoff/receiver.toml noise --schematic --corner tt`, six, and the run of all corners) and two on commit a244de5 gave 0.933 to 1.036, with a mean of 1.003 and a sigma of 0.038.
+
+### Results
+
+`signoff sim signoff/receiver.toml noise --schematic -j 2` on commit a244de5 gave the following (files under build/signoff/receiver.sim.noise/spec/noise). One run at tt took 30.3 s (`--corner tt -j 1`), 1.0 s of it the listing, 17.0 s the operating point, .noise and the 190 ac runs, and 9.6 s the transient. The other corners run no transient and inject only at the mosfets' nodes, and took about 4 s each.
+
+| corner | irn_na | onoise_uv | band_mhz | tran_uv | tran_ratio |
+|---|---|---|---|---|---|
+| tt | 44.41 | 625.6 | 190.5 | 603.9 | 0.9654 |
+| ss_hot_low | 45.80 | 436.4 | 123.9 | | |
+| ss_hot_low_rlow | 74.47 | 299.5 | 122.9 | | |
+| ss_cold_low | 36.63 | 531.0 | 171.9 | | |
+| ff_cold_high | 45.90 | 829.4 | 263.9 | | |
+| ff_hot_high | 53.36 | 515.2 | 173.3 | | |
+| ff_hot_low | 41.20 | 540.7 | 135.9 | | |
+| sf_hot_low | 43.68 | 482.8 | 129.5 | | |
+| fs_hot_low | 43.43 | 505.7 | 133.7 | | |
+| sf_cold_high | 48.65 | 791.8 | 264.8 | | |
+| fs_cold_high | 49.13 | 841.5 | 273.2 | | |
+
+irn is largest at ss_hot_low_rlow, where the transimpedance is least (4616 ohm in the ac bench). The band tops are found as the ac bench finds its bandwidth, and both give 122.9 MHz at ss_hot_low_rlow. The output noise follows the transimpedance and the band, from 299.5 uV at ss_hot_low_rlow to 841.5 uV at fs_cold_high.
+
+### Tests
+
+tests/noise.test checks the sizer on inputs in tests/cases (noise_switch.txt, a .noise output of one nfet switch and one resistor body, with a garbled and a truncated copy) and on one-device decks of the kit at tt.
+
+| test | case |
+|---|---|
+| noise-negative, noise-nan and their -replaced cases | a negative and a NaN contribution of a device that is not a switch fail, and the same device told to replace passes |
+| noise-band-inside, noise-band-past | a narrow line ending 0.1% inside the -3 dB frequency counts in full, one starting 0.1% past it adds nothing |
+| noise-fft-inside, noise-fft-past | fft bins at the band edges and just outside them |
+| noise-rule-* | VDS 0.1 mV on either side of 0.1 V, gate drive 1 mV on either side of 1 V, and a negative VDS |
+| noise-raw-garbled, noise-raw-truncated | a garbled number and a .noise output that stops short fail |
+| noise-segment-kit | one res_seg reads 4kT R in .noise within 1% (design review N1) |
+| noise-segment-sizer | the sizer's density of each element of one res_seg within 1% of 4kT/R of its resistance |
+| noise-segment-trnoise | the trnoise rule on one res_seg, transient over .noise within 0.8 to 1.25 |
+| noise-switch-kit, noise-switch-sizer | one fully-on footer finger still reads negative channel noise from the kit, is chosen by the rule, and its source is 4kT g_on of its operating point within 1e-6 |
+| noise-pfet-header, noise-pfet-reset | a fully-on header finger and reset pfet read positive noise from the kit, 0.7 to 0.9 of 4kT g_on |
+| noise-resistor-* | a resistor at 1.0099 of 4kT/R passes, at 1.0101 and 0.9899 fails, and one that reads no noise fails |
+
+Missing and garbled transfers, op readings and band edges fail too. `tclsh tests/all.tcl noise.test` on commit a244de5 passed all 56 cases in 3.6 s.
+
 ## Results on the schematic
 
 From `signoff run signoff/receiver.toml` on commit 70ca006 (items ROW/schematic of report.json). zt_mid, bw, ipd and t_wake are measured on rx_top, offset on the comparator and the pred rows on tia.

@@ -58,5 +58,6 @@ Timed with `signoff sim signoff/receiver.toml BENCH --corner tt --schematic` on 
 | supply | 3.4 s | rx_top, one ac point at 1 MHz and a 310 ns transient, 2.8 s of CPU in ngspice, all 11 corners in 18 s with -j 2 |
 | pulse | 19.4 s | rx_top, 808 ns at 300 uA and 708 ns at 10 uA with the clock running, timed on commit 5de6ef4; all 11 corners took 118 s with -j 2 and 218 CPU s, about 3.6 CPU minutes more for each signoff run |
 | thresh | 1.3 s | one op of rx_top; the 11 corners and 40 samples at tt, 51 runs, took 19.6 s with -j 2 (35 s of CPU) on commit f0d8a66 |
+| noise | 30.3 s | rx_top; the listing, the op, .noise and 190 ac runs (17.0 s) and a 1.07 us trnoise transient (9.6 s) at tt, about 4 s at each other corner, which runs no transient; all 11 corners took 42.7 s with -j 2 and 80 s of CPU on commit a244de5, and tests/noise.test 3.6 s |
 
 The first three rows were timed on the commit that added the benches, and offset and kickback on commit c18354e. With the ac and kickback benches on rx_top (commit c6dd21c), one run at tt took 1.2 s (ac) and 45.9 s (kickback) on a machine shared with other runs. The whole `signoff run` with the ac and predict benches and the gmid_slope fault took 39 s, of which the fault took 34 s. On commit c18354e, with the offset and kickback benches and the comparator_narrow fault added, it took 150 s on 6 cores (taskset -c 0-5), of which the spec check took 94 s and the two faults 56 s. On commit 70ca006, with the wake and pd benches and the two footer faults added, the whole `signoff run` took 665 s on 8 cores shared with no other run, 45.6 CPU minutes, of which the spec check took 227 s and the four faults 437 s. footer_open reruns the wake bench at all 11 corners, so the wake bench runs 22 times in one signoff run. The pd bench was timed on commit 98173c5, on a machine shared with other runs. ngspice alone took 7.4 s of the 7.9 s at tt, and `tclsh tests/all.tcl pd.test`, which runs the bench at ff_hot_high beside its fakes and two operating points, took 10 s. The supply bench was timed on commit c20c917, on a machine shared with other runs. `tclsh tests/all.tcl supply.test` on commit 9f741c1, which runs the bench and its sine deck at tt beside its fakes, took 8.1 s, 7.7 s of it CPU.

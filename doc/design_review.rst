@@ -156,8 +156,8 @@ The table holds the faults found in its plan, each with the case that shows it, 
      - benches/kickback.sp (kick_mv, trip_ua, trip_shift_mv at every corner) and tests/kickback.test.
    * - N1
      - high
-     - The kit's res_high_po reads no thermal noise in .noise, because its resistance is an expression.
-       A one-segment deck read 0 against 4.98 nV/rtHz for a plain 1.49 kohm resistor, so irn and the noise_tran reference would read 25 to 35% low.
+     - The review found that the kit's res_high_po reads no thermal noise in .noise, because its resistance is an expression.
+       Its one-segment deck read 0 against 4.98 nV/rtHz for a plain 1.49 kohm resistor, so irn and the noise_tran reference would read 25 to 35% low.
      - None needed with ngspice 45 and the installed kit, where one res_seg reads 4kT R in .noise within 1%.
        The bench takes the resistor noise from the kit and adds no 4kT/R source of its own, which would count it twice.
        It stops on a resistor element that reads no noise, and at tt on one whose density is more than 1% from 4kT/R.

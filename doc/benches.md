@@ -25,7 +25,7 @@ Each stage has its own header (gate ENB) and footer (gate EN). The enable invert
 
 ## Comparator netlist
 
-comparator is a continuous pre-amplifier, a StrongARM latch with an NMOS input pair and an SR latch of two NAND2 gates, built from two comp_half instances. The halves are mirrored by their port order: each gives its own output X to the other's cross-coupled gates (Y) and its NAND2 output to the other's NAND2 (QO), and both share TAIL and the pre-amplifier's common source PS. Each pre-amplifier output (PO) drives the latch input (GI) of the other half, so that the inversion of the pre-amplifier leaves DOUT high when INP is below INN. Every size is an instance parameter of each half, so one input device can be changed in one half alone. No instance carries m=.
+comparator is a continuous pre-amplifier, a StrongARM latch with an NMOS input pair and an SR latch of two NAND2 gates, built from two comp_half instances. The halves are mirrored by their port order: each gives its own output X to the other's cross-coupled gates (Y) and its NAND2 output to the other's NAND2 (QO), and both share TAIL and the pre-amplifier's common source PS. Each pre-amplifier output (PO) drives the latch input of its own half, and DOUT is the NAND2 output of the INP half, so that DOUT is high when INP is below INN in spite of the pre-amplifier's inversion. Every size is an instance parameter of each half, so one input device can be changed in one half alone. No instance carries m=.
 
 | pin | direction | function |
 |---|---|---|
@@ -38,11 +38,11 @@ comparator is a continuous pre-amplifier, a StrongARM latch with an NMOS input p
 
 | cell | schematic | contents |
 |---|---|---|
-| comp_half | cells/comp_half/comp_half.spice | pre-amplifier input nfet, diode-connected pfet load and tail nfet (gate EN); latch input nfet, cross-coupled nfet and pfet, two reset pfets (output and input-pair drain), one tail finger; one NAND2 |
+| comp_half | cells/comp_half/comp_half.spice | pre-amplifier input nfet, diode-connected pfet load and tail nfet (gate EN); latch input nfet (gate PO), cross-coupled nfet and pfet, two reset pfets (output and input-pair drain), one tail finger; one NAND2 |
 
 The pre-amplifier is a differential pair with diode-connected pfet loads, so its gain is gm_n/gm_p. Its tail devices have EN on their gates and sit in triode while EN is high, and they cut the pre-amplifier off in sleep. It sits in front of the latch because the latch alone threw its clock-edge charge back into VOUT, whose source is the few-kohm output of stage 3, while VREF is stiff. That moved the clocked trip point by 46 to 148 mV (design review K2). The latch now sees two matched, low-impedance inputs, so the common-mode part of that charge cancels in the decision.
 
-While CLKI is low the reset pfets hold both outputs and both input-pair drains at VDD. On the rising edge the tail turns on, the input pair discharges its drains, and the cross-coupled pair regenerates, so the half whose latch input is higher pulls its X low. DOUT is the NAND2 output of the INN half. In each NAND2, X drives the nfet next to VSS and QO the nfet above it. The source of the lower nfet never moves, so the state of the latch loads both X nodes alike. With X on the upper nfet the trip point moved with the previous decision by 5 mV (0.42 um gates) to 13 mV (1 um gates) in a staircase study of the first draft (design review K1), and the test offset-no-hysteresis holds a rising and a falling staircase within 1 mV of each other.
+While CLKI is low the reset pfets hold both outputs and both input-pair drains at VDD. On the rising edge the tail turns on, the input pair discharges its drains, and the cross-coupled pair regenerates, so the half whose latch input is higher pulls its X low. In each NAND2, X drives the nfet next to VSS and QO the nfet above it. The source of the lower nfet never moves, so the state of the latch loads both X nodes alike. With X on the upper nfet the trip point moved with the previous decision by 5 mV (0.42 um gates) to 13 mV (1 um gates) in a staircase study of the first draft (design review K1), and the test offset-no-hysteresis holds a rising and a falling staircase within 1 mV of each other.
 
 ## Receiver netlist
 

@@ -1,5 +1,5 @@
 SIGNOFF_CONFIG := signoff/receiver.toml
-CELLS := inv_pair
+CELLS := inv_pair comp_half
 DRAW := bin/azuta azuta/azuta.tcl azuta/cells.tcl
 
 PROCESSES := tt ff ss fs sf
@@ -45,13 +45,16 @@ study: $(SIZING)
 crossings: $(SIZING)
 	tclsh bin/azuta crossings -sizing build/sizing.tcl -tables build/gmid -out build/crossings
 
-layout: $(CELLS:%=build/gds/%.gds)
+layout: $(CELLS:%=build/gds/%.gds) build/gds/comparator_pair.gds
 
 define cell_rule
-build/gds/$(1).gds: cells/$(1)/$(1).tcl $(DRAW)
+build/gds/$(1).gds: cells/$(1)/$(1).tcl cells/$(1)/$(1).spice $(DRAW)
 	tclsh bin/azuta cell $(1) -out build
 endef
 $(foreach cell,$(CELLS),$(eval $(call cell_rule,$(cell))))
+
+build/gds/comparator_pair.gds: cells/comp_half/comparator_pair.spice cells/comp_half/comparator_pair.tcl cells/comp_half/comp_half.tcl cells/comp_half/comp_half.spice $(DRAW)
+	tclsh bin/azuta place $< -out build
 
 signoff: netlist layout
 	signoff run $(SIGNOFF_CONFIG)

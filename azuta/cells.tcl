@@ -8,7 +8,7 @@ namespace eval azuta::cells {
         grid  0.005
     }
 
-    variable drawn {inv_pair}
+    variable drawn {inv_pair comp_half}
     variable memo {}
 }
 
@@ -64,9 +64,10 @@ proc azuta::cells::options {cell arguments} {
     }
 
     dict for {key value} $params {
-        set least [expr {$key eq "l" ? [dict get $limits l_min] : [dict get $limits w_min]}]
+        set length [string match l* $key]
+        set least [expr {$length ? [dict get $limits l_min] : [dict get $limits w_min]}]
         if {$value < $least - 1e-9} {
-            set what [expr {$key eq "l" ? "length" : "width"}]
+            set what [expr {$length ? "length" : "width"}]
             error "$cell: $what -$key $value um is under the minimum of $least um"
         }
         set steps [expr {$value / [dict get $limits grid]}]
@@ -75,4 +76,54 @@ proc azuta::cells::options {cell arguments} {
         }
     }
     return $params
+}
+
+# drawn cells of a test cell's schematic, each as {name cell sizes}, where
+# an instance with sizes is drawn as a cell of its own, cell_instance
+proc azuta::cells::parts {path} {
+    set text [azuta::read_text $path "no test cell schematic $path"]
+    set top [file tail [file rootname $path]]
+    set inside 0
+    set closed 0
+    set parts [dict create]
+    foreach line [split [string map {"\n+" " "} $text] \n] {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt" && [lindex $words 1] eq $top} {
+            set inside 1
+            continue
+        }
+        if {!$inside} continue
+        if {$first eq ".ends"} {
+            set closed 1
+            break
+        }
+        if {![string match x* $first]} continue
+        set sizes {}
+        set nodes {}
+        foreach word [lrange $words 1 end] {
+            if {[string match *=* $word]} {
+                lassign [split $word =] key value
+                lappend sizes -[string tolower $key] $value
+            } else {
+                lappend nodes $word
+            }
+        }
+        set cell [lindex $nodes end]
+        if {$cell ni [known]} {
+            error "$path: instance [lindex $words 0] is of '$cell', which is not a drawn cell"
+        }
+        set name $cell
+        if {[llength $sizes]} {
+            set name ${cell}_[string range $first 1 end]
+        }
+        dict set parts $name [list $name $cell $sizes]
+    }
+    if {!$closed} {
+        error "$path has no .subckt $top closed by .ends"
+    }
+    if {![dict size $parts]} {
+        error "$path: $top has no instance of a drawn cell"
+    }
+    return [dict values $parts]
 }

@@ -28,7 +28,13 @@ proc azuta::study::corner {name} {
 proc azuta::study::header {corner {scale 1.0}} {
     dict with corner {}
     set lines [list [azuta::spice::library $process $res $cap $scale] ".temp $temp" ".param vdd=$vdd"]
-    set cells [lsort [glob -nocomplain -directory [file join $azuta::root cells] */*.spice]]
+    # leaf schematics only, cells/NAME/NAME.spice, not the test cells beside them
+    set cells {}
+    foreach path [lsort [glob -nocomplain -directory [file join $azuta::root cells] */*.spice]] {
+        if {[file rootname [file tail $path]] eq [file tail [file dirname $path]]} {
+            lappend cells $path
+        }
+    }
     if {![llength $cells]} {
         error "no cell schematics under [file join $azuta::root cells]"
     }

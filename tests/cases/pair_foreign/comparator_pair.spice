@@ -1,0 +1,5 @@
+* comparator_pair with a half of a cell that is not drawn
+.subckt comparator_pair INP INN CLKI EN DOUT VDD VSS
+xa INP POA XA XB TAIL PS CLKI EN DOUT QB VDD VSS comp_half w_pre=8.405
+xb INN POB XB XA TAIL PS CLKI EN QB DOUT VDD VSS comp_halfx w_pre=8.405
+.ends comparator_pair

@@ -2,7 +2,7 @@
 
 Azuta sizes, tiles and signs off a duty-cycled photodiode receiver on SKY130. The receiver is a three-stage CMOS-inverter transimpedance amplifier with shunt feedback, followed by a clocked StrongARM comparator, and it is powered only while EN is high, during each LED pulse of a proximity sensor. Every device is a 5 V SKY130 device (sky130_fd_pr__nfet_g5v0d10v5, sky130_fd_pr__pfet_g5v0d10v5, and sky130_fd_pr__res_high_po for the resistors) at 3.3 V.
 
-The tool is a Tcl package (azuta/) with a command-line entry, bin/azuta. It sweeps gm/ID tables of both devices and the resistance of the feedback resistor segment from the PDK's models (doc/tables.md), holds the relations of the reference design (azuta::equations), sizes the amplifier from the specification with its own prediction of transimpedance, bandwidth and current, sizes the comparator (a pre-amplifier in front of a StrongARM latch) from the PDK's mismatch and measures its input capacitance (doc/sizing.md), writes the receiver top cell rx_top (doc/benches.md), and draws the leaf cells with the project's own Magic Tcl. It will tile the receiver from those cells. Today it draws inv_pair, the unit inverter finger pair of the amplifier stages (doc/cells.md).
+The tool is a Tcl package (azuta/) with a command-line entry, bin/azuta. It sweeps gm/ID tables of both devices and the resistance of the feedback resistor segment from the PDK's models (doc/tables.md), holds the relations of the reference design (azuta::equations), sizes the amplifier from the specification with its own prediction of transimpedance, bandwidth and current, sizes the comparator (a pre-amplifier in front of a StrongARM latch) from the PDK's mismatch and measures its input capacitance (doc/sizing.md), writes the receiver top cell rx_top (doc/benches.md), and draws the leaf cells with the project's own Magic Tcl. It will tile the receiver from those cells. Today it draws inv_pair, the unit inverter finger pair of the amplifier stages, and comp_half, one half of the comparator, with the test cell comparator_pair of two mirrored halves (doc/cells.md).
 
 ## Commands
 
@@ -11,7 +11,7 @@ The tool is a Tcl package (azuta/) with a command-line entry, bin/azuta. It swee
 | `make` | builds the tables, the sizing, every netlist and layout from source and runs `signoff run signoff/receiver.toml` |
 | `make test` | builds the device tables, runs every tcltest file under tests/ and ends with a line "N passed, N failed, N skipped" |
 
-`make tables` sweeps the device tables alone, into build/gmid. `make size` writes build/spec.json from the limits file and the sizing of the amplifier and the comparator into build/sizing.tcl and build/sizing.md. `make netlist` writes the netlists of the amplifier, the comparator and the receiver top into build/netlist/tia.spice, build/netlist/comparator.spice and build/netlist/rx_top.spice (doc/benches.md). `make study` runs the ac bench (benches/ac.sp) on the amplifier netlist of the sizing, with the comparator as its sized load, at tt, ss_hot_low, ss_hot_low_rlow and ff_cold_high, compares ngspice with the prediction and writes build/study/study.md, and then does the same with every feedback resistor low by the sizing rule (`bin/azuta study -resistors low`) into build/study_low. `bin/azuta study` also takes crossings written as PROCESS/VDD/TEMP/RES. `make crossings` (`bin/azuta crossings`) predicts the transimpedance, bandwidth and current at all 40 crossings of process, supply, temperature and resistor corner, writes build/crossings/crossings.md and prints the least transimpedance and bandwidth with their crossings. `make layout` builds the layouts alone, into build/mag and build/gds. `bin/azuta cell inv_pair -wn 1.5 -wp 5.8 -l 1.0 -out build` draws one cell at other sizes (um). Every option needs a value, and the cell's mag and gds files are replaced only when Magic has written both.
+`make tables` sweeps the device tables alone, into build/gmid. `make size` writes build/spec.json from the limits file and the sizing of the amplifier and the comparator into build/sizing.tcl and build/sizing.md. `make netlist` writes the netlists of the amplifier, the comparator and the receiver top into build/netlist/tia.spice, build/netlist/comparator.spice and build/netlist/rx_top.spice (doc/benches.md). `make study` runs the ac bench (benches/ac.sp) on the amplifier netlist of the sizing, with the comparator as its sized load, at tt, ss_hot_low, ss_hot_low_rlow and ff_cold_high, compares ngspice with the prediction and writes build/study/study.md, and then does the same with every feedback resistor low by the sizing rule (`bin/azuta study -resistors low`) into build/study_low. `bin/azuta study` also takes crossings written as PROCESS/VDD/TEMP/RES. `make crossings` (`bin/azuta crossings`) predicts the transimpedance, bandwidth and current at all 40 crossings of process, supply, temperature and resistor corner, writes build/crossings/crossings.md and prints the least transimpedance and bandwidth with their crossings. `make layout` builds the layouts alone, into build/mag and build/gds. `bin/azuta cell inv_pair -wn 1.5 -wp 5.8 -l 1.0 -out build` draws one cell at other sizes (um). comp_half also takes `-name`, the name of the drawn cell, so that the comparator's two halves are two cells. `bin/azuta place cells/comp_half/comparator_pair.spice -out build` draws the instances of a test cell's schematic and places them with the test cell's script. Every option needs a value, and the cell's mag and gds files are replaced only when Magic has written both.
 
 ## Sign-off
 

@@ -1,5 +1,5 @@
 SIGNOFF_CONFIG := signoff/receiver.toml
-CELLS := inv_pair switch_p switch_n finger_endcap inv_pair_row3 switch_p_row3 switch_n_row3 finger_row res_seg
+CELLS := inv_pair switch_p switch_n finger_endcap inv_pair_row3 switch_p_row3 switch_n_row3 finger_row res_seg comp_half
 DRAW := bin/azuta azuta/azuta.tcl azuta/cells.tcl cells/finger.tcl
 
 PROCESSES := tt ff ss fs sf
@@ -45,7 +45,7 @@ study: $(SIZING)
 crossings: $(SIZING)
 	tclsh bin/azuta crossings -sizing build/sizing.tcl -tables build/gmid -out build/crossings
 
-layout: $(CELLS:%=build/gds/%.gds) build/gds/res_seg_row3.gds
+layout: $(CELLS:%=build/gds/%.gds) build/gds/res_seg_row3.gds build/gds/comparator_pair.gds
 
 define cell_rule
 build/gds/$(1).gds: $(wildcard cells/*/$(1).tcl) $(DRAW)
@@ -66,6 +66,9 @@ $(RING_STRIPS:%=build/gds/%.gds): build/gds/%.gds: cells/ring_strip/ring_strip.t
 
 $(RING_TESTS:%=build/gds/%.gds): build/gds/%.gds: cells/ring_strip/ring_test.tcl $(RING_STRIPS:%=build/gds/%.gds) build/gds/inv_pair.gds $(DRAW)
 	tclsh bin/azuta cell $* -out build
+
+build/gds/comparator_pair.gds: cells/comp_half/comparator_pair.spice cells/comp_half/comparator_pair.tcl cells/comp_half/comp_half.tcl cells/comp_half/comp_half.spice $(DRAW)
+	tclsh bin/azuta place $< -out build
 
 signoff: netlist layout
 	signoff run $(SIGNOFF_CONFIG)

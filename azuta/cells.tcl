@@ -9,7 +9,7 @@ namespace eval azuta::cells {
     }
 
     variable drawn {inv_pair switch_p switch_n finger_endcap inv_pair_row3 switch_p_row3 switch_n_row3 finger_row
-        res_seg res_seg_row3}
+        res_seg res_seg_row3 comp_half}
     variable memo {}
 
     # cells drawn by a script of another name, relative to cells/
@@ -150,7 +150,7 @@ proc azuta::cells::least {leaf params} {
     set rows [expr {[dict exists $row_widths $leaf] ? [dict get $row_widths $leaf] : {}}]
     set result {}
     foreach key [dict keys $params] {
-        if {$key eq "l"} {
+        if {[string match l* $key]} {
             set source l_min
         } elseif {[dict exists $rows $key]} {
             set source [dict get $rows $key]
@@ -198,7 +198,7 @@ proc azuta::cells::leaf_options {cell leaf arguments} {
     dict for {key value} $params {
         set minimum [dict get $least $key]
         if {$value < $minimum - 1e-9} {
-            set what [expr {$key in {l length} ? "length" : $key in $rows ? "row width" : "width"}]
+            set what [expr {[string match l* $key] ? "length" : $key in $rows ? "row width" : "width"}]
             error "$cell: $what -$key $value um is under the minimum of $minimum um"
         }
         set steps [expr {$value / [dict get $limits grid]}]
@@ -207,4 +207,54 @@ proc azuta::cells::leaf_options {cell leaf arguments} {
         }
     }
     return $params
+}
+
+# drawn cells of a test cell's schematic, each as {name cell sizes}, where
+# an instance with sizes is drawn as a cell of its own, cell_instance
+proc azuta::cells::placed {path} {
+    set text [azuta::read_text $path "no test cell schematic $path"]
+    set top [file tail [file rootname $path]]
+    set inside 0
+    set closed 0
+    set parts [dict create]
+    foreach line [split [string map {"\n+" " "} $text] \n] {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt" && [lindex $words 1] eq $top} {
+            set inside 1
+            continue
+        }
+        if {!$inside} continue
+        if {$first eq ".ends"} {
+            set closed 1
+            break
+        }
+        if {![string match x* $first]} continue
+        set sizes {}
+        set nodes {}
+        foreach word [lrange $words 1 end] {
+            if {[string match *=* $word]} {
+                lassign [split $word =] key value
+                lappend sizes -[string tolower $key] $value
+            } else {
+                lappend nodes $word
+            }
+        }
+        set cell [lindex $nodes end]
+        if {$cell ni [known]} {
+            error "$path: instance [lindex $words 0] is of '$cell', which is not a drawn cell"
+        }
+        set name $cell
+        if {[llength $sizes]} {
+            set name ${cell}_[string range $first 1 end]
+        }
+        dict set parts $name [list $name $cell $sizes]
+    }
+    if {!$closed} {
+        error "$path has no .subckt $top closed by .ends"
+    }
+    if {![dict size $parts]} {
+        error "$path: $top has no instance of a drawn cell"
+    }
+    return [dict values $parts]
 }

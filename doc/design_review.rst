@@ -173,6 +173,29 @@ The table holds the faults found in its plan, each with the case that shows it, 
      - Every size of comp_half is an instance parameter of each half, and the comparator_narrow patch narrows the input device of the INP half alone, in the netlist generator.
        The layout side comes with the tiler.
      - comparator_narrow entry, caught by the offset row in signoff's faults check; tests/comparator.test (comparator-netlist-sizes).
+       In layout, comp_half.tcl draws each half under a name of its own with its own sizes (`bin/azuta cell comp_half -name`), and comparator_pair places comp_half_a and comp_half_b mirrored about the axis; it is clean in DRC and LVS (`signoff run signoff/receiver.toml --only drc,lvs,pex` on commit 53bda0a), and tests/comp_half.test draws a pair with one narrowed pre-amplifier input and finds each half's own width in the extraction.
+   * - L1
+     - high
+     - signoff's lvs merges series resistors and does not compare resistor bodies, so a serpentine closed over a dropped segment still matches, and a 1.4% change in a long Rf passes every row.
+     - The segment check (`bin/azuta segments`, run by .ci/run after signoff) counts the segments between the ends of each serpentine in its extracted netlist against its schematic, and compares one extracted segment with build/gmid/res.csv at tt within 2%.
+       The segment_dropped patch, which leaves the place empty with both jumpers drawn, comes with the tiler.
+     - tests/segment.test (a serpentine one short and closed over the gap, one too many, one left out with its jumpers, 1.9% and 2.1% off on either side); res_seg 1467.65 ohm extracted against 1467.65 ohm in the table and res_seg_row3 3 of 3 segments; segment_dropped pending as plan:fault:segment_dropped.
+   * - L3
+     - high
+     - Rings around each NMOS and PMOS group cannot close, because the common gate and the OUT bar cross the 1 um between them.
+     - One closed P+ loop to VSS outside the N-wells around each block as a whole, from ring_strip_p strips that join end to end and end to side, with no corner cell.
+       signoff's lvs refuses the strips alone (their schematic holds no device), which stays pending with a tool: reason, and tests/ring_strip.test extracts them instead.
+     - ring_p_inv and ring_p_inv_flip (inv_pair inside a P+ ring) clean in DRC and LVS, ring_n_test and the strip rows clean in DRC, on commit 53bda0a; tests/ring_strip.test; the ring closure check and ring_deleted come with the tiler (plan:check:ring_closure, plan:fault:ring_deleted).
+   * - L4
+     - medium
+     - Half-spacing boxes cover like layers only; a P+ ring against an N+ strip, separate N-wells and a serpentine against a finger row need the cross-layer spacings (diff/tap.20 0.76 um, nwell.8 2.0 um, poly.9 0.48 um).
+     - Finger rows end in finger_endcap (1.40 um, half of nwell.8 beyond the well overhang and half of diff/tap.20 to the VSS strip), and doc/cells.md gives the spacings the tiler keeps between rows of different kinds and between a ring and a row.
+     - finger_row (cap, inv_pair, switch_p, switch_n, cap) clean in DRC and LVS; ring_p_inv and ring_p_inv_flip at 0.76 um, where 0.755 um fails Magic's diff/tap.20; the pair of a finger row and a serpentine is not yet drawn (pending as plan:cell:row_pairs).
+   * - L5
+     - high
+     - inv_pair had its diffusions at its box edge, so at its pitch neighbouring fingers merged and met1 and li1 broke their spacing, and at a wider pitch its rails stopped short.
+     - inv_pair is redrawn with a fixed box (FIXED_BBOX) that holds its diffusions 0.15 um inside the sides, with taps, rails and N-well running to the edges; switch_p and switch_n follow the same row layout.
+     - inv_pair_row3, switch_p_row3 and switch_n_row3 clean in DRC and LVS (`signoff run signoff/receiver.toml --only drc,lvs,pex` on commit 53bda0a); tests/inv_pair.test and tests/finger_row.test.
    * - K1
      - medium
      - In the first draft of comp_half, X drove the upper nfet of its NAND2, whose source follows the other input (QO).

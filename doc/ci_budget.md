@@ -11,6 +11,7 @@ CI must finish `bash .ci/run` within 60 minutes on as few as 2 cores. Each step 
 | whole .ci/run | 316 s | 2 cores (taskset -c 6,7) | clean clone of commit 482ce68 (the repairs of the first four steps) |
 | whole .ci/run, make test 367 cases, signoff spec 307 s and faults 113 s | 682 s | 2 cores (taskset -c 6,7) | clean clone of commit 7e63a52 (comparator, offset and kickback benches) |
 | whole .ci/run, make test 469 cases, signoff spec 838 s and faults 860 s | 1999 s | 2 cores (taskset -c 6,7), other jobs on the other cores | clean clone of commit d92221d (rx_top, pre-amplifier, wake and pd benches, four faults) |
+| whole .ci/run, make test 549 cases, signoff spec 947 s and faults 992 s | 2279 s | 2 cores (taskset -c 6,7), other jobs on the other cores | clean clone of commit ab7c005 (pulse, thresh and supply benches, the threshold budget check) |
 | make layout, eight finger cells and test rows | 4 s | 8 cores, shared with other jobs | worktree at commit 358ceab (finger rows) |
 | signoff run --only drc,lvs,pex, seven finger cells and test rows (drc 6 s, lvs 2 s, pex 2 s) | 7 s | same | same |
 

@@ -88,14 +88,8 @@ proc azuta::active::terminals {listing} {
     return $found
 }
 
-# one "name = number" line of a log
 proc azuta::active::value {log name} {
-    set quoted [regsub -all {[][\\.$^()*+?{}|]} $name {\\&}]
-    set values [regexp -all -inline -line "^$quoted = (\\S+)\\s*$" $log]
-    if {[llength $values] != 2 || ![string is double -strict [lindex $values 1]]} {
-        error "active: no single number for $name"
-    }
-    return [lindex $values 1]
+    return [azuta::spice::value $log $name active]
 }
 
 # devices of each static group

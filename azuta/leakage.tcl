@@ -58,14 +58,8 @@ proc azuta::leakage::devices {listing} {
     return $found
 }
 
-# one "name = number" line of a log
 proc azuta::leakage::value {log name} {
-    set quoted [regsub -all {[][\\.$^()*+?{}|]} $name {\\&}]
-    set values [regexp -all -inline -line "^$quoted = (\\S+)\\s*$" $log]
-    if {[llength $values] != 2 || ![string is double -strict [lindex $values 1]]} {
-        error "leakage: no single number for $name"
-    }
-    return [lindex $values 1]
+    return [azuta::spice::value $log $name leakage]
 }
 
 # vgs, vds and id of each device, as ngspice prints them

@@ -111,3 +111,13 @@ proc azuta::spice::run_ngspice {dir deck} {
     }
     return $log
 }
+
+# one "name = number" line of a log, printed exactly once
+proc azuta::spice::value {log name what} {
+    set quoted [regsub -all {[][\\.$^()*+?{}|]} $name {\\&}]
+    set values [regexp -all -inline -line "^$quoted = (\\S+)\\s*$" $log]
+    if {[llength $values] != 2 || ![string is double -strict [lindex $values 1]]} {
+        error "$what: no single number for $name"
+    }
+    return [lindex $values 1]
+}

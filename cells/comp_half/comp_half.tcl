@@ -1,3 +1,5 @@
+source [file join [file dirname [file dirname [file normalize [info script]]]] paint.tcl]
+
 set rules [dict create \
     grid           0.005 \
     contact        0.17 \
@@ -40,17 +42,6 @@ set plan [dict create \
 proc grid {rules value} {
     set step [dict get $rules grid]
     return [format %.3f [expr {round($value / $step) * $step}]]
-}
-
-proc rect {type x0 y0 x1 y1} {
-    box values $x0 $y0 $x1 $y1
-    paint $type
-}
-
-proc pin {name index x0 y0 x1 y1} {
-    box values $x0 $y0 $x1 $y1
-    label $name c metal1
-    port make $index
 }
 
 # finger count and drawn finger width

@@ -1,11 +1,8 @@
+source [file join [file dirname [file dirname [file normalize [info script]]]] paint.tcl]
+
 set pair_ports {INP {left IN} INN {right IN} CLKI {left CLKI} EN {left EN} DOUT {left Q} VDD {left VDD} VSS {left VSS}}
 set via 0.26
 set via_ext 0.03
-
-proc rect {type x0 y0 x1 y1} {
-    box values $x0 $y0 $x1 $y1
-    paint $type
-}
 
 # abutment box, crossing tracks and pin boxes of a half, in um
 proc half {name} {

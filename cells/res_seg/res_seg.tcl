@@ -1,3 +1,5 @@
+source [file join [file dirname [file dirname [file normalize [info script]]]] paint.tcl]
+
 # the head ends 0.62 um inside the box, so that its resistor implant, 0.2 um
 # beyond the head, stays 0.84 um from that of a facing row (rpm.2)
 set rules [dict create \
@@ -12,17 +14,6 @@ set rules [dict create \
     mcon_inset     0.08 \
     m1_surround    0.06 \
 ]
-
-proc rect {type x0 y0 x1 y1} {
-    box values $x0 $y0 $x1 $y1
-    paint $type
-}
-
-proc pin {name index x0 y0 x1 y1} {
-    box values $x0 $y0 $x1 $y1
-    label $name c metal1
-    port make $index
-}
 
 # abutment box, given in the current units; Magic stores it in internal units
 proc fixed_bbox {x0 y0 x1 y1} {

@@ -1,15 +1,11 @@
-set count 3
+source [file join [file dirname [file dirname [file normalize [info script]]]] paint.tcl]
 
-proc rect {type x0 y0 x1 y1} {
-    box values $x0 $y0 $x1 $y1
-    paint $type
-}
-
-proc pin {name index x0 y0 x1 y1} {
+proc metal_pin {name index x0 y0 x1 y1} {
     rect metal1 $x0 $y0 $x1 $y1
-    label $name c metal1
-    port make $index
+    pin $name $index $x0 $y0 $x1 $y1
 }
+
+set count 3
 
 # pads and box of the segment as drawn, from its labels
 proc segment_outline {} {
@@ -64,10 +60,10 @@ proc draw_serpentine {count} {
     property FIXED_BBOX [list 0 $y0 [expr {$count * $pitch}] $y1]
 
     # ports
-    pin A 1 {*}[dict get $outline top]
-    pin B 2 {*}[shifted [dict get $outline $end] $last]
+    metal_pin A 1 {*}[dict get $outline top]
+    metal_pin B 2 {*}[shifted [dict get $outline $end] $last]
     lassign [dict get $outline rail] a0 b0 - b1
-    pin SUB 3 $a0 $b0 [expr {$count * $pitch}] $b1
+    metal_pin SUB 3 $a0 $b0 [expr {$count * $pitch}] $b1
 }
 
 path search [concat $cell_library [path search]]

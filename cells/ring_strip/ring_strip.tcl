@@ -1,3 +1,5 @@
+source [file join [file dirname [file dirname [file normalize [info script]]]] paint.tcl]
+
 set rules [dict create \
     contact       0.17 \
     tap_surround  0.12 \
@@ -8,11 +10,6 @@ set rules [dict create \
 set kinds {
     ring_strip_p {tap mvpsd contact mvpsc net VSS well 0}
     ring_strip_n {tap mvnsd contact mvnsc net VDD well 1}
-}
-
-proc rect {type x0 y0 x1 y1} {
-    box values $x0 $y0 $x1 $y1
-    paint $type
 }
 
 # tap, li1 and met1 fill the box so that strips join end to end and side to end

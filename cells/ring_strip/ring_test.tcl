@@ -1,3 +1,10 @@
+source [file join [file dirname [file dirname [file normalize [info script]]]] paint.tcl]
+
+proc metal_pin {name index x0 y0 x1 y1} {
+    rect metal1 $x0 $y0 $x1 $y1
+    pin $name $index $x0 $y0 $x1 $y1
+}
+
 set rules [dict create \
     ring_to_row 0.76 \
 ]
@@ -8,17 +15,6 @@ set tests {
     ring_n_test       {strip ring_strip_n net VDD}
     ring_p_inv        {strip ring_strip_p net VSS inside inv_pair orient 0}
     ring_p_inv_flip   {strip ring_strip_p net VSS inside inv_pair orient 180}
-}
-
-proc rect {type x0 y0 x1 y1} {
-    box values $x0 $y0 $x1 $y1
-    paint $type
-}
-
-proc pin {name index x0 y0 x1 y1} {
-    rect metal1 $x0 $y0 $x1 $y1
-    label $name c metal1
-    port make $index
 }
 
 # a built cell of the library, never an empty one that load would make up
@@ -124,7 +120,7 @@ proc draw_ring_around {rules strip length width cell orient} {
         lassign $rectangle x0 y0 x1 y1
         set xs [lsort -real [list [expr {$ox + $sign * $x0}] [expr {$ox + $sign * $x1}]]]
         set ys [lsort -real [list [expr {$oy + $sign * $y0}] [expr {$oy + $sign * $y1}]]]
-        pin $name [incr index] [lindex $xs 0] [lindex $ys 0] [lindex $xs 1] [lindex $ys 1]
+        metal_pin $name [incr index] [lindex $xs 0] [lindex $ys 0] [lindex $xs 1] [lindex $ys 1]
     }
     return $outline
 }
@@ -144,13 +140,13 @@ cellname create $cell_name
 if {[string match *_row3 $cell_name]} {
     load $cell_name
     set outline [draw_row $strip $length $width 3]
-    pin $net 1 0 0 $width $width
+    metal_pin $net 1 0 0 $width $width
 } elseif {[dict exists $test inside]} {
     set outline [draw_ring_around $rules $strip $length $width [dict get $test inside] [dict get $test orient]]
 } else {
     load $cell_name
     set outline [draw_ring $strip $length $width 3 2]
-    pin $net 1 0 0 $width $width
+    metal_pin $net 1 0 0 $width $width
 }
 
 box values {*}$outline

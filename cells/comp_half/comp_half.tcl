@@ -1,4 +1,4 @@
-source [file join [file dirname [file dirname [file normalize [info script]]]] paint.tcl]
+source $cell_paint
 
 set rules [dict create \
     grid           0.005 \

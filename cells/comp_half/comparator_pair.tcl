@@ -1,4 +1,4 @@
-source [file join [file dirname [file dirname [file normalize [info script]]]] paint.tcl]
+source $cell_paint
 
 set pair_ports {INP {left IN} INN {right IN} CLKI {left CLKI} EN {left EN} DOUT {left Q} VDD {left VDD} VSS {left VSS}}
 set via 0.26

@@ -1,4 +1,4 @@
-source [file join [file dirname [file dirname [file normalize [info script]]]] paint.tcl]
+source $cell_paint
 
 # the head ends 0.62 um inside the box, so that its resistor implant, 0.2 um
 # beyond the head, stays 0.84 um from that of a facing row (rpm.2)

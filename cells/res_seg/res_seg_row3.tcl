@@ -1,4 +1,4 @@
-source [file join [file dirname [file dirname [file normalize [info script]]]] paint.tcl]
+source $cell_paint
 
 proc metal_pin {name index x0 y0 x1 y1} {
     rect metal1 $x0 $y0 $x1 $y1

@@ -67,6 +67,20 @@ $(RING_STRIPS:%=build/gds/%.gds): build/gds/%.gds: cells/ring_strip/ring_strip.t
 $(RING_TESTS:%=build/gds/%.gds): build/gds/%.gds: cells/ring_strip/ring_test.tcl $(RING_STRIPS:%=build/gds/%.gds) build/gds/inv_pair.gds $(DRAW)
 	tclsh bin/azuta cell $* -out build
 
+SERPENTINE := res_seg_end serpentine
+PAIRS := finger_serpentine_side finger_serpentine_side_flip finger_serpentine_stack finger_serpentine_stack_flip \
+	ring_p_serpentine ring_p_serpentine_flip ring_p_finger_row ring_p_finger_row_flip
+
+layout: $(SERPENTINE:%=build/gds/%.gds) $(PAIRS:%=build/gds/%.gds)
+
+build/gds/res_seg_end.gds: build/gds/res_seg.gds
+build/gds/serpentine.gds: build/gds/res_seg.gds build/gds/res_seg_end.gds
+$(SERPENTINE:%=build/gds/%.gds): build/gds/%.gds: cells/res_seg/serpentine.tcl $(DRAW)
+	tclsh bin/azuta cell $* -out build
+
+$(PAIRS:%=build/gds/%.gds): build/gds/%.gds: cells/pairs/pairs.tcl build/gds/finger_row.gds build/gds/serpentine.gds build/gds/ring_strip_p.gds $(DRAW)
+	tclsh bin/azuta cell $* -out build
+
 build/gds/comparator_pair.gds: cells/comp_half/comparator_pair.spice cells/comp_half/comparator_pair.tcl cells/comp_half/comp_half.tcl cells/comp_half/comp_half.spice $(DRAW)
 	tclsh bin/azuta place $< -out build
 

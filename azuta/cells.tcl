@@ -21,6 +21,16 @@ namespace eval azuta::cells {
         ring_n_test       ring_strip/ring_test.tcl
         ring_p_inv        ring_strip/ring_test.tcl
         ring_p_inv_flip   ring_strip/ring_test.tcl
+        res_seg_end       res_seg/serpentine.tcl
+        serpentine        res_seg/serpentine.tcl
+        finger_serpentine_side       pairs/pairs.tcl
+        finger_serpentine_side_flip  pairs/pairs.tcl
+        finger_serpentine_stack      pairs/pairs.tcl
+        finger_serpentine_stack_flip pairs/pairs.tcl
+        ring_p_serpentine            pairs/pairs.tcl
+        ring_p_serpentine_flip       pairs/pairs.tcl
+        ring_p_finger_row            pairs/pairs.tcl
+        ring_p_finger_row_flip       pairs/pairs.tcl
     }
     lappend drawn {*}[dict keys $scripts]
 

@@ -4,7 +4,7 @@ namespace eval azuta::segment {
     variable corner {process tt res nom temp 27}
 
     # serpentine test cells and the ends of their chain
-    variable serpentines {res_seg_row3 {A B}}
+    variable serpentines {res_seg_row3 {A B} serpentine {A B}}
 }
 
 # lines of one subcircuit, continuations joined
@@ -73,8 +73,19 @@ proc azuta::segment::segments {text cell what} {
     return $found
 }
 
-# segments in series from one node to another, through nodes that join two segments only
+# a dummy segment has both heads on its body; lvs drops it as shorted
+proc azuta::segment::dummy {segment} {
+    lassign $segment - a b body
+    return [expr {$a eq $b && $a eq $body}]
+}
+
+# segments in series from one node to another, through nodes that join two
+# segments only; dummies are no part of a chain
 proc azuta::segment::chain {segments from to what} {
+    set segments [lmap segment $segments {
+        if {[dummy $segment]} continue
+        set segment
+    }]
     set touching {}
     set index 0
     foreach segment $segments {
@@ -122,12 +133,30 @@ proc azuta::segment::count {path cell from to} {
     return [chain [segments $text $cell $path] $from $to $path]
 }
 
+proc azuta::segment::dummies {path cell} {
+    set text [azuta::read_text $path "no netlist $path"]
+    set count 0
+    foreach segment [segments $text $cell $path] {
+        incr count [dummy $segment]
+    }
+    return $count
+}
+
 # extracted count against the count placed in the schematic
 proc azuta::segment::check_count {extracted schematic cell from to} {
     set found [count $extracted $cell $from $to]
     set placed [count $schematic $cell $from $to]
     if {$found != $placed} {
         error "$cell: $found segments from $from to $to in $extracted, $placed placed in $schematic"
+    }
+    return $found
+}
+
+proc azuta::segment::check_dummies {extracted schematic cell} {
+    set found [dummies $extracted $cell]
+    set placed [dummies $schematic $cell]
+    if {$found != $placed} {
+        error "$cell: $found dummies in $extracted, $placed placed in $schematic"
     }
     return $found
 }
@@ -209,8 +238,11 @@ proc azuta::segment::check {extracted tables dir} {
     dict for {cell ends} $serpentines {
         lassign $ends from to
         if {[catch {
-            set found [check_count [file join $extracted $cell.spice] [azuta::cells::schematic $cell] $cell $from $to]
-            lappend lines "$cell: $found segments from $from to $to, as placed"
+            set path [file join $extracted $cell.spice]
+            set schematic [azuta::cells::schematic $cell]
+            set found [check_count $path $schematic $cell $from $to]
+            set dummies [check_dummies $path $schematic $cell]
+            lappend lines "$cell: $found segments from $from to $to[expr {$dummies ? " and $dummies dummies" : ""}], as placed"
         } message]} {
             lappend lines $message
             set failed 1

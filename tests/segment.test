@@ -8,6 +8,7 @@ package require azuta
 set cases [file join $root tests cases]
 set tables [file join $root build gmid]
 set schematic [file join $root cells res_seg res_seg_row3.spice]
+set capped [file join $root cells res_seg serpentine.spice]
 
 proc case {name} {
     file join $::cases $name
@@ -19,10 +20,11 @@ proc message {script} {
 }
 
 # a folder of extracted netlists from the cases
-proc extracted {name segment row} {
+proc extracted {name segment row {capped segment_serpentine.spice}} {
     set dir [makeDirectory $name]
     file copy -force [case $segment] [file join $dir res_seg.spice]
     file copy -force [case $row] [file join $dir res_seg_row3.spice]
+    file copy -force [case $capped] [file join $dir serpentine.spice]
     return $dir
 }
 
@@ -87,6 +89,32 @@ test segment-branch {a node that joins three segments ends the chain} -body {
     azuta::segment::chain {{r1 A m} {r2 m B} {r3 m SUB}} A B case
 } -returnCodes error -result {case: no series chain of segments from A to B}
 
+test segment-dummies-placed {the schematic of the capped serpentine places three segments and two dummies} -body {
+    list [azuta::segment::count $capped serpentine A B] [azuta::segment::dummies $capped serpentine]
+} -result {3 2}
+
+test segment-dummies {the extracted capped serpentine holds three segments from A to B and two dummies} -body {
+    list [azuta::segment::check_count [case segment_serpentine.spice] $capped serpentine A B] \
+        [azuta::segment::check_dummies [case segment_serpentine.spice] $capped serpentine]
+} -result {3 2}
+
+test segment-dummy-open {a dummy with a head off the rail fails} -body {
+    azuta::segment::check_dummies [case segment_dummy_open.spice] $capped serpentine
+} -returnCodes error -match glob -result {serpentine: 1 dummies in */segment_dummy_open.spice, 2 placed in */serpentine.spice}
+
+test segment-dummy-extra {a third dummy fails} -body {
+    azuta::segment::check_dummies [case segment_dummy_extra.spice] $capped serpentine
+} -returnCodes error -match glob -result {serpentine: 3 dummies in */segment_dummy_extra.spice, 2 placed in */serpentine.spice}
+
+test segment-dummy-order {dummies stay out of the chain wherever they stand} -body {
+    set segments {{d1 SUB SUB SUB} {r1 A m SUB} {r2 m B SUB} {d2 SUB SUB SUB}}
+    list [azuta::segment::chain $segments A B case] [azuta::segment::chain [lreverse $segments] B A case]
+} -result {2 2}
+
+test segment-shorted {a segment with both heads on one node of the chain is no dummy and fails} -body {
+    azuta::segment::chain {{r1 A m SUB} {r2 m m SUB} {r3 m B SUB}} A B case
+} -returnCodes error -result {case: segment r2 has both ends on m}
+
 test segment-table {one segment at tt, nominal, 27 C from res.csv} -body {
     azuta::segment::table_ohm [file join $tables res.csv] tt nom 27
 } -result 1467.650
@@ -134,7 +162,8 @@ test segment-command {bin/azuta segments passes on the extracted cases} -body {
     set dir [extracted command_pass segment_one.spice segment_row3.spice]
     command [list -extracted $dir -tables $tables -out [makeDirectory command_pass_run]]
 } -result {0 {res_seg: 1467.65 ohm extracted, 1467.65 ohm in res.csv at tt, nom, 27 C (+0.00%)
-res_seg_row3: 3 segments from A to B, as placed}}
+res_seg_row3: 3 segments from A to B, as placed
+serpentine: 3 segments from A to B and 2 dummies, as placed}}
 
 test segment-command-short {bin/azuta segments fails on a serpentine one short and still checks the segment} -body {
     set dir [extracted command_short segment_one.spice segment_short.spice]
@@ -142,9 +171,15 @@ test segment-command-short {bin/azuta segments fails on a serpentine one short a
     list $status [lindex [split $output \n] 0] [string match "*res_seg_row3: 2 segments from A to B*3 placed*\nazuta: segment check failed" $output]
 } -result {1 {res_seg: 1467.65 ohm extracted, 1467.65 ohm in res.csv at tt, nom, 27 C (+0.00%)} 1}
 
+test segment-command-dummy {bin/azuta segments fails on a capped serpentine with a dummy off the rail} -body {
+    set dir [extracted command_dummy segment_one.spice segment_row3.spice segment_dummy_open.spice]
+    lassign [command [list -extracted $dir -tables $tables -out [makeDirectory command_dummy_run]]] status output
+    list $status [string match "*\nserpentine: 1 dummies in *, 2 placed in *\nazuta: segment check failed" $output]
+} -result {1 1}
+
 test segment-command-empty {bin/azuta segments fails on a folder without netlists} -body {
     lassign [command [list -extracted [makeDirectory command_empty] -tables $tables -out [makeDirectory command_empty_run]]] status output
     list $status [llength [lsearch -all [split $output \n] {no *netlist *}]]
-} -result {1 2}
+} -result {1 3}
 
 cleanupTests

@@ -1,0 +1,6 @@
+* finger_serpentine_side: a serpentine between two capped finger rows, end to end
+.subckt finger_serpentine_side IN1 OUT1 VDDI1 VSSI1 HEADER_D1 HEADER_G1 HEADER_S1 FOOTER_D1 FOOTER_G1 FOOTER_S1 VDD1 VSS A B IN2 OUT2 VDDI2 VSSI2 HEADER_D2 HEADER_G2 HEADER_S2 FOOTER_D2 FOOTER_G2 FOOTER_S2 VDD2
+x1 IN1 OUT1 VDDI1 VSSI1 HEADER_D1 HEADER_G1 HEADER_S1 FOOTER_D1 FOOTER_G1 FOOTER_S1 VDD1 VSS finger_row
+x2 A B VSS serpentine
+x3 IN2 OUT2 VDDI2 VSSI2 HEADER_D2 HEADER_G2 HEADER_S2 FOOTER_D2 FOOTER_G2 FOOTER_S2 VDD2 VSS finger_row
+.ends

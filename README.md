@@ -2,7 +2,7 @@
 
 Azuta sizes, tiles and signs off a duty-cycled photodiode receiver on SKY130. The receiver is a three-stage CMOS-inverter transimpedance amplifier with shunt feedback, followed by a clocked StrongARM comparator, and it is powered only while EN is high, during each LED pulse of a proximity sensor. Every device is a 5 V SKY130 device (sky130_fd_pr__nfet_g5v0d10v5, sky130_fd_pr__pfet_g5v0d10v5, and sky130_fd_pr__res_high_po for the resistors) at 3.3 V.
 
-The tool is a Tcl package (azuta/) with a command-line entry, bin/azuta. It sweeps gm/ID tables of both devices and the resistance of the feedback resistor segment from the PDK's models (doc/tables.md), holds the relations of the reference design (azuta::equations), sizes the amplifier from the specification with its own prediction of transimpedance, bandwidth and current, sizes the comparator (a pre-amplifier in front of a StrongARM latch) from the PDK's mismatch and measures its input capacitance (doc/sizing.md), writes the receiver top cell rx_top (doc/benches.md), and draws the leaf cells with the project's own Magic Tcl. It will tile the receiver from those cells. Today it draws inv_pair, the unit inverter finger pair of the amplifier stages, the switch fingers switch_p and switch_n, the end cap of their rows, res_seg, one segment of the feedback resistors, the guard-ring strips, and comp_half, one half of the comparator, with the test cell comparator_pair of two mirrored halves (doc/cells.md).
+The tool is a Tcl package (azuta/) with a command-line entry, bin/azuta. It sweeps gm/ID tables of both devices and the resistance of the feedback resistor segment from the PDK's models (doc/tables.md), holds the relations of the reference design (azuta::equations), sizes the amplifier from the specification with its own prediction of transimpedance, bandwidth and current, sizes the comparator (a pre-amplifier in front of a StrongARM latch) from the PDK's mismatch and measures its input capacitance (doc/sizing.md), writes the receiver top cell rx_top (doc/benches.md), and draws the leaf cells with the project's own Magic Tcl. It will tile the receiver from those cells. Today it draws inv_pair, the unit inverter finger pair of the amplifier stages, the switch fingers switch_p and switch_n, the end cap of their rows, res_seg, one segment of the feedback resistors, the guard-ring strips, and comp_half, one half of the comparator, with the test cell comparator_pair of two mirrored halves (doc/cells.md). It also draws res_seg_end, the end cell of a serpentine, and test cells of the rows of different kinds that meet in the floorplan.
 
 ## Commands
 

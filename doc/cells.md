@@ -39,6 +39,8 @@ The half-spacing inside the box covers like layers only. The tiler keeps the fol
 | a separate N-well above the box top | 2.0 um (nwell.8) |
 | an N+ tap or a PMOS below the box bottom | 0.625 um below the box bottom (diff/tap.20) |
 
+The spacings to a serpentine and to a P+ ring are those of Rows of different kinds below.
+
 ## inv_pair
 
 inv_pair is the unit finger pair of the amplifier stages. It holds one sky130_fd_pr__nfet_g5v0d10v5 finger and one sky130_fd_pr__pfet_g5v0d10v5 finger with a common vertical poly gate, contacted on the gate line between them, and their drains joined by a met1 bar. The NMOS sits over the VSS strip and the PMOS in the N-well under the VDD strip. Sources and bodies are separate pins, because the stage sources go to the switched rails VDDI and VSSI while the bodies stay on VDD and VSS.
@@ -160,16 +162,17 @@ signoff's lvs merges series resistors before it compares, so a serpentine closed
 
 ### Segment check
 
-`bin/azuta segments` checks the extracted layout of the segment and of every serpentine cell. It runs in .ci/run after `signoff run`, on the extracted netlists that signoff leaves in build/signoff/receiver/netlists (`-extracted build/extracted` reads those of `signoff extract signoff/receiver.toml res_seg res_seg_row3` instead), and a failure fails CI.
+`bin/azuta segments` checks the extracted layout of the segment and of every serpentine cell. It runs in .ci/run after `signoff run`, on the extracted netlists that signoff leaves in build/signoff/receiver/netlists (`-extracted build/extracted` reads those of `signoff extract signoff/receiver.toml res_seg res_seg_row3 serpentine` instead), and a failure fails CI.
 
 | check | extracted netlist | compared with | passes when |
 |---|---|---|---|
 | resistance | res_seg, one ngspice op at tt, nominal resistor corner, 27 C, A at 1 V and B and SUB grounded | the one-segment row of build/gmid/res.csv at the same corner | within 2% |
-| segment count | res_seg_row3, res_high_po devices in series from A to B through nodes that join two segments only | the res_seg instances in series from A to B in the cell's schematic | equal |
+| segment count | res_seg_row3 and serpentine, res_high_po devices in series from A to B through nodes that join two segments only | the res_seg instances in series from A to B in the cell's schematic | equal |
+| dummy count | serpentine, res_high_po devices with both heads on their body | the res_seg instances with all three terminals on SUB in the cell's schematic | equal |
 
 The resistance deck includes the kit's library section of the corner and the extracted subcircuit. A netlist that is missing, that lacks .ends, that holds a device line with a node missing, that has more or fewer than one resistor in res_seg or other ports than A, B and SUB, a chain that is open, branched or doubled, and a table without the row all fail the check.
 
-tests/res_seg.test draws the cell at 0.51, 2 and 3 um and reads the extracted l back, refuses 0.505 um, a non-number, an unknown option and a length off the grid, and draws the row, whose extraction holds three segments from A to B. tests/segment.test reads the cases of tests/cases (segment_*) and holds the check to a serpentine one short and closed over the gap, one segment too many, one left out with its jumpers in place, 2.1% off the table on either side against 1.9%, a body 0.16 um too long (5% high), a cut and a garbled netlist, a missing netlist and table, and chains that share an end in either order of the netlist.
+tests/res_seg.test draws the cell at 0.51, 2 and 3 um and reads the extracted l back, refuses 0.505 um, a non-number, an unknown option and a length off the grid, and draws the row, whose extraction holds three segments from A to B. tests/segment.test reads the cases of tests/cases (segment_*) and holds the check to a serpentine one short and closed over the gap, one segment too many, one left out with its jumpers in place, 2.1% off the table on either side against 1.9%, a body 0.16 um too long (5% high), a cut and a garbled netlist, a missing netlist and table, and chains that share an end in either order of the netlist. It also holds the dummy count to a serpentine with the upper head of one dummy off the rail and to one with a third dummy, keeps dummies out of the chain wherever they stand in the netlist, and fails a segment with both heads on one node of the chain, which is no dummy.
 
 ### Results
 
@@ -181,6 +184,34 @@ tests/res_seg.test draws the cell at 0.51, 2 and 3 um and reads the extracted l 
 | res_seg_row3 | pass | 3 devices, 3 ports | pass | 30.594 | 3.029 |
 
 signoff's area is that of the drawn extent with the generated layers of the table above, against 8.97 um2 of box for res_seg. The segment extracts as l = 2 and reads 1467.65 ohm, equal to res.csv at tt, and the row holds three segments from A to B, as placed. Lengths of 0.51, 3 and 12 um were drawn once while the cell was written and passed signoff's DRC, where lvs then reports the length against the 2 um of the schematic.
+
+## res_seg_end and serpentine
+
+A serpentine ends in res_seg_end at either end, the left one mirrored. The end cell is a dummy segment and a cap in one cell. The dummy is the res_seg of the library, placed by getcell at the pitch of the row, so that the outer segments of a resistor have the same neighbour as the inner ones, as the tiler of Azuta receiver architecture, Layout, places them. The cap is the room beyond the dummy, 0.475 um wide, which holds the outer edge of the row. A dummy alone would leave its resistor implant 0.05 um beyond its outer edge, its head 0.24 um inside it and its substrate tap at it. With the room, the implant stays 0.425 um inside the outer edge, more than half of rpm.2, the head 0.715 um, more than half of poly.9, and the tap 0.475 um, more than half of diff/tap.20. Two serpentines thus stand end to end box to box, and so do a serpentine and a capped finger row.
+
+Magic closes gaps of up to 0.84 um in the resistor implant. Two ends whose implants are exactly 0.84 um apart are left with a sliver that fails rpm.1a in the KLayout deck, so the implant stays 0.425 um and not 0.42 um inside the edge.
+
+Both heads of the dummy are tied to the substrate rail on met1. The lower pad joins the rail straight below it. The upper pad is joined by a bar across the room and a strap down the room, which stops 0.14 um short of the outer edge, so that no metal crosses the body of the dummy.
+
+| pin | direction | layer | place |
+|---|---|---|---|
+| SUB | supply | met1 | rail along the bottom edge, y from 0.06 to 0.35 um, x from 0 to 1.505 um |
+
+The box is 1.645 by 7.67 um. The cell is drawn by cells/res_seg/serpentine.tcl from the res_seg already built in the same output folder and takes no options. Its schematic, cells/res_seg/res_seg_end.spice, holds one res_seg with all three terminals on SUB.
+
+signoff's lvs drops a shorted dummy before it compares, so a serpentine matches its schematic with or without its dummies. The segment check counts them instead. res_seg_end alone passes signoff's drc and lvs and fails pex with 0 fF of wiring, because its only net is the substrate. Like finger_endcap it is therefore not listed alone in signoff/receiver.toml, and it is checked inside serpentine and the pairs below. A run on commit 43dfad1 through a configuration outside the repository, which listed res_seg_end and matched serpentine against a copy of its schematic without the dummies, showed both.
+
+### serpentine
+
+serpentine is the test row of three segments with its ends. It holds res_seg_end mirrored, three res_seg joined as in res_seg_row3 and res_seg_end, and is drawn by cells/res_seg/serpentine.tcl from the res_seg and res_seg_end of the output folder. `make layout` draws res_seg, res_seg_end and serpentine in that order, and the drawing fails when one of the first two is missing. Its schematic, cells/res_seg/serpentine.spice, holds the three segments in series from A to B and the two dummies as res_seg with all three terminals on SUB.
+
+| pin | direction | layer | place |
+|---|---|---|---|
+| A | inout | met1 | upper pad of the first segment |
+| B | inout | met1 | lower pad of the third segment |
+| SUB | supply | met1 | rail along the bottom edge, from 0.14 um inside either end |
+
+The box is 6.8 by 7.67 um.
 
 ## ring_strip_p and ring_strip_n
 
@@ -316,3 +347,68 @@ The crossing is drawn in comparator_pair itself, once for X with Y and once for 
 The pair is 62.52 by 15.64 um, 987.69 um2 in signoff's comparator_pair.area_um2, with 218.9 fF of wiring capacitance (comparator_pair.wiring_fF). signoff's lvs matches its 26 devices and 7 ports against the schematic, from the same run as comp_half. A pair with a narrower pre-amplifier input in comp_half_a (tests/cases/pair_narrow) passed signoff's drc and lvs once on the same commit. tests/comp_half.test draws that pair on every `make test` and checks in its extraction that the latch outputs and the NAND2 outputs cross, that the six tail fingers share one TAIL and the two bias devices one PS, and that each half keeps its own input width.
 
 The tiler keeps the halves' common height and places the right half mirrored at the left half's box edge, with the crossing jumpers as drawn here. The outer side edges of the pair carry the N-well and the VSS tap to the box edge, so the guard ring or end cap beside them keeps the cross-layer spacings of the Layout section of the plan (2.0 um between separate N-wells, 0.76 um from a P tap to MV diffusion in an N-well).
+
+## Rows of different kinds
+
+In the floorplan the resistor array stands beside the stage rows, and its serpentines run parallel to the finger rows. Beside a stage, the ends of the rows face each other, the end cell of a serpentine against the end cap of a finger row. Where the array reaches above or below a stage, the long edges face each other, the head edge or the tap edge of a serpentine against the VSS or the VDD edge of a finger row. The head edge of a serpentine is its top edge, 0.62 um above the upper heads, and the tap edge its bottom edge, where its substrate tap runs. A P+ ring closes each block and faces every edge and end of the rows inside it. The tiler keeps the following spacings between the boxes.
+
+| facing edges | least spacing between the boxes (um) | rule |
+|---|---|---|
+| finger row end cap, serpentine end | box to box | |
+| finger row VSS or VDD edge, serpentine head edge | box to box | |
+| finger row VSS edge, serpentine tap edge | 0.135 | diff/tap.3 |
+| finger row VDD edge, serpentine tap edge | 0.36 | diff/tap.20 |
+| P+ ring, finger row end cap | box to box | |
+| P+ ring, finger row VSS edge | 0.135 | diff/tap.3 |
+| P+ ring, finger row VDD edge | 0.36 | diff/tap.20 |
+| P+ ring, serpentine head edge | box to box | |
+| P+ ring, serpentine tap edge | 0.27 | diff/tap.3 |
+| P+ ring, serpentine end | 0.625 | hvi.2a, as written by Magic |
+| serpentine end, serpentine end | box to box | |
+| serpentine head edge, serpentine head edge | 0.005 | rpm.1a, as written by Magic |
+| serpentine tap edge, serpentine tap edge | 0.27 | diff/tap.3 |
+
+A P+ tap at its box edge, as in a ring or under a serpentine, stays 0.27 um from another P+ tap and from the VSS strip of a finger row, which lies 0.135 um inside its edge, and 0.76 um from the VDD strip, 0.40 um inside. Box to box, two serpentines facing by their tap edges would also hold their met1 rails 0.12 um apart (m1.2).
+
+Two spacings are set by the layers that Magic writes and not by a rule between drawn layers. Magic grows the thick-oxide layer of the serpentine's 0.41 um substrate tap to its 0.84 um least width. Where the layer of a ring runs along the tap edge and around the end of the tap, Magic writes it with a 0.03 um step, which the KLayout deck reports as hvi.2a. At the spacing of the table the two layers stand 0.7 um apart and never meet. A corner of a ring with the tap edge 0.27 to 1.0 um from one side failed at every end spacing up to 0.5 um and passed from 0.625 um, and with the tap edge 1.13 um or more away it passed at every end spacing. The corners at the head edge of a serpentine and at either edge of a finger row, whose P+ strip is 0.48 um tall, passed at every spacing tried. Two serpentines facing box to box by their head edges hold their resistor implants exactly 0.84 um apart and leave the rpm.1a sliver of res_seg_end, which any gap removes.
+
+### Test cells
+
+Each pair is drawn in both flips, in two cells, so that every pair of facing edges of the table above except the last three stands at its least spacing in one cell. The side cells hold a serpentine between two finger rows, so that both of its ends meet an end cap.
+
+| cell | contents | facing edges at the least spacing |
+|---|---|---|
+| finger_serpentine_side | finger_row, serpentine and finger_row end to end, bottoms aligned | end caps and serpentine ends |
+| finger_serpentine_side_flip | the same with both finger rows mirrored top to bottom | end caps and serpentine ends, VDD strips at the bottom |
+| finger_serpentine_stack | finger_row, serpentine and finger_row from the bottom up | VDD edge and tap edge, head edge and VSS edge |
+| finger_serpentine_stack_flip | the same with both finger rows mirrored top to bottom | VSS edge and tap edge, head edge and VDD edge |
+| ring_p_serpentine | serpentine inside a closed P+ ring | ring and end, ring and tap edge |
+| ring_p_serpentine_flip | the same with the serpentine turned by 180 degrees | ring and end, ring and head edge |
+| ring_p_finger_row | finger_row inside a closed P+ ring | ring and end cap, ring and VSS edge |
+| ring_p_finger_row_flip | the same with finger_row turned by 180 degrees | ring and end cap, ring and VDD edge |
+
+The rings are built of ring_strip_p at its default size, as in ring_p_inv. The row stands at its least spacing from the left and the bottom side, and the ring takes as many strips as keep at least the same spacings on the right and the top.
+
+All eight cells are drawn by cells/pairs/pairs.tcl, which holds the spacings of the table, from the finger_row, serpentine and ring_strip_p already built in the output folder, and take no options. The script reads those cells from their GDS files, as signoff does. The .mag of finger_row names its leaf cells inv_pair, switch_p, switch_n and finger_endcap, which Magic would load from build/mag, where they are drawn for rows of their own and not for the common row of finger_row. The schematics are in cells/pairs, one for each cell. The ports of the rows are ports of the test cell, numbered 1 and 2 where a row kind stands twice, and VSS, which is also the serpentine's SUB and the ring, is labelled once, since all of them tie the substrate.
+
+### Results
+
+`make layout`, `signoff run signoff/receiver.toml --only drc,lvs,pex` and `tclsh bin/azuta segments` on commit 43dfad1 give the following. The box is the FIXED_BBOX, the area signoff's CELL.area_um2 and the wiring capacitance CELL.wiring_fF.
+
+| cell | box (um) | drc | lvs | pex | area (um2) | wiring (fF) |
+|---|---|---|---|---|---|---|
+| serpentine | 6.8 by 7.67 | pass | 5 devices, 3 ports | pass | 53.62 | 3.398 |
+| finger_serpentine_side | 22.16 by 10.595 | pass | 13 devices, 25 ports | pass | 239.55 | 26.81 |
+| finger_serpentine_side_flip | 22.16 by 10.595 | pass | 13 devices, 25 ports | pass | 240.66 | 26.91 |
+| finger_serpentine_stack | 7.68 by 29.22 | pass | 13 devices, 25 ports | pass | 224.79 | 26.88 |
+| finger_serpentine_stack_flip | 7.68 by 28.995 | pass | 13 devices, 25 ports | pass | 223.07 | 26.65 |
+| ring_p_serpentine | 10.0 by 8.82 | pass | 5 devices, 3 ports | pass | 96.48 | 3.407 |
+| ring_p_serpentine_flip | 10.0 by 8.82 | pass | 5 devices, 3 ports | pass | 96.48 | 3.417 |
+| ring_p_finger_row | 10.0 by 12.82 | pass | 4 devices, 12 ports | pass | 138.20 | 11.88 |
+| ring_p_finger_row_flip | 10.0 by 12.82 | pass | 4 devices, 12 ports | pass | 138.20 | 12.02 |
+
+The segment check finds 3 segments from A to B and 2 dummies in serpentine, as placed.
+
+On the same commit, with every spacing of pairs.tcl 5 nm smaller in a working copy, signoff's drc failed every cell that keeps one. finger_serpentine_stack and ring_p_finger_row_flip failed diff/tap.20, finger_serpentine_stack_flip and ring_p_finger_row failed diff/tap.3, ring_p_serpentine failed diff/tap.3 and hvi.2a, and ring_p_serpentine_flip failed hvi.2a. The spacings between two serpentines were drawn by a scratch script on the same commit, and the ring corners while the cells were written, each checked once by signoff's drc through a configuration outside the repository.
+
+tests/pairs.test draws res_seg_end and finds one dummy with both heads on its only port, SUB, draws serpentine and finds three segments from A to B and two dummies in its extraction, and checks where every pair places its rows. It also refuses a size for the end cell, the serpentine and a pair, and fails the drawing of each when a cell it places is not built.

@@ -1,3 +1,5 @@
+source $cell_paint
+
 # least spacing between the boxes of two facing edges, in um, where edges not
 # listed stand box to box. A P+ tap at its box edge, as in a P+ ring or under a
 # serpentine, keeps 0.27 um from another P+ tap and from the VSS strip of a
@@ -31,11 +33,6 @@ set tests {
     ring_p_serpentine_flip       {layout ring inside serpentine turn 1}
     ring_p_finger_row            {layout ring inside finger_row turn 0}
     ring_p_finger_row_flip       {layout ring inside finger_row turn 1}
-}
-
-proc rect {type x0 y0 x1 y1} {
-    box values $x0 $y0 $x1 $y1
-    paint $type
 }
 
 proc gap {a b} {

@@ -1,3 +1,5 @@
+source $cell_paint
+
 # magic grows the resistor implant of a 0.69 um segment to its 1.27 um least
 # width, 0.05 um beyond the segment's side edges, and closes implant gaps of
 # up to 0.84 um (rpm.2). Two ends box to box with their implants exactly
@@ -11,15 +13,9 @@ set rules [dict create \
 
 set count 3
 
-proc rect {type x0 y0 x1 y1} {
-    box values $x0 $y0 $x1 $y1
-    paint $type
-}
-
-proc pin {name index x0 y0 x1 y1} {
+proc metal_pin {name index x0 y0 x1 y1} {
     rect metal1 $x0 $y0 $x1 $y1
-    label $name c metal1
-    port make $index
+    pin $name $index $x0 $y0 $x1 $y1
 }
 
 # abutment box and labelled pins of a built cell, in um
@@ -86,7 +82,7 @@ proc draw_end {rules} {
     rect metal1 $a_right $a_bottom $x1 $a_top
     rect metal1 $x1 $s_bottom $tie $a_top
 
-    pin SUB 1 0 $s_bottom $tie $s_top
+    metal_pin SUB 1 0 $s_bottom $tie $s_top
     fixed_bbox 0 $y0 $width $y1
 }
 
@@ -129,10 +125,10 @@ proc draw_serpentine {count} {
 
     # ports
     set tail [expr {$count % 2 ? "B" : "A"}]
-    pin A 1 {*}[shifted [dict get $pins A] $start]
-    pin B 2 {*}[shifted [dict get $pins $tail] $last]
+    metal_pin A 1 {*}[shifted [dict get $pins A] $start]
+    metal_pin B 2 {*}[shifted [dict get $pins $tail] $last]
     lassign [dict get $pins SUB] - s_bottom - s_top
-    pin SUB 3 $rail_start $s_bottom [expr {$width - $rail_start}] $s_top
+    metal_pin SUB 3 $rail_start $s_bottom [expr {$width - $rail_start}] $s_top
     fixed_bbox 0 $y0 $width $y1
 }
 

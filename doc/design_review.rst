@@ -189,8 +189,8 @@ The table holds the faults found in its plan, each with the case that shows it, 
    * - L4
      - medium
      - Half-spacing boxes cover like layers only; a P+ ring against an N+ strip, separate N-wells and a serpentine against a finger row need the cross-layer spacings (diff/tap.20 0.76 um, nwell.8 2.0 um, poly.9 0.48 um).
-     - Finger rows end in finger_endcap (1.40 um, half of nwell.8 beyond the well overhang and half of diff/tap.20 to the VSS strip), and doc/cells.md gives the spacings the tiler keeps between rows of different kinds and between a ring and a row.
-     - finger_row (cap, inv_pair, switch_p, switch_n, cap) clean in DRC and LVS; ring_p_inv and ring_p_inv_flip at 0.76 um, where 0.755 um fails Magic's diff/tap.20; the pair of a finger row and a serpentine is not yet drawn (pending as plan:cell:row_pairs).
+     - Finger rows end in finger_endcap (1.40 um, half of nwell.8 beyond the well overhang and half of diff/tap.20 to the VSS strip), serpentines in res_seg_end (a dummy segment with both heads on the substrate rail and a 0.475 um margin), and doc/cells.md gives the spacings the tiler keeps between rows of different kinds and between a ring and a row.
+     - finger_row (cap, inv_pair, switch_p, switch_n, cap) and serpentine (res_seg_end at both ends) clean in DRC and LVS; ring_p_inv and ring_p_inv_flip at 0.76 um, where 0.755 um fails Magic's diff/tap.20; the pairs finger_serpentine_side, finger_serpentine_stack, ring_p_serpentine and ring_p_finger_row, each with its flip, clean in DRC and LVS at the gaps of doc/cells.md (Rows of different kinds), and DRC fails in each of the six that keeps a gap with that gap 5 nm smaller (`signoff run signoff/receiver.toml --only drc,lvs,pex` on commit 43dfad1).
    * - L5
      - high
      - inv_pair had its diffusions at its box edge, so at its pitch neighbouring fingers merged and met1 and li1 broke their spacing, and at a wider pitch its rails stopped short.

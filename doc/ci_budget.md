@@ -12,6 +12,7 @@ CI must finish `bash .ci/run` within 60 minutes on as few as 2 cores. Each step 
 | whole .ci/run, make test 367 cases, signoff spec 307 s and faults 113 s | 682 s | 2 cores (taskset -c 6,7) | clean clone of commit 7e63a52 (comparator, offset and kickback benches) |
 | whole .ci/run, make test 469 cases, signoff spec 838 s and faults 860 s | 1999 s | 2 cores (taskset -c 6,7), other jobs on the other cores | clean clone of commit d92221d (rx_top, pre-amplifier, wake and pd benches, four faults) |
 | whole .ci/run, make test 549 cases, signoff spec 947 s and faults 992 s | 2279 s | 2 cores (taskset -c 6,7), other jobs on the other cores | clean clone of commit ab7c005 (pulse, thresh and supply benches, the threshold budget check) |
+| whole .ci/run, make test 737 cases, signoff spec 1118 s and faults 924 s | 2576 s | 2 cores (taskset -c 6,7), a second CI run on two other cores | clean clone of commit f21c986 (noise bench, every leaf cell but the row pairs) |
 | make layout, eight finger cells and test rows | 4 s | 8 cores, shared with other jobs | worktree at commit 358ceab (finger rows) |
 | signoff run --only drc,lvs,pex, seven finger cells and test rows (drc 6 s, lvs 2 s, pex 2 s) | 7 s | same | same |
 
@@ -64,3 +65,5 @@ Timed with `signoff sim signoff/receiver.toml BENCH --corner tt --schematic` on 
 | noise | 30.3 s | rx_top; the listing, the op, .noise and 190 ac runs (17.0 s) and a 1.07 us trnoise transient (9.6 s) at tt, about 4 s at each other corner, which runs no transient; all 11 corners took 42.7 s with -j 2 and 80 s of CPU on commit a244de5, and tests/noise.test 3.6 s |
 
 The first three rows were timed on the commit that added the benches, and offset and kickback on commit c18354e. With the ac and kickback benches on rx_top (commit c6dd21c), one run at tt took 1.2 s (ac) and 45.9 s (kickback) on a machine shared with other runs. The whole `signoff run` with the ac and predict benches and the gmid_slope fault took 39 s, of which the fault took 34 s. On commit c18354e, with the offset and kickback benches and the comparator_narrow fault added, it took 150 s on 6 cores (taskset -c 0-5), of which the spec check took 94 s and the two faults 56 s. On commit 70ca006, with the wake and pd benches and the two footer faults added, the whole `signoff run` took 665 s on 8 cores shared with no other run, 45.6 CPU minutes, of which the spec check took 227 s and the four faults 437 s. footer_open reruns the wake bench at all 11 corners, so the wake bench runs 22 times in one signoff run. The pd bench was timed on commit 98173c5, on a machine shared with other runs. ngspice alone took 7.4 s of the 7.9 s at tt, and `tclsh tests/all.tcl pd.test`, which runs the bench at ff_hot_high beside its fakes and two operating points, took 10 s. The supply bench was timed on commit c20c917, on a machine shared with other runs. `tclsh tests/all.tcl supply.test` on commit 9f741c1, which runs the bench and its sine deck at tt beside its fakes, took 8.1 s, 7.7 s of it CPU.
+
+The runs have grown from 682 s to 2576 s in three issues, most of it in signoff's spec and faults checks, and footer_open alone reruns the wake bench (about 61 s a corner) at all 11 corners. The 60-minute limit leaves about 17 minutes for the tiled blocks and the benches on extracted netlists, so those steps must measure their cost when they are written.

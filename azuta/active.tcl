@@ -1,6 +1,5 @@
 namespace eval azuta::active {
     variable bench [file join $azuta::root benches pulse.sp]
-    variable blocks {tia comparator rx_top}
 
     # static currents, through the stage and replica headers and the
     # pre-amplifier tails
@@ -38,14 +37,7 @@ namespace eval azuta::active {
 }
 
 proc azuta::active::includes {netlists} {
-    variable blocks
-    return [lmap block $blocks {
-        set path [file normalize [file join $netlists $block.spice]]
-        if {![file exists $path]} {
-            error "active: no $path"
-        }
-        string cat ".include " $path
-    }]
+    return [azuta::study::includes $netlists active]
 }
 
 proc azuta::active::bench_lines {} {
@@ -55,8 +47,8 @@ proc azuta::active::bench_lines {} {
 
 # the pulse bench with a header of our own in place of signoff's
 proc azuta::active::bench_deck {corner netlists} {
-    set lines [bench_lines]
-    return [join [list [lindex $lines 0] {*}[azuta::study::header $corner] {*}[includes $netlists] {*}[lrange $lines 1 end]] \n]\n
+    variable bench
+    return [azuta::study::bench_deck $bench $corner $netlists active]
 }
 
 # the bench's circuit at its operating point, where its sources sit at their
@@ -73,19 +65,8 @@ proc azuta::active::op_deck {corner netlists control} {
     return [join $deck \n]\n
 }
 
-# drain, gate, source and body node of each mosfet of an expanded listing
 proc azuta::active::terminals {listing} {
-    set found {}
-    foreach line [split $listing \n] {
-        if {[regexp {^\s*\d+\s*:\s*(m\.\S+\.msky130_fd_pr__[np]fet_\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s} $line \
-                -> path drain gate source body]} {
-            dict set found $path [dict create drain $drain gate $gate source $source body $body]
-        }
-    }
-    if {![dict size $found]} {
-        error "active: the listing holds no sky130 mosfet"
-    }
-    return $found
+    return [azuta::spice::mosfets $listing active]
 }
 
 proc azuta::active::value {log name} {

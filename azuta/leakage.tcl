@@ -1,6 +1,5 @@
 namespace eval azuta::leakage {
     variable bench [file join $azuta::root benches pd.sp]
-    variable blocks {tia comparator rx_top}
 
     # a device blocks its path when its gate is this close to its source
     # and it holds this much across it
@@ -10,23 +9,14 @@ namespace eval azuta::leakage {
     variable factor 2.0
 }
 
-# rx_top with its generated blocks
 proc azuta::leakage::includes {netlists} {
-    variable blocks
-    return [lmap block $blocks {
-        set path [file normalize [file join $netlists $block.spice]]
-        if {![file exists $path]} {
-            error "leakage: no $path"
-        }
-        string cat ".include " $path
-    }]
+    return [azuta::study::includes $netlists leakage]
 }
 
 # the pd bench with a header of our own in place of signoff's
 proc azuta::leakage::bench_deck {corner netlists} {
     variable bench
-    set lines [split [string trimright [azuta::read_text $bench "no pd bench $bench"]] \n]
-    return [join [list [lindex $lines 0] {*}[azuta::study::header $corner] {*}[includes $netlists] {*}[lrange $lines 1 end]] \n]\n
+    return [azuta::study::bench_deck $bench $corner $netlists leakage]
 }
 
 # rx_top asleep, with DOUT started at the level that the bench ends at
@@ -46,16 +36,7 @@ proc azuta::leakage::sleep_deck {corner netlists dout control} {
 
 # mosfets of an expanded listing
 proc azuta::leakage::devices {listing} {
-    set found {}
-    foreach line [split $listing \n] {
-        if {[regexp {^\s*\d+\s*:\s*(m\.\S+\.msky130_fd_pr__[np]fet_\S+)\s} $line -> path]} {
-            lappend found $path
-        }
-    }
-    if {![llength $found]} {
-        error "leakage: the listing holds no sky130 mosfet"
-    }
-    return $found
+    return [dict keys [azuta::spice::mosfets $listing leakage]]
 }
 
 proc azuta::leakage::value {log name} {

@@ -121,3 +121,26 @@ proc azuta::spice::value {log name what} {
     }
     return [lindex $values 1]
 }
+
+# drain, gate, source and body node of each mosfet of an expanded listing
+proc azuta::spice::mosfets {listing what} {
+    set found {}
+    foreach line [split $listing \n] {
+        if {[regexp {^\s*\d+\s*:\s*(m\.\S+\.msky130_fd_pr__[np]fet_\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s} $line \
+                -> path drain gate source body]} {
+            dict set found $path [dict create drain $drain gate $gate source $source body $body]
+        }
+    }
+    if {![dict size $found]} {
+        error "$what: the listing holds no sky130 mosfet"
+    }
+    return $found
+}
+
+# a variable that signoff sets for a command bench
+proc azuta::spice::setting {name} {
+    if {![info exists ::env(SIGNOFF_$name)] || $::env(SIGNOFF_$name) eq ""} {
+        error "SIGNOFF_$name is not set"
+    }
+    return $::env(SIGNOFF_$name)
+}

@@ -221,3 +221,20 @@ proc azuta::study::predict_crossings {sizing out} {
     azuta::write_text [file join $out crossings.md] "[join $lines \n]\n"
     return [join $summary \n]
 }
+
+# rx_top with its generated blocks, as include lines
+proc azuta::study::includes {netlists what} {
+    return [lmap block {tia comparator rx_top} {
+        set path [file normalize [file join $netlists $block.spice]]
+        if {![file exists $path]} {
+            error "$what: no $path"
+        }
+        string cat ".include " $path
+    }]
+}
+
+# a bench deck with the project's own header and blocks in place of signoff's
+proc azuta::study::bench_deck {bench corner netlists what} {
+    set lines [split [string trimright [azuta::read_text $bench "$what: no bench $bench"]] \n]
+    return [join [list [lindex $lines 0] {*}[header $corner] {*}[includes $netlists $what] {*}[lrange $lines 1 end]] \n]\n
+}

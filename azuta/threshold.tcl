@@ -171,7 +171,5 @@ proc azuta::threshold::check {folder corners comparator_mv margin_mv} {
 # the thresh bench with a header of our own in place of signoff's
 proc azuta::threshold::bench_deck {corner netlists} {
     variable bench
-    set lines [split [string trimright [azuta::read_text $bench "no thresh bench $bench"]] \n]
-    return [join [list [lindex $lines 0] {*}[azuta::study::header $corner] \
-        {*}[azuta::leakage::includes $netlists] {*}[lrange $lines 1 end]] \n]\n
+    return [azuta::study::bench_deck $bench $corner $netlists threshold]
 }

@@ -3,16 +3,9 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path $root
 package require azuta
 
-proc setting {name} {
-    if {![info exists ::env(SIGNOFF_$name)] || $::env(SIGNOFF_$name) eq ""} {
-        error "SIGNOFF_$name is not set"
-    }
-    return $::env(SIGNOFF_$name)
-}
-
 if {[catch {
-    set corner [setting CORNER]
-    set header [list ".include [setting HEADER]" ".include [setting NETLIST]"]
+    set corner [azuta::spice::setting CORNER]
+    set header [list ".include [azuta::spice::setting HEADER]" ".include [azuta::spice::setting NETLIST]"]
 
     # gmin and source stepping leave the sr latch at its metastable point,
     # so they are off and ngspice finds the op by a transient from power-up,
@@ -20,8 +13,8 @@ if {[catch {
     set circuit [list {*}[azuta::noise::fixture] ".nodeset v(dout)=0" ".option gminsteps=0 srcsteps=0"]
 
     # the transient runs at tt alone, the one corner of noise_tran
-    set result [azuta::noise::run [setting DIR] "noise bench at $corner" $header $circuit \
-        [setting TEMP] [expr {$corner eq "tt"}]]
+    set result [azuta::noise::run [azuta::spice::setting DIR] "noise bench at $corner" $header $circuit \
+        [azuta::spice::setting TEMP] [expr {$corner eq "tt"}]]
     puts [join [dict get $result lines] \n]
     puts [format "irn_na = %.4g" [expr {[dict get $result input] * 1e9}]]
     puts [format "onoise_uv = %.4g" [expr {[dict get $result output] * 1e6}]]

@@ -2,7 +2,6 @@ kickback bench: VOUT disturbance from comparator clocking, and the clocked trip 
 xdut in en clk vref vq vout dout vdd 0 rx_top
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
-bref vref 0 v = v(vq) - 0.15
 iin 0 in dc 0 ac 1
 vbase base 0 0
 vstep step 0 0
@@ -10,6 +9,11 @@ bstair 0 in i = v(base) + v(step) * floor(time / 20n)
 cpd in 0 0.15p
 cpad in 0 0.15p
 cload vout 0 50f
+
+* threshold network of the system, no dc load on vq
+bref threshold 0 v = v(vq) - 0.15
+rref threshold vref 10k
+cref vref 0 1p
 
 * clock runs until the time on node until, then is held low
 vclkrun clkrun 0 pulse(0 {vdd} 10n 0.1n 0.1n 9.9n 20n)

@@ -3,11 +3,15 @@ xdut in en clk vref vq vout dout vdd 0 rx_top
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
 vclk clk 0 0
-bref vref 0 v = v(vq) - 0.15
 iin 0 in dc 0
 cpd in 0 0.15p
 cpad in 0 0.15p
 cload vout 0 50f
+
+* threshold network of the system, no dc load on vq
+bref threshold 0 v = v(vq) - 0.15
+rref threshold vref 10k
+cref vref 0 1p
 
 .control
 set num_threads=1

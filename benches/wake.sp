@@ -1,122 +1,186 @@
-wake bench: first right decision after EN from sleep, lit and dark, VQ from either rail
+wake bench: first right decision after EN from sleep, lit, dark and near the threshold, VQ from either rail
 xdut in en clk vref vq vout dout vdd 0 rx_top
 vdd vdd 0 {vdd}
-bref vref 0 v = v(vq) - 0.15
-iin 0 in dc 0
+iin 0 in dc 0 ac 1
 cpd in 0 0.15p
 cpad in 0 0.15p
 cload vout 0 50f
 cvq vq 0 2p
 
+* threshold network of the system, no dc load on vq
+bref threshold 0 v = v(vq) - 0.15
+rref threshold vref 10k
+cref vref 0 1p
+
 * the clock runs through the sleep, where the gate in rx_top holds the comparator in reset
 vclk clk 0 pulse(0 {vdd} 10n 100p 100p 9.9n 20n)
 
-* enable in the low clock phase, 5 ns before a rising edge
-ven en 0 pwl(0 0 1005n 0 1005.1n {vdd})
+* op and ac take the dc values of ven and vhold (awake, VQ free), while each
+* transient starts from their pwl values (asleep, VQ held at its rail).
+* EN rises in the low clock phase, 5 ns before a rising edge
+ven en 0 dc {vdd} pwl(0 0 305n 0 305.1n {vdd})
 
 * VQ keeps no charge of its own across sleep, so each run sets its start
 * level (rail 0 for VSS, 1 for VDD) through 100 ohm until 100 ns and then
 * lets go, with no path of its own left until EN
 vrail rail 0 dc 0
-vhold hold 0 pwl(0 1 100n 1 101n 0)
+vhold hold 0 dc 0 pwl(0 1 100n 1 101n 0)
 bpreset vq 0 i = v(hold) * (v(vq) - v(rail) * v(vdd)) / 100
 
 .control
 set num_threads=1
 
-* control vectors must not share a name with a node, which the transient plot would shadow
-let window = 2000n
+* control vectors are made before the first analysis, in the constant plot,
+* which every later plot sees; a name shared with a node would be shadowed
+let window = 1000n
 let worst = 0
+let vout_v = -1
+let vref_v = -1
+let supply = 0
+let hertz = 0
+let zt = 0
+let want = -1
 
 * a variable ends at the next $, so the underscores of the figure names are variables too
 set under = _
 set unit = ns
 
-foreach light 1 0
-  foreach start 0 1
-    if $light eq 1
-      set kind = lit
-      alter iin dc = 100e-6
-    else
-      set kind = dark
-      alter iin dc = 0
-    end
-    if $start eq 1
-      set from = vdd
-    else
-      set from = vss
-    end
-    alter vrail dc = $start
-    tran 0.1n 3020n
+* runs: name, the decision it must read, the rail VQ starts from
+set runs = ( lit_vss lit_vdd dark_vss dark_vdd near_lit_vss near_dark_vdd )
+compose reads values 1 1 0 0 1 0
+compose rails values 0 1 0 1 0 1
+compose currents values 100e-6 100e-6 0 0 0 0
 
-    let supply = v(vdd)[0]
-    let half = supply / 2
+* static trip, awake and dark, as the kickback bench finds it
+op
+let supply = v(vdd)
+let vout_v = v(vout)
+let vref_v = v(vref)
+let inside = 0
+if vout_v gt 0
+  if vout_v lt supply
+    if vref_v gt 0
+      if vref_v lt supply
+        let inside = 1
+      end
+    end
+  end
+end
+if inside eq 0
+  echo "error: wake bench: no static trip, VOUT or VREF is missing or outside the rails"
+  quit 1
+end
+ac lin 1 1meg 1meg
+let hertz = real(frequency)
+if hertz ne 1e6
+  echo "error: wake bench: no static trip, the ac at 1 MHz did not run"
+  quit 1
+end
+let zt = mag(v(vout))
+if zt gt 0
+  let static = (vout_v - vref_v) / zt
+else
+  echo "error: wake bench: no static trip, Z_T at 1 MHz is not positive"
+  quit 1
+end
+let currents[4] = 1.25 * static
+let currents[5] = 0.75 * static
+let static_ua = static * 1e6
+let high_ua = currents[4] * 1e6
+let low_ua = currents[5] * 1e6
+echo "static_ua = $&static_ua"
+echo "near-threshold runs at $&high_ua uA and $&low_ua uA, Z_T $&zt ohm"
 
-    * meas prints each result as name = value, which signoff would read as a figure.
-    * A failed meas leaves the value set before it, -1 here, which no edge or dout level reads.
-    let wake = -1
-    meas tran wake when v(en)=$&half rise=1 > /dev/null
-    if wake lt 0
-      echo "error: wake bench: $kind run from $from, no EN edge"
+foreach run 1 2 3 4 5 6
+  set name = $runs[$run]
+  let index = $run - 1
+  let want = reads[index]
+  let start = rails[index]
+  let current = currents[index]
+  alter iin dc = $&current
+  alter vrail dc = $&start
+  tran 0.1n 1320n
+
+  let supply = v(vdd)[0]
+  let half = supply / 2
+
+  * meas prints each result as name = value, which signoff would read as a figure.
+  * A failed meas leaves the value set before it, -1 here, which no edge or dout level reads.
+  let wake = -1
+  meas tran wake when v(en)=$&half rise=1 > /dev/null
+  if wake lt 0
+    echo "error: wake bench: run $name, no EN edge"
+    quit 1
+  end
+  let first = -1
+  meas tran first when v(clk)=$&half rise=1 from=$&wake > /dev/null
+  let second = -1
+  meas tran second when v(clk)=$&half rise=2 from=$&wake > /dev/null
+  if second lt 0
+    echo "error: wake bench: run $name, fewer than two CLK edges after EN"
+    quit 1
+  end
+  let period = second - first
+
+  * dout read 8 ns after each rising edge in the window, when the latch has settled
+  let k = 0
+  let wrong = -1
+  while first + k * period lt wake + window
+    let at = first + k * period + 8n
+    let sample = -1
+    meas tran sample find v(dout) at=$&at > /dev/null
+    let at_ns = at * 1e9
+    if sample lt -0.5
+      echo "error: wake bench: run $name, no dout sample at $&at_ns ns"
       quit 1
     end
-    let first = -1
-    meas tran first when v(clk)=$&half rise=1 from=$&wake > /dev/null
-    let second = -1
-    meas tran second when v(clk)=$&half rise=2 from=$&wake > /dev/null
-    if second lt 0
-      echo "error: wake bench: $kind run from $from, fewer than two CLK edges after EN"
-      quit 1
-    end
-    let period = second - first
-
-    * dout read 8 ns after each rising edge in the window, when the latch has settled
-    let k = 0
-    let wrong = -1
-    while first + k * period lt wake + window
-      let at = first + k * period + 8n
-      let sample = -1
-      meas tran sample find v(dout) at=$&at > /dev/null
-      let at_ns = at * 1e9
-      if sample lt -0.5
-        echo "error: wake bench: $kind run from $from, no dout sample at $&at_ns ns"
+    if sample gt 0.8 * supply
+      let bit = 1
+    else
+      if sample lt 0.2 * supply
+        let bit = 0
+      else
+        echo "error: wake bench: run $name, dout reads $&sample V at $&at_ns ns, neither high nor low"
         quit 1
       end
-      if sample gt 0.8 * supply
-        let bit = 1
-      else
-        if sample lt 0.2 * supply
-          let bit = 0
-        else
-          echo "error: wake bench: $kind run from $from, dout reads $&sample V at $&at_ns ns, neither high nor low"
-          quit 1
-        end
-      end
-      if bit ne $light
-        let wrong = k
-      end
-      let k = k + 1
     end
-
-    * valid from the edge after the last wrong decision, the window when there is none
-    let valid = wrong + 1
-    if valid lt k
-      let wake_ns = floor((first + valid * period - wake) * 1e11 + 0.5) / 100
-      echo "$kind run from $from: valid from edge $&valid of $&k decisions"
-    else
-      let wake_ns = floor(window * 1e11 + 0.5) / 100
-      echo "$kind run from $from: no valid edge in $&k decisions, counted as the window"
+    if bit ne want
+      let wrong = k
     end
-    echo $kind$under$from$under$unit = $&wake_ns
-    if wake_ns gt worst
-      let worst = wake_ns
-    end
-
-    * settling of vq to 5 mV of its value at the end of the window
-    let final = v(vq)[length(v(vq)) - 1]
-    let settle_ns = floor((vecmax(time * (abs(v(vq) - final) gt 5m)) - wake) * 1e11 + 0.5) / 100
-    echo "$kind run from $from: vq settles to 5 mV of $&final V in $&settle_ns ns"
+    let k = k + 1
   end
+
+  * valid from the edge after the last wrong decision, the window when there is none
+  let valid = wrong + 1
+  if valid lt k
+    let wake_ns = floor((first + valid * period - wake) * 1e11 + 0.5) / 100
+    echo "run $name: valid from edge $&valid of $&k decisions"
+  else
+    let wake_ns = floor(window * 1e11 + 0.5) / 100
+    echo "run $name: no valid edge in $&k decisions, counted as the window"
+  end
+  echo $name$under$unit = $&wake_ns
+  if wake_ns gt worst
+    let worst = wake_ns
+  end
+
+  * settling of vq to 5 mV of its value at the end of the window
+  let final = v(vq)[length(v(vq)) - 1]
+  let settle_ns = floor((vecmax(time * (abs(v(vq) - final) gt 5m)) - wake) * 1e11 + 0.5) / 100
+  echo "run $name: vq settles to 5 mV of $&final V in $&settle_ns ns"
+
+  * the charge that VREF has lagged its source, over the swing it makes,
+  * gives the time constant of the network with the comparator's INN on it
+  let lag = v(threshold) - v(vref)
+  let end = wake + window
+  let area = 0
+  meas tran area integ lag from=$&wake to=$&end > /dev/null
+  let before = 0
+  meas tran before find v(vref) at=$&wake > /dev/null
+  let after = 0
+  meas tran after find v(vref) at=$&end > /dev/null
+  let tau_ns = area / (after - before) * 1e9
+  echo "run $name: vref follows its source with a time constant of $&tau_ns ns over a swing of $&before V to $&after V"
 end
 
 echo "t_ns = $&worst"

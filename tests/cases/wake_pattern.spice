@@ -1,7 +1,10 @@
-* wake_pattern: dout right from a time after EN that depends on the run, wrong again in a flip window and at mid-rail in a mid window
+* wake_pattern: dout right from a time after EN that depends on the run, wrong again in a flip window and at mid-rail in a mid window; vout of out - z i(in) for the static trip
 .subckt rx_top in en clk vref vq vout dout vdd vss
 rin in vss 1k
-rout vout vss 1meg
+cinn vref vss {cinn}
+
+* awake output, out at no input; broken makes the op fail
+bvout vout vss v = broken ? sqrt(-1) : out - z * v(in, vss) / 1k
 
 * time of the EN edge in us, held from the moment EN rises
 bnow now vss v = time * 1e6
@@ -13,12 +16,16 @@ belapsed elapsed vss v = v(en, vss) > v(vdd, vss) / 2 ? (v(now, vss) - v(woke, v
 bq vss vq i = v(en, vss) > v(vdd, vss) / 2 ? (1.5 - v(vq, vss)) / 10k : 0
 rleak vq vss 1g
 
-* the level of VQ at the EN edge picks the run's right time
+* the run is told by its input (over 50 uA lit, under 1 uA dark, near the
+* trip between) and by the level of VQ at the EN edge
 bcopy copy vss v = v(vq, vss)
 sstart copy start vss en track_low
 cstart start vss 1p
-blight light vss v = v(in, vss) > 0.05 ? 1 : 0
-bright right vss v = v(light, vss) > 0.5 ? (v(start, vss) > v(vdd, vss) / 2 ? lit_vdd : lit_vss) : (v(start, vss) > v(vdd, vss) / 2 ? dark_vdd : dark_vss)
+bupper upper vss v = v(start, vss) > v(vdd, vss) / 2 ? 1 : 0
+bright right vss v = v(in, vss) > 0.05 ? (v(upper, vss) > 0.5 ? lit_vdd : lit_vss) : (v(in, vss) < 1m ? (v(upper, vss) > 0.5 ? dark_vdd : dark_vss) : (v(upper, vss) > 0.5 ? near_dark_vdd : near_lit_vss))
+
+* the fake's own trip current decides light, and before its right time a run reads the other way
+blight light vss v = v(in, vss) > trip * 1k ? 1 : 0
 bgood good vss v = v(elapsed, vss) >= v(right, vss) && !(v(elapsed, vss) >= flip_from && v(elapsed, vss) < flip_to) ? 1 : 0
 bbit bit vss v = v(good, vss) > 0.5 ? v(light, vss) : 1 - v(light, vss)
 bdecide decide vss v = v(elapsed, vss) >= mid_from && v(elapsed, vss) < mid_to ? v(vdd, vss) / 2 : (v(bit, vss) > 0.5 ? high * v(vdd, vss) : low * v(vdd, vss))

@@ -17,7 +17,7 @@ proc slurp {path} {
 
 # fake parameters, which a case may change. z = 9.7 kohm keeps the trip off
 # the 0.1 uA grid, where a tie between vout and vref could go either way.
-set defaults {z 9.7k rout 1k offset 0 kick 0 lag 1n}
+set defaults {z 9.7k rout 1k offset 0 kick 0 lag 1n inn_kick 0}
 
 # exit code and log of the bench, its title line replaced, on a fake rx_top of the fake tia and one fake comparator
 proc run {name fake {parameters {}}} {
@@ -107,6 +107,20 @@ test kickback-kick-settled {a kick that is over by the decision reads 20 mV and 
     set log [reading settled ideal {kick 20u lag 15n}]
     concat [within [figure $log kick_mv] 20 0.5] [trip $log 12.371 0]
 } -result {ok ok ok}
+
+# VREF behind 10 kohm and 1 pF (10 ns) with 2 uA drawn in each 10 ns high
+# phase: it starts the phase 20 mV e / (1 + e) = 5.38 mV low and is
+# 20 mV - 14.62 mV exp(-0.1) = 6.77 mV low at the decision 1 ns later, so
+# the trip moves up by 6.77 mV / 9.7 kohm to 13.069 uA
+test kickback-inn {a clocked 2 uA drawn from INN moves the trip through the VREF network by -6.77 mV} -body {
+    set log [reading inn inn {inn_kick 2u}]
+    concat [within [figure $log static_ua] 12.371 0.001] [within [figure $log kick_mv] 0 0.1] [trip $log 13.069 -6.77]
+} -result {ok ok ok ok}
+
+# half the current, half the shift
+test kickback-inn-half {1 uA drawn from INN moves the trip by -3.39 mV} -body {
+    trip [reading inn_half inn {inn_kick 1u}] 12.720 -3.39
+} -result {ok ok}
 
 test kickback-first-step {a trip of -59.33 uA, between the first two coarse steps} -body {
     trip [reading first ideal {offset 0.695501}] -59.33 695.501

@@ -18,7 +18,7 @@ proc slurp {path} {
 }
 
 # fake levels in V, which a case may change
-set defaults {out 1.7 quiet 1.65 broken 0}
+set defaults {out 1.7 quiet 1.65 broken 0 rq 1}
 
 # exit code and log of the bench, its title line replaced, on the fake rx_top
 proc run {name {parameters {}}} {
@@ -80,6 +80,11 @@ test thresh-above {VOUT 50 mV above VQ reads 50 mV, with a plain line for the le
 
 test thresh-below {VOUT 50 mV below VQ reads -50 mV} -body {
     within [reading below {out 1.6}] -50 1e-6
+} -result ok
+
+# the threshold network follows VQ without drawing on it
+test thresh-vq-unloaded {VQ behind 10 kohm in the fake still reads 50 mV} -body {
+    within [reading vq_unloaded {rq 10k}] 50 1e-6
 } -result ok
 
 test thresh-vout-low {VOUT 1 mV below VSS fails with no figure, 1 mV above it passes} -body {

@@ -108,7 +108,7 @@ benches/decision.sp times the comparator alone for an input of 1 mV at the thres
 
 ## kickback
 
-benches/kickback.sp holds rx_top with EN high, VREF from a source at VQ less 150 mV, the dark input, and the 0.15 pF photodiode, 0.15 pF pad and 50 fF load of the ac bench. CLK drives the clock gate.
+benches/kickback.sp holds rx_top with EN high, the dark input, and the 0.15 pF photodiode, 0.15 pF pad and 50 fF load of the ac bench. CLK drives the clock gate. VREF is driven as the system drives it, by a behavioural source at VQ less 150 mV behind 10 kohm, with 1 pF from VREF to VSS. The source draws no current from VQ, so the network puts no DC load on it, and the clock charge that the comparator throws into INN moves VREF as it would in the system.
 
 | figure | definition |
 |---|---|
@@ -120,75 +120,127 @@ benches/kickback.sp holds rx_top with EN high, VREF from a source at VQ less 150
 
 The trip point is found as in the offset bench, by a coarse staircase of input current from -60 uA in 2 uA steps (71 steps) and a fine one of 0.1 uA steps from two coarse steps below the bracket to two above it, DOUT read 8 ns after each rising edge. The staircase starts below zero so that a trip pulled under zero is still found. An undecided or missing sample, a trip outside -60 to 80 uA, or a fine staircase that does not hold the trip stops the run with exit status 1 and no trip_ua. tests/kickback.test checks the reading on a behavioural rx_top (tests/cases/kickback_top.spice) that passes CLK straight to CLKI of behavioural amplifiers and comparators in tests/cases (kickback_*.spice), with an offset of +-20 mV, a kick during and after the decision, decisions that flip near the trip and the failure cases.
 
-Results of `signoff run signoff/receiver.toml` on commit 70ca006, with the pre-amplifier in the comparator and the resized amplifier (files under build/signoff/receiver/spec/kickback):
-
-| corner | zt_ohm | static_ua | trip_ua | trip_shift_mv | kick_mv |
-|---|---|---|---|---|---|
-| tt | 15502 | 9.88 | 9.65 | 3.6 | 29.9 |
-| ss_hot_low | 10760 | 14.21 | 13.75 | 5.0 | 25.9 |
-| ss_hot_low_rlow | 4616 | 33.14 | 32.05 | 5.0 | 25.2 |
-| ss_cold_low | 15896 | 9.53 | 9.25 | 4.5 | 20.8 |
-| ff_cold_high | 19826 | 7.78 | 7.65 | 2.5 | 34.5 |
-| ff_hot_high | 10955 | 14.20 | 14.05 | 1.6 | 43.3 |
-| ff_hot_low | 14755 | 10.39 | 10.15 | 3.5 | 31.9 |
-| sf_hot_low | 12428 | 12.30 | 11.95 | 4.4 | 28.3 |
-| fs_hot_low | 13086 | 11.72 | 11.45 | 3.6 | 29.0 |
-| sf_cold_high | 17512 | 8.75 | 8.65 | 1.7 | 31.6 |
-| fs_cold_high | 18390 | 8.40 | 8.25 | 2.8 | 32.2 |
-
-The static trip is 150 mV over Z_T less the dark VOUT - VQ offset of the amplifier, which sits in static_ua. Clocking now moves the trip by 1.6 to 5.0 mV, inside the 20 mV that the threshold budget allows. On the amplifier of commit 5e72879 (stage 3 of 7 finger pairs) the same bench moved it by 0.6 to 3.0 mV (commit 1be7222); stage 3 now has 3 finger pairs and a higher output resistance.
-
-Without the pre-amplifier (the StrongARM's input pair on VOUT and VREF, clock on CLKI directly, commit c18354e) the same bench moved the trip by 46 to 148 mV (99 mV at tt, 148 mV at ff_hot_high) with kick_mv of 157 to 376 mV, and at five corners the trip lay below zero current, so a dark input read light. The rising clock pulled the input pair's common source down by about 0.3 V, and the pair's gate charge pulled VOUT, behind the output resistance of stage 3, down at the moment of decision, while VREF was stiff (design review K2). A matched 3 kohm and 60 fF on INN cut the shift at tt only to 43 mV.
-
-## wake
-
-benches/wake.sp takes rx_top out of sleep and reads its first decisions. It carries the loads of the kickback bench (0.15 pF photodiode, 0.15 pF pad, 50 fF on VOUT), VREF from a source at VQ less 150 mV, and 2 pF on VQ, the largest load that the system may hang on it. CLK runs at 50 MHz for the whole transient, so the clock gate inside rx_top must hold the comparator in reset through the sleep. EN rises after 1 us of sleep, at 1005 ns, in the low phase of the clock and 5 ns before a rising edge.
-
-VQ is not clamped and holds no charge across sleep, so a wake-up may find it anywhere between the rails. Each run therefore sets VQ to its start level through a behavioural 100 ohm conductance that is switched off at 100 ns. From then until EN, VQ floats on its 2 pF and the replica's off devices, as it does in the system.
-
-| run | photocurrent | VQ at the start of sleep |
-|---|---|---|
-| lit_vss | 100 uA from the start of sleep | 0 V |
-| lit_vdd | 100 uA from the start of sleep | VDD |
-| dark_vss | none | 0 V |
-| dark_vdd | none | VDD |
-
-The four runs are transients of one ngspice run, changed with alter. In each, DOUT is read 8 ns after every rising CLK edge of the 2 us window that follows EN, 100 edges of which the first comes 5 ns after EN. A lit run must read 1 and a dark run 0. The valid edge of a run is the edge after its last wrong decision, so a decision that is right, flips and comes back counts from its return.
-
-| figure | definition |
-|---|---|
-| lit_vss_ns, lit_vdd_ns, dark_vss_ns, dark_vdd_ns | time from the 50% crossing of EN to that of the run's valid CLK edge |
-| t_ns | the largest of the four, held by the row t_wake |
-
-A run whose last decision in the window is wrong has no valid edge. Its figure is then the window length, 2000 ns, and the bench prints a line that says so, so a receiver that never wakes (footer_open) fails t_wake instead of voiding the run (design review R5). A DOUT sample between 20% and 80% of VDD, a sample that cannot be read because the transient stopped early, and a missing EN edge or fewer than two CLK edges after it stop the run with a line beginning "error: wake bench" and exit status 1, so no t_ns is printed. Each run also prints the time from EN after which VQ stays within 5 mV of its value at the end of the window, as a plain line that signoff does not judge.
-
-tests/wake.test checks the reading on a behavioural rx_top in tests/cases/wake_pattern.spice. The fake latches at each rising CLK edge a decision that turns right at a chosen time after EN for each of the four runs, can turn wrong again in a flip window, and can sit at mid-rail in another. Its replica drives VQ towards 1.5 V through 10 kohm while EN is high. The cases are a valid edge at each run's own time, at the first edge (5 ns) and at the last (1985 ns), a right decision 5 ns past the last edge and a receiver that reads dark throughout (2000 ns), a flip after the first right edge and one at the last edge, lit later than dark and dark later than lit, VQ from VDD later than from VSS and the reverse, DOUT levels at 81% and 79% and at 19% and 21% of VDD, a mid-rail DOUT, a transient that stops early, and EN or CLK that never rises. The settling line of the fake is held to 20 ns times ln(1500/5) from VSS and ln(1800/5) from VDD within 0.5 ns.
+The case kickback-inn checks that the charge thrown into INN reaches the trip through the network. Its comparator (tests/cases/kickback_inn.spice) draws 2 uA from INN while CLKI is high. The network's 10 ns time constant then leaves VREF 20 mV e/(1 + e) = 5.38 mV low at each rising edge and 6.77 mV low at the decision 1 ns later, so the trip must move up by 6.77 mV over the fake's 9.7 kohm, to 13.069 uA, and half as far at 1 uA. An ideal VREF source would read no shift, and a network of 5 kohm would read half of it.
 
 ### Results
 
-`signoff run signoff/receiver.toml` on commit 70ca006 gave the following (files under build/signoff/receiver/spec/wake). One run at tt took 61 s on commit cd7a275.
+`signoff sim signoff/receiver.toml kickback thresh wake --schematic -j 2 --out build/signoff/new` on commit 3d41403 (files under build/signoff/new/spec/kickback) gave the following.
 
-| corner | lit_vss_ns | lit_vdd_ns | dark_vss_ns | dark_vdd_ns | t_ns |
+| corner | zt_ohm | static_ua | trip_ua | trip_shift_mv | kick_mv |
 |---|---|---|---|---|---|
-| tt | 25 | 5 | 5 | 65 | 65 |
-| ss_hot_low | 45 | 5 | 5 | 85 | 85 |
-| ss_hot_low_rlow | 65 | 5 | 5 | 85 | 85 |
-| ss_cold_low | 45 | 5 | 5 | 65 | 65 |
-| ff_cold_high | 25 | 5 | 5 | 45 | 45 |
-| ff_hot_high | 25 | 5 | 5 | 65 | 65 |
-| ff_hot_low | 25 | 5 | 5 | 85 | 85 |
-| sf_hot_low | 45 | 5 | 5 | 85 | 85 |
-| fs_hot_low | 45 | 5 | 5 | 85 | 85 |
-| sf_cold_high | 25 | 5 | 5 | 45 | 45 |
-| fs_cold_high | 25 | 5 | 5 | 45 | 45 |
+| tt | 15502 | 9.88 | 9.65 | 3.56 | 30.0 |
+| ss_hot_low | 10760 | 14.21 | 13.85 | 3.93 | 26.1 |
+| ss_hot_low_rlow | 4616 | 33.14 | 32.15 | 4.58 | 25.4 |
+| ss_cold_low | 15896 | 9.53 | 9.25 | 4.47 | 20.9 |
+| ff_cold_high | 19826 | 7.78 | 7.65 | 2.50 | 34.6 |
+| ff_hot_high | 10955 | 14.20 | 14.05 | 1.60 | 43.6 |
+| ff_hot_low | 14755 | 10.39 | 10.25 | 2.05 | 32.0 |
+| sf_hot_low | 12428 | 12.30 | 12.05 | 3.13 | 28.5 |
+| fs_hot_low | 13086 | 11.72 | 11.45 | 3.58 | 29.1 |
+| sf_cold_high | 17512 | 8.75 | 8.65 | 1.67 | 31.7 |
+| fs_cold_high | 18390 | 8.40 | 8.25 | 2.80 | 32.3 |
 
-The dark run from VDD sets t_ns at every corner. There VREF starts 150 mV below VDD and reads light until VQ has come down far enough, so that run waits for the replica. Its decisions are right before VQ has settled to 5 mV (105 ns against 180 ns at ss_hot_low), because the 150 mV threshold leaves room for the rest of the settling.
+The same command on commit 7f8480f, whose deck drove VREF from an ideal source at VQ less 150 mV, wrote build/signoff/old on the same netlists. The network leaves zt_ohm and static_ua unchanged, because an operating point and an ac run draw nothing from VREF. It raises kick_mv by 0.05 to 0.23 mV at every corner (29.9 to 30.0 mV at tt, 43.3 to 43.6 mV at ff_hot_high). The clocked trip moves by one 0.1 uA step of the fine staircase at four corners and not at all at the other seven, so trip_shift_mv falls from 5.00 to 3.93 mV at ss_hot_low, from 5.04 to 4.58 mV at ss_hot_low_rlow, from 3.52 to 2.05 mV at ff_hot_low and from 4.37 to 3.13 mV at sf_hot_low. The step of the staircase is 0.46 to 1.98 mV of threshold, so these moves are at the bench's resolution. The largest shift, 4.58 mV at ss_hot_low_rlow, is what the threshold budget takes (see thresh).
+
+The static trip is 150 mV over Z_T less the dark VOUT - VQ offset of the amplifier, which sits in static_ua. Clocking moves the trip by 1.6 to 4.6 mV, inside the 20 mV that the threshold budget allows. On the amplifier of commit 5e72879 (stage 3 of 7 finger pairs) the bench with an ideal VREF moved it by 0.6 to 3.0 mV (commit 1be7222); stage 3 now has 3 finger pairs and a higher output resistance.
+
+Without the pre-amplifier (the StrongARM's input pair on VOUT and VREF, clock on CLKI directly, commit c18354e) the bench with an ideal VREF moved the trip by 46 to 148 mV (99 mV at tt, 148 mV at ff_hot_high) with kick_mv of 157 to 376 mV, and at five corners the trip lay below zero current, so a dark input read light. The rising clock pulled the input pair's common source down by about 0.3 V, and the pair's gate charge pulled VOUT, behind the output resistance of stage 3, down at the moment of decision, while VREF was stiff (design review K2). A matched 3 kohm and 60 fF on INN cut the shift at tt only to 43 mV.
+
+One run of the bench took 41.7 CPU s at tt and 45.1 CPU s at ff_cold_high, the slowest corner, against 42.3 and 43.7 CPU s with the ideal VREF (ngspice on signoff's run.sp of each run, with /usr/bin/time, on the two runs above).
+
+## wake
+
+benches/wake.sp takes rx_top out of sleep and reads its first decisions. It carries the loads of the kickback bench (0.15 pF photodiode, 0.15 pF pad, 50 fF on VOUT), the threshold network of the kickback bench (a behavioural source at VQ less 150 mV behind 10 kohm, 1 pF from VREF to VSS), and 2 pF on VQ, the largest load that the system may hang on it. CLK runs at 50 MHz for the whole transient, so the clock gate inside rx_top must hold the comparator in reset through the sleep. EN rises after 0.3 us of sleep, at 305 ns, in the low phase of the clock and 5 ns before a rising edge.
+
+VQ is not clamped and holds no charge across sleep, so a wake-up may find it anywhere between the rails. Each run therefore sets VQ to its start level through a behavioural 100 ohm conductance that is switched off at 100 ns. From then until EN, VQ floats on its 2 pF and the replica's off devices, as it does in the system. VREF follows VQ through the network during the sleep, so at EN it sits at the start level less 150 mV.
+
+| run | photocurrent | VQ at the start of sleep | DOUT must read |
+|---|---|---|---|
+| lit_vss | 100 uA | 0 V | 1 |
+| lit_vdd | 100 uA | VDD | 1 |
+| dark_vss | none | 0 V | 0 |
+| dark_vdd | none | VDD | 0 |
+| near_lit_vss | 1.25 static_ua | 0 V | 1 |
+| near_dark_vdd | 0.75 static_ua | VDD | 0 |
+
+The photocurrent flows from the start of sleep. A near lit run from VDD is not tried, because VREF then settles from above and DOUT reads light as soon as the amplifier wakes (design review T2). The near dark run from VDD is the hard one for the same reason: VREF comes down from VDD less 150 mV, and DOUT must wait for it to fall below VOUT with only 0.25 of the threshold's 150 mV to spare.
+
+### Static trip
+
+Two of the runs sit near the threshold, at 1.25 and 0.75 times the corner's static trip current. The bench finds that current itself, as the kickback bench does, before its transients: an op and a one-point ac at 1 MHz with EN high and no photocurrent give static_ua = (VOUT - VREF) / Z_T, with Z_T the magnitude of v(vout) per ampere into IN. EN and the VQ preset are sources with both a DC value and a pwl wave. ngspice takes the DC value in op and ac (awake, VQ free) and the pwl value at time 0 in a transient (asleep, VQ held at its rail), so one deck serves both. The bench carries no photodiode clamp, so the op and the ac see none. The op and the ac are those of the kickback bench, and the signoff run below gave the same static_ua in both benches at every corner.
+
+An op that fails or leaves VOUT or VREF outside the rails, an ac that does not run at 1 MHz, and a Z_T that is not positive stop the bench with a line beginning "error: wake bench: no static trip" and exit status 1, before any transient.
+
+### Reading
+
+The six runs are transients of one ngspice run, changed with alter. In each, DOUT is read 8 ns after every rising CLK edge of the 1 us window that follows EN, 50 edges of which the first comes 5 ns after EN. The valid edge of a run is the edge after its last wrong decision, so a decision that is right, flips and comes back counts from its return.
+
+| figure | definition |
+|---|---|
+| static_ua | static trip current, (VOUT - VREF) / Z_T at 1 MHz, awake and dark |
+| lit_vss_ns, lit_vdd_ns, dark_vss_ns, dark_vdd_ns, near_lit_vss_ns, near_dark_vdd_ns | time from the 50% crossing of EN to that of the run's valid CLK edge |
+| t_ns | the largest of the six, held by the row t_wake |
+
+A run whose last decision in the window is wrong has no valid edge. Its figure is then the window length, 1000 ns, twice the 500 ns limit, and the bench prints a line that says so, so a receiver that never wakes (footer_open) fails t_wake instead of voiding the run (design review R5). A DOUT sample between 20% and 80% of VDD, a sample that cannot be read because the transient stopped early, and a missing EN edge or fewer than two CLK edges after it stop the run with a line beginning "error: wake bench" and exit status 1, so no t_ns is printed. Each run also prints, as plain lines that signoff does not judge, the time from EN after which VQ stays within 5 mV of its value at the end of the window, and the time constant with which VREF follows its source (see Hand checks).
+
+tests/wake.test checks the reading on a behavioural rx_top in tests/cases/wake_pattern.spice. The fake latches at each rising CLK edge a decision that turns right at a chosen time after EN for each of the six runs, which it tells apart by its input current and by the level of VQ at EN, can turn wrong again in a flip window, and can sit at mid-rail in another. Its replica drives VQ towards 1.5 V through 10 kohm while EN is high, its VOUT is 1.5 V less 10 kohm times the input current, so the static trip is 15 uA, and it reads light above a trip current of its own. The cases are:
+
+- a valid edge at each run's own time, at the first edge (5 ns) and at the last edge of the window (985 ns), and a right decision only at the edge after the window (1000 ns).
+- a receiver that reads dark throughout (1000 ns in the three lit runs), a flip after the first right edge and one at the last edge.
+- the largest time in the first run and in the last, lit later than dark and the reverse, VQ from VDD later than from VSS and the reverse, a near run later than the others and the others later than both near runs.
+- the static trip and the near currents at 10 and at 5 kohm.
+- the fake's own trip at 1.24 and 1.26 times the static trip (the near lit run right, then counted as the window) and at 0.76 and 0.74 times it (the near dark run right, then counted as the window).
+- DOUT levels at 81% and 79% and at 19% and 21% of VDD, a mid-rail DOUT, a transient that stops early, and EN or CLK that never rises.
+- an op that fails, VOUT 1 mV outside and inside each rail at the op, an ac that does not run at 1 MHz, and a VOUT that does not move with the input.
+- the settling line of VQ, held to 20 ns times ln(1500/5) from VSS and ln(1800/5) from VDD within 0.5 ns, and the VREF time constant of the fake, 10 kohm times 1.001 pF and twice that with 1 pF more on INN.
+
+### Results
+
+`signoff sim signoff/receiver.toml kickback thresh wake --schematic -j 2 --out build/signoff/new` on commit 3d41403 gave the following (files under build/signoff/new/spec/wake). t_wake holds at every corner, with 355 ns to spare at the worst.
+
+| corner | static_ua | lit_vss_ns | lit_vdd_ns | dark_vss_ns | dark_vdd_ns | near_lit_vss_ns | near_dark_vdd_ns | t_ns |
+|---|---|---|---|---|---|---|---|---|
+| tt | 9.88 | 45 | 5 | 5 | 85 | 85 | 105 | 105 |
+| ss_hot_low | 14.21 | 65 | 5 | 5 | 105 | 125 | 145 | 145 |
+| ss_hot_low_rlow | 33.14 | 85 | 5 | 5 | 105 | 125 | 145 | 145 |
+| ss_cold_low | 9.53 | 45 | 5 | 5 | 85 | 105 | 105 | 105 |
+| ff_cold_high | 7.78 | 25 | 5 | 5 | 65 | 65 | 85 | 85 |
+| ff_hot_high | 14.20 | 45 | 5 | 5 | 85 | 105 | 105 | 105 |
+| ff_hot_low | 10.39 | 45 | 5 | 5 | 85 | 105 | 125 | 125 |
+| sf_hot_low | 12.30 | 45 | 5 | 5 | 105 | 125 | 145 | 145 |
+| fs_hot_low | 11.72 | 45 | 5 | 5 | 85 | 125 | 125 | 125 |
+| sf_cold_high | 8.75 | 25 | 5 | 5 | 65 | 85 | 85 | 85 |
+| fs_cold_high | 8.40 | 45 | 5 | 5 | 65 | 85 | 85 | 85 |
+
+The same command on commit 7f8480f, whose deck had the four runs of 100 uA and none, an ideal VREF source, 1 us of sleep and a 2 us window, wrote build/signoff/old on the same netlists.
+
+| corner | lit_vss_ns | dark_vdd_ns | t_ns |
+|---|---|---|---|
+| tt | 25 | 65 | 65 |
+| ss_hot_low | 45 | 85 | 85 |
+| ss_hot_low_rlow | 65 | 85 | 85 |
+| ss_cold_low | 45 | 65 | 65 |
+| ff_cold_high | 25 | 45 | 45 |
+| ff_hot_high | 25 | 65 | 65 |
+| ff_hot_low | 25 | 85 | 85 |
+| sf_hot_low | 45 | 85 | 85 |
+| fs_hot_low | 45 | 85 | 85 |
+| sf_cold_high | 25 | 45 | 45 |
+| fs_cold_high | 25 | 45 | 45 |
+
+lit_vdd_ns and dark_vss_ns were 5 ns there too. t_ns grows by 40 to 60 ns (60 ns at ss_hot_low, ss_hot_low_rlow and sf_hot_low). lit_vss comes one clock period (20 ns) later at six corners and dark_vdd at nine, because VREF lags VQ by about 10 ns on its way from the rail. lit_vss keeps its time at ss_cold_low, ff_cold_high, sf_hot_low, fs_hot_low and sf_cold_high, and dark_vdd at ff_hot_low and fs_hot_low. The near dark run comes 20 to 40 ns after the dark run from VDD, and near_dark_vdd sets t_ns at every corner, at five of them together with near_lit_vss. The deck of commit 3d41403 with the network replaced by the ideal source, run through azuta::study::bench_deck outside signoff, read the old figures of all four runs at tt and at ss_hot_low, so the shorter sleep and window move no run there and the network makes the difference. It read 85 and 85 ns (tt) and 105 and 125 ns (ss_hot_low) in the near runs, 20 ns less than with the network in three of the four.
+
+The dark run from VDD waits for the replica. There VREF starts 150 mV below VDD and reads light until VQ has come down far enough. Its decisions are right before VQ has settled to 5 mV (105 ns against 180 ns at ss_hot_low), because the 150 mV threshold leaves room for the rest of the settling. The near dark run has only 37.5 mV of that room, a quarter of the threshold, so it waits one or two edges longer than the dark run.
+
+One run of the bench took 40.5 CPU s at tt and 42.7 and 39.4 CPU s at ss_hot_low and ss_hot_low_rlow, against 61.5 CPU s at tt and 58.4 CPU s at ss_hot_low for the four runs of the old deck (ngspice on signoff's run.sp of each run of the two runs above, with /usr/bin/time). The six shorter runs cost a third less than the four long ones, so the row and its rerun under footer_open, 22 runs, cost about 7 CPU minutes less than before.
 
 On commit cd2b002 a provisional top cell that was not committed, whose comparator had no pre-amplifier, read light in both dark runs at ff_hot_high at every edge from 85 ns after EN to the end of the window, so both counted as the window. This was the clocked trip below zero current of design review K2, and the pre-amplifier has removed it.
 
-### Hand check
+### Hand checks
 
 The replica is a diode-connected finger pair, so it settles VQ as one pole of C/(gm_n + gm_p). The test wake-vq-hand takes gm, cgg and cdd of the replica at ss_hot_low from azuta::predict::stage_devices, which folds in the degeneration by its header and footer, and predicts the time to settle within 5 mV as that time constant times ln(|V_start - VQ|/5 mV). It runs the dark runs of the bench at ss_hot_low and holds each settling time within a factor of 2 of the prediction.
+
+VREF follows its source through 10 kohm into 1 pF and the comparator's INN, so its time constant is 10 kohm times their sum. The bench reads it from each transient as the integral of the source less VREF from EN to the end of the window, divided by VREF's swing over the same span (R C dV/dt = V_source - V), which holds however VQ moves. The test wake-vref-hand takes the comparator's input capacitance from build/sizing.tcl (comparator cin, average) and holds the time constant of both dark runs at ss_hot_low within 0.8 to 1.25 times 10 kohm times the sum, so a factor of 2 in the resistance or the capacitance fails.
 
 | quantity | VQ from 0 V | VQ from 2.97 V |
 |---|---|---|
@@ -196,11 +248,15 @@ The replica is a diode-connected finger pair, so it settles VQ as one pole of C/
 | C, 2 pF and the replica's own | 2.04 pF | 2.04 pF |
 | time constant | 30.1 ns | 30.1 ns |
 | VQ, tool | 1.526 V | 1.526 V |
-| settling, hand | 172.2 ns | 170.6 ns |
-| settling, bench (VQ ends at 1.525 V) | 166.3 ns | 180.1 ns |
+| VQ settling, hand | 172.2 ns | 170.6 ns |
+| VQ settling, bench (VQ ends at 1.525 V) | 167.4 ns | 180.1 ns |
 | ratio | 0.97 | 1.06 |
+| VREF node, 1 pF and INN (21.27 fF) | 1.0213 pF | 1.0213 pF |
+| VREF time constant, hand | 10.21 ns | 10.21 ns |
+| VREF time constant, bench | 10.17 ns | 10.04 ns |
+| ratio | 0.996 | 0.983 |
 
-These figures come from `tclsh tests/all.tcl wake.test` on commit cd7a275. On commit cd2b002 a provisional top cell that was not committed, whose comparator had no pre-amplifier, gave the same settling times within 0.1 ns, because the replica and its load are the same.
+These figures come from `tclsh tests/all.tcl wake.test` on commit bae7be3. Over the signoff run above, the VREF time constant read 10.17 to 10.21 ns in the runs from VSS and 9.99 to 10.05 ns in those from VDD at every corner. The runs from VDD read 2% less, because INN then starts near VDD, where the comparator's input capacitance differs from the 21.27 fF measured at the threshold. VQ settled to 5 mV in 70.7 to 167.4 ns from VSS and in 75.5 to 180.2 ns from VDD, the longest at ss_hot_low and ss_hot_low_rlow.
 
 ## pd
 
@@ -388,17 +444,17 @@ These figures come from `tclsh tests/all.tcl supply.test` on commit 9f741c1.
 
 ## thresh
 
-benches/thresh.sp holds rx_top at its operating point in the dark, with EN high, CLK held low, VREF from a source at VQ less 150 mV, and the photodiode, pad and load capacitors of the ac bench, which an operating point does not see. The run is one op.
+benches/thresh.sp holds rx_top at its operating point in the dark, with EN high, CLK held low, the threshold network of the kickback bench (a behavioural source at VQ less 150 mV behind 10 kohm, 1 pF from VREF to VSS), and the photodiode, pad and load capacitors of the ac bench, which an operating point does not see. The run is one op.
 
 | figure | definition |
 |---|---|
 | err_mv | v(vout) - v(vq) at the operating point |
 
-The rows thresh_sys (every corner) and thresh_3sigma (40 mismatch samples at tt, three sigma about the mean) hold err_mv. VOUT, VQ and VDD are printed as a plain line, which signoff does not judge. An op that fails leaves no node voltages, and the bench then stops with "thresh: VOUT or VQ is missing or not between the rails" and exit status 1, so no err_mv is printed. It stops the same way when VOUT or VQ is not strictly between 0 V and VDD. tests/thresh.test checks this reading on a fake rx_top (tests/cases/thresh_top.spice) that holds VOUT and VQ at set levels: VOUT 50 mV above and below VQ, VOUT and VQ each 1 mV outside and 1 mV inside each rail, and an op that fails.
+The rows thresh_sys (every corner) and thresh_3sigma (40 mismatch samples at tt, three sigma about the mean) hold err_mv. VOUT, VQ and VDD are printed as a plain line, which signoff does not judge. An op that fails leaves no node voltages, and the bench then stops with "thresh: VOUT or VQ is missing or not between the rails" and exit status 1, so no err_mv is printed. It stops the same way when VOUT or VQ is not strictly between 0 V and VDD. tests/thresh.test checks this reading on a fake rx_top (tests/cases/thresh_top.spice) that holds VOUT and VQ at set levels: VOUT 50 mV above and below VQ, VOUT and VQ each 1 mV outside and 1 mV inside each rail, VQ behind 10 kohm in the fake (the network must draw nothing from VQ, so err_mv stays 50 mV), and an op that fails.
 
 ### Results
 
-`signoff sim signoff/receiver.toml kickback thresh --schematic -j 2 --out build/signoff/budget_sim` on commit 53ff51c gave the following.
+`signoff sim signoff/receiver.toml kickback thresh wake --schematic -j 2 --out build/signoff/new` on commit 3d41403 gave the following (files under build/signoff/new/spec/thresh). The same command on commit 7f8480f, whose deck drove VREF from an ideal source, gave the same err_mv to the six digits printed at all 11 corners and in all 40 samples, because the network carries no current at the operating point.
 
 | corner | err_mv |
 |---|---|
@@ -414,7 +470,7 @@ The rows thresh_sys (every corner) and thresh_3sigma (40 mismatch samples at tt,
 | sf_cold_high | 3.15 |
 | fs_cold_high | 4.51 |
 
-VOUT sits above VQ at every corner, by 1.5 to 5.5 mV. The 40 samples at tt in the same run lay from -11.95 to 12.56 mV, with a mean of 2.88 mV and a sigma of 5.28 mV. The mean less and plus three sigma are -12.95 and 18.72 mV, and thresh_3sigma reads the latter. The design review expected about 18 mV of sigma for a one-finger replica at L = 0.5 um, and the sizing gives every stage and the replica L = 2 um. One run at tt took 1.3 to 1.6 s (`signoff sim signoff/receiver.toml thresh --schematic --corner tt --samples 0 -j 1`, three runs on the same commit).
+VOUT sits above VQ at every corner, by 1.5 to 5.5 mV. The 40 samples at tt in the same run lay from -11.95 to 12.56 mV, with a mean of 2.88 mV and a sigma of 5.28 mV. The mean less and plus three sigma are -12.95 and 18.72 mV, and thresh_3sigma reads the latter. The design review expected about 18 mV of sigma for a one-finger replica at L = 0.5 um, and the sizing gives every stage and the replica L = 2 um. One run at tt took 1.3 to 1.6 s (`signoff sim signoff/receiver.toml thresh --schematic --corner tt --samples 0 -j 1`, three runs on commit 53ff51c). Of that, ngspice took 0.6 CPU s at tt and at ss_hot_low, with the network and without it (signoff's run.sp of each run of the two runs above, with /usr/bin/time).
 
 ### Hand check
 
@@ -437,15 +493,15 @@ The plan has the imbalance current of stage 2 flow through Rf3. With stage 1 tri
 
 `bin/azuta budget` holds the threshold budget of design review A5 on what signoff has written into build/signoff/receiver (`-signoff DIR` names another folder). It reads both values of thresh_3sigma from spec/values.csv, the mean less and plus three sigma, and trip_shift_mv from the kickback run log of every corner of the specification (spec/kickback/CORNER/run.log). The sum of the larger thresh value by size, the comparator's offset limit and the largest trip shift by size must not exceed the threshold margin. A spread or shift of either sign counts by its size, because it takes the margin from one side of the threshold or the other. The margin is the 150 mV by which VREF sits below VQ, which the specification splits into the thresh_sys and offset limits, and the comparator's part is the offset limit. No limit is changed, and no row that signoff judges is judged again. .ci/run runs the check after `signoff run`, and a sum over the margin, a missing file, or a figure that is missing, printed twice or not a number fails CI.
 
-| part | read from | run on commit 53ff51c |
+| part | read from | run on commit 3d41403 |
 |---|---|---|
 | thresh 3 sigma | spec/values.csv, row thresh_3sigma | 18.72 mV |
 | comparator offset | the offset limit | 20 mV |
-| clocked trip shift | spec/kickback/*/run.log, trip_shift_mv | 5.04 mV at ss_hot_low_rlow |
-| sum | | 43.76 mV |
+| clocked trip shift | spec/kickback/*/run.log, trip_shift_mv | 4.58 mV at ss_hot_low_rlow |
+| sum | | 43.30 mV |
 | margin | thresh_sys and offset limits | 150 mV |
 
-The figures come from `tclsh bin/azuta budget -signoff build/signoff/budget_sim` after the signoff sim run of the results above. The noise of the pre-amplifier (0.63 mV rms input-referred in the reviewer's deck of design review A5) is not in the sum, because no bench measures it yet. tests/budget.test checks the sum just past the margin (125.01 mV of thresh) and just inside it, the lower side of the spread, the largest shift with either corner first and with a negative shift, and a values.csv without thresh_3sigma, a garbled value, a file without signoff's header, a kickback log without trip_shift_mv, with a garbled one and with two, and a corner without its log. The case tests/cases/budget_run holds a values.csv and eleven kickback run logs in the folders that signoff writes, with the thresh figures above and the kickback figures of the signoff run on commit 70ca006.
+The figures come from `tclsh bin/azuta budget -signoff build/signoff/new` after the signoff sim run of the results above. On the run of commit 7f8480f, with an ideal VREF source (build/signoff/old), the same check read a shift of 5.04 mV at the same corner and a sum of 43.76 mV. The noise of the pre-amplifier (0.63 mV rms input-referred in the reviewer's deck of design review A5) is not in the sum, because no bench measures it yet. tests/budget.test checks the sum just past the margin (125.01 mV of thresh) and just inside it, the lower side of the spread, the largest shift with either corner first and with a negative shift, and a values.csv without thresh_3sigma, a garbled value, a file without signoff's header, a kickback log without trip_shift_mv, with a garbled one and with two, and a corner without its log. The case tests/cases/budget_run holds a values.csv and eleven kickback run logs in the folders that signoff writes, with the thresh figures above and the kickback figures of the signoff run on commit 70ca006.
 
 ## noise
 

@@ -45,7 +45,7 @@ let want = -1
 set under = _
 set unit = ns
 
-* runs: name, the decision it must read, the rail VQ starts from
+* runs: name, decision it must read, start rail of VQ, photocurrent
 set runs = ( lit_vss lit_vdd dark_vss dark_vdd near_lit_vss near_dark_vdd )
 compose reads values 1 1 0 0 1 0
 compose rails values 0 1 0 1 0 1

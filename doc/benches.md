@@ -234,7 +234,7 @@ The dark run from VDD waits for the replica. There VREF starts 150 mV below VDD 
 
 One run of the bench took 40.5 CPU s at tt and 42.7 and 39.4 CPU s at ss_hot_low and ss_hot_low_rlow, against 61.5 CPU s at tt and 58.4 CPU s at ss_hot_low for the four runs of the old deck (ngspice on signoff's run.sp of each run of the two runs above, with /usr/bin/time). The six shorter runs cost a third less than the four long ones, so the row and its rerun under footer_open, 22 runs, cost about 7 CPU minutes less than before.
 
-In the faults check of `signoff run signoff/receiver.toml --only faults -j 2` on commit b4969d3 (build/signoff/receiver/faults/footer_open), footer_open left the lit, the lit from VDD and the near lit runs without a valid edge at every corner, so t_ns read 1000 ns at all 11 corners and the t_wake row missed. The open footer leaves the amplifier a small Z_T, so static_ua read 124 uA (ss_cold_low) to 2940 uA (ff_hot_high), and the near runs drove up to 3.7 mA into IN. Every run still completed, with no void. One such run took 41.5 CPU s at tt.
+In the faults check of `signoff run signoff/receiver.toml --only faults -j 2` on commit b4969d3 (build/signoff/receiver/faults/footer_open), footer_open left the lit, the lit from VDD and the near lit runs without a valid edge at every corner, so t_ns read 1000 ns at all 11 corners and the t_wake row missed. The open footer leaves the amplifier a Z_T of only 317 ohm to 3.98 kohm, so static_ua read 124 uA (ss_cold_low) to 2940 uA (ff_hot_high), and the near runs drove up to 3.7 mA into IN. Every run still completed, with no void. One such run took 41.5 CPU s at tt.
 
 On commit cd2b002 a provisional top cell that was not committed, whose comparator had no pre-amplifier, read light in both dark runs at ff_hot_high at every edge from 85 ns after EN to the end of the window, so both counted as the window. This was the clocked trip below zero current of design review K2, and the pre-amplifier has removed it.
 

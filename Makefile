@@ -29,7 +29,7 @@ size: $(SIZING)
 $(SIZING) &: build/spec.json $(TABLES) $(TOOL) benches/ac.sp $(wildcard cells/*/*.spice)
 	tclsh bin/azuta size -spec build/spec.json -tables build/gmid -out build
 
-NETLISTS := build/netlist/tia.spice build/netlist/comparator.spice build/netlist/rx_top.spice
+NETLISTS := build/netlist/tia.spice build/netlist/comparator.spice build/netlist/rx_top.spice build/netlist/vq_reference.spice
 
 netlist: $(NETLISTS)
 

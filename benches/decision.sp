@@ -1,9 +1,10 @@
 comparator decision time for a 1 mV input, both senses
 xdut inp inn clki en dout vdd 0 comparator
+xreference vq vdd 0 vq_reference
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
 vclk clki 0 pulse(0 {vdd} 10n 100p 100p 9.9n 20n)
-vinn inn 0 {vdd/2-0.15}
+binn inn 0 v = v(vq) - 0.15
 
 * the first decision sets the latch low, the second and third are timed
 vinp inp inn pwl(0 1m 20n 1m 20.1n -1m 40n -1m 40.1n 1m)
@@ -11,6 +12,8 @@ vinp inp inn pwl(0 1m 20n 1m 20.1n -1m 40n -1m 40.1n 1m)
 .control
 set num_threads=1
 tran 10p 70n 0 20p
+let common = v(inn)[0]
+echo "decision bench: INN held at $&common V"
 let half = v(vdd)[0] / 2
 meas tran edge_first when v(clki)=$&half rise=2 > /dev/null
 meas tran edge_second when v(clki)=$&half rise=3 > /dev/null

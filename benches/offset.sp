@@ -1,111 +1,129 @@
-comparator offset bench: coarse and fine input staircases in one run
+comparator offset bench: a binary search of single decisions
 xdut inp inn clki en dout vdd 0 comparator
+xreference vq vdd 0 vq_reference
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
-vclk clki 0 pulse(0 {vdd} 10n 100p 100p 9.9n 20n)
-vinn inn 0 {vdd/2-0.15}
+binn inn 0 v = v(vq) - 0.15
+vinput inp inn dc 0
 
-* inp - inn = base + step * index
-vbase base 0 dc -0.3
-vstep step 0 dc 0.01
-binp inp inn v = v(base) + v(step) * v(index)
-
-* the index steps by one during each falling clock edge, 10 ns from the rising edges
-bindex index 0 v = max(0, floor(time/20e-9) - 1 + min(1, (time - 20e-9*floor(time/20e-9))/100e-12))
+* a decision taken straight from the operating point starts from a tail and
+* latch state that the clocked comparator never has, and read up to 0.5 mV off
+* the staircase, so each transient runs one cycle at the same input first and
+* the decision of the second rising edge, at 20.5 ns, is read
+vclk clki 0 pulse(0 {vdd} 0.5n 100p 100p 9.9n 20n)
+.option noinit
+.save v(dout) v(vq) v(inn)
 
 .control
 set num_threads=1
 
-* control vectors must not share a name with a node, which the transient plot would shadow
-let start = @vbase[dc]
-let pitch = @vstep[dc]
-let steps = 61
+* control vectors must not share a name with a node, which the transient plot would shadow,
+* and are all made here, in the constant plot, so that every transient sees them
+let supply = @vdd[dc]
+let span = 0.3
+let grid = 0.5e-3
+let points = 1200
+let read_at = 28.5n
+let stop = 28.6n
+let lower = 0
+let upper = points
+let index = 0
+let phase = 0
 let decisions = 0
-let pass = 1
+let common = 0
+let reference = 0
+let level = 0
+let bit = 0
+let lower_bit = 0
+let volts = 0
+let mv = 0
+let first_mv = 0
+let last_mv = 0
+let below_mv = 0
+let above_mv = 0
+let vos_mv = 0
 
-* pass 1 coarse, pass 2 fine
-while pass le 2
-  let stop = steps * 20n
+* phase 0 decides at the lower end of the span, phase 1 at the upper end, phase 2 bisects
+while phase lt 3
+  let volts = (index - points / 2) * grid
+  let mv = (index - points / 2) * grid * 1e3
+  alter vinput dc = $&volts
   tran 0.1n $&stop
-  let high = 0.8 * v(vdd)[0]
-  let low = 0.2 * v(vdd)[0]
-  if pass eq 1
+  let decisions = decisions + 1
+
+  if decisions eq 1
+    let reference = v(vq)[0]
     let common = v(inn)[0]
-    echo "offset bench: INN held at $&common V"
-  end
-
-  * dout is read 8 ns after each rising edge, when the latch has settled and before the reset
-  let k = 0
-  let last = -1
-  while k lt steps
-    let at = 18n + k * 20n
-    let level = v(vdd)[0] / 2
-    * meas prints each result as name = value, which signoff would read as a figure
-    meas tran level find v(dout) at=$&at > /dev/null
-    * a sample that is missing (failed meas) or undecided stops the run with an error and no vos_mv
-    if level gt high
-      let bit = 1
-    else
-      if level lt low
-        let bit = 0
-      else
-        let at_ns = at * 1e9
-        echo "error: offset bench: dout reads $&level V at $&at_ns ns, neither high nor low"
-        quit 1
-      end
-    end
-    if k gt 0
-      if bit ne previous
-        let last = k
-      end
-    end
-    let previous = bit
-    let k = k + 1
-  end
-  let decisions = decisions + steps
-
-  * the last change, so that decisions that flip near the trip give one bracket
-  let below = start + (last - 1) * pitch
-  let above = start + last * pitch
-  let below_mv = floor(below * 1e6 + 0.5) / 1e3
-  let above_mv = floor(above * 1e6 + 0.5) / 1e3
-
-  * no trip: the bound of the span that the offset lies beyond
-  if pass eq 1
-    if last lt 0
-      let first_mv = floor(start * 1e6 + 0.5) / 1e3
-      let end_mv = floor((start + (steps - 1) * pitch) * 1e6 + 0.5) / 1e3
-      if bit eq 1
-        let vos_mv = (first_mv + end_mv + abs(first_mv - end_mv)) / 2
-        echo "no trip from $&first_mv mV to $&end_mv mV: dout high at every step, the offset lies above the span"
-      else
-        let vos_mv = (first_mv + end_mv - abs(first_mv - end_mv)) / 2
-        echo "no trip from $&first_mv mV to $&end_mv mV: dout low at every step, the offset lies below the span"
-      end
-      echo "decisions: $&decisions"
-      echo "vos_mv = $&vos_mv"
-      let pass = 2
-    else
-      echo "coarse bracket: $&below_mv mV to $&above_mv mV"
-
-      * fine staircase in 0.5 mV steps, from 2.5 mV outside the bracket on each side
-      let pitch = pitch / 20
-      let start = below - 5 * pitch
-      let steps = 31
-      alter vbase dc = $&start
-      alter vstep dc = $&pitch
-    end
-  else
-    if last lt 0
-      echo "error: offset bench: no trip in the fine staircase from $&start V"
+    if reference lt 0.3 * supply
+      echo "error: offset bench: VQ reads $&reference V, under 30% of the supply: no working vq_reference"
       quit 1
     end
-    echo "fine bracket: $&below_mv mV to $&above_mv mV"
-    echo "decisions: $&decisions"
-    let vos_mv = (below_mv + above_mv) / 2
-    echo "vos_mv = $&vos_mv"
+    if reference gt 0.7 * supply
+      echo "error: offset bench: VQ reads $&reference V, over 70% of the supply: no working vq_reference"
+      quit 1
+    end
+    echo "offset bench: INN held at $&common V, VQ of $&reference V less 150 mV"
   end
-  let pass = pass + 1
+
+  * a failed meas leaves level at half the supply, which reads as undecided
+  let level = supply / 2
+  meas tran level find v(dout) at=$&read_at > /dev/null
+  if level gt 0.8 * supply
+    let bit = 1
+  else
+    if level lt 0.2 * supply
+      let bit = 0
+    else
+      echo "error: offset bench: dout reads $&level V for $&mv mV, neither high nor low"
+      quit 1
+    end
+  end
+  echo "decision at $&mv mV: dout $&bit"
+  destroy all
+
+  if phase eq 0
+    let lower_bit = bit
+    let index = upper
+    let phase = 1
+  else
+    if phase eq 1
+      if bit eq lower_bit
+        * no trip: the bound of the span that the offset lies beyond
+        let first_mv = -span * 1e3
+        let last_mv = span * 1e3
+        if bit eq 1
+          let vos_mv = last_mv
+          echo "no trip from $&first_mv mV to $&last_mv mV: dout high at both ends, the offset lies above the span"
+        else
+          let vos_mv = first_mv
+          echo "no trip from $&first_mv mV to $&last_mv mV: dout low at both ends, the offset lies below the span"
+        end
+        echo "decisions: $&decisions"
+        echo "vos_mv = $&vos_mv"
+        let phase = 3
+      else
+        let index = floor((lower + upper) / 2)
+        let phase = 2
+      end
+    else
+      if bit eq lower_bit
+        let lower = index
+      else
+        let upper = index
+      end
+      if upper - lower gt 1
+        let index = floor((lower + upper) / 2)
+      else
+        let below_mv = (lower - points / 2) * grid * 1e3
+        let above_mv = (upper - points / 2) * grid * 1e3
+        let vos_mv = (below_mv + above_mv) / 2
+        echo "bracket: $&below_mv mV to $&above_mv mV"
+        echo "decisions: $&decisions"
+        echo "vos_mv = $&vos_mv"
+        let phase = 3
+      end
+    end
+  end
 end
 .endc
 .end

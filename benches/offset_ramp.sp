@@ -1,9 +1,10 @@
 comparator offset hand check: a slow ramp of inp through the offset bench's trip
 xdut inp inn clki en dout vdd 0 comparator
+xreference vq vdd 0 vq_reference
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
 vclk clki 0 pulse(0 {vdd} 10n 100p 100p 9.9n 20n)
-vinn inn 0 {vdd/2-0.15}
+binn inn 0 v = v(vq) - 0.15
 
 * 1 mV per clock period, 20 mV either side of center_mv (the bench's vos_mv, set in the header)
 vramp inp inn pwl(0 {center_mv/1000-0.02} 800n {center_mv/1000+0.02})

@@ -15,8 +15,9 @@ proc slurp {path} {
     return $text
 }
 
-# exit code and log of a deck, its title line replaced, around one fake comparator
-proc run {name fake parameters {changes {}} {deck offset.sp}} {
+# exit code and log of a deck, its title line replaced, around one fake
+# comparator and one fake reference
+proc run {name fake parameters {changes {}} {deck offset.sp} {reference offset_reference}} {
     set lines [lrange [split [slurp [file join $::root benches $deck]] \n] 1 end]
     set text [join $lines \n]
     foreach {from to} $changes {
@@ -26,9 +27,13 @@ proc run {name fake parameters {changes {}} {deck offset.sp}} {
         set text [string map [list $from $to] $text]
     }
     set dir [makeDirectory offset_$name]
+    set header [list "$deck on $fake" ".param vdd=3.3 share=0.5 $parameters" \
+        ".include [file join $::root tests cases $fake.spice]"]
+    if {$reference ne ""} {
+        lappend header ".include [file join $::root tests cases $reference.spice]"
+    }
     set fd [open [file join $dir offset.sp] w]
-    puts $fd [join [list "$deck on $fake" ".param vdd=3.3 $parameters" \
-        ".include [file join $::root tests cases $fake.spice]" $text] \n]
+    puts $fd [join [list {*}$header $text] \n]
     close $fd
 
     set status [catch {
@@ -59,92 +64,171 @@ proc vos {log} {
     return [lindex $values 1]
 }
 
-proc bracket {log kind} {
-    if {![regexp -line "^$kind bracket: (\\S+) mV to (\\S+) mV\\s*$" $log -> from to]} {
-        error "no $kind bracket in '$log'"
+# decisions in order, each as input in mV and dout
+proc decisions {log} {
+    set found {}
+    foreach {- mv bit} [regexp -all -inline -line {^decision at (\S+) mV: dout ([01])\s*$} $log] {
+        lappend found $mv $bit
     }
-    return [list $from $to]
+    return $found
+}
+
+proc decided {log mv} {
+    foreach {input bit} [decisions $log] {
+        if {abs($input - $mv) < 1e-6} {
+            return $bit
+        }
+    }
+    error "no decision at $mv mV"
+}
+
+# the search's bracket: 0.5 mV wide, holding the trip, its two ends decided apart,
+# vos_mv at its midpoint and at most 13 decisions
+proc search {log trip {tolerance 0}} {
+    if {![regexp -line {^bracket: (\S+) mV to (\S+) mV\s*$} $log -> below above]} {
+        error "no bracket in '$log'"
+    }
+    set problems {}
+    if {abs($above - $below - 0.5) > 1e-6} {
+        lappend problems "bracket $below to $above"
+    }
+    if {$trip < $below - $tolerance || $trip > $above + $tolerance} {
+        lappend problems "$trip outside $below to $above"
+    }
+    if {[decided $log $below] == [decided $log $above]} {
+        lappend problems "dout alike at $below and $above mV"
+    }
+    if {abs([vos $log] - ($below + $above) / 2.0) > 1e-6} {
+        lappend problems "vos_mv [vos $log] off the midpoint"
+    }
+    if {[llength [decisions $log]] / 2 > 13} {
+        lappend problems "[expr {[llength [decisions $log]] / 2}] decisions"
+    }
+    expr {[llength $problems] ? $problems : "ok"}
 }
 
 proc within {got want tolerance} {
     expr {abs($got - $want) <= $tolerance ? "ok" : "$got against $want"}
 }
 
-# a bracket of this width in the given order that holds the trip
-proc holds {pair trip width order} {
-    lassign $pair from to
-    set sense [expr {$to > $from ? "rising" : "falling"}]
-    if {$sense ne $order || abs(abs($to - $from) - $width) > 1e-6
-            || $trip < min($from, $to) || $trip > max($from, $to)} {
-        return "$from to $to for $trip"
-    }
-    return ok
-}
-
 # exit code, whether vos_mv was printed, and the bench's error line
-proc failure {name fake parameters} {
-    lassign [run $name $fake $parameters] code log
+proc failure {name fake parameters {reference offset_reference}} {
+    lassign [run $name $fake $parameters {} offset.sp $reference] code log
     set printed [regexp -line {^vos_mv} $log]
     set message [lindex [regexp -inline -line {^error: offset bench: .*$} $log] 0]
     return [list [expr {$code != 0}] $printed [string trim $message]]
 }
 
-set falling {{vbase base 0 dc -0.3} {vbase base 0 dc 0.3} {vstep step 0 dc 0.01} {vstep step 0 dc -0.01}}
+test offset-between {a trip of +37.3 mV between two grid points gives 37.25 mV} -body {
+    set log [reading between offset_ideal "trip=0.0373 sense=1"]
+    list [vos $log] [search $log 37.3]
+} -result {37.25 ok}
 
-test offset-positive {an offset of +37.3 mV is read within 0.5 mV} -body {
-    set log [reading positive offset_ideal "trip=0.0373 sense=1"]
-    list [within [vos $log] 37.3 0.5] [holds [bracket $log coarse] 37.3 10 rising] [holds [bracket $log fine] 37.3 0.5 rising]
-} -result {ok ok ok}
-
-test offset-negative {an offset of -12.6 mV is read within 0.5 mV} -body {
+test offset-negative {a trip of -12.6 mV gives -12.75 mV} -body {
     set log [reading negative offset_ideal "trip=-0.0126 sense=1"]
-    list [within [vos $log] -12.6 0.5] [holds [bracket $log coarse] -12.6 10 rising]
+    list [vos $log] [search $log -12.6]
+} -result {-12.75 ok}
+
+test offset-on-grid {a trip on a grid point, +37 mV, is read within 0.25 mV} -body {
+    set log [reading grid offset_ideal "trip=0.037 sense=1"]
+    list [within [vos $log] 37.0 0.25] [search $log 37.0 1e-6]
 } -result {ok ok}
 
-test offset-first-step {a trip between the first two coarse steps} -body {
-    set log [reading first offset_ideal "trip=-0.2963 sense=1"]
-    list [within [vos $log] -296.3 0.5] [holds [bracket $log coarse] -296.3 10 rising]
-} -result {ok ok}
+test offset-span-ends {the search decides at -300 and +300 mV first} -body {
+    lrange [decisions [reading ends offset_ideal "trip=0.0373 sense=1"]] 0 3
+} -result {-300 1 300 0}
 
-test offset-last-step {a trip between the last two coarse steps} -body {
-    set log [reading last offset_ideal "trip=0.2963 sense=1"]
-    list [within [vos $log] 296.3 0.5] [holds [bracket $log coarse] 296.3 10 rising]
-} -result {ok ok}
+test offset-inside-upper {a trip at +299.8 mV, just inside the span, is read} -body {
+    set log [reading inside_upper offset_ideal "trip=0.2998 sense=1"]
+    list [vos $log] [search $log 299.8]
+} -result {299.75 ok}
 
-test offset-above-span {an offset of +305 mV prints the upper bound} -body {
-    set log [reading above offset_ideal "trip=0.305 sense=1"]
-    list [vos $log] [regexp -line {^no trip .*: dout high at every step, the offset lies above the span$} $log]
-} -result {300 1}
+test offset-inside-lower {a trip at -299.8 mV, just inside the span, is read} -body {
+    set log [reading inside_lower offset_ideal "trip=-0.2998 sense=1"]
+    list [vos $log] [search $log -299.8]
+} -result {-299.75 ok}
 
-test offset-below-span {an offset of -305 mV prints the lower bound} -body {
-    set log [reading below offset_ideal "trip=-0.305 sense=1"]
-    list [vos $log] [regexp -line {^no trip .*: dout low at every step, the offset lies below the span$} $log]
-} -result {-300 1}
+test offset-past-upper {a trip at +300.3 mV, just past the span, prints the upper bound after two decisions} -body {
+    set log [reading past_upper offset_ideal "trip=0.3003 sense=1"]
+    list [vos $log] [llength [decisions $log]] \
+        [regexp -line {^no trip from -300 mV to 300 mV: dout high at both ends, the offset lies above the span$} $log]
+} -result {300 4 1}
 
-test offset-inverted {an inverted comparator, dout rising on the rising staircase} -body {
+test offset-past-lower {a trip at -300.3 mV, just past the span, prints the lower bound after two decisions} -body {
+    set log [reading past_lower offset_ideal "trip=-0.3003 sense=1"]
+    list [vos $log] [llength [decisions $log]] \
+        [regexp -line {^no trip from -300 mV to 300 mV: dout low at both ends, the offset lies below the span$} $log]
+} -result {-300 4 1}
+
+test offset-inverted {an inverted comparator, dout rising with the input, is read the same way} -body {
     set log [reading inverted offset_ideal "trip=0.0373 sense=-1"]
-    list [within [vos $log] 37.3 0.5] [holds [bracket $log coarse] 37.3 10 rising] [holds [bracket $log fine] 37.3 0.5 rising]
-} -result {ok ok ok}
+    list [vos $log] [search $log 37.3] [lrange [decisions $log] 0 3]
+} -result {37.25 ok {-300 0 300 1}}
 
-test offset-falling {a falling staircase, dout rising} -body {
-    set log [reading falling offset_ideal "trip=-0.0126 sense=1" $falling]
-    list [within [vos $log] -12.6 0.5] [holds [bracket $log coarse] -12.6 10 falling] [holds [bracket $log fine] -12.6 0.5 falling]
-} -result {ok ok ok}
+test offset-inverted-negative {an inverted comparator with a negative trip} -body {
+    set log [reading inverted_negative offset_ideal "trip=-0.2113 sense=-1"]
+    list [vos $log] [search $log -211.3]
+} -result {-211.25 ok}
 
-test offset-falling-inverted {a falling staircase on an inverted comparator, dout falling} -body {
-    set log [reading falling_inverted offset_ideal "trip=0.0373 sense=-1" $falling]
-    list [within [vos $log] 37.3 0.5] [holds [bracket $log coarse] 37.3 10 falling]
+# dout low from trip - 2 flip to trip - flip, high again up to trip: the
+# search must end on one of the three changes, with its ends decided apart
+test offset-flip-wide {decisions that flip over 10 mV windows give a bracket on a change} -body {
+    set log [reading flip_wide offset_flip "trip=0.0373 flip=0.01"]
+    list [search $log [vos $log] 0] [expr {[vos $log] >= 37.3 - 20.5 && [vos $log] <= 37.3 + 0.5}]
+} -result {ok 1}
+
+test offset-flip-narrow {decisions that flip over 1 mV windows give a bracket on a change} -body {
+    set log [reading flip_narrow offset_flip "trip=-0.0126 flip=0.001"]
+    list [search $log [vos $log] 0] [within [vos $log] -12.6 2.5]
 } -result {ok ok}
 
-test offset-flip-coarse {decisions that flip over 10 mV windows give one coarse bracket at the last change} -body {
-    set log [reading flip_coarse offset_flip "trip=0.0373 flip=0.01"]
-    list [within [vos $log] 37.3 0.5] [holds [bracket $log coarse] 37.3 10 rising]
-} -result {ok ok}
+test offset-common-mode {INN sits 150 mV under VQ and the bench prints both} -body {
+    set log [reading common offset_ideal "trip=0.0373 sense=1 share=0.45"]
+    regexp -inline -line {^offset bench: INN held at .*$} $log
+} -result {{offset bench: INN held at 1.335 V, VQ of 1.485 V less 150 mV}}
 
-test offset-flip-fine {decisions that flip over 1 mV windows give one fine bracket at the last change} -body {
-    set log [reading flip_fine offset_flip "trip=-0.0126 flip=0.001"]
-    list [within [vos $log] -12.6 0.5] [holds [bracket $log fine] -12.6 0.5 rising]
-} -result {ok ok}
+test offset-common-mode-limits {VQ just inside 30% and 70% of the supply is read, just outside fails} -body {
+    lmap share {0.31 0.69} {
+        vos [reading share_$share offset_ideal "trip=0.0373 sense=1 share=$share"]
+    }
+} -result {37.25 37.25}
+
+test offset-common-mode-low {VQ at 29% of the supply fails} -body {
+    failure share_low offset_ideal "trip=0.0373 sense=1 share=0.29"
+} -result {1 0 {error: offset bench: VQ reads 0.957 V, under 30% of the supply: no working vq_reference}}
+
+test offset-common-mode-high {VQ at 71% of the supply fails} -body {
+    failure share_high offset_ideal "trip=0.0373 sense=1 share=0.71"
+} -result {1 0 {error: offset bench: VQ reads 2.343 V, over 70% of the supply: no working vq_reference}}
+
+test offset-reference-open {a garbled reference that leaves VQ open fails} -body {
+    lrange [failure open offset_ideal "trip=0.0373 sense=1" offset_reference_open] 0 1
+} -result {1 0}
+
+test offset-reference-missing {a deck without vq_reference fails} -body {
+    lrange [failure missing_reference offset_ideal "trip=0.0373 sense=1" ""] 0 1
+} -result {1 0}
+
+test offset-mid-rail {dout at mid-rail at every input fails at the first decision} -body {
+    failure mid_rail offset_mid "trip=0.0373 window=1"
+} -result {1 0 {error: offset bench: dout reads 1.65 V for -300 mV, neither high nor low}}
+
+test offset-mid-rail-near {dout at mid-rail within 1 mV of the trip fails at the decision at 37.5 mV} -body {
+    failure mid_rail_near offset_mid "trip=0.0373 window=0.001"
+} -result {1 0 {error: offset bench: dout reads 1.65 V for 37.5 mV, neither high nor low}}
+
+test offset-missing {a transient that stops before dout is read fails at the first decision} -body {
+    failure missing offset_abort "trip=0.0373 abort=25n from=-1"
+} -result {1 0 {error: offset bench: dout reads 1.65 V for -300 mV, neither high nor low}}
+
+test offset-missing-later {a transient that stops only above +100 mV fails at the decision at +300 mV} -body {
+    failure missing_later offset_abort "trip=0.0373 abort=25n from=0.1"
+} -result {1 0 {error: offset bench: dout reads 1.65 V for 300 mV, neither high nor low}}
+
+test offset-staircase {the staircase hand-check deck reads +37.3 mV within 0.5 mV} -body {
+    lassign [run staircase offset_ideal "trip=0.0373 sense=1" {} offset_staircase.sp] code log
+    list $code [within [vos $log] 37.3 0.5]
+} -result {0 ok}
 
 test offset-ramp {the slow ramp deck reads the first fall within 0.5 mV} -body {
     lassign [run ramp offset_ideal "trip=0.0373 sense=1 center_mv=37.25" {} offset_ramp.sp] code log
@@ -154,59 +238,54 @@ test offset-ramp {the slow ramp deck reads the first fall within 0.5 mV} -body {
     within $value 37.3 0.5
 } -result ok
 
-test offset-mid-rail {dout at mid-rail on every sample fails at the first} -body {
-    failure mid_rail offset_mid "trip=0.0373 window=1"
-} -result {1 0 {error: offset bench: dout reads 1.65 V at 18 ns, neither high nor low}}
-
-test offset-mid-rail-fine {dout at mid-rail within 1 mV of the trip fails in the fine staircase} -body {
-    lassign [run mid_rail_fine offset_mid "trip=0.0373 window=0.001"] code log
-    list [expr {$code != 0}] [regexp -line {^vos_mv} $log] [bracket $log coarse] \
-        [regexp -line {^error: offset bench: dout reads 1.65 V at \S+ ns, neither high nor low$} $log]
-} -result {1 0 {30 40} 1}
-
-test offset-missing {a transient that stops at 500 ns leaves the sample at 518 ns missing} -body {
-    failure missing offset_abort "trip=0.0373 abort=500n"
-} -result {1 0 {error: offset bench: dout reads 1.65 V at 518 ns, neither high nor low}}
-
-test offset-fine-no-trip {a trip that moves away before the fine staircase fails} -body {
-    failure drift offset_drift "trip=0.0373 far=0.2 move=650n"
-} -match glob -result {1 0 {error: offset bench: no trip in the fine staircase from *}}
-
-# one mismatch sample of the sized comparator, build/netlist/comparator.spice
-proc sample {name seed deck {parameters {}}} {
-    set netlist [file join $::root build netlist comparator.spice]
-    if {![file exists $netlist]} {
-        error "no $netlist: make netlist writes it"
+# one mismatch sample of the sized comparator at one corner, with the
+# generated reference, as signoff runs it
+proc sample {name seed deck corner {parameters {}}} {
+    set netlists [file join $::root build netlist]
+    foreach file {comparator.spice vq_reference.spice} {
+        if {![file exists [file join $netlists $file]]} {
+            error "no [file join $netlists $file]: make netlist writes it"
+        }
     }
-    set kit [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    azuta::spec::load [file join $::root build spec.json]
+    set corner [azuta::spec::corner $corner]
+    dict with corner {}
     set lines [lrange [split [slurp [file join $::root benches $deck]] \n] 1 end]
     set dir [makeDirectory sample_$name]
     set fd [open [file join $dir deck.sp] w]
-    puts $fd [join [list "$deck, sample $seed" ".lib $kit tt_mm" ".option seed=$seed" ".temp 27" \
-        ".param vdd=3.3 $parameters" ".include [file join $::root cells comp_half comp_half.spice]" \
-        ".include $netlist" {*}$lines] \n]
+    puts $fd [join [list "$deck, sample $seed" [azuta::spice::library ${process}_mm $res $cap] ".option seed=$seed" \
+        ".temp $temp" ".param vdd=$vdd $parameters" ".include [file join $netlists vq_reference.spice]" \
+        ".include [file join $::root cells comp_half comp_half.spice]" ".include [file join $netlists comparator.spice]" \
+        {*}$lines] \n]
     close $fd
     return [azuta::spice::run_ngspice $dir deck.sp]
 }
 
 test offset-seed-repeats {one seed twice gives one offset, and a slow ramp at that seed agrees within 2 mV} -body {
-    set first [vos [sample first 11 offset.sp]]
-    set second [vos [sample second 11 offset.sp]]
-    set log [sample ramp 11 offset_ramp.sp "center_mv=$first"]
+    set first [vos [sample first 11 offset.sp tt]]
+    set second [vos [sample second 11 offset.sp tt]]
+    set log [sample ramp 11 offset_ramp.sp tt "center_mv=$first"]
     if {![regexp -line {^ramp_mv = (\S+)\s*$} $log -> ramp]} {
         error "the ramp deck printed no ramp_mv"
     }
     list [expr {$first == $second}] [within $ramp $first 2.0]
 } -result {1 ok}
 
+test offset-hand-check {at ss_cold_low and seed 14 the search and the staircase agree within 0.5 mV} -body {
+    set search [vos [sample search 14 offset.sp ss_cold_low]]
+    set staircase [vos [sample staircase 14 offset_staircase.sp ss_cold_low]]
+    within $search $staircase 0.5
+} -result ok
+
 # design review K1: with X on the upper nfet of the nand2 the trip moved
 # with the previous decision by 5 to 13 mV
 test offset-no-hysteresis {the sized comparator without mismatch trips alike on a rising and a falling staircase} -body {
     set kit [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
-    set netlist [file join $::root build netlist comparator.spice]
-    set bench [join [lrange [split [slurp [file join $::root benches offset.sp]] \n] 1 end] \n]
+    set netlists [file join $::root build netlist]
+    set bench [join [lrange [split [slurp [file join $::root benches offset_staircase.sp]] \n] 1 end] \n]
+    set falling {{vbase base 0 dc -0.3} {vbase base 0 dc 0.3} {vstep step 0 dc 0.01} {vstep step 0 dc -0.01}}
     set found {}
-    foreach {name changes} [list rising {} falling $::falling] {
+    foreach {name changes} [list rising {} falling $falling] {
         set text $bench
         foreach {from to} $changes {
             set text [string map [list $from $to] $text]
@@ -214,7 +293,8 @@ test offset-no-hysteresis {the sized comparator without mismatch trips alike on 
         set dir [makeDirectory hysteresis_$name]
         set fd [open [file join $dir deck.sp] w]
         puts $fd [join [list "offset, $name" ".lib $kit tt" ".temp 27" ".param vdd=3.3" \
-            ".include [file join $::root cells comp_half comp_half.spice]" ".include $netlist" $text] \n]
+            ".include [file join $netlists vq_reference.spice]" ".include [file join $::root cells comp_half comp_half.spice]" \
+            ".include [file join $netlists comparator.spice]" $text] \n]
         close $fd
         lappend found [vos [azuta::spice::run_ngspice $dir deck.sp]]
     }

@@ -1,10 +1,0 @@
-* offset_drift: an ideal comparator whose trip moves from far to trip at time move
-.subckt comparator inp inn clki en dout vdd vss
-bdecide decide vss v = v(inp, inn) < (time < move ? far : trip) ? v(vdd, vss) : 0
-
-* track while clki is high, hold while it is low
-shold decide held clki vss hold
-chold held vss 1p
-.model hold sw vt={vdd/2} vh=0 ron=10 roff=1e12
-bout dout vss v = v(held, vss)
-.ends

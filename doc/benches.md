@@ -90,21 +90,99 @@ benches/predict.tcl is a command bench on tia. At each corner it runs the predic
 
 ## offset
 
-benches/offset.sp runs on the comparator cell alone. INN is held at VDD/2 - 0.15 V, the common mode of the threshold, and INP is INN plus a staircase, base + step x index. base and step are DC sources, and index rises by one at each falling CLKI edge. CLKI runs at 50 MHz with 100 ps edges, so each step lasts one period and changes 10 ns away from the rising edges. DOUT is read 8 ns after every rising edge, when the SR latch has settled and before the reset phase.
+benches/offset.sp measures the input-referred offset of the comparator cell alone, at the threshold common mode of its corner. INN sits at VQ less 150 mV, where VQ is the quiescent level of the receiver's own replica at that corner, and INP is INN plus a DC source, vinput, that the bench sets by alter. The trip is found by a binary search of single clocked decisions on a 0.5 mV grid over +-300 mV.
 
-Both staircases are transients of one ngspice run without reset, so they see the same mismatch sample. The coarse staircase runs from -300 mV to +300 mV in 61 steps of 10 mV. Its bracket is the pair of neighbouring steps across the last change of DOUT, the first step from which every later decision equals the final one, so decisions that flip back and forth near the trip still give one bracket. The sources are then changed with alter, and the fine staircase runs in 31 steps of 0.5 mV from 2.5 mV outside the bracket on each side. The same rule gives the fine bracket. A change of DOUT is read in either direction and the fine staircase follows the sign of step, so a falling staircase or an inverted comparator is read the same way.
+### Common mode
+
+A deck cannot tell its corner by name, because signoff's header gives only the models, the temperature, the supply and the seed. VQ is therefore made in the deck by vq_reference, a copy of the replica in kit devices that `bin/azuta netlist` writes from build/sizing.tcl into build/netlist/vq_reference.spice. signoff passes that file to every simulation through `include` in the `[spice]` table of signoff/receiver.toml, and the offset, decision, staircase and ramp decks instantiate it.
+
+| pin | direction | function |
+|---|---|---|
+| VQ | output | quiescent level of the replica, to be loaded by no DC current |
+| VDD, VSS | supply | the corner's supply |
+
+vq_reference holds the replica's finger pairs at the replica length with gate and drain on VQ, its headers with their gates on VSS and its footers with their gates on VDD, so it is the receiver's replica with EN high. Each device is written with the widths, length and drain and source diffusion (0.33 um beside the gate) of the inv_pair, switch_p and switch_n schematics, and none carries m=. INN is a behavioural source at v(vq) - 0.15, which draws no current from VQ. Under mismatch the reference's devices are drawn with the rest of the deck, so the common mode moves by about +-5 mV from sample to sample while INP minus INN does not.
+
+The test netlist-reference-vq compares VQ of vq_reference with VQ of the tia netlist (EN high) in one operating point: both gave 1.40585 V at ss_cold_low and 1.61795 V at fs_hot_low, 79.2 mV below and 133.0 mV above VDD/2.
+
+### Search
+
+Each decision is a transient of its own, `tran 0.1n 28.6n`, which starts from an operating point with CLKI low, so the latch is in reset. CLKI then runs at 50 MHz with 100 ps edges and rises at 0.5 ns and at 20.5 ns, and DOUT is read 8 ns after the second rising edge. The first cycle is taken at the same input and its decision is not read. A decision taken straight from the operating point starts from a tail and latch state that the clocked comparator never has, and it read up to 0.5 mV off the staircase, while after one cycle the search and the staircase agree.
+
+The mismatch sample is drawn once for the deck from `.option seed`, which signoff writes, and every transient of the run keeps it. The bench never uses reset. The first two decisions are taken at -300 mV and +300 mV. When they differ, the search halves the bracket on the 0.5 mV grid, keeping the end whose decision equals the decision at -300 mV, until the bracket is one grid step wide. The 1200 steps of the span take 11 halvings at most, so a run takes 12 or 13 decisions. The sense of DOUT does not matter, so an inverted comparator is read the same way.
 
 | figure | definition |
 |---|---|
-| vos_mv | INP minus INN at the midpoint of the fine bracket, positive when INP must be above INN for DOUT to fall |
+| vos_mv | INP minus INN at the midpoint of the last 0.5 mV bracket, positive when INP must be above INN for DOUT to fall |
 
-The coarse and fine brackets and the number of decisions are printed as plain lines, which signoff does not judge, and every meas writes to /dev/null for the same reason. When DOUT is the same at every coarse step, the offset lies outside the span, and the bench prints the bound beyond which it lies (300 when DOUT is high at every step, -300 when it is low) with a line that says so. A DOUT sample between 20% and 80% of VDD, a sample that cannot be read because the transient stopped early, and a fine staircase without a change all end the run with a line beginning "error: offset bench" and exit status 1, so no vos_mv is printed and the offset rows see the figure missing.
+The bench also prints plain lines that signoff does not judge: the common mode ("INN held at ... V, VQ of ... V less 150 mV"), each decision with its input and DOUT, the bracket and the number of decisions. Every meas writes to /dev/null for the same reason. When DOUT is the same at both ends of the span, no trip lies inside it, and the bench prints the bound beyond which the offset lies (300 when DOUT is high at both ends, -300 when it is low) with a line that says so.
 
-tests/offset.test checks the reading against behavioural comparators in tests/cases (offset_*.spice), the same seed twice, and the hysteresis of the sized cell. benches/offset_ramp.sp is the hand check of one sample. It ramps INP at 1 mV per clock period through +-20 mV around center_mv, set in its header to the bench's vos_mv, and prints ramp_mv, the midpoint between the first edge at which DOUT falls and the edge before it. At `.option seed=11` on the sized comparator of commit c18354e the bench read 4.75 mV twice and the ramp 4.75 mV (test offset-seed-repeats).
+A run stops with a line beginning "error: offset bench" and exit status 1, so that no vos_mv is printed and the offset rows see the figure missing, when:
+
+- VQ reads under 30% or over 70% of the supply at the first decision, which means that vq_reference is missing or broken. The replica's quiescent level lies between 47% and 55% of the supply over the corners.
+- DOUT reads between 20% and 80% of the supply at its read time.
+- DOUT cannot be read because the transient stopped early. The failed meas leaves the reading at half the supply, so it is reported as undecided.
+
+A deck without vq_reference does not parse, and ngspice exits with status 1.
+
+### Tests and hand checks
+
+tests/offset.test runs the bench on behavioural comparators and references in tests/cases (offset_*.spice): trips between two grid points and on one, trips just inside and just past each end of the span, both senses of DOUT, decisions that flip back and forth near the trip, the printed common mode, VQ just inside and just outside 30% and 70% of the supply, a reference that leaves VQ open, a deck without the reference, an undecided DOUT at the first decision and near the trip, and a transient that stops before DOUT is read, at the first decision and at a later one. For every bracket it checks that its two ends were decided apart and that vos_mv is its midpoint.
+
+benches/offset_staircase.sp is the hand-check deck, the earlier bench. It takes the same common mode from vq_reference and finds the trip in one transient with a coarse staircase of 61 steps of 10 mV over +-300 mV and then, after alter, a fine one of 31 steps of 0.5 mV around the coarse bracket, DOUT read 8 ns after every rising edge. signoff does not run it. benches/offset_ramp.sp ramps INP at 1 mV per clock period through +-20 mV around center_mv, set in its header, and prints ramp_mv, the input midway between the first edge at which DOUT falls and the edge before it.
+
+| check | result |
+|---|---|
+| search against staircase, test offset-hand-check, ss_cold_low, `.option seed=14` | 0.75 mV against 1.25 mV |
+| search against staircase, the 80 samples of tt and ss_cold_low of the run below | equal at 75, the search 0.5 mV lower at 5 |
+| the search twice and the ramp, test offset-seed-repeats, tt, seed 11 | one value twice, the ramp within 2 mV |
+| rising against falling staircase without mismatch, test offset-no-hysteresis, tt | within 1 mV |
+| measured sigma against the sizing's expected sigma (4.73 mV at tt, 5.08 mV at ss_hot_low, the corner of least pre-amplifier gain) | 5.03 mV at tt (1.06 times), 5.34 mV at ss_hot_low (1.05 times), inside the factor of 1.5 |
+
+### Results
+
+`signoff sim signoff/receiver.toml offset --schematic -j 2` on commit fa3a08a, 40 samples at each of the 11 corners (440 runs, files under build/sim_offset_all/spec/offset). Both rows are met at every corner: the largest sample is 13.25 mV (ss_hot_low, ss_hot_low_rlow, sf_hot_low and fs_hot_low) and the largest mean plus 3 sigma is 14.65 mV (fs_hot_low), against 20 mV. The sigma is taken over the 40 samples with n - 1, as signoff takes it. The common mode is the mean over the samples.
+
+| corner | least (mV) | greatest (mV) | mean (mV) | sigma (mV) | mean - 3 sigma (mV) | mean + 3 sigma (mV) | INN (V) |
+|---|---|---|---|---|---|---|---|
+| tt | -11.25 | 12.75 | -1.43 | 5.03 | -16.52 | 13.67 | 1.498 |
+| ss_hot_low | -12.25 | 13.25 | -1.40 | 5.34 | -17.43 | 14.63 | 1.376 |
+| ss_hot_low_rlow | -12.25 | 13.25 | -1.40 | 5.34 | -17.43 | 14.63 | 1.376 |
+| ss_cold_low | -12.25 | 12.75 | -1.40 | 5.24 | -17.13 | 14.33 | 1.258 |
+| ff_cold_high | -10.25 | 12.25 | -1.40 | 4.87 | -16.00 | 13.20 | 1.642 |
+| ff_hot_high | -10.25 | 12.75 | -1.41 | 4.96 | -16.30 | 13.47 | 1.777 |
+| ff_hot_low | -11.25 | 12.75 | -1.39 | 5.18 | -16.92 | 14.15 | 1.393 |
+| sf_hot_low | -11.75 | 13.25 | -1.43 | 5.25 | -17.17 | 14.32 | 1.301 |
+| fs_hot_low | -11.75 | 13.25 | -1.38 | 5.34 | -17.40 | 14.65 | 1.468 |
+| sf_cold_high | -10.25 | 12.25 | -1.41 | 4.88 | -16.04 | 13.22 | 1.552 |
+| fs_cold_high | -10.75 | 12.25 | -1.39 | 4.92 | -16.13 | 13.36 | 1.718 |
+
+ss_hot_low and ss_hot_low_rlow differ only in the resistor and capacitor corners, which no device of the comparator or the reference uses. The 440 runs took 447 s of user and 22 s of system CPU time in signoff (247 s on two cores), 1.07 CPU s a run, and one ngspice run took 0.9 to 1.0 CPU s at tt and at ss_cold_low. The staircase bench it replaces took 110.5 s of user CPU time for 40 samples at tt and 126.3 s at ss_cold_low on commit f99f91a (2.8 and 3.3 CPU s a run with signoff), and 2.9 CPU s for one ngspice run at either corner.
 
 ## decision
 
-benches/decision.sp times the comparator alone for an input of 1 mV at the threshold common mode. A first decision sets the latch, and the next two are timed from the rising CLKI edge to DOUT crossing VDD/2, rising (INP 1 mV below INN) and falling (1 mV above). No row holds it, so signoff run does not run it. `signoff sim signoff/receiver.toml decision --corner ss_cold_low --schematic` on commit 0c7c9cb gave 1.26 ns rising and 1.39 ns falling, against 10 ns of evaluation phase (0.90 and 1.04 ns at tt).
+benches/decision.sp times the comparator alone for an input of 1 mV at the threshold common mode of its corner. INN is VQ of vq_reference less 150 mV, as in the offset bench, and INP is INN plus a piecewise-linear source. CLKI runs at 50 MHz with 100 ps edges and rises first at 10 ns. A first decision sets the latch, and the next two are timed from the rising CLKI edge to DOUT crossing VDD/2, rising (INP 1 mV below INN) and falling (1 mV above). The bench prints the common mode as a plain line.
+
+| figure | definition |
+|---|---|
+| decide_rise_ns | second rising CLKI edge to DOUT rising through VDD/2 |
+| decide_fall_ns | third rising CLKI edge to DOUT falling through VDD/2 |
+
+No row holds the bench, so `signoff run` does not run it. `signoff sim signoff/receiver.toml decision --schematic -j 1` on commit fa3a08a gave the figures below, against 10 ns of evaluation phase (11 runs in 8.0 s of user CPU time). At VDD/2 less 150 mV, on commit 0c7c9cb, ss_cold_low gave 1.26 ns and 1.39 ns.
+
+| corner | INN (V) | decide_rise_ns | decide_fall_ns |
+|---|---|---|---|
+| tt | 1.498 | 0.90 | 1.04 |
+| ss_hot_low | 1.376 | 1.39 | 1.62 |
+| ss_hot_low_rlow | 1.376 | 1.39 | 1.62 |
+| ss_cold_low | 1.257 | 1.20 | 1.33 |
+| ff_cold_high | 1.642 | 0.60 | 0.69 |
+| ff_hot_high | 1.776 | 0.90 | 1.09 |
+| ff_hot_low | 1.393 | 1.20 | 1.41 |
+| sf_hot_low | 1.300 | 1.33 | 1.50 |
+| fs_hot_low | 1.468 | 1.23 | 1.52 |
+| sf_cold_high | 1.551 | 0.65 | 0.73 |
+| fs_cold_high | 1.718 | 0.62 | 0.73 |
 
 ## kickback
 

@@ -85,6 +85,17 @@ else
 end
 let currents[4] = 1.25 * static
 let currents[5] = 0.75 * static
+
+* a collapsed receiver (footer_open) has a static trip of milliamps, so the
+* near runs keep to the 300 uA of the largest photocurrent of any bench
+if currents[4] gt 300e-6
+  let currents[4] = 300e-6
+  echo "near-threshold lit run held to 300 uA"
+end
+if currents[5] gt 300e-6
+  let currents[5] = 300e-6
+  echo "near-threshold dark run held to 300 uA"
+end
 let static_ua = static * 1e6
 let high_ua = currents[4] * 1e6
 let low_ua = currents[5] * 1e6

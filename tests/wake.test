@@ -174,6 +174,29 @@ test wake-static-zt {z of 5 kohm doubles the static trip and the near currents} 
     list [within [figure $log static_ua] 30.003 1e-3] [within $above 37.504 1e-3] [within $below 22.502 1e-3]
 } -result {ok ok ok}
 
+# near currents held to 300 uA: z of 640 ohm gives 234.4 uA, 1.25 times
+# it 293 uA; 620 ohm gives 241.9 uA and 302.4 uA; 300 ohm gives 500 uA
+proc near {log} {
+    if {![regexp -line {^near-threshold runs at (\S+) uA and (\S+) uA} $log -> above below]} {
+        error "no near-threshold line in '$log'"
+    }
+    list [format %.1f $above] [format %.1f $below] \
+        [regexp -line {^near-threshold lit run held to 300 uA$} $log] \
+        [regexp -line {^near-threshold dark run held to 300 uA$} $log]
+}
+
+test wake-near-under-cap {a lit near current just under 300 uA is kept} -body {
+    near [reading near_under_cap {z 640}]
+} -result {293.0 175.8 0 0}
+
+test wake-near-over-cap {a lit near current just over 300 uA is held to 300 uA} -body {
+    near [reading near_over_cap {z 620}]
+} -result {300.0 181.5 1 0}
+
+test wake-near-both-capped {a static trip of 500 uA holds both near runs to 300 uA} -body {
+    near [reading near_both_capped {z 300}]
+} -result {300.0 300.0 1 1}
+
 # the fake's own trip just past 1.25 and 0.75 times the static trip
 test wake-near-lit-right {a trip of 1.24 times the static one reads light at 1.25 times it} -body {
     figures [reading near_lit_right {trip 18.6u near_lit_vss 40}]

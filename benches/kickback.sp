@@ -8,6 +8,12 @@ vstep step 0 0
 bstair 0 in i = v(base) + v(step) * floor(time / 20n)
 cpd in 0 0.15p
 cpad in 0 0.15p
+
+* photodiode forward clamp, on a source of its own so that its current
+* stays out of i(vdd). rs_int is zeroed as in the kit's own esd diode,
+* because its 600e-12 ohm leaves a node that stalls the transient.
+vclamp clamp 0 {vdd}
+xclamp in clamp sky130_fd_pr__diode_pd2nw_05v5 area=400 perim=80 rs_int=0
 cload vout 0 50f
 
 * threshold network of the system, no dc load on vq
@@ -80,6 +86,10 @@ if trip > steps - 1
   echo "kickback: DOUT never rises, so the trip lies above 80 uA"
   quit 1
 end
+meas tran in_peak max v(in) > /dev/null
+meas tran clamp_peak max i(vclamp) > /dev/null
+let clamp_ua = clamp_peak * 1e6
+echo "kickback: IN peaks at $&in_peak V on the coarse staircase, the clamp carries $&clamp_ua uA at most"
 let low = start + (trip - 1) * step
 echo "kickback: coarse trip between $&low A and one step above"
 let base = low - 2 * step

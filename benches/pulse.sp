@@ -14,6 +14,12 @@ vclk clk 0 pulse(0 {vdd} 10n 100p 100p 9.9n 20n)
 .csparam peak=peak start=start period=period width=width
 iin 0 in pulse(0 {peak} {start} {edge} {edge} {width - edge} {period})
 
+* photodiode forward clamp, on a source of its own so that its current
+* stays out of i(vdd). rs_int is zeroed as in the kit's own esd diode,
+* because its 600e-12 ohm leaves a node that stalls the transient.
+vclamp clamp 0 {vdd}
+xclamp in clamp sky130_fd_pr__diode_pd2nw_05v5 area=400 perim=80 rs_int=0
+
 .control
 set num_threads=1
 
@@ -54,6 +60,20 @@ let large_after = 1e30
 meas tran large_after find v(vout) at=$&after > /dev/null
 let in_v = 1e30
 meas tran in_v find v(in) at=$&after > /dev/null
+
+* the clamp diode, its current i(vclamp) flowing out of IN
+let in_peak = 1e30
+meas tran in_peak max v(in) from=$&start to=$&stop > /dev/null
+let clamp_peak = 1e30
+meas tran clamp_peak max i(vclamp) from=$&start to=$&stop > /dev/null
+let clamp_avg = 1e30
+meas tran clamp_avg avg i(vclamp) from=$&start to=$&stop > /dev/null
+let supply = v(vdd)[0]
+let in_peak_v = in_peak
+let in_over_v = in_peak - supply
+let clamp_peak_ua = clamp_peak * 1e6
+let clamp_avg_ua = clamp_avg * 1e6
+echo "pulse: IN peaks at $&in_peak_v V, $&in_over_v V above VDD, the clamp carries $&clamp_peak_ua uA at most"
 let large_step = large_after - large_before
 let large_ua = peak * 1e6
 
@@ -62,6 +82,10 @@ set large_step = "$&large_step"
 set dark_ma = "$&dark_ma"
 set lit_ma = "$&lit_ma"
 set in_v = "$&in_v"
+set in_peak_v = "$&in_peak_v"
+set in_over_v = "$&in_over_v"
+set clamp_peak_ua = "$&clamp_peak_ua"
+set clamp_avg_ua = "$&clamp_avg_ua"
 set before = "$&before"
 set after = "$&after"
 set large_ua = "$&large_ua"
@@ -109,5 +133,9 @@ echo "zt_small_ohm = $&zt_small_ohm"
 echo "zt_large_ohm = $&zt_large_ohm"
 echo "gain_drop_db = $&gain_drop_db"
 echo "in_v = $in_v"
+echo "in_peak_v = $in_peak_v"
+echo "in_over_v = $in_over_v"
+echo "clamp_peak_ua = $clamp_peak_ua"
+echo "clamp_avg_ua = $clamp_avg_ua"
 .endc
 .end

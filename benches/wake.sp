@@ -4,6 +4,12 @@ vdd vdd 0 {vdd}
 iin 0 in dc 0 ac 1
 cpd in 0 0.15p
 cpad in 0 0.15p
+
+* photodiode forward clamp, on a source of its own so that its current
+* stays out of i(vdd). rs_int is zeroed as in the kit's own esd diode,
+* because its 600e-12 ohm leaves a node that stalls the transient.
+vclamp clamp 0 {vdd}
+xclamp in clamp sky130_fd_pr__diode_pd2nw_05v5 area=400 perim=80 rs_int=0
 cload vout 0 50f
 cvq vq 0 2p
 
@@ -192,6 +198,15 @@ foreach run 1 2 3 4 5 6
   meas tran after find v(vref) at=$&end > /dev/null
   let tau_ns = area / (after - before) * 1e9
   echo "run $name: vref follows its source with a time constant of $&tau_ns ns over a swing of $&before V to $&after V"
+
+  * the clamp diode over the whole run, since it carries the photocurrent
+  * in sleep and only the junction's discharge after EN
+  let in_peak = 0
+  meas tran in_peak max v(in) > /dev/null
+  let clamp_peak = 0
+  meas tran clamp_peak max i(vclamp) > /dev/null
+  let clamp_ua = clamp_peak * 1e6
+  echo "run $name: IN peaks at $&in_peak V, the clamp carries $&clamp_ua uA at most"
 end
 
 echo "t_ns = $&worst"

@@ -29,7 +29,8 @@ proc run {name fake {parameters {}}} {
     puts $fd [join [list "kickback.sp on $fake" ".param vdd=3.3 [join $params]" \
         ".include [file join $::root tests cases kickback_top.spice]" \
         ".include [file join $::root tests cases kickback_tia.spice]" \
-        ".include [file join $::root tests cases kickback_$fake.spice]" {*}$lines] \n]
+        ".include [file join $::root tests cases kickback_$fake.spice]" \
+        ".include [file join $::root tests cases clamp_diode.spice]" {*}$lines] \n]
     close $fd
 
     set status [catch {

@@ -19,7 +19,7 @@ proc slurp {path} {
 }
 
 # fake parameters, which a case may change
-set defaults {dark 1m extra 0 late 0 late_start 1 z 10k second 1 bend 0 abort 1 abort_small 1}
+set defaults {rin 1k dark 1m extra 0 late 0 late_start 1 z 10k second 1 bend 0 abort 1 abort_small 1}
 
 # exit code and log of the bench, its title line replaced, on the fake rx_top
 proc run {name {parameters {}}} {
@@ -29,7 +29,8 @@ proc run {name {parameters {}}} {
     set dir [makeDirectory pulse_$name]
     set fd [open [file join $dir pulse.sp] w]
     puts $fd [join [list "pulse.sp on a fake rx_top" ".param vdd=3.3 [join $params]" \
-        ".include [file join $::root tests cases pulse_top.spice]" {*}$lines] \n]
+        ".include [file join $::root tests cases pulse_top.spice]" \
+        ".include [file join $::root tests cases clamp_diode.spice]" {*}$lines] \n]
     close $fd
 
     set status [catch {
@@ -76,6 +77,23 @@ proc failure {name parameters} {
 test pulse-figures {a linear fake draws 1 mA throughout and reads 10 kohm at both levels} -body {
     figures plain {} {dark_ma 1 lit_ma 1 idd_ma 1 zt_small_ohm 10000 zt_large_ohm 10000 gain_drop_db 0 in_v 0.3}
 } -result {dark_ma ok lit_ma ok idd_ma ok zt_small_ohm ok zt_large_ohm ok gain_drop_db ok in_v ok}
+
+test pulse-clamp-off {IN at 0.3 V leaves the clamp 3 V reverse biased and without current} -body {
+    figures clamp_off {} {in_peak_v 0.3 in_over_v -3 clamp_peak_ua 0 clamp_avg_ua 0}
+} -result {in_peak_v ok in_over_v ok clamp_peak_ua ok clamp_avg_ua ok}
+
+# by hand, with the stand-in diode of 1 kohm past 0.5 V: 300 uA = v / 20k + (v - 3.8) / 1k
+# gives IN 3.9048 V and 104.76 uA. Below the knee IN charges 0.3 pF through 20 kohm
+# toward 6 V, reaching 3.8 V 6.02 ns after the middle of the edge, so the diode
+# conducts for 93.98 ns of each 100 ns pulse and two pulses in 400 ns average 49.2 uA.
+test pulse-clamp-hand {IN on 20 kohm is held 0.605 V above VDD by 104.8 uA in the clamp} -body {
+    list {*}[figures clamp_hand {rin 20k} {in_peak_v 3.9048 in_over_v 0.6048} 2e-3] \
+        {*}[figures clamp_hand {rin 20k} {clamp_peak_ua 104.76 clamp_avg_ua 49.2} 0.5]
+} -result {in_peak_v ok in_over_v ok clamp_peak_ua ok clamp_avg_ua ok}
+
+test pulse-clamp-supply {the clamp current stays out of the supply current} -body {
+    figures clamp_supply {rin 20k} {dark_ma 1 lit_ma 1 idd_ma 1}
+} -result {dark_ma ok lit_ma ok idd_ma ok}
 
 # by hand: each pulse carries 100 ns of the full input in a 200 ns period
 test pulse-lit-larger {0.5 mA more at the full input gives a lit average of 1.25 mA, the larger} -body {

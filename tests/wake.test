@@ -37,7 +37,8 @@ proc run {name parameters {changes {}}} {
     set dir [makeDirectory wake_$name]
     set fd [open [file join $dir wake.sp] w]
     puts $fd [join [list "wake.sp on wake_pattern" ".param vdd=3.3 [join $params]" \
-        ".include [file join $::root tests cases wake_pattern.spice]" $text] \n]
+        ".include [file join $::root tests cases wake_pattern.spice]" \
+        ".include [file join $::root tests cases clamp_diode.spice]" $text] \n]
     close $fd
 
     set status [catch {

@@ -1,11 +1,15 @@
 supply bench: VDD to VOUT rejection at 1 MHz and the VOUT excursion after a 100 mV VDD step
 xdut in en clk vref vq vout dout vdd 0 rx_top
 vdd vdd 0 dc {vdd} ac 1 pwl(0 {vdd} 10n {vdd} 11n {vdd + 0.1})
-bref vref 0 v = v(vq) - 0.15
 iin 0 in dc 0
 cpd in 0 0.15p
 cpad in 0 0.15p
 cload vout 0 50f
+
+* threshold network of the system, no dc load on vq
+bref threshold 0 v = v(vq) - 0.15
+rref threshold vref 10k
+cref vref 0 1p
 
 * the largest load the system may hang on VQ, which makes VQ lag VOUT most
 cvq vq 0 2p

@@ -1,11 +1,16 @@
 supply sine: VOUT and VOUT minus VQ under a 10 mV, 1 MHz sine on VDD, the hand check of the supply bench
 xdut in en clk vref vq vout dout vdd 0 rx_top
 vdd vdd 0 sin({vdd} 10m 1meg)
-bref vref 0 v = v(vq) - 0.15
 iin 0 in dc 0
 cpd in 0 0.15p
 cpad in 0 0.15p
 cload vout 0 50f
+
+* threshold network of the system, no dc load on vq
+bref threshold 0 v = v(vq) - 0.15
+rref threshold vref 10k
+cref vref 0 1p
+
 cvq vq 0 2p
 ven en 0 {vdd}
 vclk clk 0 0

@@ -44,8 +44,9 @@ if mag(v(vout) - v(vq)) = 0
   echo "supply: VOUT minus VQ does not follow VDD at all, so its rejection has no value"
   quit 1
 end
-let psrr_db = db(v(vout) / v(vdd))
-let psrr_diff_db = db((v(vout) - v(vq)) / v(vdd))
+* rejection, positive where VOUT moves less than VDD
+let psrr_db = -db(v(vout) / v(vdd))
+let psrr_diff_db = -db((v(vout) - v(vq)) / v(vdd))
 * vectors live in their plot, so figures cross analyses as variables
 set psrr = "$&psrr_db"
 set psrr_diff = "$&psrr_diff_db"

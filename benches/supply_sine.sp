@@ -46,9 +46,29 @@ meas tran diff_b integ diff_cos from=1u to=3u > /dev/null
 let supply_mv = sqrt(supply_a^2 + supply_b^2) * 1e9
 let out_mv = sqrt(out_a^2 + out_b^2) * 1e9
 let diff_mv = sqrt(diff_a^2 + diff_b^2) * 1e9
-let sine_db = 20 * log10(out_mv / supply_mv)
-let sine_diff_db = 20 * log10(diff_mv / supply_mv)
 echo "supply sine: VDD $&supply_mv mV, VOUT $&out_mv mV, VOUT minus VQ $&diff_mv mV at 1 MHz"
+
+* a part under 1 uV, the voltage tolerance of the transient, is not
+* resolved. Each test asks for at least that much, so a nan fails it too
+let resolved = supply_mv ge 1e-3
+if resolved = 0
+  echo "supply sine: VDD carries no 1 MHz signal"
+  quit 1
+end
+let resolved = out_mv ge 1e-3
+if resolved = 0
+  echo "supply sine: VOUT does not follow VDD at 1 MHz, so its rejection has no value"
+  quit 1
+end
+let resolved = diff_mv ge 1e-3
+if resolved = 0
+  echo "supply sine: VOUT minus VQ does not follow VDD at 1 MHz, so its rejection has no value"
+  quit 1
+end
+
+* rejection, positive where VOUT moves less than VDD
+let sine_db = -20 * log10(out_mv / supply_mv)
+let sine_diff_db = -20 * log10(diff_mv / supply_mv)
 echo "sine_db = $&sine_db"
 echo "sine_diff_db = $&sine_diff_db"
 .endc

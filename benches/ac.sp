@@ -4,11 +4,15 @@ vdd vdd 0 {vdd}
 ven en 0 {vdd}
 * clock held low, so the comparator loads vout in reset
 vclk clk 0 0
-bref vref 0 v = v(vq) - 0.15
 iin 0 in dc 0 ac 1
 cpd in 0 0.15p
 cpad in 0 0.15p
 cload vout 0 50f
+
+* threshold network of the system, no dc load on vq
+bref threshold 0 v = v(vq) - 0.15
+rref threshold vref 10k
+cref vref 0 1p
 
 .control
 set num_threads=1

@@ -104,6 +104,16 @@ test bench-ac-gd {the group delay of one pole falls by tau/2 up to the -3 dB edg
     near [figure [standin] gd_var_ps] [expr {1e3 * 0.3e-12 / 2 * 1e12}] 0.02
 } -result ok
 
+# the lines of a deck that make VREF
+proc network {deck} {
+    lsearch -all -inline -regexp [split [slurp [file join $::root benches $deck] "the $deck bench"] \n] {^(bref|rref|cref|vref)\s}
+}
+
+test bench-ac-network {the ac bench makes VREF as the wake bench does} -body {
+    set wake [network wake.sp]
+    list [llength $wake] [expr {[network ac.sp] eq $wake}]
+} -result {3 1}
+
 test bench-predict-unset {a missing SIGNOFF_TEMP stops the bench} -body {
     set values [settings [makeDirectory predict_unset] [header unset_header.spice] [netlist unset_netlist.spice]]
     dict unset values TEMP

@@ -52,7 +52,7 @@ proc azuta::noise::elements {listing} {
     foreach line [split $listing \n] {
         if {[regexp {^\s*\d+\s*:\s*(m\.\S+)\s+(\S+)\s+\S+\s+(\S+)\s+\S+\s} $line -> name drain source]} {
             dict set found $name [dict create kind mosfet nodes [list $drain $source]]
-        } elseif {[regexp {^\s*\d+\s*:\s*(r\.\S+)\s+(\S+)\s+(\S+)\s} $line -> name first second]} {
+        } elseif {[regexp {^\s*\d+\s*:\s*(r\S+)\s+(\S+)\s+(\S+)\s} $line -> name first second]} {
             dict set found $name [dict create kind resistor nodes [list $first $second]]
         }
     }

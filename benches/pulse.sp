@@ -2,7 +2,12 @@ pulse bench: supply current and large-signal transimpedance of rx_top under ligh
 xdut in en clk vref vq vout dout vdd 0 rx_top
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
-bref vref 0 v = v(vq) - 0.15
+
+* threshold network of the system, no dc load on vq
+bref threshold 0 v = v(vq) - 0.15
+rref threshold vref 10k
+cref vref 0 1p
+
 cpd in 0 0.15p
 cpad in 0 0.15p
 cload vout 0 50f

@@ -114,6 +114,16 @@ test bench-ac-network {the ac bench makes VREF as the wake bench does} -body {
     list [llength $wake] [expr {[network ac.sp] eq $wake}]
 } -result {3 1}
 
+# every deck on rx_top, the decks of the tia and the comparator alone aside
+test bench-receiver-network {every receiver bench makes VREF as the wake bench does} -body {
+    set wake [network wake.sp]
+    set decks [lsort [lmap path [glob -directory [file join $::root benches] *.sp] {
+        if {![regexp -line {^x\S+ .* rx_top\s*$} [slurp $path "the deck $path"]]} continue
+        file tail $path
+    }]]
+    list [llength $wake] $decks [lmap deck $decks {expr {[network $deck] eq $wake}}]
+} -result {3 {ac.sp kickback.sp pd.sp pulse.sp supply.sp supply_sine.sp thresh.sp wake.sp} {1 1 1 1 1 1 1 1}}
+
 test bench-predict-unset {a missing SIGNOFF_TEMP stops the bench} -body {
     set values [settings [makeDirectory predict_unset] [header unset_header.spice] [netlist unset_netlist.spice]]
     dict unset values TEMP

@@ -284,6 +284,12 @@ test noise-listing {mosfets and resistors of a listing, with their nodes} -body 
         [dict get $elements r.xdut.xtia.xr1_1.xr.x0.rhead nodes]
 } -result {4 {xdut.xtia.vssi1 0} {xdut.xtia.n1 xdut.xtia.xr1_1.xr.x0.rb}}
 
+# the threshold network's resistor sits in the bench, outside any subcircuit
+test noise-listing-top {a resistor of the bench itself is found with its nodes} -body {
+    set elements [azuta::noise::elements "  12 : rref threshold vref 10k\n  13 : cref vref 0 1p\n"]
+    list [dict keys $elements] [dict get $elements rref]
+} -result {rref {kind resistor nodes {threshold vref}}}
+
 test noise-listing-empty {a listing without a mosfet or resistor fails} -body {
     azuta::noise::elements "* nothing\n  10 : cpd in 0 0.15p"
 } -returnCodes error -result {noise: the listing holds no mosfet or resistor}

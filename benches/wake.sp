@@ -199,14 +199,15 @@ foreach run 1 2 3 4 5 6
   let tau_ns = area / (after - before) * 1e9
   echo "run $name: vref follows its source with a time constant of $&tau_ns ns over a swing of $&before V to $&after V"
 
-  * the clamp diode over the whole run, since it carries the photocurrent
-  * in sleep and only the junction's discharge after EN
+  * the clamp diode carries the photocurrent in sleep, and after EN
+  * only the charge of its junction
   let in_peak = 0
   meas tran in_peak max v(in) > /dev/null
-  let clamp_peak = 0
-  meas tran clamp_peak max i(vclamp) > /dev/null
-  let clamp_ua = clamp_peak * 1e6
-  echo "run $name: IN peaks at $&in_peak V, the clamp carries $&clamp_ua uA at most"
+  let asleep = wake - 1n
+  let clamp_sleep = 0
+  meas tran clamp_sleep find i(vclamp) at=$&asleep > /dev/null
+  let clamp_ua = clamp_sleep * 1e6
+  echo "run $name: IN peaks at $&in_peak V, the clamp carries $&clamp_ua uA 1 ns before EN"
 end
 
 echo "t_ns = $&worst"

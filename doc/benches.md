@@ -1,6 +1,6 @@
 # Benches
 
-The benches are run by signoff (signoff/receiver.toml) at every locked corner. Until the blocks are laid out they hold their schematics, build/netlist/tia.spice, build/netlist/comparator.spice and build/netlist/rx_top.spice, which `make netlist` writes from the sizing.
+The benches are run by signoff (signoff/receiver.toml) at every locked corner. Until the blocks are laid out they hold their schematics, build/netlist/tia.spice, build/netlist/comparator.spice and build/netlist/rx_top.spice, which `make netlist` writes from the sizing together with build/netlist/vq_reference.spice, the replica alone, from which the comparator benches take their common mode (see offset).
 
 ## Amplifier netlist
 
@@ -71,7 +71,7 @@ The gate drives the comparator's two tail fingers and four reset pfets. The deck
 
 ## ac
 
-benches/ac.sp runs on rx_top. It drives IN with an ac current of 1 A and a dc level of zero, loads IN with the 0.15 pF photodiode and the 0.15 pF pad, and VOUT with 50 fF. EN is tied to VDD, VREF is a behavioural source at VQ less 150 mV, and CLK is held at 0 V, so the comparator in reset is the rest of the load on VOUT.
+benches/ac.sp runs on rx_top. It drives IN with an ac current of 1 A and a dc level of zero, loads IN with the 0.15 pF photodiode and the 0.15 pF pad, and VOUT with 50 fF. EN is tied to VDD, VREF comes from the threshold network of the system (see kickback), and CLK is held at 0 V, so the comparator in reset is the rest of the load on VOUT. The ac and noise benches carry no photodiode clamp.
 
 | figure | definition |
 |---|---|
@@ -186,7 +186,9 @@ No row holds the bench, so `signoff run` does not run it. `signoff sim signoff/r
 
 ## kickback
 
-benches/kickback.sp holds rx_top with EN high, the dark input, and the 0.15 pF photodiode, 0.15 pF pad and 50 fF load of the ac bench. CLK drives the clock gate. VREF is driven as the system drives it, by a behavioural source at VQ less 150 mV behind 10 kohm, with 1 pF from VREF to VSS. The source draws no current from VQ, so the network puts no DC load on it, and the clock charge that the comparator throws into INN moves VREF as it would in the system.
+benches/kickback.sp holds rx_top with EN high, the dark input, and the 0.15 pF photodiode, 0.15 pF pad and 50 fF load of the ac bench. CLK drives the clock gate. VREF is driven as the system drives it, by a behavioural source at VQ less 150 mV behind 10 kohm, with 1 pF from VREF to VSS. The source draws no current from VQ, so the network puts no DC load on it, and the clock charge that the comparator throws into INN moves VREF as it would in the system. Every receiver bench drives VREF through this network, and the test bench-receiver-network in tests/benches.test holds the lines of each deck on rx_top equal to those of the wake bench.
+
+In every lit transient a kit diode, sky130_fd_pr__diode_pd2nw_05v5 of 400 um2 (20 um square), stands for the photodiode's own forward clamp, with its anode on IN and its cathode on a source of its own at the corner's supply. Its current therefore returns through that source and not through VDD, so the supply figures hold the receiver's current alone. The kit's internal series resistance of the diode (rs_int, 600e-12 ohm) leaves a node that stalls the transient, so it is set to zero, as the kit's own ESD diode sets it. The diode is sized to hold IN within 0.8 V of VDD with the whole 300 uA in it at 27 C, where it needs 0.796 V (one operating point of the diode alone, tt). At -40 C the same junction needs 0.94 V, so IN rises 0.90 V above VDD at ss_cold_low (see pulse). The kickback staircase reaches 80 uA, and the diode carries no more than 0.91 uA there, the charge of its junction.
 
 | figure | definition |
 |---|---|
@@ -202,7 +204,7 @@ The case kickback-inn checks that the charge thrown into INN reaches the trip th
 
 ### Results
 
-`signoff sim signoff/receiver.toml kickback thresh wake --schematic -j 2 --out build/signoff/new` on commit 3d41403 (files under build/signoff/new/spec/kickback) gave the following.
+`signoff sim signoff/receiver.toml kickback thresh wake --schematic -j 2 --out build/signoff/new` on commit 3d41403 (files under build/signoff/new/spec/kickback), before the clamp diode, gave the following.
 
 | corner | zt_ohm | static_ua | trip_ua | trip_shift_mv | kick_mv |
 |---|---|---|---|---|---|
@@ -220,6 +222,8 @@ The case kickback-inn checks that the charge thrown into INN reaches the trip th
 
 The same command on commit 7f8480f, whose deck drove VREF from an ideal source at VQ less 150 mV, wrote build/signoff/old on the same netlists. The network leaves zt_ohm and static_ua unchanged, because an operating point and an ac run draw nothing from VREF. It raises kick_mv by 0.05 to 0.23 mV at every corner (29.9 to 30.0 mV at tt, 43.3 to 43.6 mV at ff_hot_high). The clocked trip moves by one 0.1 uA step of the fine staircase at four corners and not at all at the other seven, so trip_shift_mv falls from 5.00 to 3.93 mV at ss_hot_low, from 5.04 to 4.58 mV at ss_hot_low_rlow, from 3.52 to 2.05 mV at ff_hot_low and from 4.37 to 3.13 mV at sf_hot_low. The step of the staircase is 0.46 to 1.98 mV of threshold, so these moves are at the bench's resolution. The largest shift, 4.58 mV at ss_hot_low_rlow, is what the threshold budget takes (see thresh).
 
+With the clamp diode on IN (`signoff run signoff/receiver.toml` on commit d4f1e29, files under build/signoff/receiver/spec/kickback), zt_ohm, static_ua, trip_ua and kick_mv are unchanged at every corner to the digits of the table, kick_mv to 0.01 mV. The diode's reverse leakage at 125 C lowers static_ua by about 3 nA at ss_hot_low and ss_hot_low_rlow, so trip_shift_mv reads 3.89 and 4.57 mV there, the second the largest.
+
 The static trip is 150 mV over Z_T less the dark VOUT - VQ offset of the amplifier, which sits in static_ua. Clocking moves the trip by 1.6 to 4.6 mV, inside the 20 mV that the threshold budget allows. On the amplifier of commit 5e72879 (stage 3 of 7 finger pairs) the bench with an ideal VREF moved it by 0.6 to 3.0 mV (commit 1be7222); stage 3 now has 3 finger pairs and a higher output resistance.
 
 Without the pre-amplifier (the StrongARM's input pair on VOUT and VREF, clock on CLKI directly, commit c18354e) the bench with an ideal VREF moved the trip by 46 to 148 mV (99 mV at tt, 148 mV at ff_hot_high) with kick_mv of 157 to 376 mV, and at five corners the trip lay below zero current, so a dark input read light. The rising clock pulled the input pair's common source down by about 0.3 V, and the pair's gate charge pulled VOUT, behind the output resistance of stage 3, down at the moment of decision, while VREF was stiff (design review K2). A matched 3 kohm and 60 fF on INN cut the shift at tt only to 43 mV.
@@ -228,7 +232,7 @@ One run of the bench took 41.7 CPU s at tt and 45.1 CPU s at ff_cold_high, the s
 
 ## wake
 
-benches/wake.sp takes rx_top out of sleep and reads its first decisions. It carries the loads of the kickback bench (0.15 pF photodiode, 0.15 pF pad, 50 fF on VOUT), the threshold network of the kickback bench (a behavioural source at VQ less 150 mV behind 10 kohm, 1 pF from VREF to VSS), and 2 pF on VQ, the largest load that the system may hang on it. CLK runs at 50 MHz for the whole transient, so the clock gate inside rx_top must hold the comparator in reset through the sleep. EN rises after 0.3 us of sleep, at 305 ns, in the low phase of the clock and 5 ns before a rising edge.
+benches/wake.sp takes rx_top out of sleep and reads its first decisions. It carries the loads of the kickback bench (0.15 pF photodiode, 0.15 pF pad, the clamp diode, 50 fF on VOUT), the threshold network of the kickback bench (a behavioural source at VQ less 150 mV behind 10 kohm, 1 pF from VREF to VSS), and 2 pF on VQ, the largest load that the system may hang on it. CLK runs at 50 MHz for the whole transient, so the clock gate inside rx_top must hold the comparator in reset through the sleep. EN rises after 0.3 us of sleep, at 305 ns, in the low phase of the clock and 5 ns before a rising edge.
 
 VQ is not clamped and holds no charge across sleep, so a wake-up may find it anywhere between the rails. Each run therefore sets VQ to its start level through a behavioural 100 ohm conductance that is switched off at 100 ns. From then until EN, VQ floats on its 2 pF and the replica's off devices, as it does in the system. VREF follows VQ through the network during the sleep, so at EN it sits at the start level less 150 mV.
 
@@ -245,7 +249,7 @@ The photocurrent flows from the start of sleep. A near lit run from VDD is not t
 
 ### Static trip
 
-Two of the runs sit near the threshold, at 1.25 and 0.75 times the corner's static trip current. The bench finds that current itself, as the kickback bench does, before its transients: an op and a one-point ac at 1 MHz with EN high and no photocurrent give static_ua = (VOUT - VREF) / Z_T, with Z_T the magnitude of v(vout) per ampere into IN. EN and the VQ preset are sources with both a DC value and a pwl wave. ngspice takes the DC value in op and ac (awake, VQ free) and the pwl value at time 0 in a transient (asleep, VQ held at its rail), so one deck serves both. The bench carries no photodiode clamp, so the op and the ac see none. The op and the ac are those of the kickback bench, and the signoff run below gave the same static_ua in both benches at every corner.
+Two of the runs sit near the threshold, at 1.25 and 0.75 times the corner's static trip current. The bench finds that current itself, as the kickback bench does, before its transients: an op and a one-point ac at 1 MHz with EN high and no photocurrent give static_ua = (VOUT - VREF) / Z_T, with Z_T the magnitude of v(vout) per ampere into IN. EN and the VQ preset are sources with both a DC value and a pwl wave. ngspice takes the DC value in op and ac (awake, VQ free) and the pwl value at time 0 in a transient (asleep, VQ held at its rail), so one deck serves both. The clamp diode is in the op and the ac as well, reverse biased, as it is in the kickback bench. The op and the ac are those of the kickback bench, and the signoff run below gave the same static_ua in both benches at every corner.
 
 An op that fails or leaves VOUT or VREF outside the rails, an ac that does not run at 1 MHz, and a Z_T that is not positive stop the bench with a line beginning "error: wake bench: no static trip" and exit status 1, before any transient.
 
@@ -259,7 +263,7 @@ The six runs are transients of one ngspice run, changed with alter. In each, DOU
 | lit_vss_ns, lit_vdd_ns, dark_vss_ns, dark_vdd_ns, near_lit_vss_ns, near_dark_vdd_ns | time from the 50% crossing of EN to that of the run's valid CLK edge |
 | t_ns | the largest of the six, held by the row t_wake |
 
-A run whose last decision in the window is wrong has no valid edge. Its figure is then the window length, 1000 ns, twice the 500 ns limit, and the bench prints a line that says so, so a receiver that never wakes (footer_open) fails t_wake instead of voiding the run (design review R5). A DOUT sample between 20% and 80% of VDD, a sample that cannot be read because the transient stopped early, and a missing EN edge or fewer than two CLK edges after it stop the run with a line beginning "error: wake bench" and exit status 1, so no t_ns is printed. Each run also prints, as plain lines that signoff does not judge, the time from EN after which VQ stays within 5 mV of its value at the end of the window, and the time constant with which VREF follows its source (see Hand checks).
+A run whose last decision in the window is wrong has no valid edge. Its figure is then the window length, 1000 ns, twice the 500 ns limit, and the bench prints a line that says so, so a receiver that never wakes (footer_open) fails t_wake instead of voiding the run (design review R5). A DOUT sample between 20% and 80% of VDD, a sample that cannot be read because the transient stopped early, and a missing EN edge or fewer than two CLK edges after it stop the run with a line beginning "error: wake bench" and exit status 1, so no t_ns is printed. Each run also prints, as plain lines that signoff does not judge, the time from EN after which VQ stays within 5 mV of its value at the end of the window, the time constant with which VREF follows its source (see Hand checks), the highest IN of the run and the clamp diode's current 1 ns before EN. In sleep the stages are off and n1 is clamped to VDD, so a lit input charges IN above VDD until the diode and Rf1 carry the photocurrent. At 100 uA the diode took 60 uA with IN at 3.857 V, 0.89 V above VDD, at ss_cold_low (`signoff sim signoff/receiver.toml wake --corner ss_cold_low --schematic` on commit d4f1e29 with this line), and in the dark runs it carries about 1 pA.
 
 tests/wake.test checks the reading on a behavioural rx_top in tests/cases/wake_pattern.spice. The fake latches at each rising CLK edge a decision that turns right at a chosen time after EN for each of the six runs, which it tells apart by its input current and by the level of VQ at EN, can turn wrong again in a flip window, and can sit at mid-rail in another. Its replica drives VQ towards 1.5 V through 10 kohm while EN is high, its VOUT is 1.5 V less 10 kohm times the input current, so the static trip is 15 uA, and it reads light above a trip current of its own. The cases are:
 
@@ -389,7 +393,7 @@ The check is held at ff_hot_high because leakage sets the figure there. azuta::l
 
 ## pulse
 
-benches/pulse.sp holds rx_top with the sources and loads of the kickback bench, that is EN high, VREF from a source at VQ less 150 mV, the 0.15 pF photodiode and 0.15 pF pad on IN, and 50 fF on VOUT. CLK runs at 50 MHz with 100 ps edges throughout. The photocurrent is a train of pulses 100 ns wide at half height, with 1 ns edges and a period of 200 ns, and the first pulse starts at 408 ns, after two dark periods. Each pulse starts and ends 2 ns before a rising CLK edge, 8 ns into the reset phase, when VOUT has settled from the clock's kick, so both ends of a step are read at the same phase of the clock.
+benches/pulse.sp holds rx_top with the sources and loads of the kickback bench, that is EN high, VREF from the threshold network, the 0.15 pF photodiode, the 0.15 pF pad and the clamp diode on IN, and 50 fF on VOUT. CLK runs at 50 MHz with 100 ps edges throughout. The photocurrent is a train of pulses 100 ns wide at half height, with 1 ns edges and a period of 200 ns, and the first pulse starts at 408 ns, after two dark periods. Each pulse starts and ends 2 ns before a rising CLK edge, 8 ns into the reset phase, when VOUT has settled from the clock's kick, so both ends of a step are read at the same phase of the clock.
 
 The deck runs twice in one ngspice run. The large-signal run drives 300 uA pulses and ends at 808 ns. The small-signal run drives 10 uA pulses, set by alterparam, and ends with its second pulse at 708 ns.
 
@@ -402,34 +406,38 @@ The deck runs twice in one ngspice run. The large-signal run drives 300 uA pulse
 | zt_large_ohm | the same step of the second 300 uA pulse, over 300 uA |
 | gain_drop_db | 20 log of zt_small_ohm over zt_large_ohm, held by the stretch row gain_large |
 | in_v | IN at the end of the second 300 uA pulse |
+| in_peak_v | highest IN over the two 300 uA pulse periods, 408 to 808 ns |
+| in_over_v | in_peak_v less the corner's VDD |
+| clamp_peak_ua | largest current of the clamp diode over the same span |
+| clamp_avg_ua | average current of the clamp diode over the same span |
 
 Both averages span 400 ns, which is 20 clock cycles, so each holds the whole charge of the clock. Both steps are also printed in a plain line. A run that stops before its end, a supply current of zero or less in either window, and a VOUT that does not fall under either pulse end the run with a line beginning "pulse:" and exit status 1, so no figure is printed. A meas that fails leaves no current or a rising step behind it, so it fails in the same way.
 
-tests/pulse.test checks this reading on a fake rx_top (tests/cases/pulse_top.spice). Its supply current is a set dark current plus a part that follows the input current, and its VOUT falls from 1.5 V through a set transimpedance, with a square-law term that gives part of the swing back at 300 uA. The cases are a linear fake, a lit average above and below the dark one, current steps 1 ns inside the ends of both windows, a square law that drops the gain by 9.348 dB, a transimpedance that changes after the first pulse, steps of -1 mV and +1 mV at each level, currents of +1 nA and -1 nA, and transients that stop in the dark, 1 ns before the end of the large-signal run and 1 ns before the end of the small-signal pulse. Eight cases that failed on their first run are kept as listed misses, each beside its corrected case. Five expected the exponent of an ngspice vector in lower case, one of them also a lit current of exactly -1 nA. Two held the transimpedance to finer than the six figures that ngspice prints, and one took a node that the headers of its case reach for one that no device reaches.
+tests/pulse.test checks this reading on a fake rx_top (tests/cases/pulse_top.spice). Its supply current is a set dark current plus a part that follows the input current, and its VOUT falls from 1.5 V through a set transimpedance, with a square-law term that gives part of the swing back at 300 uA. The tests include tests/cases/clamp_diode.spice, a stand-in for the kit diode that conducts 1 kohm past 0.5 V forward. The cases are a linear fake, IN held 0.3 V above VSS with the clamp off, IN on 20 kohm held 0.605 V above VDD by 104.8 uA in the clamp with its supply current unchanged (pulse-clamp-hand and pulse-clamp-supply, against the hand figures in the test), a lit average above and below the dark one, current steps 1 ns inside the ends of both windows, a square law that drops the gain by 9.348 dB, a transimpedance that changes after the first pulse, steps of -1 mV and +1 mV at each level, currents of +1 nA and -1 nA, and transients that stop in the dark, 1 ns before the end of the large-signal run and 1 ns before the end of the small-signal pulse. Eight cases that failed on their first run are kept as listed misses, each beside its corrected case. Five expected the exponent of an ngspice vector in lower case, one of them also a lit current of exactly -1 nA. Two held the transimpedance to finer than the six figures that ngspice prints, and one took a node that the headers of its case reach for one that no device reaches.
 
 ### Results
 
-`signoff sim signoff/receiver.toml pulse --schematic -j 2` on commit 5de6ef4 gave the following (files under build/signoff/receiver.sim.pulse/spec). The last column is in_v less the corner's VDD.
+`signoff run signoff/receiver.toml` on commit d4f1e29 gave the following (files under build/signoff/receiver/spec/pulse).
 
-| corner | dark_ma | lit_ma | idd_ma | zt_small_ohm | zt_large_ohm | gain_drop_db | in_v | IN above VDD (V) |
-|---|---|---|---|---|---|---|---|---|
-| tt | 0.2513 | 0.2260 | 0.2513 | 15746 | 3759 | 12.44 | 5.265 | 1.965 |
-| ss_hot_low | 0.1519 | 0.1374 | 0.1519 | 10956 | 2327 | 13.46 | 6.240 | 3.270 |
-| ss_hot_low_rlow | 0.1519 | 0.1360 | 0.1519 | 4678 | 1327 | 10.94 | 4.970 | 2.000 |
-| ss_cold_low | 0.1383 | 0.1508 | 0.1508 | 16320 | 3374 | 13.69 | 5.622 | 2.652 |
-| ff_cold_high | 0.4413 | 0.3764 | 0.4413 | 19974 | 4696 | 12.58 | 4.466 | 0.836 |
-| ff_hot_high | 0.3519 | 0.3003 | 0.3519 | 11038 | 3462 | 10.07 | 5.019 | 1.389 |
-| ff_hot_low | 0.1915 | 0.1676 | 0.1915 | 14981 | 2921 | 14.20 | 6.352 | 3.382 |
-| sf_hot_low | 0.1678 | 0.1483 | 0.1678 | 12638 | 2472 | 14.17 | 6.276 | 3.306 |
-| fs_hot_low | 0.1737 | 0.1554 | 0.1737 | 13334 | 2789 | 13.59 | 6.311 | 3.341 |
-| sf_cold_high | 0.3849 | 0.3381 | 0.3849 | 17697 | 4333 | 12.22 | 4.411 | 0.781 |
-| fs_cold_high | 0.4003 | 0.3512 | 0.4003 | 18624 | 4771 | 11.83 | 4.432 | 0.802 |
+| corner | dark_ma | lit_ma | idd_ma | zt_small_ohm | zt_large_ohm | gain_drop_db | in_peak_v | in_over_v | clamp_peak_ua | clamp_avg_ua |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.2513 | 0.2263 | 0.2513 | 15747 | 3775 | 12.41 | 4.046 | 0.746 | 85.8 | 31.8 |
+| ss_hot_low | 0.1519 | 0.1391 | 0.1519 | 10956 | 2471 | 12.93 | 3.461 | 0.491 | 153.5 | 66.0 |
+| ss_hot_low_rlow | 0.1519 | 0.1370 | 0.1519 | 4678 | 1405 | 10.45 | 3.446 | 0.476 | 114.0 | 47.1 |
+| ss_cold_low | 0.1382 | 0.1522 | 0.1522 | 16323 | 3394 | 13.64 | 3.869 | 0.899 | 96.5 | 42.5 |
+| ff_cold_high | 0.4414 | 0.3748 | 0.4414 | 19973 | 4696 | 12.57 | 4.429 | 0.799 | 71.0 | 0.7 |
+| ff_hot_high | 0.3519 | 0.2999 | 0.3519 | 11039 | 3490 | 10.00 | 4.082 | 0.452 | 81.9 | 27.0 |
+| ff_hot_low | 0.1915 | 0.1690 | 0.1915 | 14981 | 3012 | 13.93 | 3.462 | 0.492 | 154.6 | 67.1 |
+| sf_hot_low | 0.1677 | 0.1499 | 0.1677 | 12637 | 2612 | 13.70 | 3.461 | 0.491 | 153.4 | 65.7 |
+| fs_hot_low | 0.1737 | 0.1568 | 0.1737 | 13334 | 2890 | 13.28 | 3.462 | 0.492 | 154.6 | 67.4 |
+| sf_cold_high | 0.3849 | 0.3367 | 0.3849 | 17695 | 4333 | 12.22 | 4.399 | 0.769 | 80.2 | 0.2 |
+| fs_cold_high | 0.4003 | 0.3500 | 0.4003 | 18622 | 4771 | 11.83 | 4.413 | 0.783 | 70.4 | 0.4 |
 
-idd_active is met at every corner, with 0.441 mA at ff_cold_high against 2 mA. The lit average lies below the dark one at ten corners, as the design review found (Checked and found to close). At ss_cold_low it lies 9% above it, and there the row reads the lit figure.
+idd_active is met at every corner, with 0.441 mA at ff_cold_high against 2 mA. The lit average lies below the dark one at ten corners, as the design review found (Checked and found to close). At ss_cold_low it lies 10% above it, and there the row reads the lit figure, 0.1522 mA. The clamp's current returns through its own source, so the lit figure keeps the receiver's current alone. With the cathode on VDD a 1 um2 diode took it down to 0.1264 mA (design review T5).
 
-gain_large misses at all 11 corners, by 10.07 dB (ff_hot_high) to 14.20 dB (ff_hot_low), as design review R10 expects. At tt the 300 uA pulse would need a swing of 4.72 V at the small-signal transimpedance, and VOUT falls by only 1.13 V, from 1.651 V to 0.523 V. It is a stretch row, which gates nothing in signoff, so it has no row in signoff/pending.
+gain_large misses at all 11 corners, by 10.00 dB (ff_hot_high) to 13.93 dB (ff_hot_low), as design review R10 expects. At tt the 300 uA pulse would need a swing of 4.72 V at the small-signal transimpedance, and VOUT falls by only 1.13 V. It is a stretch row, which gates nothing in signoff, so it has no row in signoff/pending.
 
-IN stands 0.78 V (sf_cold_high) to 3.38 V (ff_hot_low) above VDD at the end of a 300 uA pulse, 6.35 V at its highest. Stage 1 is driven to its low rail there, so IN rises to n1 plus 300 uA times Rf1, and the ideal source of the bench holds its current whatever the voltage of IN. An operating point of the bench's circuit at tt with 300 uA held into IN, on the netlist of commit 5de6ef4, put n1 at 0.42 V and IN at 5.265 V. A photodiode whose cathode sits at VDD loses its reverse bias as IN passes VDD, so this is a condition of the bench and not of the photodiode. It also puts up to 6.3 V across the gate of the stage 1 nfets, above the 5 V gate rating of sky130_fd_pr__nfet_g5v0d10v5.
+IN now stands 0.45 V (ff_hot_high) to 0.90 V (ss_cold_low) above VDD under 300 uA, and 4.43 V at its highest (ff_cold_high), below the 5 V gate rating of sky130_fd_pr__nfet_g5v0d10v5. Stage 1 is driven to its low rail there, so the current that Rf1 cannot carry goes into the diode, up to 155 uA at the hot corners. At the cold corners of high supply the diode conducts only briefly at the start of each pulse (0.2 to 0.7 uA on average), because Rf1 carries nearly all of the current. The 0.8 V of the sizing holds at 27 C and above. At ss_cold_low the kit junction needs 0.90 V at 96.5 uA, and holding 0.8 V there would take about 40 times the area. The same run on commit 5de6ef4, with an ideal source and no clamp, put IN 0.78 V (sf_cold_high) to 3.38 V (ff_hot_low) above VDD, 6.35 V at its highest. With the clamp zt_large_ohm rises by up to 6% at the hot corners (2327 to 2471 ohm at ss_hot_low), since IN no longer charges to several volts above VDD during each pulse, and gain_drop_db falls by up to 0.53 dB (ss_hot_low).
 
 ### Hand check
 

@@ -263,7 +263,7 @@ The six runs are transients of one ngspice run, changed with alter. In each, DOU
 | lit_vss_ns, lit_vdd_ns, dark_vss_ns, dark_vdd_ns, near_lit_vss_ns, near_dark_vdd_ns | time from the 50% crossing of EN to that of the run's valid CLK edge |
 | t_ns | the largest of the six, held by the row t_wake |
 
-A run whose last decision in the window is wrong has no valid edge. Its figure is then the window length, 1000 ns, twice the 500 ns limit, and the bench prints a line that says so, so a receiver that never wakes (footer_open) fails t_wake instead of voiding the run (design review R5). A DOUT sample between 20% and 80% of VDD, a sample that cannot be read because the transient stopped early, and a missing EN edge or fewer than two CLK edges after it stop the run with a line beginning "error: wake bench" and exit status 1, so no t_ns is printed. Each run also prints, as plain lines that signoff does not judge, the time from EN after which VQ stays within 5 mV of its value at the end of the window, the time constant with which VREF follows its source (see Hand checks), the highest IN of the run and the clamp diode's current 1 ns before EN. In sleep the stages are off and n1 is clamped to VDD, so a lit input charges IN above VDD until the diode and Rf1 carry the photocurrent. At 100 uA the diode took 60 uA with IN at 3.857 V, 0.89 V above VDD, at ss_cold_low (`signoff sim signoff/receiver.toml wake --corner ss_cold_low --schematic` on commit d4f1e29 with this line), and in the dark runs it carries about 1 pA.
+A run whose last decision in the window is wrong has no valid edge. Its figure is then the window length, 1000 ns, twice the 500 ns limit, and the bench prints a line that says so, so a receiver that never wakes (footer_open) fails t_wake instead of voiding the run (design review R5). A DOUT sample between 20% and 80% of VDD, a sample that cannot be read because the transient stopped early, and a missing EN edge or fewer than two CLK edges after it stop the run with a line beginning "error: wake bench" and exit status 1, so no t_ns is printed. Each run also prints, as plain lines that signoff does not judge, the time from EN after which VQ stays within 5 mV of its value at the end of the window, the time constant with which VREF follows its source (see Hand checks), the highest IN of the run and the clamp diode's current 1 ns before EN. In sleep the stages are off and n1 is clamped to VDD, so a lit input charges IN above VDD until the diode and Rf1 carry the photocurrent. At 100 uA the diode took 60 uA with IN at 3.857 V, 0.89 V above VDD, at ss_cold_low (`signoff sim signoff/receiver.toml wake --corner ss_cold_low --schematic` on commit 4bc8140), and in the dark runs it carries about 1 pA.
 
 tests/wake.test checks the reading on a behavioural rx_top in tests/cases/wake_pattern.spice. The fake latches at each rising CLK edge a decision that turns right at a chosen time after EN for each of the six runs, which it tells apart by its input current and by the level of VQ at EN, can turn wrong again in a flip window, and can sit at mid-rail in another. Its replica drives VQ towards 1.5 V through 10 kohm while EN is high, its VOUT is 1.5 V less 10 kohm times the input current, so the static trip is 15 uA, and it reads light above a trip current of its own. The cases are:
 
@@ -278,7 +278,7 @@ tests/wake.test checks the reading on a behavioural rx_top in tests/cases/wake_p
 
 ### Results
 
-`signoff sim signoff/receiver.toml kickback thresh wake --schematic -j 2 --out build/signoff/new` on commit 3d41403 gave the following (files under build/signoff/new/spec/wake). t_wake holds at every corner, with 355 ns to spare at the worst.
+`signoff sim signoff/receiver.toml kickback thresh wake --schematic -j 2 --out build/signoff/new` on commit 3d41403 gave the following (files under build/signoff/new/spec/wake). t_wake holds at every corner, with 355 ns to spare at the worst. `signoff run signoff/receiver.toml` on commit d4f1e29, with the clamp diode on IN, gave the same figures in every run at every corner.
 
 | corner | static_ua | lit_vss_ns | lit_vdd_ns | dark_vss_ns | dark_vdd_ns | near_lit_vss_ns | near_dark_vdd_ns | t_ns |
 |---|---|---|---|---|---|---|---|---|

@@ -468,14 +468,14 @@ The bench draws 20.6 uA more than the static sum at tt, and the charged capacita
 
 ## supply
 
-benches/supply.sp holds rx_top awake and dark, with the sources and loads of the ac bench. VREF comes from a source at VQ less 150 mV, IN carries the 0.15 pF photodiode and the 0.15 pF pad, and VOUT carries 50 fF. CLK is held at 0 V, so the comparator stays in reset and loads VOUT as in the ac bench. VQ carries 2 pF, the largest load that the system may hang on it. That load makes VQ lag VOUT the most, so it leaves the least rejection in VOUT minus VQ.
+benches/supply.sp holds rx_top awake and dark, with the sources and loads of the ac bench. VREF comes from the threshold network, IN carries the 0.15 pF photodiode and the 0.15 pF pad, and VOUT carries 50 fF. CLK is held at 0 V, so the comparator stays in reset and loads VOUT as in the ac bench. VQ carries 2 pF, the largest load that the system may hang on it. That load makes VQ lag VOUT the most, so it leaves the least rejection in VOUT minus VQ.
 
 VDD is one source with an ac amplitude of 1 V for the ac analysis and a transient step of 100 mV that rises from 10 to 11 ns. EN comes from its own source at the corner's supply and does not follow VDD. EN is a logic input driven from outside the block, and the figures are meant to show the block's own supply pin. With EN tied to VDD the figures moved by about 0.1 dB and at most 2.3 mV (table below).
 
 | figure | definition |
 |---|---|
-| psrr_db | 20 log abs(VOUT / VDD) at 1 MHz, negative where VOUT moves less than VDD |
-| psrr_diff_db | 20 log abs((VOUT - VQ) / VDD) at 1 MHz |
+| psrr_db | rejection of VDD at VOUT, -20 log abs(VOUT / VDD) at 1 MHz, positive where VOUT moves less than VDD |
+| psrr_diff_db | rejection of VDD at VOUT minus VQ, -20 log abs((VOUT - VQ) / VDD) at 1 MHz |
 | step_mv | the larger of the rise and the fall of VOUT from its value at 10 ns, up to 310 ns |
 | step_diff_mv | the larger of the rise and the fall of VOUT - VQ from its value at 10 ns, up to 310 ns |
 
@@ -483,36 +483,38 @@ The rows psrr and supply_step print psrr_db and step_mv as stretch rows with no 
 
 The transient runs to 310 ns with a step of at most 50 ps, and the rise and the fall of VOUT and of VOUT minus VQ are printed in plain lines. A response that still moves by more than 1 mV over the last 100 ns may peak after the window, so it stops the run with exit status 1 and no figure. An ac analysis that gives no result, a VDD without its ac source, a VOUT or a VOUT minus VQ that does not follow VDD at all, and a transient that stops before 310 ns fail in the same way. Each of these prints a line beginning "supply:".
 
-tests/supply.test checks the reading on a fake rx_top (tests/cases/supply_top.spice) whose VOUT and VQ follow VDD by set gains and carry rectangular pulses and a final creep at set times. The cases are the gains against their hand values, a VOUT rise larger and smaller than a VOUT fall with either one first, a VQ pulse larger and smaller than the VOUT pulse, a creep of 0.9 mV and of 1.1 mV in VOUT and in VQ, a response of 1e-6 and one of zero, a VQ that follows VDD as VOUT does, a VDD without its ac source, outputs that are no number from the start, and a transient that stops at 309 ns.
+tests/supply.test checks the reading on a fake rx_top (tests/cases/supply_top.spice, and supply_top_vq.spice with VQ behind a resistance) whose VOUT and VQ follow VDD by set gains and carry rectangular pulses and a final creep at set times. The cases are the gains against their hand values, a VOUT rise larger and smaller than a VOUT fall with either one first, a VQ pulse larger and smaller than the VOUT pulse, a creep of 0.9 mV and of 1.1 mV in VOUT and in VQ, a response of 1e-6 and one of zero, a VQ that follows VDD as VOUT does, a VDD without its ac source, outputs that are no number from the start, and a transient that stops at 309 ns. Gains of 0.5 and 2 must read +6.02 and -6.02 dB in both figures of both decks, an inverted VOUT minus VQ +6.02 dB, and VQ behind 10 kohm must keep its level, since the network draws nothing from it.
 
 ### Results
 
-`signoff sim signoff/receiver.toml supply --schematic -j 2` on commit c20c917 gave the following (files under build/signoff/receiver.sim.supply/spec/supply). One run at tt took 3.4 s.
+`signoff run signoff/receiver.toml` on commit d4f1e29 gave the following (files under build/signoff/receiver/spec/supply). One run at tt took 3.4 s on commit c20c917.
 
 | corner | psrr_db | psrr_diff_db | step_mv | step_diff_mv |
 |---|---|---|---|---|
-| tt | -4.77 | -22.08 | 181.5 | 173.4 |
-| ss_hot_low | -4.48 | -18.72 | 126.5 | 119.1 |
-| ss_hot_low_rlow | -4.50 | -19.16 | 92.0 | 85.4 |
-| ss_cold_low | -4.93 | -21.30 | 179.8 | 171.7 |
-| ff_cold_high | -4.81 | -24.67 | 254.2 | 245.1 |
-| ff_hot_high | -4.54 | -22.00 | 143.6 | 135.7 |
-| ff_hot_low | -4.54 | -19.60 | 152.9 | 145.0 |
-| sf_hot_low | -4.60 | -19.19 | 135.6 | 128.0 |
-| fs_hot_low | -4.43 | -19.16 | 144.5 | 136.8 |
-| sf_cold_high | -4.96 | -24.57 | 229.4 | 220.8 |
-| fs_cold_high | -4.76 | -24.41 | 248.4 | 239.6 |
+| tt | 4.77 | 22.08 | 181.6 | 173.4 |
+| ss_hot_low | 4.48 | 18.72 | 126.5 | 119.1 |
+| ss_hot_low_rlow | 4.50 | 19.16 | 92.0 | 85.4 |
+| ss_cold_low | 4.93 | 21.30 | 179.8 | 171.7 |
+| ff_cold_high | 4.81 | 24.67 | 254.2 | 245.1 |
+| ff_hot_high | 4.54 | 22.00 | 143.6 | 135.8 |
+| ff_hot_low | 4.54 | 19.60 | 152.9 | 145.0 |
+| sf_hot_low | 4.60 | 19.19 | 135.6 | 128.0 |
+| fs_hot_low | 4.43 | 19.16 | 144.5 | 136.8 |
+| sf_cold_high | 4.96 | 24.57 | 229.5 | 220.8 |
+| fs_cold_high | 4.76 | 24.41 | 248.5 | 239.6 |
+
+Before commit 10f5a8d the bench printed both figures as gains, 20 log abs(VOUT / VDD), which read -4.43 to -4.96 dB, so a bound written as rejection would have passed a design that amplified the supply (design review B5). The figures above are the same magnitudes with the sign of a rejection, and the threshold network leaves them within 0.0001 dB and step_mv within 0.03 mV of `signoff sim signoff/receiver.toml ac supply --schematic` on commit 52f2a50, whose decks drove VREF from an ideal source.
 
 At 1 MHz VOUT follows 0.57 to 0.60 of the supply, since the self-biased stages sit near half of it. VQ follows it almost alike, so VOUT minus VQ rejects the supply by 18.7 to 24.7 dB. The peak is a rise at every corner. The step lifts VOUT by up to 2.5 times its own height at the cold corners of high supply, and VOUT minus VQ by nearly as much, because VQ behind its 2 pF follows only with the replica's time constant.
 
-The same command on copies of commit c20c917 with one line of the bench changed gave the ranges below over the 11 corners.
+`signoff sim signoff/receiver.toml supply --schematic -j 2` on copies of commit c20c917 with one line of the bench changed gave the ranges below over the 11 corners, given here as rejection.
 
 | change | psrr_db | psrr_diff_db | step_mv | step_diff_mv |
 |---|---|---|---|---|
-| none | -4.96 to -4.43 | -24.67 to -18.72 | 92.0 to 254.2 | 85.4 to 245.1 |
-| step falling to {vdd - 0.1} | -4.96 to -4.43 | -24.67 to -18.72 | 83.3 to 221.2 | 77.0 to 212.4 |
-| no load on VQ | -4.96 to -4.43 | -48.65 to -35.60 | 91.6 to 253.4 | 38.5 to 196.6 |
-| EN tied to VDD | -5.03 to -4.53 | -24.79 to -18.81 | 91.2 to 252.0 | 84.6 to 243.0 |
+| none | 4.43 to 4.96 | 18.72 to 24.67 | 92.0 to 254.2 | 85.4 to 245.1 |
+| step falling to {vdd - 0.1} | 4.43 to 4.96 | 18.72 to 24.67 | 83.3 to 221.2 | 77.0 to 212.4 |
+| no load on VQ | 4.43 to 4.96 | 35.60 to 48.65 | 91.6 to 253.4 | 38.5 to 196.6 |
+| EN tied to VDD | 4.53 to 5.03 | 18.81 to 24.79 | 91.2 to 252.0 | 84.6 to 243.0 |
 
 The design review (Checked and found to close) expected VOUT minus VQ to reject the supply by about 30 dB. With VQ unloaded it rejects by 35.6 to 48.6 dB, and the 2 pF that the system may add takes it down to 18.7 dB at ss_hot_low.
 
@@ -525,10 +527,10 @@ The test supply-sine-hand runs the bench and benches/supply_sine.sp at tt with t
 | quantity | VOUT | VOUT minus VQ |
 |---|---|---|
 | amplitude at 1 MHz, VDD at 10 mV | 5.773 mV | 0.787 mV |
-| sine run | -4.772 dB | -22.082 dB |
-| bench | -4.772 dB | -22.082 dB |
+| sine run, rejection | 4.772 dB | 22.082 dB |
+| bench, rejection | 4.772 dB | 22.082 dB |
 
-These figures come from `tclsh tests/all.tcl supply.test` on commit 9f741c1.
+These figures come from `tclsh tests/all.tcl supply.test` on commit 9f741c1, where both decks printed gains (-4.772 and -22.082 dB), and the same test on commit 1945a12 gave them as rejection. The comparison fails when the two readings differ only in sign, and the sine deck fails on an amplitude under 1 uV, which also catches a reading that is no number.
 
 ## thresh
 
@@ -593,7 +595,7 @@ The figures come from `tclsh bin/azuta budget -signoff build/signoff/new` after 
 
 ## noise
 
-benches/noise.tcl is a command bench on rx_top. At each corner it writes its own decks into signoff's run folder, each with signoff's model header and netlist and the circuit of the ac bench. EN is high and CLK held low, the input is dark with the 0.15 pF photodiode and 0.15 pF pad on IN, VOUT carries 50 fF, and VREF comes from a source at VQ less 150 mV. Gmin and source stepping are switched off in these decks, because gmin stepping settled the SR latch at its metastable point (both latch outputs at 1.55 V at ff_cold_high). ngspice then finds the operating point by a transient from power-up, which leaves the latch in a stable state. A nodeset asks for DOUT low, as a dark input leaves it, and the latch settles there at nine corners and with DOUT high at fs_hot_low and sf_cold_high. Either state leaves four devices of the latch fully on. azuta::noise::run runs the decks and sizes the noise sources.
+benches/noise.tcl is a command bench on rx_top. At each corner it writes its own decks into signoff's run folder, each with signoff's model header and netlist and the circuit of the ac bench. EN is high and CLK held low, the input is dark with the 0.15 pF photodiode and 0.15 pF pad on IN, VOUT carries 50 fF, and VREF comes from the threshold network. The network's 10 kohm is a resistor of the bench itself, outside every subcircuit, and is listed and sized with the others. Gmin and source stepping are switched off in these decks, because gmin stepping settled the SR latch at its metastable point (both latch outputs at 1.55 V at ff_cold_high). ngspice then finds the operating point by a transient from power-up, which leaves the latch in a stable state. A nodeset asks for DOUT low, as a dark input leaves it, and the latch settles there at nine corners and with DOUT high at fs_hot_low and sf_cold_high. Either state leaves four devices of the latch fully on. azuta::noise::run runs the decks and sizes the noise sources.
 
 | deck | contents |
 |---|---|

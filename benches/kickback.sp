@@ -56,7 +56,13 @@ let steps = 71
 meas tran supply find v(vdd) at=5n > /dev/null
 let k = 0
 let trip = -1
+let samples = 0
 while k < steps
+  let samples = samples + 1
+  if samples > 80
+    echo "error: kickback bench: more than 80 samples in the coarse staircase"
+    quit 1
+  end
   let t = 18n + k * 20n
   * a failed meas leaves sample at mid-rail, so it stops the run below
   let sample = supply / 2
@@ -96,7 +102,13 @@ let steps = 101
 meas tran supply find v(vdd) at=5n > /dev/null
 let k = 0
 let trip = -1
+let samples = 0
 while k < steps
+  let samples = samples + 1
+  if samples > 110
+    echo "error: kickback bench: more than 110 samples in the fine staircase"
+    quit 1
+  end
   let t = 18n + k * 20n
   * a failed meas leaves sample at mid-rail, so it stops the run below
   let sample = supply / 2

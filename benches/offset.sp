@@ -44,7 +44,14 @@ let above_mv = 0
 let vos_mv = 0
 
 * phase 0 decides at the lower end of the span, phase 1 at the upper end, phase 2 bisects
+* 1200 grid steps need at most 13 decisions, and a search still going at 16 is stopped
+let limit = 16
+
 while phase lt 3
+  if decisions ge limit
+    echo "error: offset bench: no bracket after $&limit decisions"
+    quit 1
+  end
   let volts = (index - points / 2) * grid
   let mv = (index - points / 2) * grid * 1e3
   alter vinput dc = $&volts
@@ -99,7 +106,6 @@ while phase lt 3
           echo "no trip from $&first_mv mV to $&last_mv mV: dout low at both ends, the offset lies below the span"
         end
         echo "decisions: $&decisions"
-        echo "vos_mv = $&vos_mv"
         let phase = 3
       else
         let index = floor((lower + upper) / 2)
@@ -119,11 +125,11 @@ while phase lt 3
         let vos_mv = (below_mv + above_mv) / 2
         echo "bracket: $&below_mv mV to $&above_mv mV"
         echo "decisions: $&decisions"
-        echo "vos_mv = $&vos_mv"
         let phase = 3
       end
     end
   end
 end
+echo "vos_mv = $&vos_mv"
 .endc
 .end

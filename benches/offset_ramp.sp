@@ -20,7 +20,13 @@ let difference = v(inp) - v(inn)
 let k = 0
 let previous = 0
 let found = 0
+let samples = 0
 while k lt 40
+  let samples = samples + 1
+  if samples gt 45
+    echo "error: offset ramp: more than 45 samples"
+    quit 1
+  end
   let edge = 10n + k * 20n
   let at = edge + 8n
   let level = v(vdd)[0] / 2
@@ -47,7 +53,6 @@ while k lt 40
         let ramp_mv = (now + then) / 2 * 1e3
         let edge_ns = edge * 1e9
         echo "dout falls at the edge at $&edge_ns ns"
-        echo "ramp_mv = $&ramp_mv"
         let found = 1
       end
     end
@@ -59,5 +64,6 @@ if found eq 0
   echo "error: offset ramp: dout does not fall in the ramp"
   quit 1
 end
+echo "ramp_mv = $&ramp_mv"
 .endc
 .end

@@ -24,8 +24,14 @@ let steps = 61
 let decisions = 0
 let pass = 1
 
-* pass 1 coarse, pass 2 fine
+* pass 1 coarse, pass 2 fine, each of at most 61 steps
+let passes = 0
 while pass le 2
+  let passes = passes + 1
+  if passes gt 2
+    echo "error: offset staircase: a third pass"
+    quit 1
+  end
   let stop = steps * 20n
   tran 0.1n $&stop
   let high = 0.8 * v(vdd)[0]
@@ -38,7 +44,13 @@ while pass le 2
   * dout is read 8 ns after each rising edge, when the latch has settled and before the reset
   let k = 0
   let last = -1
+  let samples = 0
   while k lt steps
+    let samples = samples + 1
+    if samples gt 70
+      echo "error: offset staircase: more than 70 samples in pass $&pass"
+      quit 1
+    end
     let at = 18n + k * 20n
     let level = v(vdd)[0] / 2
     * meas prints each result as name = value, which signoff would read as a figure
@@ -84,7 +96,6 @@ while pass le 2
         echo "no trip from $&first_mv mV to $&end_mv mV: dout low at every step, the offset lies below the span"
       end
       echo "decisions: $&decisions"
-      echo "vos_mv = $&vos_mv"
       let pass = 2
     else
       echo "coarse bracket: $&below_mv mV to $&above_mv mV"
@@ -104,9 +115,9 @@ while pass le 2
     echo "fine bracket: $&below_mv mV to $&above_mv mV"
     echo "decisions: $&decisions"
     let vos_mv = (below_mv + above_mv) / 2
-    echo "vos_mv = $&vos_mv"
   end
   let pass = pass + 1
 end
+echo "vos_mv = $&vos_mv"
 .endc
 .end

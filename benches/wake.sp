@@ -136,7 +136,13 @@ foreach run 1 2 3 4 5 6
   * dout read 8 ns after each rising edge in the window, when the latch has settled
   let k = 0
   let wrong = -1
+  let samples = 0
   while first + k * period lt wake + window
+    let samples = samples + 1
+    if samples gt 60
+      echo "error: wake bench: run $name, more than 60 samples in the window"
+      quit 1
+    end
     let at = first + k * period + 8n
     let sample = -1
     meas tran sample find v(dout) at=$&at > /dev/null

@@ -20,8 +20,14 @@ proc slurp {path} {
 set defaults {z 9.7k rout 1k offset 0 kick 0 lag 1n inn_kick 0}
 
 # exit code and log of the bench, its title line replaced, on a fake rx_top of the fake tia and one fake comparator
-proc run {name fake {parameters {}}} {
-    set lines [lrange [split [slurp [file join $::root benches kickback.sp]] \n] 1 end]
+proc run {name fake {parameters {}} {changes {}}} {
+    set text [join [lrange [split [slurp [file join $::root benches kickback.sp]] \n] 1 end] \n]
+    foreach {from to} $changes {
+        if {[string first $from $text] < 0} {
+            error "the bench has no line '$from'"
+        }
+        set text [string map [list $from $to] $text]
+    }
     set values [dict merge $::defaults $parameters]
     set params [lmap {key value} $values {string cat $key = $value}]
     set dir [makeDirectory kickback_$name]
@@ -29,7 +35,7 @@ proc run {name fake {parameters {}}} {
     puts $fd [join [list "kickback.sp on $fake" ".param vdd=3.3 [join $params]" \
         ".include [file join $::root tests cases kickback_top.spice]" \
         ".include [file join $::root tests cases kickback_tia.spice]" \
-        ".include [file join $::root tests cases kickback_$fake.spice]" {*}$lines] \n]
+        ".include [file join $::root tests cases kickback_$fake.spice]" $text] \n]
     close $fd
 
     set status [catch {
@@ -168,6 +174,22 @@ test kickback-flip-above-bracket {decisions that flip over 0.26 uA windows give 
 test kickback-fine-drift {a trip that moves between the runs fails in the fine staircase} -body {
     failure drift drift {far -0.08 offset -0.367 move 900n}
 } -result {1 0 {kickback: the fine staircase starts above the trip}}
+
+# the sample loop of one staircase never moves to the next step
+proc endless {name staircase} {
+    set from "  let k = k + 1\nend\nif trip < 1\n  echo \"kickback: $staircase"
+    set to "  let k = k + 0\nend\nif trip < 1\n  echo \"kickback: $staircase"
+    lassign [run $name ideal {} [list $from $to]] code log
+    list [expr {$code != 0}] [regexp -line {^trip_ua} $log] [regexp -inline -line {^error: .*$} $log]
+}
+
+test kickback-coarse-endless {a coarse staircase that never advances stops after 80 samples with no trip_ua} -body {
+    endless coarse_endless {DOUT is high}
+} -result {1 0 {{error: kickback bench: more than 80 samples in the coarse staircase}}}
+
+test kickback-fine-endless {a fine staircase that never advances stops after 110 samples with no trip_ua} -body {
+    endless fine_endless {the fine staircase starts}
+} -result {1 0 {{error: kickback bench: more than 110 samples in the fine staircase}}}
 
 test kickback-missing {a transient that stops at 1000 ns fails with no trip_ua} -body {
     lrange [failure missing abort {abort 1000n}] 0 1

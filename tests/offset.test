@@ -225,6 +225,14 @@ test offset-missing-later {a transient that stops only above +100 mV fails at th
     failure missing_later offset_abort "trip=0.0373 abort=25n from=0.1"
 } -result {1 0 {error: offset bench: dout reads 1.65 V for 300 mV, neither high nor low}}
 
+# design review V4: the loop's end condition off by one ran 4804 decisions
+# in 15 s, repeating the last one, until a CPU limit killed ngspice
+test offset-endless {a search that never ends stops after 16 decisions with no vos_mv} -body {
+    lassign [run endless offset_ideal "trip=0.0373 sense=1" {{while phase lt 3} {while phase le 3}}] code log
+    list $code [expr {[llength [decisions $log]] / 2}] [regexp -line {^vos_mv} $log] \
+        [regexp -inline -line {^error: offset bench: .*$} $log]
+} -result {1 16 0 {{error: offset bench: no bracket after 16 decisions}}}
+
 test offset-staircase {the staircase hand-check deck reads +37.3 mV within 0.5 mV} -body {
     lassign [run staircase offset_ideal "trip=0.0373 sense=1" {} offset_staircase.sp] code log
     list $code [within [vos $log] 37.3 0.5]
@@ -237,6 +245,24 @@ test offset-ramp {the slow ramp deck reads the first fall within 0.5 mV} -body {
     }
     within $value 37.3 0.5
 } -result ok
+
+# exit code, whether the figure was printed, and the error line of a hand-check deck whose loop is changed
+proc endless {name deck figure changes} {
+    lassign [run $name offset_ideal "trip=0.0373 sense=1 center_mv=37.25" $changes $deck] code log
+    list $code [regexp -line "^$figure" $log] [regexp -inline -line {^error: .*$} $log]
+}
+
+test offset-staircase-endless {a staircase whose samples never advance stops after 70 with no vos_mv} -body {
+    endless staircase_samples offset_staircase.sp vos_mv {{    let k = k + 1} {    let k = k + 0}}
+} -result {1 0 {{error: offset staircase: more than 70 samples in pass 1}}}
+
+test offset-staircase-passes {a staircase that never leaves its passes stops at the third with no vos_mv} -body {
+    endless staircase_passes offset_staircase.sp vos_mv {{  let pass = pass + 1} {  let pass = pass + 0}}
+} -result {1 0 {{error: offset staircase: a third pass}}}
+
+test offset-ramp-endless {a ramp whose samples never advance stops after 45 with no ramp_mv} -body {
+    endless ramp offset_ramp.sp ramp_mv {{  let k = k + 1} {  let k = k + 0}}
+} -result {1 0 {{error: offset ramp: more than 45 samples}}}
 
 # one mismatch sample of the sized comparator at one corner, with the
 # generated reference, as signoff runs it

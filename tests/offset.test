@@ -138,6 +138,13 @@ test offset-span-ends {the search decides at -300 and +300 mV first} -body {
     lrange [decisions [reading ends offset_ideal "trip=0.0373 sense=1"]] 0 3
 } -result {-300 1 300 0}
 
+# by hand: 0 mV reads high and keeps the lower end, 150, 75 and 37.5 mV
+# read low, and the halves then climb to the bracket at 37 to 37.5 mV
+test offset-order {a trip of +37.3 mV is found by 13 decisions in the order of the halves} -body {
+    set log [reading order offset_ideal "trip=0.0373 sense=1"]
+    list [decisions $log] [regexp -all -line {^decisions: 13$} $log]
+} -result {{-300 1 300 0 0 1 150 0 75 0 37.5 0 18.5 1 28 1 32.5 1 35 1 36 1 36.5 1 37 1} 1}
+
 test offset-inside-upper {a trip at +299.8 mV, just inside the span, is read} -body {
     set log [reading inside_upper offset_ideal "trip=0.2998 sense=1"]
     list [vos $log] [search $log 299.8]

@@ -295,6 +295,50 @@ test wake-vref-lag {VREF lags its source by 10 kohm times 1.001 pF, and by twice
     }] [within [lindex [lag $large lit_vss] 0] 20.0 0.1]
 } -result {{ok ok ok} {ok ok ok} ok}
 
+# VQ held at its rail until 100 ns keeps that level on the fake's 1 Gohm
+# leak until EN, so VREF is 150 mV under it there, and VQ then settles to
+# 5 mV of 1.5 V in 20 ns ln(1500 / 5) from VSS and 20 ns ln(1800 / 5) from VDD
+test wake-starts {every run starts VQ at its own rail and VREF 150 mV under it at EN} -body {
+    set log [reading starts {}]
+    lmap run $runs {
+        set high [string match *_vdd $run]
+        lassign [lag $log $run] tau before after
+        if {![regexp -line "^run $run: vq settles to 5 mV of \\S+ V in (\\S+) ns$" $log -> settle]} {
+            error "no settling for $run in '$log'"
+        }
+        set hand [expr {20 * log(abs($high * 3.3 - 1.5) / 5e-3)}]
+        list $run [within $before [expr {$high * 3.3 - 0.15}] 1e-3] [within $settle $hand 0.5]
+    }
+} -result {{lit_vss ok ok} {lit_vdd ok ok} {dark_vss ok ok} {dark_vdd ok ok} {near_lit_vss ok ok} {near_dark_vdd ok ok}}
+
+# a current into VQ while EN is high moves the fake's level through its
+# 10 kohm against the 1 Gohm leak, and VREF follows 150 mV under it
+proc lifted {vref} {
+    set current [format %.8e [expr {(($vref + 0.15) * (1 + 1e-5) - 1.5) / 1e4}]]
+    list {cvq vq 0 2p} "cvq vq 0 2p\nblift 0 vq i = v(en) > v(vdd) / 2 ? $current : 0"
+}
+
+test wake-vref-rail {VREF 1 mV outside either rail at the op stops the run, 1 mV inside does not} -body {
+    set outside {1 0 {error: wake bench: no static trip, VOUT or VREF is missing or outside the rails}}
+    list [expr {[failure vref_under {} [lifted -0.001]] eq $outside}] \
+        [expr {[failure vref_over {} [lifted 3.301]] eq $outside}] \
+        [within [figure [reading vref_over_vss {} [lifted 0.001]] static_ua] 149.9 0.01] \
+        [within [figure [reading vref_under_vdd {} [lifted 3.299]] static_ua] -179.9 0.01]
+} -result {1 1 ok ok}
+
+# rising edges 16.7 ns apart from 310.65 ns put 60 in the window, 16.5 ns
+# apart from 307.05 ns put 61 there
+test wake-sample-limit {60 samples in the window are read, 61 stop the run} -body {
+    set clock {vclk clk 0 pulse(0 {vdd} 10n 100p 100p 9.9n 20n)}
+    set log [reading samples_60 {} [list $clock {vclk clk 0 pulse(0 {vdd} 10n 100p 100p 8.2n 16.7n)}]]
+    list [figure $log t_ns] [regexp -line {^run near_dark_vdd: valid from edge 0 of 60 decisions$} $log] \
+        [failure samples_61 {} [list $clock {vclk clk 0 pulse(0 {vdd} 10n 100p 100p 8.1n 16.5n)}]]
+} -result {5.6 1 {1 0 {error: wake bench: run lit_vss, more than 60 samples in the window}}}
+
+test wake-endless {a sample loop that never moves to the next edge stops at 60 samples} -body {
+    failure endless {} {{    let k = k + 1} {    let k = k + 0}}
+} -result {1 0 {error: wake bench: run lit_vss, more than 60 samples in the window}}
+
 # the dark runs of the bench on the receiver netlist at one corner, run once
 proc receiver {corner} {
     if {[info exists ::receiver($corner)]} {

@@ -55,9 +55,9 @@ The table holds the faults found in its plan, each with the case that shows it, 
        The offset search spans at least +-300 mV and prints its bound when nothing trips.
        Both footer patches change the tiler as well as the schematic.
      - tests/offset.test (offset-above-span and offset-below-span print the bound at +-305 mV, offset-first-step and offset-last-step find trips at +-296 mV) and the comparator_narrow entry, caught by the offset row in signoff's faults check.
-       tests/wake.test (wake-dead gives 2000 ns to both lit runs of a receiver that reads dark throughout, and wake-past-window and wake-flip-last give the window when the last decision is wrong).
+       tests/wake.test (wake-dead gives the 1000 ns window to the three lit runs of a receiver that reads dark throughout, and wake-past-window and wake-flip-last give the window when the last decision is wrong).
        The footer_shorted and footer_open patches change stage 3 in the netlist generator; their layout side comes with the tiler.
-       In signoff's faults check on commit 70ca006 footer_shorted is caught by the ipd row (181 to 485 uA) and footer_open by the t_wake row (2000 ns at all 11 corners, doc/benches.md, Planted faults).
+       In signoff's faults check on commit 70ca006 footer_shorted is caught by the ipd row (181 to 485 uA) and footer_open by the t_wake row (2000 ns at all 11 corners, and 1000 ns, the shorter window, on commit d4f1e29, doc/benches.md, Planted faults).
    * - R6
      - medium
      - An offset search by alterparam and reset can draw a new mismatch sample when the seed is not in the deck, and it costs about 10 transients per sample.
@@ -273,3 +273,84 @@ The table holds the faults found in its plan, each with the case that shows it, 
        The plan allows the system up to 2 pF on VQ, and a larger or a faster threshold needs a VQ buffer and a new review.
        supply_step is a stretch row with no limit, and the finding stays open in signoff/pending.
      - benches/supply.sp (step_mv and step_diff_mv with a rising step at every corner) and the falling step on copies of commit c20c917 (doc/benches.md, supply); pending as plan:design:supply_step.
+   * - B1
+     - high
+     - VREF was an ideal source equal to VQ less 150 mV in every receiver bench, so the wake-up counted only the replica's settling and the clock charge thrown into INN vanished.
+     - Every receiver bench drives VREF through the system's network, a behavioural source at VQ less 150 mV behind 10 kohm with 1 pF on VREF, which draws nothing from VQ.
+       The wake bench's worst t_ns rose from 85 to 145 ns and its tt figure from 65 to 105 ns, kick_mv rose by 0.05 to 0.23 mV, and the largest trip_shift_mv fell from 5.04 to 4.58 mV (one step of the fine staircase).
+       thresh, zt_mid, bw, psrr and step_mv did not move beyond 0.05 MHz, 0.0001 dB and 0.03 mV.
+     - tests/benches.test, bench-receiver-network, holds the network lines of all eight decks on rx_top equal.
+       tests/wake.test, wake-vref-hand: the VREF time constant in both dark runs at ss_hot_low, 10.17 and 10.04 ns against 10.21 ns by hand (10 kohm times 1 pF and INN's 21.3 fF).
+       signoff sim of kickback, thresh and wake on commits 3d41403 and 7f8480f (doc/benches.md, kickback and wake).
+   * - B2
+     - high
+     - The offset rows ran at tt only, with INN at VDD/2 less 150 mV, while the threshold common mode is VQ less 150 mV (VQ minus VDD/2 is -79 mV at ss_cold_low and +133 mV at fs_hot_low).
+       440 runs of the staircase bench at 4.1 CPU s, twice over with comparator_narrow, would not fit CI.
+     - INN is VQ of vq_reference, the replica in kit devices written by `bin/azuta netlist`, less 150 mV, and the trip is found by a binary search of single decisions from reset on the 0.5 mV grid over +-300 mV, 12 or 13 decisions and about 1 CPU s a run.
+       Both rows hold at all 11 corners on the schematic, with no change to the comparator.
+     - signoff run on commit d4f1e29: 440 samples from -12.25 to 13.25 mV, mean less and plus 3 sigma -17.43 and 14.65 mV at the worst corners (doc/benches.md, offset).
+       tests/offset.test, offset-hand-check: the search against the staircase at seed 14, ss_cold_low, 0.75 against 1.25 mV.
+       comparator_narrow is still caught, 373 of 440 samples outside the row.
+   * - B3
+     - medium
+     - The wake bench's lit runs used 100 uA, 3 to 13 times the static trip current, so an input just past the threshold was never tried.
+     - Two more runs at 1.25 times the corner's static trip with VQ from 0 V and at 0.75 times it with VQ from VDD, which must read 0, the static trip found in the deck by an op and an ac as the kickback bench finds it.
+       The near dark run from VDD sets t_ns at every corner, 85 to 145 ns.
+     - tests/wake.test (the fake's trip at 1.24 and 1.26 and at 0.76 and 0.74 times the static trip, the near runs held to 300 uA); signoff run on commit d4f1e29.
+   * - B5
+     - medium
+     - psrr_db was printed as a supply gain (-4.4 to -5.0 dB), so a bound written as rejection would pass a design that amplifies the supply.
+       The lit transients drove IN 0.8 to 3.4 V above VDD, up to 6.35 V, past the 5 V gate rating, through an ideal source.
+     - psrr_db and psrr_diff_db are -20 log of the gain at 1 MHz, 4.43 to 4.96 dB and 18.72 to 24.67 dB over the corners.
+       A kit pd2nw diode of 400 um2 on IN, its cathode on a source of its own at the supply, clamps every lit transient: IN now peaks 0.45 to 0.90 V above VDD and at 4.43 V at most.
+       The 0.8 V of the plan holds at 27 C and above (0.796 V with all of 300 uA in the diode at tt) but not at -40 C, where the junction needs 0.90 V at ss_cold_low; about 40 times the area would be needed there.
+       IN stays below the gate rating at every corner, so the diode is not grown.
+     - tests/supply.test (gains of 0.5 and 2 read +6.02 and -6.02 dB in the ac and the sine decks, a sign flip between them fails); tests/pulse.test (pulse-clamp-hand, 104.8 uA and 0.605 V against the hand figures); signoff run on commit d4f1e29 (doc/benches.md, supply and pulse).
+   * - T1
+     - high
+     - The plan allowed 75 minutes of CI against the 60 of the requirements, with 880 offset runs at 4.1 CPU s and six long wake runs.
+     - The offset run costs 1.07 CPU s, the six wake runs 40.5 CPU s at tt against 61.5 CPU s for the four old ones, and make test runs its files in parallel.
+     - doc/ci_budget.md, with the whole CI run on 2 cores.
+   * - T2
+     - medium
+     - A lit near-threshold run with VQ from VDD cannot fail, because VREF then settles from above.
+     - The near lit run starts VQ at 0 V and the near dark run at VDD.
+     - benches/wake.sp, runs near_lit_vss and near_dark_vdd; tests/wake.test.
+   * - T5
+     - low
+     - A clamp diode with its cathode on VDD returns its current into the measured supply and hid the lit maximum of idd_active at ss_cold_low (0.1508 down to 0.1264 mA).
+     - The diode's cathode sits on a source of its own, and the pulse bench prints IN's peak and the diode's current.
+       The lit average at ss_cold_low reads 0.1522 mA, above the dark 0.1382 mA, and sets the row there.
+     - tests/pulse.test, pulse-clamp-supply (105 uA in the clamp leaves the supply current at 1 mA); signoff run on commit d4f1e29.
+   * - V1
+     - high
+     - The offset_3sigma row held only the mean plus three sigma, while the mean less three sigma reads -17.4 mV at ss_hot_low, so a comparator whose mean drifts negative could pass with that side past -20 mV.
+     - The locked row holds both sides, -20 to 20 mV, and thresh_3sigma the same at 130 mV.
+       No limit moved and the project's copy of the specification was made equal to the lock.
+     - signoff run on commit d4f1e29: offset_3sigma -17.43 to 14.65 mV over the 11 corners, thresh_3sigma -12.95 to 18.72 mV at tt.
+   * - V2
+     - medium
+     - A fixed-seed mutation draw (seed 20261225, 12 single changes over benches/offset.sp, wake.sp, thresh.sp, kickback.sp, decision.sp and azuta/netlist.tcl, each run against its test file) left three changes that passed every test and one that hung.
+       Starting the near_dark_vdd run's VQ at twice the supply passed, because the settling and VREF-lag tests read only lit_vss, lit_vdd and dark_vdd.
+     - A test reads every run's start level and VREF at EN.
+     - tests/wake.test, wake-starts: with the rail at 2 VREF at EN reads 6.449 V against 3.15 V and VQ settles in 138.46 ns against 117.72 ns.
+   * - V3
+     - medium
+     - Loosening the wake bench's check that VREF lies inside the rails at the operating point (gt 0 to gt 1) passed every test.
+     - Cases with VREF 1 mV inside and 1 mV outside each rail at the op.
+     - tests/wake.test, wake-vref-rail; the loosened check stops the case 1 mV inside VSS.
+   * - V4
+     - medium
+     - With the offset search's end condition off by one (`while phase le 3`) the bench ran 4804 decisions in 15 s until a CPU limit stopped ngspice, so a bench fault would hang CI instead of failing it.
+     - Every while loop in the benches stops after a fixed count with a line beginning "error:", exit status 1 and no figure: 16 offset decisions, 60 wake samples a run, 80 coarse and 110 fine kickback samples, 70 staircase samples a pass and 45 ramp samples.
+       Figures print after their loop.
+       The decks written by azuta/*.tcl hold no loop.
+     - tests/offset.test, offset-endless (the changed condition stops at 16 decisions; 18 of 32 offset tests fail in 23 s, none hangs); tests/kickback.test and tests/wake.test, the cases that reach each limit.
+       signoff sim of offset (no mismatch and three samples) and wake at ss_hot_low on commits 52f2a50 and 5f70b40 gave byte-identical logs.
+   * - V5
+     - low
+     - Bisecting the offset search at a third of the bracket instead of the half passed, because the bracket and vos_mv come out the same.
+       benches/decision.sp had no test file, and it printed empty figures with exit status 0 when DOUT never crossed VDD/2.
+     - A test on the exact order and count of the search's decisions for one trip.
+       tests/decision.test on a behavioural comparator with unequal rising and falling delays, a hand check at tt against the bench manual, and a bench that now stops with an error line and no figure when an edge is missing or DOUT crosses only after CLKI has fallen.
+     - tests/offset.test, offset-order (the third-point bisection fails it alone); tests/decision.test (swapped rise and fall lines, rise=1 for rise=2 and VDD/4 for VDD/2 each fail four cases; decision-never-rises, -never-falls and -late-fall failed when first written and pass since the bench checks its meas; decision-hand-check 0.903 and 1.037 ns at tt against 0.90 and 1.04 ns).

@@ -98,18 +98,30 @@ test decision-reference-missing {a deck without vq_reference fails with no figur
     lrange [failure missing_reference {} ""] 0 1
 } -result {1 0}
 
-# listed misses: the bench checks none of its meas, so a DOUT that never
-# crosses VDD/2 leaves both figures empty and ngspice exits 0
-test decision-never-rises {DOUT held under VDD/2 fails with no figure} -constraints listedMiss -body {
+# these three were listed misses while the bench checked none of its meas
+test decision-never-rises {DOUT held under VDD/2 fails with no figure} -body {
     failure never_rises {high 0.49}
 } -result {1 0 1}
 
-test decision-never-falls {DOUT held over VDD/2 fails with no figure} -constraints listedMiss -body {
+test decision-never-falls {DOUT held over VDD/2 fails with no figure} -body {
     failure never_falls {low 0.51}
 } -result {1 0 1}
 
-test decision-late-fall {a fall 25 ns after the third edge, past the end of the run, fails with no figure} -constraints listedMiss -body {
+test decision-late-fall {a fall 25 ns after the third edge, past the end of the run, fails with no figure} -body {
     failure late_fall {fall 25}
+} -result {1 0 1}
+
+# CLKI is high for 10 ns between its 50% crossings
+test decision-inside-phase {a rise and a fall of 9.8 ns, inside the high phase, are timed} -body {
+    delays [reading inside_phase {rise 9.8 fall 9.8}] 9.8 9.8
+} -result {ok ok}
+
+test decision-rise-past-phase {a rise of 10.2 ns, after CLKI has fallen, fails with no figure} -body {
+    failure rise_past_phase {rise 10.2}
+} -result {1 0 1}
+
+test decision-fall-past-phase {a fall of 10.2 ns, after CLKI has fallen, fails with no figure} -body {
+    failure fall_past_phase {fall 10.2}
 } -result {1 0 1}
 
 test decision-levels {DOUT from 49% to 51% of the supply, just across VDD/2, is timed} -body {

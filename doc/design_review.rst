@@ -304,7 +304,8 @@ The table holds the faults found in its plan, each with the case that shows it, 
      - psrr_db and psrr_diff_db are -20 log of the gain at 1 MHz, 4.43 to 4.96 dB and 18.72 to 24.67 dB over the corners.
        A kit pd2nw diode of 400 um2 on IN, its cathode on a source of its own at the supply, clamps every lit transient: IN now peaks 0.45 to 0.90 V above VDD and at 4.43 V at most.
        The 0.8 V of the plan holds at 27 C and above (0.796 V with all of 300 uA in the diode at tt) but not at -40 C, where the junction needs 0.90 V at ss_cold_low; about 40 times the area would be needed there.
-       IN stays below the gate rating at every corner, so the diode is not grown.
+       The kit's hvt variant of the diode needs only 0.858 V for 300 uA at -40 C (400 um2, ss), but ngspice found no operating point for it in 6 of 12 one-diode decks (timed out after 20 s), so it is not used.
+       IN stays below the gate rating at every corner, so the diode is not grown, and the cold figure stays open in signoff/pending as plan:bench:clamp_cold.
      - tests/supply.test (gains of 0.5 and 2 read +6.02 and -6.02 dB in the ac and the sine decks, a sign flip between them fails); tests/pulse.test (pulse-clamp-hand, 104.8 uA and 0.605 V against the hand figures); signoff run on commit d4f1e29 (doc/benches.md, supply and pulse).
    * - T1
      - high

@@ -188,7 +188,7 @@ No row holds the bench, so `signoff run` does not run it. `signoff sim signoff/r
 
 benches/kickback.sp holds rx_top with EN high, the dark input, and the 0.15 pF photodiode, 0.15 pF pad and 50 fF load of the ac bench. CLK drives the clock gate. VREF is driven as the system drives it, by a behavioural source at VQ less 150 mV behind 10 kohm, with 1 pF from VREF to VSS. The source draws no current from VQ, so the network puts no DC load on it, and the clock charge that the comparator throws into INN moves VREF as it would in the system. Every receiver bench drives VREF through this network, and the test bench-receiver-network in tests/benches.test holds the lines of each deck on rx_top equal to those of the wake bench.
 
-In every lit transient a kit diode, sky130_fd_pr__diode_pd2nw_05v5 of 400 um2 (20 um square), stands for the photodiode's own forward clamp, with its anode on IN and its cathode on a source of its own at the corner's supply. Its current therefore returns through that source and not through VDD, so the supply figures hold the receiver's current alone. The kit's internal series resistance of the diode (rs_int, 600e-12 ohm) leaves a node that stalls the transient, so it is set to zero, as the kit's own ESD diode sets it. The diode is sized to hold IN within 0.8 V of VDD with the whole 300 uA in it at 27 C, where it needs 0.796 V (one operating point of the diode alone, tt). At -40 C the same junction needs 0.94 V, so IN rises 0.90 V above VDD at ss_cold_low (see pulse). The kickback staircase reaches 80 uA, and the diode carries no more than 0.91 uA there, the charge of its junction.
+In every lit transient a kit diode, sky130_fd_pr__diode_pd2nw_05v5 of 400 um2 (20 um square), stands for the photodiode's own forward clamp, with its anode on IN and its cathode on a source of its own at the corner's supply. Its current therefore returns through that source and not through VDD, so the supply figures hold the receiver's current alone. The kit's internal series resistance of the diode (rs_int, 600e-12 ohm) leaves a node that stalls the transient, so it is set to zero, as the kit's own ESD diode sets it. The diode is sized to hold IN within 0.8 V of VDD with the whole 300 uA in it at 27 C, where it needs 0.796 V (one operating point of the diode alone, tt). At -40 C the same junction needs 0.93 V (ss), so IN rises 0.90 V above VDD at ss_cold_low (see pulse). The kickback staircase reaches 80 uA, and the diode carries no more than 0.91 uA there, the charge of its junction.
 
 | figure | definition |
 |---|---|

@@ -15,8 +15,10 @@ proc slurp {path} {
     return $text
 }
 
-# fake parameters, which a case may change
-set defaults {high 1 low 1 fall 2u early 2u late 1u step 500n abort 1}
+# fake parameters, which a case may change; target picks the run (0 to 3 in
+# the bench's order) that takes before, after, fall, extra and abort
+set defaults {target -1 before 1 after 1 fall 2u early 2u late 1u step 300n extra 0 pump 0 abort 1}
+set names {ipd_low_lit_ua ipd_low_dark_ua ipd_running_lit_ua ipd_running_dark_ua ipd_ua}
 
 # exit code and log of the bench, its title line replaced, on the fake rx_top
 proc run {name {parameters {}}} {
@@ -40,17 +42,31 @@ proc run {name {parameters {}}} {
     return [list $code $log]
 }
 
-# ipd_ua of a run that must succeed
-proc reading {name {parameters {}}} {
+# the five figures of a run that must succeed, each printed once
+proc readings {name {parameters {}}} {
     lassign [run $name $parameters] code log
     if {$code} {
         error "ngspice exited with $code: [lindex [split [string trim $log] \n] end]"
     }
-    set values [regexp -all -inline -line {^ipd_ua = (\S+)\s*$} $log]
-    if {[llength $values] != 2 || ![string is double -strict [lindex $values 1]]} {
-        error "not one ipd_ua in '$log'"
+    set result {}
+    foreach figure $::names {
+        set values [regexp -all -inline -line "^$figure = (\\S+)\\s*$" $log]
+        if {[llength $values] != 2 || ![string is double -strict [lindex $values 1]]} {
+            error "not one $figure in '$log'"
+        }
+        dict set result $figure [lindex $values 1]
     }
-    return [lindex $values 1]
+    return $result
+}
+
+# each figure against its expected value
+proc compare {got expected {tolerance 1e-4}} {
+    set result {}
+    dict for {figure want} $expected {
+        set value [dict get $got $figure]
+        lappend result [expr {abs($value - $want) <= $tolerance ? "ok" : "$figure $value against $want"}]
+    }
+    return $result
 }
 
 proc within {got want tolerance} {
@@ -65,44 +81,102 @@ proc failure {name parameters} {
     return [list [expr {$code != 0}] $printed [string trim $message]]
 }
 
-test pd-hold {a DOUT that holds gives the late current, 1 uA, and a plain line for DOUT} -body {
-    lassign [run hold] code log
-    list $code [within [reading hold_figure] 1.0 1e-4] \
-        [regexp -line {^pd: DOUT 3.3 V before sleep, 3.3 V at its end, 3.3 V at its lowest in sleep$} $log]
-} -result {0 ok 1}
+set runs {low_lit low_dark running_lit running_dark}
 
-# by hand: a 2 uA current that ends at 986 ns adds 1 ns in 100 of 1 uA
-test pd-window-start {a step at 984 ns lies before the window and one at 986 ns inside it} -body {
-    list [within [reading before_window {step 984n}] 1.0 1e-3] [within [reading inside_window {step 986n}] 1.01 1e-3]
+test pd-hold {DOUT that holds gives the late current in every run, and a plain line for DOUT} -body {
+    lassign [run hold] code log
+    list $code [compare [readings hold_figures] {ipd_low_lit_ua 1 ipd_low_dark_ua 1 ipd_running_lit_ua 1 ipd_running_dark_ua 1 ipd_ua 1}] \
+        [regexp -line {^pd: run low_lit, DOUT 3.3 V before sleep, 3.3 V at its end, 3.3 V at its lowest in sleep$} $log] \
+        [regexp -line {^pd: run running_dark, DOUT 0 V before sleep, 0 V at its end, 0 V at its highest in sleep$} $log]
+} -result {0 {ok ok ok ok ok} 1 1}
+
+# by hand: a 2 uA current that ends at 586 ns adds 1 ns in 100 of 1 uA
+test pd-window-start {a step at 584 ns lies before the window and one at 586 ns inside it} -body {
+    list [within [dict get [readings before_window {step 584n}] ipd_ua] 1.0 1e-3] \
+        [within [dict get [readings inside_window {step 586n}] ipd_ua] 1.01 1e-3]
 } -result {ok ok}
 
-test pd-before-low {DOUT at 79% of VDD before sleep fails with no figure} -body {
-    failure before_low {high 0.79}
-} -result {1 0 {pd: DOUT is not high before sleep, so the lit decisions failed}}
+# DOUT before sleep and at its worst in sleep, each 1% of VDD past its limit and 1% inside
+foreach index {0 1 2 3} {
+    set name [lindex $runs $index]
+    if {$index % 2} {
+        lassign {0.21 0.19 low rose} outside inside level moved
+    } else {
+        lassign {0.79 0.81 high fell} outside inside level moved
+    }
+    test pd-before-$name "DOUT at $outside of VDD before sleep in run $name fails with no figure, at $inside it passes" -body {
+        list {*}[failure before_outside_$index [list target $index before $outside after $outside]] \
+            [within [dict get [readings before_inside_$index [list target $index before $inside after $inside]] ipd_ua] 1.0 1e-4]
+    } -result [list 1 0 "pd: run $name, DOUT is not $level before sleep, so the decisions failed" ok]
 
-test pd-before-high {DOUT at 81% of VDD before and through sleep passes} -body {
-    within [reading before_high {high 0.81 low 0.81}] 1.0 1e-4
-} -result ok
-
-test pd-sleep-low {DOUT that falls to 79% of VDD in sleep fails with no figure} -body {
-    failure sleep_low {low 0.79 fall 500n}
-} -result {1 0 {pd: DOUT fell during sleep}}
-
-test pd-sleep-high {DOUT that falls to 81% of VDD in sleep passes} -body {
-    within [reading sleep_high {low 0.81 fall 500n}] 1.0 1e-4
-} -result ok
+    set nominal [expr {$index % 2 ? 0 : 1}]
+    test pd-sleep-$name "DOUT at $outside of VDD from 300 ns in run $name fails with no figure, at $inside it passes" -body {
+        list {*}[failure sleep_outside_$index [list target $index before $nominal after $outside fall 300n]] \
+            [within [dict get [readings sleep_inside_$index [list target $index before $nominal after $inside fall 300n]] ipd_ua] 1.0 1e-4]
+    } -result [list 1 0 "pd: run $name, DOUT $moved during sleep" ok]
+}
 
 test pd-falls-early {DOUT that falls 1 ns into sleep fails} -body {
-    failure falls_early {low 0 fall 86n}
-} -result {1 0 {pd: DOUT fell during sleep}}
+    failure falls_early {target 2 after 0 fall 86n}
+} -result {1 0 {pd: run running_lit, DOUT fell during sleep}}
 
-test pd-falls-late {DOUT that falls 5 ns before the end of sleep fails} -body {
-    failure falls_late {low 0 fall 1080n}
-} -result {1 0 {pd: DOUT fell during sleep}}
+test pd-rises-late {DOUT that rises 5 ns before the end of sleep fails} -body {
+    failure rises_late {target 1 before 0 after 1 fall 680n}
+} -result {1 0 {pd: run low_dark, DOUT rose during sleep}}
 
-test pd-missing {a transient that stops at 600 ns leaves no DOUT at the end and fails with no figure} -body {
-    failure missing {abort 600n}
-} -result {1 0 {pd: DOUT is not high at the end of sleep}}
+# 0.5 uA more in one run at a time, DOUT at that run's own decision
+foreach index {0 1 2 3} {
+    set name [lindex $runs $index]
+    set level [expr {$index % 2 ? 0 : 1}]
+    set expected [dict create ipd_ua 1.5]
+    foreach other $runs {
+        dict set expected ipd_${other}_ua [expr {$other eq $name ? 1.5 : 1.0}]
+    }
+    test pd-largest-$name "0.5 uA more in run $name makes it the largest" -body {
+        compare [readings largest_$index [list target $index before $level after $level extra 0.5u]] $expected
+    } -result {ok ok ok ok ok}
+}
+
+test pd-least-left {0.5 uA less in one run leaves the others as the largest} -body {
+    compare [readings least {target 1 before 0 after 0 extra -0.5u}] {ipd_low_lit_ua 1 ipd_low_dark_ua 0.5 ipd_ua 1}
+} -result {ok ok ok}
+
+# with pump at 10 fF the running runs read 2.65 uA (see pd-clock-hand)
+test pd-order-low {a held run 3 uA against running runs at 2.65 uA gives 3 uA} -body {
+    compare [readings order_low {target 0 extra 2u pump 10f}] {ipd_low_lit_ua 3 ipd_running_lit_ua 2.65 ipd_ua 3} 1e-3
+} -result {ok ok ok}
+
+test pd-order-running {a held run 2 uA against running runs at 2.65 uA gives 2.65 uA} -body {
+    compare [readings order_running {target 0 extra 1u pump 10f}] {ipd_low_lit_ua 2 ipd_running_dark_ua 2.65 ipd_ua 2.65} 1e-3
+} -result {ok ok ok}
+
+# by hand: 10 fF charged by 3.3 V at each rising edge of 50 MHz draws 1.65 uA
+# over whole periods. The window from 585 to 685 ns holds the 5 edges from
+# 590 to 670 ns, 5 x 33 fC in 100 ns. A window of 90 ns, from 595 ns, holds 4
+# edges (1.467 uA) and one of 110 ns holds 5 (1.5 uA).
+test pd-clock-hand {a pump of 10 fF adds 1.65 uA to the running runs and nothing to the held ones} -body {
+    compare [readings clock_hand {pump 10f}] \
+        {ipd_low_lit_ua 1 ipd_low_dark_ua 1 ipd_running_lit_ua 2.65 ipd_running_dark_ua 2.65 ipd_ua 2.65} 1e-3
+} -result {ok ok ok ok ok}
+
+test pd-stops-first {the first run stopped at 500 ns fails with no figure} -body {
+    lassign [failure stops_first {target 0 abort 500n}] code printed message
+    list $code $printed [regexp {^pd: run low_lit stopped at 50\d(\.\d+)? ns$} $message]
+} -result {1 0 1}
+
+test pd-stops-last {the last run stopped at 600 ns fails with no figure, after the others printed theirs} -body {
+    lassign [run stops_last {target 3 abort 600n}] code log
+    list [expr {$code != 0}] [regexp -line {^ipd_ua} $log] [regexp -all -line {^ipd_\w+_ua = } $log] \
+        [regexp -line {^pd: run running_dark stopped at 60\d(\.\d+)? ns$} $log]
+} -result {1 0 3 1}
+
+test pd-no-current {a run that draws nothing in sleep fails with no figure} -body {
+    failure no_current {target 2 extra -1u}
+} -result {1 0 {pd: run running_lit, the receiver draws no current in sleep}}
+
+test pd-negative-current {a run that returns current into VDD fails with no figure} -body {
+    failure negative_current {target 3 before 0 after 0 extra -2u}
+} -result {1 0 {pd: run running_dark, the receiver draws no current in sleep}}
 
 test leakage-devices {the mosfets of a listing, the resistor left out} -body {
     azuta::leakage::devices [slurp [file join $root tests cases pd_listing.txt]]

@@ -285,6 +285,18 @@ test active-clock-current {a share of one half and a level swing} -body {
     }
 } -result 6e-06
 
+# by hand, on the project's own list with each node a power of two in fF, 3 V
+# and 1.5 V on the tail: clkb 1 x 1 x 3 + clki 1 x 2 x 3 + xa 0.5 x 4 x 3 +
+# xb 0.5 x 8 x 3 + xa.p 1 x 16 x 3 + xb.p 1 x 32 x 3 + tail 1 x 64 x 1.5
+# = 3 + 6 + 6 + 12 + 48 + 96 + 96 = 267 fC a cycle, 13.35 uA at 50 MHz
+test active-clock-current-project {the project's switched nodes, shares and swings give the hand sum} -body {
+    set farads {
+        xdut.clkb 1e-15 xdut.clki 2e-15 xdut.xcomparator.xa 4e-15 xdut.xcomparator.xb 8e-15
+        xdut.xcomparator.xa.p 16e-15 xdut.xcomparator.xb.p 32e-15 xdut.xcomparator.tail 64e-15
+    }
+    format %.6g [azuta::active::clock_current $farads {xdut.xcomparator.tail 1.5} 3.0 50e6]
+} -result 1.335e-05
+
 test active-clock-missing {a node without a level or a capacitance, and a garbled supply, fail} -body {
     swapped switched {a 1 rail t 1 level} {
         lmap {farads levels rail} {{a 1e-15 t 1e-15} {} 3.0 {a 1e-15} {t 1} 3.0 {a 1e-15 t 1e-15} {t 1} x} {

@@ -2,9 +2,6 @@ pd bench: supply current of rx_top asleep, CLK held low and running, after lit a
 xdut in en clk vref vq vout dout vdd 0 rx_top
 vdd vdd 0 {vdd}
 iin 0 in pwl(0 100u {asleep} 100u {asleep + 0.1n} 0)
-* photodiode forward clamp, its own cathode source so its current stays out of i(vdd)
-vclamp clamp 0 {vdd}
-xclamp in clamp sky130_fd_pr__diode_pd2nw_05v5 area=400 perim=80
 cpd in 0 0.15p
 cpad in 0 0.15p
 cload vout 0 50f

@@ -98,7 +98,8 @@ proc azuta::leakage::check {corner netlists dir} {
     file mkdir $dir
     azuta::write_text [file join $dir pd.sp] [bench_deck $corner $netlists]
     set log [azuta::spice::run_ngspice $dir pd.sp]
-    set bench_ua [value $log ipd_ua]
+    # the run that the sleep op stands for, clock held low after lit decisions
+    set bench_ua [value $log ipd_low_lit_ua]
 
     azuta::write_text [file join $dir listing.sp] [sleep_deck $corner $netlists 1 {"listing expand"}]
     set log [azuta::spice::run_ngspice $dir listing.sp]

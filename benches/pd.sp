@@ -2,6 +2,13 @@ pd bench: supply current of rx_top asleep, CLK held low and running, after lit a
 xdut in en clk vref vq vout dout vdd 0 rx_top
 vdd vdd 0 {vdd}
 iin 0 in pwl(0 100u {asleep} 100u {asleep + 0.1n} 0)
+
+* photodiode forward clamp, on a source of its own so that its current
+* stays out of i(vdd). rs_int is zeroed as in the kit's own esd diode,
+* because its 600e-12 ohm leaves a node that stalls the transient.
+vclamp clamp 0 {vdd}
+xclamp in clamp sky130_fd_pr__diode_pd2nw_05v5 area=400 perim=80 rs_int=0
+
 cpd in 0 0.15p
 cpad in 0 0.15p
 cload vout 0 50f

@@ -83,7 +83,7 @@ proc failure {name parameters} {
 
 set runs {low_lit low_dark running_lit running_dark}
 
-test pd-hold {DOUT that holds gives the late current in every run, and a plain line for DOUT} -body {
+test pd-hold {DOUT that holds gives the late current in every run, a plain line for DOUT, and none of the clamp's 3.3 uA} -body {
     lassign [run hold] code log
     list $code [compare [readings hold_figures] {ipd_low_lit_ua 1 ipd_low_dark_ua 1 ipd_running_lit_ua 1 ipd_running_dark_ua 1 ipd_ua 1}] \
         [regexp -line {^pd: run low_lit, DOUT 3.3 V before sleep, 3.3 V at its end, 3.3 V at its lowest in sleep$} $log] \

@@ -27,3 +27,8 @@ rpump pumped sense 10k
 vsense sense vss 0
 bpump vdd vss i = max(i(vsense), 0) * (v(en, vss) < 1 ? 1 : 0)
 .ends
+
+* the clamp as 1 Mohm, whose 3.3 uA in sleep must stay out of ipd_ua
+.subckt sky130_fd_pr__diode_pd2nw_05v5 a c area=1 perim=1 rs_int=1
+rclamp a c 1meg
+.ends

@@ -583,15 +583,15 @@ The plan has the imbalance current of stage 2 flow through Rf3. With stage 1 tri
 
 `bin/azuta budget` holds the threshold budget of design review A5 on what signoff has written into build/signoff/receiver (`-signoff DIR` names another folder). It reads both values of thresh_3sigma from spec/values.csv, the mean less and plus three sigma, and trip_shift_mv from the kickback run log of every corner of the specification (spec/kickback/CORNER/run.log). The sum of the larger thresh value by size, the comparator's offset limit and the largest trip shift by size must not exceed the threshold margin. A spread or shift of either sign counts by its size, because it takes the margin from one side of the threshold or the other. The margin is the 150 mV by which VREF sits below VQ, which the specification splits into the thresh_sys and offset limits, and the comparator's part is the offset limit. No limit is changed, and no row that signoff judges is judged again. .ci/run runs the check after `signoff run`, and a sum over the margin, a missing file, or a figure that is missing, printed twice or not a number fails CI.
 
-| part | read from | run on commit 3d41403 |
+| part | read from | run on commit d4f1e29 |
 |---|---|---|
 | thresh 3 sigma | spec/values.csv, row thresh_3sigma | 18.72 mV |
 | comparator offset | the offset limit | 20 mV |
-| clocked trip shift | spec/kickback/*/run.log, trip_shift_mv | 4.58 mV at ss_hot_low_rlow |
-| sum | | 43.30 mV |
+| clocked trip shift | spec/kickback/*/run.log, trip_shift_mv | 4.57 mV at ss_hot_low_rlow |
+| sum | | 43.29 mV |
 | margin | thresh_sys and offset limits | 150 mV |
 
-The figures come from `tclsh bin/azuta budget -signoff build/signoff/new` after the signoff sim run of the results above. On the run of commit 7f8480f, with an ideal VREF source (build/signoff/old), the same check read a shift of 5.04 mV at the same corner and a sum of 43.76 mV. The noise of the pre-amplifier (0.63 mV rms input-referred in the reviewer's deck of design review A5) is not in the sum, because no bench measures it yet. tests/budget.test checks the sum just past the margin (125.01 mV of thresh) and just inside it, the lower side of the spread, the largest shift with either corner first and with a negative shift, and a values.csv without thresh_3sigma, a garbled value, a file without signoff's header, a kickback log without trip_shift_mv, with a garbled one and with two, and a corner without its log. The case tests/cases/budget_run holds a values.csv and eleven kickback run logs in the folders that signoff writes, with the thresh figures above and the kickback figures of the signoff run on commit 70ca006.
+The figures come from `tclsh bin/azuta budget` after `signoff run signoff/receiver.toml` on commit d4f1e29, with the clamp diode on IN. The signoff sim run of commit 3d41403, before the diode, read 4.58 mV and 43.30 mV. On the run of commit 7f8480f, with an ideal VREF source (build/signoff/old), the same check read a shift of 5.04 mV at the same corner and a sum of 43.76 mV. The noise of the pre-amplifier (0.63 mV rms input-referred in the reviewer's deck of design review A5) is not in the sum, because no bench measures it yet. tests/budget.test checks the sum just past the margin (125.01 mV of thresh) and just inside it, the lower side of the spread, the largest shift with either corner first and with a negative shift, and a values.csv without thresh_3sigma, a garbled value, a file without signoff's header, a kickback log without trip_shift_mv, with a garbled one and with two, and a corner without its log. The case tests/cases/budget_run holds a values.csv and eleven kickback run logs in the folders that signoff writes, with the thresh figures above and the kickback figures of the signoff run on commit 70ca006.
 
 ## noise
 
@@ -690,7 +690,7 @@ Missing and garbled transfers, op readings and band edges fail too. `tclsh tests
 
 ## Results on the schematic
 
-From `signoff run signoff/receiver.toml` on commit 70ca006 (items ROW/schematic of report.json), and for idd_active and the thresh, gain_large, psrr and supply_step rows on commit 7c81f79. zt_mid, bw, idd_active, ipd, t_wake and the stretch rows of those benches are measured on rx_top, offset on the comparator and the pred rows on tia.
+From `signoff run signoff/receiver.toml` on commit d4f1e29 (items ROW/schematic of report.json), and for ipd on commit PDRUN. zt_mid, bw, idd_active, ipd, t_wake and the stretch rows of those benches are measured on rx_top, offset on the comparator and the pred rows on tia.
 
 | row | least or worst value | corner |
 |---|---|---|
@@ -698,9 +698,9 @@ From `signoff run signoff/receiver.toml` on commit 70ca006 (items ROW/schematic 
 | bw | 122.9 MHz | ss_hot_low_rlow |
 | idd_active | 0.441 mA | ff_cold_high |
 | ipd | 0.033 uA | sf_hot_low |
-| t_wake | 85 ns | ss_hot_low, ss_hot_low_rlow, ff_hot_low, sf_hot_low, fs_hot_low |
-| offset | 12.75 mV, 40 samples from -11.25 to 12.75 mV | tt |
-| offset_3sigma | 13.70 mV (sigma 5.03 mV about a mean of -1.40 mV) | tt |
+| t_wake | 145 ns | ss_hot_low, ss_hot_low_rlow, sf_hot_low |
+| offset | 13.25 mV, 440 samples from -12.25 to 13.25 mV | ss_hot_low, ss_hot_low_rlow, sf_hot_low, fs_hot_low |
+| offset_3sigma | -17.43 mV (sigma 5.34 mV about a mean of -1.40 mV), and 14.65 mV on the other side at fs_hot_low | ss_hot_low, ss_hot_low_rlow |
 | pred_zt | 1.009 | tt |
 | pred_bw | 0.996 | tt |
 | pred_idd | 1.010 | tt |
@@ -710,19 +710,21 @@ From `signoff run signoff/receiver.toml` on commit 70ca006 (items ROW/schematic 
 | gd_var (stretch) | 633 ps, missed at 8 of 11 corners | ss_cold_low |
 | thresh_sys (stretch) | 5.52 mV | ff_hot_high |
 | thresh_3sigma (stretch) | 18.72 mV (40 samples, -12.95 to 18.72 mV about the mean) | tt |
-| gain_large (stretch) | 14.20 dB, missed at all 11 corners (least 10.07 dB at ff_hot_high) | ff_hot_low |
-| psrr (stretch) | -4.43 to -4.96 dB | all 11, see supply |
+| gain_large (stretch) | 13.93 dB, missed at all 11 corners (least 10.00 dB at ff_hot_high) | ff_hot_low |
+| psrr (stretch) | 4.43 to 4.96 dB of rejection | all 11, see supply |
 | supply_step (stretch) | 92.0 to 254.2 mV | all 11, see supply |
-| kickback (stretch) | 20.8 to 43.3 mV | all 11, see kickback |
+| kickback (stretch) | 20.9 to 43.6 mV | all 11, see kickback |
+| irn (stretch) | 74.47 nA | ss_hot_low_rlow |
+| noise_tran | 0.971 | tt |
 
-The sigma of the 40 offset samples, 5.03 mV, is 1.06 times the 4.73 mV that the sizing expects, inside the factor of 1.5 of the hand check.
+The sigma of the 40 offset samples at tt, 5.03 mV, is 1.06 times the 4.73 mV that the sizing expects, and 5.34 mV at ss_hot_low is 1.05 times its 5.08 mV, inside the factor of 1.5 of the hand check.
 
 ## Planted faults
 
 | fault | patch | caught by |
 |---|---|---|
 | gmid_slope | tests/faults/gmid_slope.patch inverts the slope of the VGS interpolation | `tclsh tests/all.tcl lookup.test`, which compares interpolated id and gm at fractions of 0.25 and 0.75 of a grid cell with ngspice within 2% |
-| comparator_narrow | tests/faults/comparator_narrow.patch gives the pre-amplifier input device of the INP half 70% of its width in the netlist generator | the offset row (fails = "spec:offset"), after `bin/azuta netlist` rebuilds the comparator |
+| comparator_narrow | tests/faults/comparator_narrow.patch gives the pre-amplifier input device of the INP half 70% of its width in the netlist generator | the offset row (fails = "spec:offset"), after `bin/azuta netlist` rebuilds the comparator, 373 of the 440 samples outside on commit d4f1e29 (6.25 to 52.75 mV) |
 | footer_shorted | tests/faults/footer_shorted.patch leaves out every footer finger of stage 3 in the netlist generator and ties the sources of the stage's finger pairs to VSS | the ipd row (fails = "spec:ipd"), after `bin/azuta netlist` rebuilds the netlists |
 | footer_open | tests/faults/footer_open.patch leaves out every footer finger of stage 3 and leaves vssi3 on the sources of the stage's finger pairs alone | the t_wake row (fails = "spec:t_wake"), after `bin/azuta netlist` rebuilds the netlists |
 
@@ -730,4 +732,4 @@ The inverted slope leaves a look-up on a grid node below the top of the VGS grid
 
 Stage 3 carries both footer faults because its output VOUT is clamped in sleep, while the replica is not clamped and would show a shorted footer in no row. With the footer shorted, the clamps on VOUT and n2 drive current through the stage 3 nfets in sleep. In the faults check of `signoff run signoff/receiver.toml` on commit 70ca006 (build/signoff/receiver/faults/footer_shorted) the pd bench read 181.0 uA (ss_hot_low_rlow) to 484.7 uA (ff_cold_high), so the ipd row misses at every corner. On commit 98173c5, with the sizing of that time, all of the 366.7 uA at tt passed through the stage 3 nfets, 228.3 uA of it from the VOUT clamp and the rest through Rf3 from n2, which stayed at 2.52 V, while VOUT fell to 0.49 V. The design review estimated about 100 uA (Checked and found to close). The VOUT clamp alone gives more than twice that, and Rf3 adds a second path.
 
-With the footer open, the stage 3 nfets carry only picoamps, and VOUT is held by the stage's pfets and by Rf3 to n2. Operating points of rx_top with EN high and CLK low on a copy of commit 98173c5 with the patch applied put VOUT 0.70 to 0.89 V above VREF in the dark and 1.37 to 1.81 V above it at 100 uA, at tt, ss_hot_low and ff_cold_high. The stage no longer inverts, so a lit input raises VOUT and DOUT reads 0. In the faults check of the same run on commit 70ca006 the wake bench found no valid edge in a lit run and printed t_ns = 2000 at all 11 corners, so the t_wake row misses.
+With the footer open, the stage 3 nfets carry only picoamps, and VOUT is held by the stage's pfets and by Rf3 to n2. Operating points of rx_top with EN high and CLK low on a copy of commit 98173c5 with the patch applied put VOUT 0.70 to 0.89 V above VREF in the dark and 1.37 to 1.81 V above it at 100 uA, at tt, ss_hot_low and ff_cold_high. The stage no longer inverts, so a lit input raises VOUT and DOUT reads 0. In the faults check of the same run on commit 70ca006 the wake bench found no valid edge in a lit run and printed t_ns = 2000 at all 11 corners, so the t_wake row misses. With the shorter window it printed t_ns = 1000 at all 11 corners in the faults check on commit d4f1e29.

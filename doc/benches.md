@@ -344,39 +344,49 @@ These figures come from `tclsh tests/all.tcl wake.test` on commit bae7be3. Over 
 
 ## pd
 
-benches/pd.sp holds rx_top with the sources and loads of the kickback bench: VREF from a source at VQ less 150 mV, the 0.15 pF photodiode and 0.15 pF pad on IN, and 50 fF on VOUT. The run starts awake, with EN high, CLK at 50 MHz with 100 ps edges and a lit input of 100 uA, so the rising edges at 10, 30, 50 and 70 ns take four decisions, each DOUT = 1. At 85 ns, in the low phase of the clock, EN and the photocurrent fall in 100 ps, and CLK is held low from then on. The transient ends 1 us later, at 1085 ns.
+benches/pd.sp holds rx_top with the sources and loads of the kickback bench: VREF from the threshold network, the 0.15 pF photodiode, the 0.15 pF pad and the clamp diode on IN, and 50 fF on VOUT. Each run starts awake, with EN high and CLK at 50 MHz with 100 ps edges, so the rising edges at 10, 30, 50 and 70 ns take four decisions. At 85 ns, in the low phase of the clock, EN and the photocurrent fall in 100 ps, and the transient ends after 600 ns of sleep, at 685 ns. The system may hold the clock low or keep it running through sleep, so the deck runs four transients, changed with alter.
 
-The run starts awake because a run that starts asleep never clocks the comparator. Its SR latch would then rest at the symmetric metastable point, where both NAND2 gates draw trip-point current of tens of uA (design review D2). The lit input leaves a 1 in the latch, so the run also shows that sleep does not lose it.
+| run | photocurrent before sleep | CLK in sleep | DOUT must hold | longest step |
+|---|---|---|---|---|
+| low_lit | 100 uA | held low | high | 1 ns |
+| low_dark | none | held low | low | 1 ns |
+| running_lit | 100 uA | 50 MHz | high | 50 ps |
+| running_dark | none | 50 MHz | low | 50 ps |
+
+The runs start awake because a run that starts asleep never clocks the comparator. Its SR latch would then rest at the symmetric metastable point, where both NAND2 gates draw trip-point current of tens of uA (design review D2). The decisions also leave the latch in the state that the run must show sleep does not lose. With the clock held, nothing moves faster than the leakage, and 1 ns steps read within 0.1% of 10 ps steps at 0.9 instead of 6.4 CPU s. With the clock running the trapezoidal error at its edges adds a current that grows with the step. At ff_hot_high the clock added within 1.5 nA of nothing with 10 ps steps and about 7.5 nA with 50 ps, which the bench keeps. The running runs therefore read high by about a quarter of their 27 nA there, under 1% of the limit, and the bench errs on the side of more current.
 
 | figure | definition |
 |---|---|
-| ipd_ua | average VDD current from 985 to 1085 ns, the last 100 ns of 1 us asleep |
+| ipd_low_lit_ua, ipd_low_dark_ua, ipd_running_lit_ua, ipd_running_dark_ua | average VDD current of the run over the last 100 ns of sleep, 585 to 685 ns, five whole clock periods |
+| ipd_ua | the largest of the four, held by the row ipd |
 
-DOUT is printed in a plain line, which signoff does not judge, at 84 ns (before sleep), at 1085 ns (the end of sleep) and at its lowest in sleep. DOUT below 80% of VDD at any of the three ends the run with a line beginning "pd:" and exit status 1, so no ipd_ua is printed. A transient that stops early leaves no sample at 1085 ns and fails the same way. tests/pd.test checks this reading on a fake rx_top (tests/cases/pd_top.spice) whose DOUT and supply current follow set times: DOUT at 79% and 81% of VDD before and in sleep, DOUT falling 1 ns into sleep and 5 ns before its end, a current step 1 ns on either side of the start of the window, and a transient stopped at 600 ns.
+DOUT is printed in a plain line, which signoff does not judge, 1 ns before sleep, at the end of the run and at its extreme in sleep. DOUT within 80% of VDD of the rail that it must hold, before sleep or at any time in sleep, ends the bench with a line beginning "pd:" and exit status 1, so no ipd_ua is printed. A run that stops early and a current of zero or less fail the same way. The current still falls slowly after 600 ns of sleep. At sf_hot_low and ff_hot_high, which set the row, every run read 1 to 5% above its value after 2 us, and at tt and ss_cold_low the current was still falling at 2 us, so the shorter run reads high.
 
-Results of `signoff run signoff/receiver.toml` on commit 70ca006 (files under build/signoff/receiver/spec/pd). DOUT held through sleep at every corner.
+tests/pd.test checks this reading on a fake rx_top (tests/cases/pd_top.spice) whose DOUT and supply current follow set times and which tells the runs apart by the bench's node running. The fake's clamp is 1 Mohm, whose 3.3 uA must stay out of ipd_ua. The cases hold DOUT at 79% and 81% of VDD before and in sleep in each of the four runs, the largest current in each run in turn and the least in one, the largest in a clock-low run and in a clock-running run with the currents in both orders, a run that stops early (the first, and the last after the others have printed), and runs that read zero or a negative current. A pumped current of 10 fF times 3.3 V at 50 MHz while the clock runs must read 1.65 uA within 1 nA, where a 90 ns or 110 ns window would read 1.467 or 1.5 uA.
 
-| corner | ipd_ua |
-|---|---|
-| tt | 0.0026 |
-| ss_hot_low | 0.0057 |
-| ss_hot_low_rlow | 0.0052 |
-| ss_cold_low | 0.0020 |
-| ff_cold_high | 0.0019 |
-| ff_hot_high | 0.0191 |
-| ff_hot_low | 0.0163 |
-| sf_hot_low | 0.0330 |
-| fs_hot_low | 0.0049 |
-| sf_cold_high | 0.0019 |
-| fs_cold_high | 0.0021 |
+`signoff sim signoff/receiver.toml pd --schematic` on commit d89a923 gave the following (files under build/signoff/receiver.sim.pd/spec/pd), in nA. DOUT held through sleep in every run at every corner.
 
-The largest figure, 33.0 nA at sf_hot_low, is about 30 times below the 1 uA limit. At ff_hot_high and sf_hot_low the figure is the leakage of the off devices. On commit 98173c5, with the sizing of that time, their sum from azuta::leakage::check (see the hand check below) came to 82% of it at both corners. At the cool corners it is mostly the current that still charges the floating VSSI rails of the stages, which the stage nfets pull up from the clamped outputs. At tt those rails rose by 4.5 mV over the window and the 100 ns before it averaged 2.80 nA against 2.51 nA, while an operating point of rx_top asleep at tt draws 0.18 nA. At ff_hot_high the two windows differ by 0.4%.
+| corner | low_lit | low_dark | running_lit | running_dark | ipd_ua |
+|---|---|---|---|---|---|
+| tt | 4.31 | 4.17 | 10.04 | 9.90 | 0.0100 |
+| ss_hot_low | 7.87 | 9.63 | 12.99 | 14.77 | 0.0148 |
+| ss_hot_low_rlow | 7.12 | 9.63 | 12.25 | 14.77 | 0.0148 |
+| ss_cold_low | 3.39 | 4.73 | 6.36 | 7.72 | 0.0077 |
+| ff_cold_high | 3.16 | 3.56 | 9.79 | 10.17 | 0.0102 |
+| ff_hot_high | 19.55 | 20.96 | 27.13 | 28.67 | 0.0287 |
+| ff_hot_low | 17.30 | 18.20 | 23.05 | 23.99 | 0.0240 |
+| sf_hot_low | 33.49 | 33.12 | 39.43 | 39.08 | 0.0394 |
+| fs_hot_low | 7.10 | 8.88 | 12.55 | 14.36 | 0.0144 |
+| sf_cold_high | 3.08 | 3.60 | 7.79 | 8.30 | 0.0083 |
+| fs_cold_high | 3.38 | 3.69 | 10.51 | 10.79 | 0.0108 |
+
+The largest figure, 39.4 nA at sf_hot_low in the running lit run, is about 25 times below the 1 uA limit. A running clock reads 3.0 to 7.6 nA more than a held one at every corner, most of it the integration error above. Sleep after dark decisions reads up to 2.5 nA more than after lit ones at the ss corners and fs_hot_low. On commit 70ca006, with one run of 1 us asleep after lit decisions and the clock held low, the row read 33.0 nA at sf_hot_low and 1.9 to 5.7 nA at the cool corners. At ff_hot_high and sf_hot_low the figure is the leakage of the off devices. At the cool corners it is mostly the current that still charges the floating VSSI rails of the stages, which the stage nfets pull up from the clamped outputs, so the shorter sleep reads more there (4.3 nA at tt against 2.6 nA after 1 us).
 
 ### Leakage hand check
 
 The test pd-hand-check in tests/pd.test holds the bench against the leakage of the off devices at ff_hot_high. It runs benches/pd.sp with the project's own model header (azuta::study::header), then two operating points of rx_top asleep, with EN, CLK and IN at zero and DOUT started high by .nodeset, the state in which the bench ends. The first lists the devices of the expanded netlist, and the second prints vgs, vds and id of each. A device blocks its path when its gate-source voltage, taken in the sense that turns it on, is below 50 mV and more than 0.5 V lies across it, and the check sums the drain currents of those devices (azuta::leakage). The bench and the sum must agree within a factor of 2.
 
-`make test` on commit 70ca006 gave 0.01908 uA from the bench, 0.01698 uA summed over 23 devices and 0.01803 uA drawn at the operating point, a ratio of 1.12. `tclsh tests/all.tcl pd.test` on commit 98173c5, with the sizing of that time (five stage footers), gave 0.01309 uA from the bench, 0.01079 uA summed over 16 devices and 0.01186 uA drawn at the operating point, a ratio of 1.21, split as below. The operating point draws 1.07 nA more than the sum, which is close to the 1.11 nA of drain and source junction leakage that ngspice reports for all devices at that point.
+The bench figure is that of the run the operating point stands for, ipd_low_lit_ua. `tclsh tests/all.tcl pd.test` on commit d89a923 gave 0.01955 uA from the bench, 0.01698 uA summed over 23 devices and 0.01803 uA drawn at the operating point, a ratio of 1.15. The largest of the four runs, a clock-running one, would have read 1.69 times the sum. `make test` on commit 70ca006, with the old bench of 1 us asleep, gave 0.01908 uA from the bench, a ratio of 1.12. `tclsh tests/all.tcl pd.test` on commit 98173c5, with the sizing of that time (five stage footers), gave 0.01309 uA from the bench, 0.01079 uA summed over 16 devices and 0.01186 uA drawn at the operating point, a ratio of 1.21, split as below. The operating point draws 1.07 nA more than the sum, which is close to the 1.11 nA of drain and source junction leakage that ngspice reports for all devices at that point.
 
 | group, commit 98173c5 | devices | current (nA) |
 |---|---|---|
@@ -690,14 +700,14 @@ Missing and garbled transfers, op readings and band edges fail too. `tclsh tests
 
 ## Results on the schematic
 
-From `signoff run signoff/receiver.toml` on commit d4f1e29 (items ROW/schematic of report.json), and for ipd on commit PDRUN. zt_mid, bw, idd_active, ipd, t_wake and the stretch rows of those benches are measured on rx_top, offset on the comparator and the pred rows on tia.
+From `signoff run signoff/receiver.toml` on commit d4f1e29 (items ROW/schematic of report.json), and for ipd from `signoff sim signoff/receiver.toml pd --schematic` on commit d89a923. zt_mid, bw, idd_active, ipd, t_wake and the stretch rows of those benches are measured on rx_top, offset on the comparator and the pred rows on tia.
 
 | row | least or worst value | corner |
 |---|---|---|
 | zt_mid | 4616 ohm | ss_hot_low_rlow |
 | bw | 122.9 MHz | ss_hot_low_rlow |
 | idd_active | 0.441 mA | ff_cold_high |
-| ipd | 0.033 uA | sf_hot_low |
+| ipd | 0.039 uA, the clock running after lit decisions | sf_hot_low |
 | t_wake | 145 ns | ss_hot_low, ss_hot_low_rlow, sf_hot_low |
 | offset | 13.25 mV, 440 samples from -12.25 to 13.25 mV | ss_hot_low, ss_hot_low_rlow, sf_hot_low, fs_hot_low |
 | offset_3sigma | -17.43 mV (sigma 5.34 mV about a mean of -1.40 mV), and 14.65 mV on the other side at fs_hot_low | ss_hot_low, ss_hot_low_rlow |

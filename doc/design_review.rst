@@ -297,6 +297,12 @@ The table holds the faults found in its plan, each with the case that shows it, 
      - Two more runs at 1.25 times the corner's static trip with VQ from 0 V and at 0.75 times it with VQ from VDD, which must read 0, the static trip found in the deck by an op and an ac as the kickback bench finds it.
        The near dark run from VDD sets t_ns at every corner, 85 to 145 ns.
      - tests/wake.test (the fake's trip at 1.24 and 1.26 and at 0.76 and 0.74 times the static trip, the near runs held to 300 uA); signoff run on commit d4f1e29.
+   * - B4
+     - medium
+     - pd held CLK low in sleep, while the system may run the clock through sleep, and tried sleep after a lit decision only.
+     - pd runs four transients, CLK held low and running at 50 MHz, each after lit and after dark decisions, and ipd_ua is the largest; 600 ns of sleep, read over the last five clock periods.
+       The running clock reads 3.0 to 7.6 nA more, most of it the integration error of 50 ps steps at the clock edges (within 1.5 nA of nothing at 10 ps), and the row reads 39.4 nA at sf_hot_low against 33.0 nA before.
+     - tests/pd.test (each run's DOUT checks just past 80%, the largest in each run in turn and in both orders, a pumped 1.65 uA clock current within 1 nA); tests/pulse.test, the clock_current test on the project's own switched list (267 fC a cycle, 13.35 uA, each share halved in turn fails it); signoff sim of pd on commit d89a923; footer_shorted still caught, 181 to 485 uA.
    * - B5
      - medium
      - psrr_db was printed as a supply gain (-4.4 to -5.0 dB), so a bound written as rejection would pass a design that amplifies the supply.

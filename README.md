@@ -11,7 +11,7 @@ The tool is a Tcl package (azuta/) with a command-line entry, bin/azuta. It swee
 | `make` | builds the tables, the sizing, every netlist and layout from source and runs `signoff run signoff/receiver.toml` |
 | `make test` | builds the device tables, runs every tcltest file under tests/, one file per core at a time (AZUTA_TEST_JOBS sets another count), and ends with a line "N passed, N failed, N skipped" |
 
-`make tables` sweeps the device tables alone, into build/gmid. `make size` writes build/spec.json from the limits file and the sizing of the amplifier and the comparator into build/sizing.tcl and build/sizing.md. `make netlist` writes the netlists of the amplifier, the comparator and the receiver top into build/netlist/tia.spice, build/netlist/comparator.spice and build/netlist/rx_top.spice (doc/benches.md). `make study` runs the ac bench (benches/ac.sp) on the amplifier netlist of the sizing, with the comparator as its sized load, at tt, ss_hot_low, ss_hot_low_rlow and ff_cold_high, compares ngspice with the prediction and writes build/study/study.md, and then does the same with every feedback resistor low by the sizing rule (`bin/azuta study -resistors low`) into build/study_low. `bin/azuta study` also takes crossings written as PROCESS/VDD/TEMP/RES. `make crossings` (`bin/azuta crossings`) predicts the transimpedance, bandwidth and current at all 40 crossings of process, supply, temperature and resistor corner, writes build/crossings/crossings.md and prints the least transimpedance and bandwidth with their crossings. `make layout` builds the layouts alone, into build/mag and build/gds. `bin/azuta cell inv_pair -wn 1.5 -wp 5.8 -l 1.0 -out build` draws one cell at other sizes (um). comp_half also takes `-name`, the name of the drawn cell, so that the comparator's two halves are two cells. `bin/azuta place cells/comp_half/comparator_pair.spice -out build` draws the instances of a test cell's schematic and places them with the test cell's script. Every option needs a value, and the cell's mag and gds files are replaced only when Magic has written both. `bin/azuta segments` compares the extracted resistance of res_seg with the table and counts the segments of each serpentine against its schematic, after `signoff run` (doc/cells.md, res_seg).
+`make tables` sweeps the device tables alone, into build/gmid. `make size` writes build/spec.json from the limits file and the sizing of the amplifier and the comparator into build/sizing.tcl and build/sizing.md. `make netlist` writes the netlists of the amplifier, the comparator and the receiver top into build/netlist/tia.spice, build/netlist/comparator.spice and build/netlist/rx_top.spice, and the replica alone into build/netlist/vq_reference.spice, from which the comparator benches take their common mode (doc/benches.md). `make study` runs the ac bench (benches/ac.sp) on the amplifier netlist of the sizing, with the comparator as its sized load, at tt, ss_hot_low, ss_hot_low_rlow and ff_cold_high, compares ngspice with the prediction and writes build/study/study.md, and then does the same with every feedback resistor low by the sizing rule (`bin/azuta study -resistors low`) into build/study_low. `bin/azuta study` also takes crossings written as PROCESS/VDD/TEMP/RES. `make crossings` (`bin/azuta crossings`) predicts the transimpedance, bandwidth and current at all 40 crossings of process, supply, temperature and resistor corner, writes build/crossings/crossings.md and prints the least transimpedance and bandwidth with their crossings. `make layout` builds the layouts alone, into build/mag and build/gds. `bin/azuta cell inv_pair -wn 1.5 -wp 5.8 -l 1.0 -out build` draws one cell at other sizes (um). comp_half also takes `-name`, the name of the drawn cell, so that the comparator's two halves are two cells. `bin/azuta place cells/comp_half/comparator_pair.spice -out build` draws the instances of a test cell's schematic and places them with the test cell's script. Every option needs a value, and the cell's mag and gds files are replaced only when Magic has written both. `bin/azuta segments` compares the extracted resistance of res_seg with the table and counts the segments of each serpentine against its schematic, after `signoff run` (doc/cells.md, res_seg).
 
 ## Sign-off
 
@@ -39,7 +39,7 @@ The project's sign-off is the `signoff` command, configured in signoff/receiver.
 | azuta/ | the Tcl package |
 | bin/ | azuta, the command-line entry |
 | cells/ | leaf cell drawings (Magic Tcl) and their SPICE schematics |
-| benches/ | signoff's decks (ac, offset, kickback, decision, wake, pd, pulse, supply, thresh), the predict and noise command benches, the slow-ramp deck of the offset hand check and the sine deck of the supply hand check |
+| benches/ | signoff's decks (ac, offset, kickback, decision, wake, pd, pulse, supply, thresh), the predict and noise command benches, the staircase and slow-ramp decks of the offset hand checks and the sine deck of the supply hand check |
 | signoff/ | receiver.toml, receiver.limits.toml (locked copy), pending |
 | doc/ | cell reference, design review table, CI budget |
 | tests/ | tcltest files; cases/ for inputs the project writes, faults/ for planted-bug patches. No test reads a file from elsewhere yet, so tests/fixtures/ does not exist |

@@ -68,8 +68,9 @@ The table holds the faults found in its plan, each with the case that shows it, 
    * - R7
      - medium
      - About 200 ngspice starts at 6 s of model load each (20 CPU minutes), plus 80 offset samples found by bisection on the whole receiver, take 45 to 60 minutes of wall time on 2 cores.
-     - Offset is found on the comparator alone with the staircase, and make test repeats no signoff bench.
+     - Offset is found on the comparator alone, now by a search of single decisions, and make test repeats no signoff bench.
        One run of each bench is timed when the bench is written, and the time is kept in doc/ci_budget.md.
+       The hand checks of make test still rerun one corner of the pulse, pd, wake, offset, supply and thresh benches, about 60 CPU s, which stands open as plan:ci:hand_checks.
      - doc/ci_budget.md, which holds the time of the whole CI run and of one signoff run, and gains a line for each bench as it is written; the CI log.
    * - R8
      - medium

@@ -54,16 +54,20 @@ Timed with `signoff sim signoff/receiver.toml BENCH --corner tt --schematic` on 
 |---|---|---|
 | ac | 1.0 s | op and ac from 100 kHz to 10 GHz, 40 points a decade |
 | predict | 2.7 s | loads one table (about 1 s), predicts, runs the ac bench |
-| offset | 4.0 s | one sample without mismatch, two staircase transients of 92 decisions; the rows run 40 samples at tt only, 19 s on 8 cores |
+| offset | 1.0 s | a binary search of 12 or 13 single decisions from reset (commit fa3a08a); the rows run 40 samples at each of the 11 corners, 440 runs, 469 CPU s in all and 247 s on 2 cores, against 2.8 to 3.3 CPU s a run for the staircase bench it replaces |
 | kickback | 31.4 s | amplifier and comparator, 0.7 us of dark transient and two staircases of 1.4 and 2.0 us |
 | decision | under 1 s | not run by signoff run, because no row holds it |
-| wake | 61 s | four transients of 3 us from sleep, timed on commit cd7a275 |
-| pd | 7.9 s | rx_top, 85 ns awake and 1 us asleep in one transient; all 11 corners took 48 s with -j 2 |
+| wake | 40.5 CPU s | six transients of 1.32 us, 0.3 us of sleep and a 1 us window (commit 3d41403), against 61.5 CPU s for the four transients of 3 us before; footer_open reruns all 11 corners |
+| pd | 15.3 CPU s | rx_top, four transients of 85 ns awake and 600 ns asleep, CLK held low (1 ns steps) and running (50 ps steps), after lit and dark decisions (commit 6a0d829); all 11 corners took 93 s with -j 2, against 11.0 CPU s a corner and 66 s for the one transient of 1 us asleep before |
 | supply | 3.4 s | rx_top, one ac point at 1 MHz and a 310 ns transient, 2.8 s of CPU in ngspice, all 11 corners in 18 s with -j 2 |
 | pulse | 19.4 s | rx_top, 808 ns at 300 uA and 708 ns at 10 uA with the clock running, timed on commit 5de6ef4; all 11 corners took 118 s with -j 2 and 218 CPU s, about 3.6 CPU minutes more for each signoff run |
 | thresh | 1.3 s | one op of rx_top; the 11 corners and 40 samples at tt, 51 runs, took 19.6 s with -j 2 (35 s of CPU) on commit f0d8a66 |
 | noise | 30.3 s | rx_top; the listing, the op, .noise and 190 ac runs (17.0 s) and a 1.07 us trnoise transient (9.6 s) at tt, about 4 s at each other corner, which runs no transient; all 11 corners took 42.7 s with -j 2 and 80 s of CPU on commit a244de5, and tests/noise.test 3.6 s |
 
 The first three rows were timed on the commit that added the benches, and offset and kickback on commit c18354e. With the ac and kickback benches on rx_top (commit c6dd21c), one run at tt took 1.2 s (ac) and 45.9 s (kickback) on a machine shared with other runs. The whole `signoff run` with the ac and predict benches and the gmid_slope fault took 39 s, of which the fault took 34 s. On commit c18354e, with the offset and kickback benches and the comparator_narrow fault added, it took 150 s on 6 cores (taskset -c 0-5), of which the spec check took 94 s and the two faults 56 s. On commit 70ca006, with the wake and pd benches and the two footer faults added, the whole `signoff run` took 665 s on 8 cores shared with no other run, 45.6 CPU minutes, of which the spec check took 227 s and the four faults 437 s. footer_open reruns the wake bench at all 11 corners, so the wake bench runs 22 times in one signoff run. The pd bench was timed on commit 98173c5, on a machine shared with other runs. ngspice alone took 7.4 s of the 7.9 s at tt, and `tclsh tests/all.tcl pd.test`, which runs the bench at ff_hot_high beside its fakes and two operating points, took 10 s. The supply bench was timed on commit c20c917, on a machine shared with other runs. `tclsh tests/all.tcl supply.test` on commit 9f741c1, which runs the bench and its sine deck at tt beside its fakes, took 8.1 s, 7.7 s of it CPU.
+
+The clamp diode on IN (commit 4471194) was timed side by side on signoff's run.sp of tt from the run of commit d4f1e29, each deck on a core of its own with and without the diode line, four at once: kickback 53.0 against 50.5 CPU s and wake 57.1 against 51.4 CPU s, so it costs 5 and 11%. The same decks took 40 to 45 CPU s on a quieter machine, so the absolute times of this paragraph are high. The pulse bench took 20.3 CPU s at tt with the diode and the threshold network.
+
+The hand checks of make test rerun one corner of six signoff benches beside their own operating points. Each was timed alone on one core (`tclsh tests/FILE.test -match NAME` on commit 1361969): pulse-hand-check 25.7 s, wake-vq-hand 21.2 s (with wake-vref-hand, which shares its two dark runs), pd-hand-check 16.5 s, offset-hand-check 6.2 s, supply-sine-hand 5.8 s and thresh-hand-check 2.7 s, about 78 s, of which about 60 s is the rerun bench. Design review R7 has make test repeat no signoff bench, so this stands open in signoff/pending as plan:ci:hand_checks. decision-hand-check (1.3 s) runs a deck that signoff does not run.
 
 The runs have grown from 682 s to 2576 s in three issues, most of it in signoff's spec and faults checks, and footer_open alone reruns the wake bench (about 61 s a corner) at all 11 corners. The 60-minute limit leaves about 17 minutes for the tiled blocks and the benches on extracted netlists, so those steps must measure their cost when they are written.

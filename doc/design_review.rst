@@ -93,7 +93,7 @@ The table holds the faults found in its plan, each with the case that shows it, 
      - 300 uA at the tt transimpedance of 6 to 20 kohm needs more swing than the supply gives, so gain_large cannot be met at tt or at the faster corners.
      - None, because the swing is bounded by the supply.
        gain_large stays a stretch row and is listed as unmet with this reason.
-     - benches/pulse.sp, whose gain_drop_db of 10.07 to 14.20 dB misses the row at all 11 corners on the schematic (`signoff sim signoff/receiver.toml pulse --schematic -j 2` on commit 5de6ef4, doc/benches.md, pulse).
+     - benches/pulse.sp, whose gain_drop_db of 10.07 to 14.20 dB misses the row at all 11 corners on the schematic (`signoff sim signoff/receiver.toml pulse --schematic -j 2` on commit 5de6ef4, doc/benches.md, pulse), and 10.00 to 13.93 dB with the photodiode clamp on commit d4f1e29.
        A stretch row gates nothing in signoff, so gain_large has no row in signoff/pending.
    * - R11
      - low

@@ -13,6 +13,7 @@ CI must finish `bash .ci/run` within 60 minutes on as few as 2 cores. Each step 
 | whole .ci/run, make test 469 cases, signoff spec 838 s and faults 860 s | 1999 s | 2 cores (taskset -c 6,7), other jobs on the other cores | clean clone of commit d92221d (rx_top, pre-amplifier, wake and pd benches, four faults) |
 | whole .ci/run, make test 549 cases, signoff spec 947 s and faults 992 s | 2279 s | 2 cores (taskset -c 6,7), other jobs on the other cores | clean clone of commit ab7c005 (pulse, thresh and supply benches, the threshold budget check) |
 | whole .ci/run, make test 737 cases, signoff spec 1118 s and faults 924 s | 2576 s | 2 cores (taskset -c 6,7), a second CI run on two other cores | clean clone of commit f21c986 (noise bench, every leaf cell but the row pairs) |
+| whole .ci/run, make test 862 cases, signoff spec 1120 s (offset at 11 corners, 440 runs) and faults 771 s, 3842 CPU s | 2220 s | 2 cores (taskset -c 6,7), no other CI run | clean clone of commit 1361969 (bench conditions: offset search at every corner, VREF network, near-threshold wake, pd with the clock running, PSRR as rejection, photodiode clamp) |
 | make layout, eight finger cells and test rows | 4 s | 8 cores, shared with other jobs | worktree at commit 358ceab (finger rows) |
 | signoff run --only drc,lvs,pex, seven finger cells and test rows (drc 6 s, lvs 2 s, pex 2 s) | 7 s | same | same |
 
@@ -70,4 +71,4 @@ The clamp diode on IN (commit 4471194) was timed side by side on signoff's run.s
 
 The hand checks of make test rerun one corner of six signoff benches beside their own operating points. Each was timed alone on one core (`tclsh tests/FILE.test -match NAME` on commit 1361969): pulse-hand-check 25.7 s, wake-vq-hand 21.2 s (with wake-vref-hand, which shares its two dark runs), pd-hand-check 16.5 s, offset-hand-check 6.2 s, supply-sine-hand 5.8 s and thresh-hand-check 2.7 s, about 78 s, of which about 60 s is the rerun bench. Design review R7 has make test repeat no signoff bench, so this stands open in signoff/pending as plan:ci:hand_checks. decision-hand-check (1.3 s) runs a deck that signoff does not run.
 
-The runs have grown from 682 s to 2576 s in three issues, most of it in signoff's spec and faults checks, and footer_open alone reruns the wake bench (about 61 s a corner) at all 11 corners. The 60-minute limit leaves about 17 minutes for the tiled blocks and the benches on extracted netlists, so those steps must measure their cost when they are written.
+The run of commit 1361969 took 2220 s against the 60-minute limit and the 50-minute target, 356 s less than the 2576 s of commit f21c986, although the offset rows went from 40 to 440 runs: the offset search, the shorter wake runs and the faults check (771 s against 924 s) won back more than the pd runs and the clamp cost. make test and the builds took the remaining 300 s or so, and the longest test file, wake.test, about 100 s. The runs had grown from 682 s to 2576 s in three issues, most of it in signoff's spec and faults checks, and footer_open alone reruns the wake bench (about 61 s a corner) at all 11 corners. The 60-minute limit leaves about 17 minutes for the tiled blocks and the benches on extracted netlists, so those steps must measure their cost when they are written.

@@ -124,6 +124,17 @@ test bench-receiver-network {every receiver bench makes VREF as the wake bench d
     list [llength $wake] $decks [lmap deck $decks {expr {[network $deck] eq $wake}}]
 } -result {3 {ac.sp kickback.sp pd.sp pulse.sp supply.sp supply_sine.sp thresh.sp wake.sp} {1 1 1 1 1 1 1 1}}
 
+# the lines of a deck that make the photodiode clamp
+proc clamp {deck} {
+    lsearch -all -inline -regexp [split [slurp [file join $::root benches $deck] "the $deck bench"] \n] {^(vclamp|xclamp)\s}
+}
+
+test bench-receiver-clamp {every lit transient clamps IN as the pulse bench does, and the dark benches carry no clamp} -body {
+    set pulse [clamp pulse.sp]
+    list [llength $pulse] [lmap deck {kickback.sp pd.sp wake.sp} {expr {[clamp $deck] eq $pulse}}] \
+        [lmap deck {ac.sp supply.sp supply_sine.sp thresh.sp} {llength [clamp $deck]}]
+} -result {2 {1 1 1} {0 0 0 0}}
+
 test bench-predict-unset {a missing SIGNOFF_TEMP stops the bench} -body {
     set values [settings [makeDirectory predict_unset] [header unset_header.spice] [netlist unset_netlist.spice]]
     dict unset values TEMP

@@ -5,6 +5,9 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path $root
 package require azuta
 
+# listed misses: failing cases kept, not run
+testConstraint listedMiss 0
+
 proc slurp {path} {
     if {![file exists $path]} {
         error "no $path"
@@ -312,26 +315,65 @@ test offset-hand-check {at ss_cold_low and seed 14 the search and the staircase 
 
 # design review K1: with X on the upper nfet of the nand2 the trip moved
 # with the previous decision by 5 to 13 mV
-test offset-no-hysteresis {the sized comparator without mismatch trips alike on a rising and a falling staircase} -body {
+# vos_mv of the rising and the falling staircase at tt, around the given includes
+proc staircases {name includes} {
     set kit [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
-    set netlists [file join $::root build netlist]
     set bench [join [lrange [split [slurp [file join $::root benches offset_staircase.sp]] \n] 1 end] \n]
     set falling {{vbase base 0 dc -0.3} {vbase base 0 dc 0.3} {vstep step 0 dc 0.01} {vstep step 0 dc -0.01}}
     set found {}
-    foreach {name changes} [list rising {} falling $falling] {
+    foreach {direction changes} [list rising {} falling $falling] {
         set text $bench
         foreach {from to} $changes {
             set text [string map [list $from $to] $text]
         }
-        set dir [makeDirectory hysteresis_$name]
+        set dir [makeDirectory ${name}_$direction]
         set fd [open [file join $dir deck.sp] w]
-        puts $fd [join [list "offset, $name" ".lib $kit tt" ".temp 27" ".param vdd=3.3" \
-            ".include [file join $netlists vq_reference.spice]" ".include [file join $::root cells comp_half comp_half.spice]" \
-            ".include [file join $netlists comparator.spice]" $text] \n]
+        puts $fd [join [list "offset, $name $direction" ".lib $kit tt" ".temp 27" ".param vdd=3.3" \
+            ".include [file join $::root build netlist vq_reference.spice]" \
+            {*}[lmap path $includes {string cat ".include " $path}] $text] \n]
         close $fd
         lappend found [vos [azuta::spice::run_ngspice $dir deck.sp]]
     }
-    within [lindex $found 0] [lindex $found 1] 1.0
+    return $found
+}
+
+# the drawn pair at the sizing's sizes, extracted with its wiring capacitance
+proc extracted_pair {} {
+    set out [makeDirectory pair_drawn]
+    exec tclsh [file join $::root bin azuta] place [file join $::root cells comp_half comparator_pair.spice] -out $out 2>@1
+    set dir [file join $out mag]
+    set script [makeFile [string map [list @DIR@ $dir] {
+        path search +@DIR@
+        load comparator_pair
+        extract path @DIR@
+        extract all
+        ext2spice lvs
+        ext2spice cthresh 0
+        ext2spice hierarchy off
+        ext2spice subcircuit top on
+        ext2spice -o @DIR@/comparator_pair_c.spice
+        quit -noprompt
+    }] extract_pair.tcl]
+    set rc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    exec magic -dnull -noconsole -rcfile $rc $script < /dev/null
+    set netlist [file join $dir comparator_pair_c.spice]
+    if {![regexp -line {^C\S+ .*f$} [slurp $netlist]]} {
+        error "no wiring capacitance in $netlist"
+    }
+    return $netlist
+}
+
+test offset-no-hysteresis {the sized comparator without mismatch trips alike on a rising and a falling staircase} -body {
+    lassign [staircases hysteresis [list [file join $::root cells comp_half comp_half.spice] \
+        [file join $::root build netlist comparator.spice]]] rising falling
+    within $rising $falling 1.0
+} -result ok
+
+# listed miss: the wiring of the drawn pair couples each NAND2 output to the
+# other half's X, so the trip moves with the previous decision (design review K3)
+test offset-no-hysteresis-pair {the drawn comparator_pair without mismatch trips alike on a rising and a falling staircase} -constraints listedMiss -body {
+    lassign [staircases hysteresis_pair [list [extracted_pair] [file join $::root tests cases comparator_of_pair.spice]]] rising falling
+    within $rising $falling 1.0
 } -result ok
 
 cleanupTests

@@ -201,7 +201,7 @@ The table holds the faults found in its plan, each with the case that shows it, 
      - medium
      - In the first draft of comp_half, X drove the upper nfet of its NAND2, whose source follows the other input (QO).
        The load on each X then depended on the latch state, and the trip point moved with the previous decision by 13 mV with 1 um NAND2 devices and by 5 mV with 0.42 um devices, a hysteresis that a one-way staircase reads as offset.
-     - X drives the nfet next to VSS, whose source never moves, so both X nodes see one load whatever the state.
+     - X drives the nfet next to VSS, whose source never moves, so both X nodes see one load whatever the state in the schematic (the drawn pair, K3).
      - tests/offset.test, offset-no-hysteresis: rising and falling staircases on the sized comparator without mismatch agree within 1 mV.
    * - K2
      - high
@@ -212,6 +212,14 @@ The table holds the faults found in its plan, each with the case that shows it, 
        The latch sees two matched inputs of equal impedance, so the common-mode charge of the clock edge cancels in the decision.
        The comparator gains an EN pin, and the change was given to one fresh reviewer with the requirements and the plan (rows A1 and on).
      - benches/kickback.sp on rx_top: trip_shift_mv 0.6 to 3.0 mV and kick_mv 17 to 37 mV over the 11 corners (signoff run on commit 1be7222, doc/benches.md, kickback).
+   * - K3
+     - low
+     - The drawn comparator_pair, extracted by Magic with its wiring capacitance and run without mismatch on offset_staircase.sp at tt, trips at 0.25 mV on the rising staircase and at -2.25 mV on the falling one, where the schematic trips within 0.5 mV.
+       The extraction holds 6.24 fF between each NAND2 output and the other half's X (DOUT to the X of comp_half_b, QB to that of comp_half_a), so the NAND2 output that rises during an evaluation pulls on the opposite X, and the trip moves with the previous decision.
+       The same extraction without those two capacitors trips at -1.25 and -1.75 mV.
+     - None in the circuit or the layout yet, because the offset rows and every bench run on the schematic until the comparator is tiled (plan:block:comparator, plan:block:rx_top), where the offset bench will see the drawn pair.
+       doc/benches.md (Comparator netlist) and doc/cells.md (comparator_pair) now name the schematic where they claim equal loads.
+     - tests/offset.test, offset-no-hysteresis-pair, a listed miss that `make test` does not run; run once with the constraint set on commit 9d8e8a9, it failed with 0.25 against -2.25 mV.
    * - P1
      - medium
      - The prediction read the bandwidth 12 to 16% low, because each stage's forward admittance took cgd, the change of gate charge with the drain voltage, where the drain current follows cdg.

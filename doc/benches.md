@@ -42,7 +42,7 @@ comparator is a continuous pre-amplifier, a StrongARM latch with an NMOS input p
 
 The pre-amplifier is a differential pair with diode-connected pfet loads, so its gain is gm_n/gm_p. Its tail devices have EN on their gates and sit in triode while EN is high, and they cut the pre-amplifier off in sleep. It sits in front of the latch because the latch alone threw its clock-edge charge back into VOUT, whose source is the few-kohm output of stage 3, while VREF is stiff. That moved the clocked trip point by 46 to 148 mV (design review K2). The latch now sees two matched, low-impedance inputs, so the common-mode part of that charge cancels in the decision.
 
-While CLKI is low the reset pfets hold both outputs and both input-pair drains at VDD. On the rising edge the tail turns on, the input pair discharges its drains, and the cross-coupled pair regenerates, so the half whose latch input is higher pulls its X low. In each NAND2, X drives the nfet next to VSS and QO the nfet above it. The source of the lower nfet never moves, so the state of the latch loads both X nodes alike. With X on the upper nfet the trip point moved with the previous decision by 5 mV (0.42 um gates) to 13 mV (1 um gates) in a staircase study of the first draft (design review K1), and the test offset-no-hysteresis holds a rising and a falling staircase within 1 mV of each other.
+While CLKI is low the reset pfets hold both outputs and both input-pair drains at VDD. On the rising edge the tail turns on, the input pair discharges its drains, and the cross-coupled pair regenerates, so the half whose latch input is higher pulls its X low. In each NAND2, X drives the nfet next to VSS and QO the nfet above it. The source of the lower nfet never moves, so the state of the latch loads both X nodes alike in the schematic. With X on the upper nfet the trip point moved with the previous decision by 5 mV (0.42 um gates) to 13 mV (1 um gates) in a staircase study of the first draft (design review K1), and the test offset-no-hysteresis holds a rising and a falling staircase within 1 mV of each other on the schematic. On the extracted comparator_pair it fails, because the wiring couples each NAND2 output to the other half's X, so the trip moves with the previous decision and DOUT can alternate from clock to clock for a steady input near the trip (design review K3).
 
 ## Receiver netlist
 
@@ -136,7 +136,8 @@ benches/offset_staircase.sp is the hand-check deck, the earlier bench. It takes 
 | search against staircase, test offset-hand-check, ss_cold_low, `.option seed=14` | 0.75 mV against 1.25 mV |
 | search against staircase, the 80 samples of tt and ss_cold_low of the run below | equal at 75, the search 0.5 mV lower at 5 |
 | the search twice and the ramp, test offset-seed-repeats, tt, seed 11 | one value twice, the ramp within 2 mV |
-| rising against falling staircase without mismatch, test offset-no-hysteresis, tt | within 1 mV |
+| rising against falling staircase without mismatch on the schematic, test offset-no-hysteresis, tt | within 1 mV |
+| the same on the extracted comparator_pair, test offset-no-hysteresis-pair (a listed miss, not run by `make test`), tt | fails |
 | measured sigma against the sizing's expected sigma (4.73 mV at tt, 5.08 mV at ss_hot_low, the corner of least pre-amplifier gain) | 5.03 mV at tt (1.06 times), 5.34 mV at ss_hot_low (1.05 times), inside the factor of 1.5 |
 
 ### Results

@@ -332,7 +332,7 @@ At the default sizes the drawn cell is 34.0 by 15.64 um, 545.2 um2 in signoff's 
 
 comparator_pair is the test cell of the comparator's two halves. Its schematic, cells/comp_half/comparator_pair.spice, holds the two comp_half instances of build/netlist/comparator.spice with the sizing's sizes written out, so it does not follow a later sizing. `bin/azuta place cells/comp_half/comparator_pair.spice -out build` draws every instance of the schematic that carries sizes as a cell of its own, named after the cell and the instance (xa as comp_half_a, xb as comp_half_b), and then runs cells/comp_half/comparator_pair.tcl. That script places comp_half_a with its origin at the origin and comp_half_b mirrored against its right edge, and checks that the two halves share their height, tracks and gap.
 
-The crossing is drawn in comparator_pair itself, once for X with Y and once for Q with QO. A met2 jumper joins the left half's Y track to the right half's X track through a vertical piece on the axis, and a met1 jumper under it joins the left half's X track to the right half's Y track, with a via1 at each end. The jumpers take 0.82 um on each side of the axis at the heights of the four crossing tracks (6.93 to 8.13 um), where the halves hold no met1 and no other met2.
+The crossing is drawn in comparator_pair itself, once for X with Y and once for Q with QO. A met2 jumper joins the left half's Y track to the right half's X track through a vertical piece on the axis, and a met1 jumper under it joins the left half's X track to the right half's Y track, with a via1 at each end. The jumpers take 0.82 um on each side of the axis at the heights of the four crossing tracks (6.93 to 8.13 um), where the halves hold no met1 and no other met2. The crossing tracks couple each NAND2 output to the other half's X, so the drawn pair's trip moves with the previous decision (doc/benches.md, Comparator netlist).
 
 | pin | direction | layer | on | function |
 |---|---|---|---|---|

@@ -313,8 +313,6 @@ test offset-hand-check {at ss_cold_low and seed 14 the search and the staircase 
     within $search $staircase 0.5
 } -result ok
 
-# design review K1: with X on the upper nfet of the nand2 the trip moved
-# with the previous decision by 5 to 13 mV
 # vos_mv of the rising and the falling staircase at tt, around the given includes
 proc staircases {name includes} {
     set kit [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
@@ -363,6 +361,8 @@ proc extracted_pair {} {
     return $netlist
 }
 
+# design review K1: with X on the upper nfet of the nand2 the trip moved
+# with the previous decision by 5 to 13 mV
 test offset-no-hysteresis {the sized comparator without mismatch trips alike on a rising and a falling staircase} -body {
     lassign [staircases hysteresis [list [file join $::root cells comp_half comp_half.spice] \
         [file join $::root build netlist comparator.spice]]] rising falling
